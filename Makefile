@@ -1,0 +1,45 @@
+# Tausink build and checks
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := sink_bias sink_dac sink_ccii sink_ota sink_mirror
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+CONFIG := signoff/tausink.toml
+BENCH ?= codes
+CORNER ?= tt
+
+.PHONY: all netlists sim check signoff pending clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem writes a leaf as a real .subckt only with top_is_subckt, and runs
+# started together need their own HOME and an in-memory undo buffer
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells build/home/.xschem
+	HOME=$(abspath build/home) xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/cells \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' $< > build/cells/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing or has no .subckt"; cat build/cells/$*.log; rm -f $@; exit 1; }
+
+# one bench at one corner while designing
+sim: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@grep -vE '^\s*(#|$$)' signoff/pending || true
+
+check: netlists
+	signoff run $(CONFIG)
+	@$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,27 @@
+* Tausink codes: output current at every code through the bench LED
+.include ../top/tausink.spice
+.include led.spice
+.include drive.spice
+ren VDD EN 1k
+
+xdut VDD 0 IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT tausink
+vanode anode 0 3.3
+xled anode led_cathode bench_led
+vout led_cathode OUT 0
+
+.control
+set num_threads=1
+echo "code iout vout" > codes.txt
+let code = 0
+while code < 32
+  alterparam code = $&code
+  reset
+  op
+  let iout = i(vout)
+  let vo = v(OUT)
+  echo "$&code $&iout $&vo" >> codes.txt
+  echo "point code=$&code iout=$&iout vout=$&vo din=$&v(xdut.xcore.din) g=$&v(xdut.xcore.g)"
+  let code = code + 1
+end
+.endc
+.end

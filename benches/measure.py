@@ -1,0 +1,361 @@
+#!/usr/bin/env python3
+"""Figures of the Tausink benches, computed from what each deck writes."""
+
+import argparse
+import cmath
+import math
+import os
+import sys
+
+LSB_OUT = 64e-6
+STEP_LOW, STEP_HIGH = 2, 31
+SETTLE_FRACTION = 0.01
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Input files
+
+def read_table(path):
+    """Columns of a whitespace table with a header line, as from wrdata with wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    if len(columns) != len(names):
+        raise MeasureError(f"{path}: repeated column names {names}")
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(row)} fields, header has {len(names)}")
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {row}")
+        for name, value in zip(names, values):
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: {name} is {value}")
+            columns[name].append(value)
+    return columns
+
+
+def read_complex_table(path):
+    """wrdata of complex vectors: the scale, then a real and an imaginary column each."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    names = lines[0]
+    if len(names) < 3 or (len(names) - 1) % 2:
+        raise MeasureError(f"{path}: header {names} is not a scale and pairs")
+    pairs = names[1::2]
+    if names[2::2] != pairs:
+        raise MeasureError(f"{path}: header {names} does not repeat each name twice")
+    scale = []
+    columns = {name: [] for name in pairs}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(row)} fields, header has {len(names)}")
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {row}")
+        scale.append(values[0])
+        for index, name in enumerate(pairs):
+            columns[name].append(complex(values[1 + 2 * index], values[2 + 2 * index]))
+    return scale, columns
+
+
+def column(table, name):
+    key = name.lower()
+    for existing in table:
+        if existing.lower() == key:
+            return table[existing]
+    raise MeasureError(f"no column {name} among {sorted(table)}")
+
+
+# Waveform measurements
+
+def crossing(t, y, level, after=0.0, rising=True):
+    """First time after `after` at which y crosses level in the given direction."""
+    for k in range(1, len(t)):
+        if t[k] <= after:
+            continue
+        below, above = y[k - 1] < level, y[k] >= level
+        if rising and below and above or not rising and not below and not above:
+            if y[k] == y[k - 1]:
+                return t[k]
+            return t[k - 1] + (level - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1])
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g}")
+
+
+def mean_over(t, y, start, stop):
+    """Time average of y from start to stop (trapezoids on the simulator's own points)."""
+    if not start < stop:
+        raise MeasureError(f"empty window {start:g} to {stop:g}")
+    if t[0] > start or t[-1] < stop:
+        raise MeasureError(f"window {start:g} to {stop:g} is outside the run ({t[0]:g} to {t[-1]:g})")
+    area = 0.0
+    for k in range(1, len(t)):
+        a, b = max(t[k - 1], start), min(t[k], stop)
+        if b <= a:
+            continue
+        slope = (y[k] - y[k - 1]) / (t[k] - t[k - 1])
+        ya = y[k - 1] + slope * (a - t[k - 1])
+        yb = y[k - 1] + slope * (b - t[k - 1])
+        area += 0.5 * (ya + yb) * (b - a)
+    return area / (stop - start)
+
+
+def settle_time(t, y, start, stop, final, band):
+    """Time after start from which y stays within band of final up to stop."""
+    if band <= 0:
+        raise MeasureError("settling band must be positive")
+    last_outside = None
+    for k in range(len(t)):
+        if t[k] < start or t[k] > stop:
+            continue
+        if abs(y[k] - final) > band:
+            last_outside = k
+    if last_outside is None:
+        return 0.0
+    if last_outside + 1 >= len(t) or t[last_outside + 1] > stop:
+        raise MeasureError(f"not settled within {band:g} of {final:g} by {stop:g}")
+    k = last_outside
+    target = final + band if y[k] > final else final - band
+    if y[k + 1] == y[k]:
+        return t[k + 1] - start
+    when = t[k] + (target - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
+    return max(when, start) - start
+
+
+def extreme(t, y, start, stop, highest=True):
+    values = [v for time, v in zip(t, y) if start <= time <= stop]
+    if not values:
+        raise MeasureError(f"no points between {start:g} and {stop:g}")
+    return max(values) if highest else min(values)
+
+
+# Bench figures
+
+def code_errors(codes, currents, first=1):
+    """Worst |I / (code x LSB) - 1| in % over the codes from `first` up, and its code."""
+    worst, worst_code = None, None
+    for code, current in zip(codes, currents):
+        if code < first:
+            continue
+        error = abs(current / (code * LSB_OUT) - 1) * 100
+        if worst is None or error > worst:
+            worst, worst_code = error, code
+    if worst is None:
+        raise MeasureError("no code to judge")
+    return worst, worst_code
+
+
+def edge_figures(t, current, edge, stop, step_size):
+    """Settling of one code edge: times to the band of the step and to 1% of the final value."""
+    final = mean_over(t, current, stop - 50e-9, stop)
+    settle = settle_time(t, current, edge, stop, final, SETTLE_FRACTION * step_size)
+    settle_final = settle_time(t, current, edge, stop, final, SETTLE_FRACTION * abs(final))
+    return final, settle, settle_final
+
+
+def tian_loop_gain(v1, i1, v2, i2):
+    """Loop gain from a Tian probe, with v and i taken at the loop input node x.
+
+    The probe source has its + side at x and i is the current through it from x
+    towards the driver. Run 1 drives the probe voltage, run 2 injects current into x.
+    """
+    gain = []
+    for a, b, c, d in zip(v1, i1, v2, i2):
+        denominator = 2 * (b * c - a * d) + a + d
+        if denominator == 0:
+            raise MeasureError("Tian probe runs are degenerate")
+        gain.append(-1 / (1 - 1 / denominator))
+    return gain
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees at the first unity-gain crossing of the loop gain."""
+    magnitudes = [abs(g) for g in gain]
+    if magnitudes[0] <= 1:
+        raise MeasureError(f"loop gain {magnitudes[0]:g} at {frequency[0]:g} Hz is not above 1")
+    for k in range(1, len(gain)):
+        if magnitudes[k] <= 1 < magnitudes[k - 1]:
+            share = math.log(magnitudes[k - 1]) / (math.log(magnitudes[k - 1]) - math.log(magnitudes[k]))
+            phase_before = math.degrees(cmath.phase(gain[k - 1]))
+            phase_after = phase_before + math.degrees(cmath.phase(gain[k] / gain[k - 1]))
+            phase = phase_before + share * (phase_after - phase_before)
+            margin = 180 + phase
+            while margin > 180:
+                margin -= 360
+            while margin <= -180:
+                margin += 360
+            return margin, math.exp(math.log(frequency[k - 1]) + share * math.log(frequency[k] / frequency[k - 1]))
+    raise MeasureError("loop gain never falls to 1")
+
+
+def bench_codes(folder):
+    table = read_table(os.path.join(folder, "codes.txt"))
+    codes, currents = column(table, "code"), column(table, "iout")
+    if sorted(int(c) for c in codes) != list(range(32)):
+        raise MeasureError(f"codes.txt holds codes {codes}, not 0 to 31")
+    worst, worst_code = code_errors(codes, currents)
+    zero = currents[codes.index(0)]
+    return {"error_max_pct": worst, "error_max_code": worst_code, "code0_ua": zero * 1e6}
+
+
+def bench_copy(folder):
+    table = read_table(os.path.join(folder, "copy.txt"))
+    result = {}
+    for code, current in zip(column(table, "code"), column(table, "iout")):
+        result[f"error{int(code)}_pct"] = (current / (code * LSB_OUT) - 1) * 100
+    for name in ("error4_pct", "error31_pct"):
+        if name not in result:
+            raise MeasureError(f"copy.txt has no point for {name}")
+    return result
+
+
+def bench_rout(folder):
+    table = read_table(os.path.join(folder, "rout.txt"))
+    points = dict(zip(column(table, "vout"), column(table, "iout")))
+    if 1.0 not in points or 3.0 not in points:
+        raise MeasureError(f"rout.txt holds outputs {sorted(points)}, not 1.0 and 3.0 V")
+    change = abs(points[3.0] - points[1.0]) / points[1.0] * 100
+    return {"change_pct": change, "iout_1v0_ma": points[1.0] * 1e3, "iout_3v0_ma": points[3.0] * 1e3}
+
+
+def bench_step(folder, rise_at, fall_at, stop):
+    fast = read_table(os.path.join(folder, "step11.txt"))
+    slow = read_table(os.path.join(folder, "step00.txt"))
+    t, current, code_pin = column(fast, "time"), column(fast, "iout"), column(fast, "code4")
+    vdd = column(fast, "vdd")[0]
+    step_size = (STEP_HIGH - STEP_LOW) * LSB_OUT
+
+    rise_edge = crossing(t, code_pin, vdd / 2, after=rise_at - 10e-9, rising=True)
+    fall_edge = crossing(t, code_pin, vdd / 2, after=fall_at - 10e-9, rising=False)
+    start = mean_over(t, current, rise_at - 50e-9, rise_at - 5e-9)
+    high, rise_settle, rise_final = edge_figures(t, current, rise_edge, fall_at, step_size)
+    low, fall_settle, fall_final = edge_figures(t, current, fall_edge, stop, step_size)
+    if high - start < 0.8 * step_size:
+        raise MeasureError(f"the rising step is {(high - start) * 1e6:.1f} uA, not near {step_size * 1e6:.1f} uA")
+
+    overshoot = (extreme(t, current, rise_edge, fall_at, True) - high) / step_size * 100
+    undershoot = (low - extreme(t, current, fall_edge, stop, False)) / step_size * 100
+    din = column(fast, "din")
+    lowest_din = extreme(t, din, fall_edge, stop, False)
+
+    half = start + 0.5 * (high - start)
+    half_fast = crossing(t, current, half, after=rise_edge) - rise_edge
+    t_slow, current_slow, code_slow = column(slow, "time"), column(slow, "iout"), column(slow, "code4")
+    rise_slow = crossing(t_slow, code_slow, vdd / 2, after=rise_at - 10e-9, rising=True)
+    half_slow = crossing(t_slow, current_slow, half, after=rise_slow) - rise_slow
+
+    figures = {
+        "settle_ns": max(rise_settle, fall_settle) * 1e9,
+        "settle_rise_ns": rise_settle * 1e9,
+        "settle_fall_ns": fall_settle * 1e9,
+        "settle_final_ns": max(rise_final, fall_final) * 1e9,
+        "overshoot_pct": max(overshoot, undershoot),
+        "overshoot_rise_pct": overshoot,
+        "undershoot_fall_pct": undershoot,
+        "ccii_boost": half_slow / half_fast,
+        "half_rise_speed11_ns": half_fast * 1e9,
+        "half_rise_speed00_ns": half_slow * 1e9,
+        "din_lowest_v": lowest_din,
+        "iout_code2_ua": low * 1e6,
+        "iout_code31_ua": high * 1e6,
+    }
+    for name in ("iccii_up", "iccii_down"):
+        if any(name == key.lower() for key in fast):
+            values = column(fast, name)
+            figures[f"{name}_peak_ua"] = max(abs(v) for v in values) * 1e6
+    return figures
+
+
+def bench_average(folder, name, start, stop):
+    """Supply current less the reference current measured in the same run, averaged."""
+    table = read_table(os.path.join(folder, f"{name}.txt"))
+    t = column(table, "time")
+    supply = mean_over(t, column(table, "idd"), start, stop)
+    reference = mean_over(t, column(table, "iref"), start, stop)
+    vp = column(table, "vp")
+    vp_start = mean_over(t, vp, start, start + 0.1 * (stop - start))
+    vp_stop = mean_over(t, vp, stop - 0.1 * (stop - start), stop)
+    return {"idd_ua": (supply - reference) * 1e6, "iref_ua": reference * 1e6,
+            "idd_total_ua": supply * 1e6, "vp_drift_mv": (vp_stop - vp_start) * 1e3, "vp_v": vp_stop}
+
+
+def bench_wake(folder, wake_at, stop):
+    table = read_table(os.path.join(folder, "wake.txt"))
+    t, current, enable = column(table, "time"), column(table, "iout"), column(table, "en")
+    vdd = column(table, "vdd")[0]
+    edge = crossing(t, enable, vdd / 2, after=wake_at - 10e-9, rising=True)
+    final = mean_over(t, current, stop - 100e-9, stop)
+    if final < 0.8 * STEP_HIGH * LSB_OUT:
+        raise MeasureError(f"the output reached {final * 1e6:.1f} uA, not code 31")
+    figures = {"time_ns": settle_time(t, current, edge, stop, final, SETTLE_FRACTION * final) * 1e9,
+               "iout_final_ua": final * 1e6}
+    for node in ("vp", "cg", "g"):
+        trace = column(table, node)
+        level = mean_over(t, trace, stop - 100e-9, stop)
+        figures[f"{node}_settle_ns"] = settle_time(t, trace, edge, stop, level, 0.01 * max(abs(level), 0.1)) * 1e9
+    return figures
+
+
+def bench_loop(folder):
+    worst = None
+    figures = {}
+    for case in ("code1_out1.0", "code1_out3.0", "code31_out1.0", "code31_out3.0"):
+        frequency, first = read_complex_table(os.path.join(folder, f"loop_{case}_v.txt"))
+        _, second = read_complex_table(os.path.join(folder, f"loop_{case}_i.txt"))
+        gain = tian_loop_gain(column(first, "vx"), column(first, "ix"), column(second, "vx"), column(second, "ix"))
+        margin, crossover = phase_margin([f.real for f in frequency], gain)
+        tag = case.replace(".", "v")
+        figures[f"pm_{tag}_deg"] = margin
+        figures[f"ugf_{tag}_mhz"] = crossover / 1e6
+        figures[f"dc_gain_{tag}_db"] = 20 * math.log10(abs(gain[0]))
+        worst = margin if worst is None else min(worst, margin)
+    figures["phase_margin_deg"] = worst
+    return figures
+
+
+BENCHES = {
+    "codes": lambda folder: bench_codes(folder),
+    "copy": lambda folder: bench_copy(folder),
+    "rout": lambda folder: bench_rout(folder),
+    "step": lambda folder: bench_step(folder, rise_at=0.5e-6, fall_at=2.0e-6, stop=3.5e-6),
+    "sleep": lambda folder: bench_average(folder, "sleep", start=10e-6, stop=20e-6),
+    "supply": lambda folder: bench_average(folder, "supply", start=4e-6, stop=6e-6),
+    "wake": lambda folder: bench_wake(folder, wake_at=5e-6, stop=9e-6),
+    "loop": lambda folder: bench_loop(folder),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.dir:
+        print("measure: no run folder (set SIGNOFF_DIR or --dir)", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[args.bench](args.dir)
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,28 @@
+* Tausink top assembly
+
+* The OTA output (CGO) and the cascode gate (CG) are separate ports so that
+* the loop bench can break the drain-regulation loop there. tausink joins them.
+.subckt tausink_core VDD VSS IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT CGO CG
+xbias VDD VSS IREF EN ENB VP VPC VCN VBO sink_bias
+xdac VDD VSS VP VPC ENB code0 code1 code2 code3 code4 A sink_dac
+xccii VDD VSS VBO ENB A G speed0 speed1 sink_ccii
+xota VDD VSS VBO DIN DOUT CGO sink_ota
+xmirror VSS ENB A VCN G DIN DOUT CG OUT sink_mirror
+
+* Wire loads between blocks, 0.1 fF per um of estimated route
+xwire_a A VSS cparasitic C=30f
+xwire_g G VSS cparasitic C=20f
+xwire_cg CG VSS cparasitic C=15f
+xwire_cgo CGO VSS cparasitic C=5f
+xwire_din DIN VSS cparasitic C=10f
+xwire_dout DOUT VSS cparasitic C=10f
+xwire_vp VP VSS cparasitic C=30f
+xwire_vpc VPC VSS cparasitic C=30f
+xwire_vcn VCN VSS cparasitic C=15f
+xwire_vbo VBO VSS cparasitic C=25f
+xwire_enb ENB VSS cparasitic C=40f
+.ends tausink_core
+
+.subckt tausink VDD VSS IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT
+xcore VDD VSS IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT CG CG tausink_core
+.ends tausink
