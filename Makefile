@@ -12,7 +12,7 @@ CONFIG := signoff/tausink.toml
 BENCH ?= codes
 CORNER ?= tt
 
-.PHONY: all netlists sim check signoff pending clean
+.PHONY: all netlists sim test check signoff pending clean
 
 all: netlists
 
@@ -37,9 +37,12 @@ pending:
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
 
-check: netlists
-	signoff run $(CONFIG)
-	@$(MAKE) --no-print-directory pending
+test:
+	python3 -m pytest -q tests
+
+# the pending list is printed whatever the verdict
+check: netlists test
+	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ foreach level 1.0 3.0
   op
   let iout = -i(vout)
   echo "$level $&iout" >> rout.txt
-  echo "point vout=$level iout=$&iout din=$&v(xdut.xcore.din) dout=$&v(xdut.xcore.dout) cg=$&v(xdut.xcore.cg)"
+  echo "point vout=$level iout=$&iout din=$&v(xdut.xcore.din) dout=$&v(xdut.xcore.dout) cg=$&v(xdut.cg)"
 end
 .endc
 .end
