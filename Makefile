@@ -12,11 +12,15 @@ CONFIG := signoff/tausink.toml
 BENCH ?= codes
 CORNER ?= tt
 
-.PHONY: all netlists sim test check signoff pending clean
+.PHONY: all schematics netlists sim test check signoff pending clean
 
 all: netlists
 
 netlists: $(NETLISTS)
+
+# the schematics are typed out by scripts, which are committed beside them
+schematics:
+	cd cells/gen && for script in gen_*.py; do python3 $$script || exit 1; done
 
 # xschem writes a leaf as a real .subckt only with top_is_subckt, and runs
 # started together need their own HOME and an in-memory undo buffer

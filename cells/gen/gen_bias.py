@@ -1,0 +1,60 @@
+"""Types out cells/sink_bias.sch."""
+from grid import Sheet
+
+s = Sheet('gen_bias.py', 'VDD VSS IREF EN ENB VP VPC VCN VBO'.split(), x0=0, y0=0)
+
+s.section('Enable inverter')
+s.nmos('MN1', 'ENB', 'EN', 'VSS', '4u', '0.6u', note='L 0.6u, sees 3.6 V')
+s.pmos('MP1', 'ENB', 'EN', 'VDD', '8u', '0.5u', note='ENB runs to every block')
+
+s.section('Reference cell, diode taken at the cascode drain')
+s.pmos('MR1', 'R1', 'IREF', 'VDD', '4.955u', '8u', note='W 0.9 % under the unit, see below')
+s.pmos('MR2', 'RX', 'IREF', 'R1', '4.955u', '8u', note='2 series by 2 parallel')
+s.pmos('MR3', 'R3', 'IREF', 'VDD', '4.955u', '8u')
+s.pmos('MR4', 'RX', 'IREF', 'R3', '4.955u', '8u')
+s.pmos('MR5', 'IREF', 'VPCR', 'RX', '10u', '0.5u', note='unit cascode, same V_SD as the DAC')
+s.rppd('RR1', 'IREF', 'VP', '0.5e-6', '2e-6', note='1.2 kOhm, no DC current')
+s.remark('At W = 5u the stack carried 0.8 to 1.0 % more than one unit at the same gate and V_SD\n'
+         '(dac_op, every corner), which we put down to weaker velocity saturation at twice the length.\n'
+         'W = 4.955u brings the DAC error under 0.1 %.')
+s.remark('RR1 joins the two ports, because one net cannot carry both names. No DC current flows in it.')
+
+s.section('VCN string')
+s.pmos('MS1', 'S1', 'VP', 'VDD', '5u', '8u', note='unit copy, 3.2 uA')
+s.pmos('MS2', 'VCN', 'ENB', 'S1', '2u', '0.5u', note='string switch')
+s.nmos('MS3', 'VCN', 'VCN', 'N1', '40u', '0.5u', ng=4, note='MC replica')
+s.rppd('RS1', 'N1', 'N2', '0.5e-6', '10e-6', note='5.3 kOhm, 17 mV')
+s.nmos('MS4', 'N2', 'N2', 'VSS', '10u', '4u', note='one finger of M20')
+s.nmos('MS5', 'VCN', 'ENB', 'VSS', '1u', '0.6u', note='VCN to VSS')
+s.nmos('MS6', 'N2', 'ENB', 'VSS', '1u', '0.6u', note='cuts the NMOS copies')
+s.remark('MS4 runs at the current density of M20 at code 4. DIN at code 31 then tracks V_DSsat\n'
+         'over temperature, and DIN stays under G at code 4 (bias_op).')
+
+s.section('VPCR, self-biased cascode replica at 1.6 uA')
+s.nmos('MQ1', 'VPCR', 'N2', 'VSS', '5u', '4u', note='1.6 uA copy')
+s.pmos('MQ2', 'Q1', 'VPCR', 'VDD', '5u', '24u', note='triode, L sets the unit V_SD')
+s.pmos('MQ3', 'Q2', 'VPCR', 'Q1', '5u', '0.5u', note='half a unit cascode')
+s.pmos('MQ4', 'VPCR', 'ENB', 'Q2', '2u', '0.5u', note='cuts the stack')
+s.nmos('MQ5', 'VPCR', 'ENB', 'VSS', '1u', '0.6u', note='VPCR to VSS')
+s.cmim('CV1', 'VPCR', 'VSS', '11.5e-6', '11.5e-6', note='0.2 pF')
+s.remark('VPCR goes to VSS in power-down, so the reference keeps its 3.2 uA and VP holds.\n'
+         'On wake VPC shares its charge with CV1 and lands under its target, where the PMOS stack\n'
+         'pulls up hard. MQ2 puts the DAC units 0.11 to 0.15 V above V_DSsat (dac_op).')
+
+s.section('VPC, transmission gate from VPCR, VDD in power-down')
+s.nmos('MG1', 'VPC', 'EN', 'VPCR', '2u', '0.6u', note='transmission gate')
+s.pmos('MG2', 'VPC', 'ENB', 'VPCR', '2u', '0.5u')
+s.pmos('MG3', 'VPC', 'EN', 'VDD', '2u', '0.5u', note='cuts the DAC cascodes')
+
+s.section('VBO')
+s.nmos('MB1', 'VBO', 'N2', 'VSS', '6.25u', '4u', note='2.0 uA copy')
+s.pmos('MB2', 'VBO', 'VBO', 'VDD', '2u', '2u', note='same size as its loads')
+s.pmos('MB3', 'VBO', 'EN', 'VDD', '1u', '0.5u', note='VBO to VDD')
+
+s.section('Wire loads, 0.1 fF/um')
+s.cpara('CW1', 'VP', '20f')
+s.cpara('CW2', 'VPCR', '10f')
+s.cpara('CW3', 'N2', '10f')
+s.cpara('CW4', 'ENB', '20f')
+
+s.write('sink_bias')
