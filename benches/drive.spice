@@ -6,7 +6,8 @@
 
 vdd VDD 0 {vdd}
 vref IREF iref_sink 0
-iref iref_sink 0 3.2u
+* the bench's reference sink runs out of compliance near VSS
+biref iref_sink 0 i = 3.2u * tanh(max(v(iref_sink), 0) / 50m)
 
 vcode0 code0_source 0 {vdd*b0}
 rcode0 code0_source code0 1k

@@ -289,8 +289,11 @@ def bench_average(folder, name, start, stop):
     vp = column(table, "vp")
     vp_start = mean_over(t, vp, start, start + 0.1 * (stop - start))
     vp_stop = mean_over(t, vp, stop - 0.1 * (stop - start), stop)
-    return {"idd_ua": (supply - reference) * 1e6, "iref_ua": reference * 1e6,
-            "idd_total_ua": supply * 1e6, "vp_drift_mv": (vp_stop - vp_start) * 1e3, "vp_v": vp_stop}
+    figures = {"idd_ua": (supply - reference) * 1e6, "iref_ua": reference * 1e6,
+               "idd_total_ua": supply * 1e6, "vp_drift_mv": (vp_stop - vp_start) * 1e3, "vp_v": vp_stop}
+    if any(key.lower() == "vdd" for key in table):
+        figures["vdd_minus_vp_v"] = mean_over(t, column(table, "vdd"), stop - 0.1 * (stop - start), stop) - vp_stop
+    return figures
 
 
 def bench_wake(folder, wake_at, stop):
@@ -308,6 +311,19 @@ def bench_wake(folder, wake_at, stop):
         level = mean_over(t, trace, stop - 100e-9, stop)
         figures[f"{node}_settle_ns"] = settle_time(t, trace, edge, stop, level, 0.01 * max(abs(level), 0.1)) * 1e9
     return figures
+
+
+def bench_powerup(folder, ramp_end, stop):
+    """Time from the end of the supply ramp until the output stays within 1 % of its final value."""
+    table = read_table(os.path.join(folder, "powerup.txt"))
+    t, current = column(table, "time"), column(table, "iout")
+    final = mean_over(t, current, stop - 100e-9, stop)
+    if final < 0.8 * STEP_HIGH * LSB_OUT:
+        raise MeasureError(f"the output reached {final * 1e6:.1f} uA, not code 31")
+    return {"time_ns": settle_time(t, current, ramp_end, stop, final, SETTLE_FRACTION * final) * 1e9,
+            "iout_final_ua": final * 1e6,
+            "vp_below_vdd_v": mean_over(t, column(table, "vdd"), stop - 100e-9, stop)
+            - mean_over(t, column(table, "vp"), stop - 100e-9, stop)}
 
 
 def bench_loop(folder):
@@ -336,6 +352,7 @@ BENCHES = {
     "supply": lambda folder: bench_average(folder, "supply", start=4e-6, stop=6e-6),
     "wake": lambda folder: bench_wake(folder, wake_at=5e-6, stop=9e-6),
     "loop": lambda folder: bench_loop(folder),
+    "powerup": lambda folder: bench_powerup(folder, ramp_end=10e-6, stop=20e-6),
 }
 
 

@@ -14,8 +14,9 @@ tran 20n 20u
 let idd = -i(vdd)
 let iref = i(vref)
 let vp = v(xdut.xcore.vp)
+let vdd = v(VDD)
 let vref_pin = v(IREF)
 let iout = -i(vout)
-wrdata sleep.txt idd iref vp vref_pin iout
+wrdata sleep.txt idd iref vp vdd vref_pin iout
 .endc
 .end

@@ -231,3 +231,21 @@ def test_tian_probe_in_ngspice_with_loading(tmp_path):
     assert abs(gain[0]) == pytest.approx(9, rel=0.01)
     margin, crossover = measure.phase_margin([f.real for f in frequency], gain)
     assert margin == pytest.approx(analytic_margin(9, 15.915e3, 99.97e6), abs=1.0)
+
+
+def test_powerup_counts_from_the_end_of_the_ramp(tmp_path):
+    t = [k * 10e-9 for k in range(2001)]
+    final = 31 * 64e-6
+    current = first_order_step(t, 10e-6, 0.0, final, 200e-9)
+    write_table(tmp_path / "powerup.txt", ["time", "iout", "vdd", "vp"],
+                [(x, i, 3.3, 2.1) for x, i in zip(t, current)])
+    figures = measure.bench_powerup(str(tmp_path), ramp_end=10e-6, stop=20e-6)
+    assert figures["time_ns"] == pytest.approx(200 * math.log(100), rel=0.02)
+    assert figures["vp_below_vdd_v"] == pytest.approx(1.2)
+
+
+def test_powerup_fails_when_the_output_never_comes(tmp_path):
+    t = [k * 10e-9 for k in range(2001)]
+    write_table(tmp_path / "powerup.txt", ["time", "iout", "vdd", "vp"], [(x, 1e-9, 3.3, 0.0) for x in t])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_powerup(str(tmp_path), ramp_end=10e-6, stop=20e-6)

@@ -1,0 +1,52 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that the design now carries. Figures are schematic figures from the block benches named.
+
+Bias cell and DAC
+-----------------
+
+Latch-off state found by op
+   The string switch was wired to a dead node, and the operating point of bias_op settled at VP = 0 with VPCR near VDD. The switch now feeds VCN. The same run showed that op finds such a state when one exists, which is why bias_ramp ramps VDD in a transient.
+
+Timestep too small on IREF at a code edge
+   The reference diode net carried almost no capacitance, so dac_op stopped at a code edge. The reference gates now sit on IREF, and VP is joined to it through a 1.2 kOhm rppd that carries no DC current.
+
+Reference gain error of 0.9 %
+   At W = 5 um the 2 by 2 reference stack carried 0.8 to 1.0 % more than one unit at the same gate voltage and V_SD, at every corner (dac_op). The stack devices are trimmed to W = 4.955 um, which brings the DAC error under 0.1 %.
+
+Slow DAC wake of 1.6 to 2.2 us
+   With the cascodes cut, every unit sits at zero V_SD in power-down. On wake the units hand back their channel charge, which kicked VP by 155 mV and kept I(A) outside 1 % for 1.6 to 2.2 us. Ten unit-size PMOS MOS capacitors on VP, driven from ENB through an inverter, now return an equal charge (45 to 86 ns in dac_op). The count matters: 9 or 11 capacitors give 0.65 to 1.1 us.
+
+MOS capacitor as one ng=10 device aborted the transient
+   An even finger count takes a different junction-area branch of the kit's model. The capacitor is ten separate ng=1 units.
+
+Wake of 644 ns at ss_hot
+   VPC landed above its target after sharing charge with VPCR and crept down on 1.6 uA. A 0.2 pF cap_cmim on VPCR makes VPC land below its target, where the stack pulls it up hard.
+
+Mirror and OTA
+--------------
+
+Drain-loop phase margin of 36 to 51 degrees
+   With an 80/8 um pair and a 6/12 um load, the pair's pole and the load's own pole sat near the 8 MHz crossover (mirror_op). The pair is now 80/6 um, the load 4/8 um, and a 0.73 pF cap_cmim on the OTA output sets the crossover at 3 to 7 MHz.
+
+OTA gain collapsing before the output-range margin reaches zero
+   With a 40/2 um pair at ss_hot the gain was 42 dB at CG = 1.4 V, because the output device's gds rises softly near the top of the range. The pair keeps L = 6 um.
+
+Output change of 0.13 % from 1.0 to 3.0 V
+   First taken for a lack of loop gain, but DIN - DOUT stays under 0.2 mV. Summing the device currents showed about 2.6 uA of impact-ionisation current from drain to bulk in M23 at 2.5 V of V_DS. Neither a longer nor a wider M23 reduced it in a device sweep. It stays within the 0.2 % of the specification, and a second cascode would change the architecture.
+
+Benches
+-------
+
+Slew rate read as 1.9 V/us
+   A 0.1 V input step does not steer the whole tail of a strong-inversion pair. ota_ac steps the input by 0.6 V.
+
+Stand-in sources drove A to 20 V in power-down
+   The ideal current sources of the first dac_op had no compliance. The stand-ins now stop at VDD.
+
+B-source PWL lines
+   A B-source PWL extrapolates its last segment and sets no breakpoints, and a DC sweep feeds its sweep value to B-sources as time. Code lines are V-source PWLs.
+
+Cascode gate probe in the assembly
+   The first rout and operating benches probed CG inside the core, where the net is a port that takes the assembly's name. They probe ``xdut.cg``.
