@@ -59,8 +59,8 @@ class Sheet:
         self.place('pmos', f'name={name} l={l} w={w} ng={ng} m=1 model=sg13_hv_pmos spiceprefix=X',
                    {'S': s, 'G': g, 'D': d, 'B': b}, note)
 
-    def rppd(self, name, p, m, w, l, note=None):
-        self.place('rppd', f'name={name} w={w} l={l} model=rppd body=VSS spiceprefix=X b=0 m=1',
+    def rppd(self, name, p, m, w, l, b=0, note=None):
+        self.place('rppd', f'name={name} w={w} l={l} model=rppd body=VSS spiceprefix=X b={b} m=1',
                    {'P': p, 'M': m}, note)
 
     def cmim(self, name, top, bottom, w, l, note=None):

@@ -1,0 +1,144 @@
+* sink_ccii DC transfer: output current against A - G, window, rest and power-down currents
+
+.csparam vddc = {vdd}
+
+* x1 runs at speed 11 and x2 at speed 00 on the same A and G. The difference of
+* their G currents is the conveyor's own output, with the current in R taken out.
+vdd1 vdd1 0 {vdd}
+vdd2 vdd2 0 {vdd}
+x1 vdd1 0 vbo enb a g1 s0 s1 sink_ccii
+x2 vdd2 0 vbo enb a g2 z0 z1 sink_ccii
+vg1 g1 g 0
+vg2 g2 g 0
+va a 0 1.0
+vg g 0 1.0
+
+* VBO stand-in: the bias device on an ideal 2 uA sink, pulled to VDD in power-down
+vddb vddb 0 {vdd}
+xpbo vbo vbo vddb vddb sg13_hv_pmos w=2u l=2u ng=1 m=1
+ibo vbo 0 2u
+rbo vddb vbo 1e12
+
+* enable and speed bits through 1 kOhm
+ve ens 0 0
+re ens enb 1k
+vs0 s0s 0 {vdd}
+rs0 s0s s0 1k
+vs1 s1s 0 {vdd}
+rs1 s1s s1 1k
+rz0 z0 0 1k
+rz1 z1 0 1k
+
+.control
+set num_threads=1
+save a i(vg1) i(vg2) i(vdd1)
+
+* sweeps at four gate voltages, A limited to 0.3 to 2.2 V. Each side is swept
+* outward from A = G, where the operating point is easy to find.
+foreach gv 0.65 1.0 1.3 1.55
+  alter vg dc = $gv
+  let lo = $gv - 1.0
+  let hi = $gv + 1.0
+  if lo < 0.3
+    let lo = 0.3
+  end
+  if hi > 2.2
+    let hi = 2.2
+  end
+  if $gv < 1
+    set tag = g065
+  end
+  if $gv = 1.0
+    set tag = g100
+  end
+  if $gv = 1.3
+    set tag = g130
+  end
+  if $gv = 1.55
+    set tag = g155
+  end
+
+* pull-up side: conveyor current at V_w + 0.3 V and the window edge at 1 uA
+  dc va $gv $&hi 0.002
+  let va = v(a)
+  let iout = i(vg1) - i(vg2)
+  let dv = va - $gv
+  let aup = $gv + 0.6
+  let mup = abs(va - aup) lt 0.0011
+  let iup_{$tag}_ua = 1e6 * mean(iout * mup) / mean(mup)
+  let win_hi_{$tag}_v = vecmin(va + 10 * (iout le 1e-6)) - $gv
+  print iup_{$tag}_ua win_hi_{$tag}_v
+
+* speed 00: what is left in the G current once R is fitted out near A = G
+  let near = dv lt 0.1
+  let gfit = mean(dv * i(vg2) * near) / mean(dv * dv * near)
+  let ioffu = vecmax(abs(i(vg2) - gfit * dv))
+  let r_{$tag}_kohm = 1e-3 / gfit
+  print r_{$tag}_kohm
+  set ioffu = $&ioffu
+
+* pull-down side, A held at 0.3 V or more
+  dc va $gv $&lo -0.002
+  let va = v(a)
+  let iout = i(vg1) - i(vg2)
+  let dv = va - $gv
+  let adn = $gv - 0.6
+  if adn < 0.3
+    let adn = 0.3
+  end
+  let mdn = abs(va - adn) lt 0.0011
+  let idn_{$tag}_ua = 1e6 * mean(iout * mdn) / mean(mdn)
+  let dvdn_{$tag}_v = adn - $gv
+  let win_lo_{$tag}_v = vecmax(va - 10 * (iout ge -1e-6)) - $gv
+  let near = dv gt -0.1
+  let gfit = mean(dv * i(vg2) * near) / mean(dv * dv * near)
+  let ioffd = vecmax(abs(i(vg2) - gfit * dv))
+  let ioff_{$tag}_na = 1e9 * ioffd
+  if $ioffu > ioffd
+    let ioff_{$tag}_na = 1e9 * $ioffu
+  end
+  print idn_{$tag}_ua dvdn_{$tag}_v win_lo_{$tag}_v ioff_{$tag}_na
+  destroy all
+end
+
+* rest currents from a transient with A = G, averaged over the second microsecond
+foreach gv 0.65 1.0 1.3 1.55
+  alter vg dc = $gv
+  alter va dc = $gv
+  tran 10n 2u
+  linearize i(vg1) i(vdd1)
+  let late = time ge 1e-6
+  if $gv < 1
+    set tag = g065
+  end
+  if $gv = 1.0
+    set tag = g100
+  end
+  if $gv = 1.3
+    set tag = g130
+  end
+  if $gv = 1.55
+    set tag = g155
+  end
+  let irest_{$tag}_na = 1e9 * mean(i(vg1) * late) / mean(late)
+  let idd_rest_{$tag}_ua = -1e6 * mean(i(vdd1) * late) / mean(late)
+  print irest_{$tag}_na idd_rest_{$tag}_ua
+  destroy all
+end
+
+* power-down: ENB high, VBO pulled to VDD, A = G = 0.65 V. The biases float there
+* and the operating point does not converge, so the run starts from zero (uic).
+alter ve dc = $&vddc
+alter ibo dc = 0
+alter rbo r = 1k
+alter vg dc = 0.65
+alter va dc = 0.65
+tran 10n 2u uic
+linearize i(vg1) i(vdd1)
+let late = time ge 1e-6
+let ipd_g_na = 1e9 * mean(i(vg1) * late) / mean(late)
+let idd_pd_na = -1e9 * mean(i(vdd1) * late) / mean(late)
+print ipd_g_na idd_pd_na
+.endc
+
+.end
