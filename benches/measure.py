@@ -10,6 +10,7 @@ import sys
 LSB_OUT = 64e-6
 STEP_LOW, STEP_HIGH = 2, 31
 SETTLE_FRACTION = 0.01
+FIRE_THRESHOLD = 10e-6
 
 
 class MeasureError(Exception):
@@ -143,6 +144,21 @@ def extreme(t, y, start, stop, highest=True):
     return max(values) if highest else min(values)
 
 
+def firings(t, current, start, stop, threshold=FIRE_THRESHOLD):
+    """Number of times the current rises through the threshold between start and stop."""
+    count, above = 0, None
+    for time, value in zip(t, current):
+        if time < start or time > stop:
+            continue
+        now = value >= threshold
+        if above is not None and now and not above:
+            count += 1
+        if above is None and now:
+            count += 1
+        above = now
+    return count
+
+
 # Bench figures
 
 def code_errors(codes, currents, first=1):
@@ -273,10 +289,14 @@ def bench_step(folder, rise_at, fall_at, stop):
         "iout_code2_ua": low * 1e6,
         "iout_code31_ua": high * 1e6,
     }
-    for name in ("iccii_up", "iccii_down"):
-        if any(name == key.lower() for key in fast):
-            values = column(fast, name)
-            figures[f"{name}_peak_ua"] = max(abs(v) for v in values) * 1e6
+    up, down = column(fast, "iccii_up"), column(fast, "iccii_down")
+    figures["iccii_up_peak_ua"] = extreme(t, up, rise_edge, fall_at, True) * 1e6
+    figures["iccii_down_peak_ua"] = extreme(t, down, fall_edge, stop, True) * 1e6
+    figures["ccii_fires_rise_up"] = firings(t, up, rise_edge, fall_edge)
+    figures["ccii_fires_rise_down"] = firings(t, down, rise_edge, fall_edge)
+    figures["ccii_fires_fall_down"] = firings(t, down, fall_edge, stop)
+    figures["ccii_fires_fall_up"] = firings(t, up, fall_edge, stop)
+    figures["ccii_opposite_fires"] = figures["ccii_fires_rise_down"] + figures["ccii_fires_fall_up"]
     return figures
 
 

@@ -36,7 +36,7 @@ vout pad OUT 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vout) v(code4) v(VDD) v(xdut.xcore.din) v(xdut.xcore.g) v(xdut.xcore.a)
+save i(vout) v(code4) v(VDD) v(xdut.xcore.din) v(xdut.xcore.g) v(xdut.xcore.a) @n.xdut.xcore.xccii.xmou1.nsg13_hv_pmos[ids] @n.xdut.xcore.xccii.xmou2.nsg13_hv_pmos[ids] @n.xdut.xcore.xccii.xmou3.nsg13_hv_pmos[ids] @n.xdut.xcore.xccii.xmod1.nsg13_hv_nmos[ids] @n.xdut.xcore.xccii.xmod2.nsg13_hv_nmos[ids] @n.xdut.xcore.xccii.xmod3.nsg13_hv_nmos[ids]
 tran 0.5n 3.5u
 let iout = i(vout)
 let code4 = v(code4)
@@ -44,7 +44,10 @@ let vdd = v(VDD)
 let din = v(xdut.xcore.din)
 let g = v(xdut.xcore.g)
 let a = v(xdut.xcore.a)
-wrdata step11.txt iout code4 vdd din g a
+* output segment currents of the conveyor, pull-up and pull-down
+let iccii_up = abs(@n.xdut.xcore.xccii.xmou1.nsg13_hv_pmos[ids])+abs(@n.xdut.xcore.xccii.xmou2.nsg13_hv_pmos[ids])+abs(@n.xdut.xcore.xccii.xmou3.nsg13_hv_pmos[ids])
+let iccii_down = abs(@n.xdut.xcore.xccii.xmod1.nsg13_hv_nmos[ids])+abs(@n.xdut.xcore.xccii.xmod2.nsg13_hv_nmos[ids])+abs(@n.xdut.xcore.xccii.xmod3.nsg13_hv_nmos[ids])
+wrdata step11.txt iout code4 vdd din g a iccii_up iccii_down
 
 alterparam speed = 0
 reset

@@ -129,15 +129,15 @@ def step_waveform(tau_rise, tau_fall, tau_slow, overshoot=0.0):
             value = low + (high - low) * math.exp(-(x - fall_at - 1e-9) / tau_fall)
         current.append(value)
         code.append(3.3 if rise_at + 1e-9 <= x < fall_at + 1e-9 else 0.0)
-    fast = [(x, i, c, 3.3, 0.5, 1.0, 1.0) for x, i, c in zip(t, current, code)]
+    fast = [(x, i, c, 3.3, 0.5, 1.0, 1.0, 0.0, 0.0) for x, i, c in zip(t, current, code)]
     slow_current = [low if x < rise_at + 1e-9 else high + (low - high) * math.exp(-(x - rise_at - 1e-9) / tau_slow)
                     for x in t if x <= fall_at]
-    slow = [(x, i, c, 3.3, 0.5, 1.0, 1.0) for x, i, c in zip(t, slow_current, code)]
+    slow = [(x, i, c, 3.3, 0.5, 1.0, 1.0, 0.0, 0.0) for x, i, c in zip(t, slow_current, code)]
     return fast, slow
 
 
 def run_step(tmp_path, fast, slow):
-    names = ["time", "iout", "code4", "vdd", "din", "g", "a"]
+    names = ["time", "iout", "code4", "vdd", "din", "g", "a", "iccii_up", "iccii_down"]
     write_table(tmp_path / "step11.txt", names, fast)
     write_table(tmp_path / "step00.txt", names, slow)
     return measure.bench_step(str(tmp_path), rise_at=0.5e-6, fall_at=2.0e-6, stop=3.5e-6)
@@ -178,6 +178,31 @@ def test_step_rejects_a_missing_step(tmp_path):
     (tmp_path / "step00.txt").unlink()
     with pytest.raises(measure.MeasureError):
         measure.bench_step(str(tmp_path), rise_at=0.5e-6, fall_at=2.0e-6, stop=3.5e-6)
+
+
+def test_firings_counts_each_pulse_once():
+    t = [k * 1e-9 for k in range(100)]
+    current = [0.0] * 100
+    for k in list(range(10, 20)) + list(range(40, 45)):
+        current[k] = 300e-6
+    current[70] = 5e-6  # under the threshold
+    assert measure.firings(t, current, 0, 99e-9) == 2
+    assert measure.firings(t, current, 30e-9, 99e-9) == 1
+    # a pulse already on at the window start counts
+    assert measure.firings(t, current, 15e-9, 30e-9) == 1
+
+
+def test_step_counts_an_opposite_firing(tmp_path):
+    fast, slow = step_waveform(40e-9, 40e-9, 200e-9)
+    fast = [row[:7] + ((300e-6 if 0.5e-6 < row[0] < 0.52e-6 else 0.0),
+                       (300e-6 if 0.53e-6 < row[0] < 0.54e-6 or 2.005e-6 < row[0] < 2.02e-6 else 0.0))
+            for row in fast]
+    figures = run_step(tmp_path, fast, slow)
+    assert figures["ccii_fires_rise_up"] == 1
+    assert figures["ccii_fires_rise_down"] == 1
+    assert figures["ccii_fires_fall_down"] == 1
+    assert figures["ccii_opposite_fires"] == 1
+    assert figures["iccii_up_peak_ua"] == pytest.approx(300)
 
 
 # Supply averages
