@@ -10,9 +10,10 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 CONFIG := signoff/tausink.toml
 BENCH ?= codes
+BLOCK_BENCHES := operating bias_op bias_ramp dac_op ccii_dc ccii_tran ota_ac mirror_op
 CORNER ?= tt
 
-.PHONY: all schematics netlists sim test check signoff pending clean
+.PHONY: all schematics netlists sim blocks test check signoff pending clean
 
 all: netlists
 
@@ -33,6 +34,10 @@ build/cells/%.spice: cells/%.sch
 # one bench at one corner while designing
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the block and operating-point benches, which hold no row
+blocks: netlists
+	for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 signoff: netlists
 	signoff run $(CONFIG)
