@@ -19,18 +19,15 @@ class MeasureError(Exception):
 
 # Input files
 
-def read_table(path):
-    """Columns of a whitespace table with a header line, as from wrdata with wr_vecnames."""
+def read_rows(path):
+    """Header and numeric rows of a whitespace table, as wrdata writes it with wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two data rows")
-    names = lines[0]
-    columns = {name: [] for name in names}
-    if len(columns) != len(names):
-        raise MeasureError(f"{path}: repeated column names {names}")
+    names, rows = lines[0], []
     for number, row in enumerate(lines[1:], start=2):
         if len(row) != len(names):
             raise MeasureError(f"{path}:{number}: {len(row)} fields, header has {len(names)}")
@@ -38,39 +35,31 @@ def read_table(path):
             values = [float(field) for field in row]
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number in {row}")
-        for name, value in zip(names, values):
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}:{number}: {name} is {value}")
-            columns[name].append(value)
-    return columns
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not finite in {row}")
+        rows.append(values)
+    return names, rows
+
+
+def read_table(path):
+    """Columns of a table by name."""
+    names, rows = read_rows(path)
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column names {names}")
+    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 
 
 def read_complex_table(path):
     """wrdata of complex vectors: the scale, then a real and an imaginary column each."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two data rows")
-    names = lines[0]
+    names, rows = read_rows(path)
     if len(names) < 3 or (len(names) - 1) % 2:
         raise MeasureError(f"{path}: header {names} is not a scale and pairs")
     pairs = names[1::2]
     if names[2::2] != pairs:
         raise MeasureError(f"{path}: header {names} does not repeat each name twice")
-    scale = []
-    columns = {name: [] for name in pairs}
-    for number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(row)} fields, header has {len(names)}")
-        try:
-            values = [float(field) for field in row]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in {row}")
-        scale.append(values[0])
-        for index, name in enumerate(pairs):
-            columns[name].append(complex(values[1 + 2 * index], values[2 + 2 * index]))
+    scale = [row[0] for row in rows]
+    columns = {name: [complex(row[1 + 2 * index], row[2 + 2 * index]) for row in rows]
+               for index, name in enumerate(pairs)}
     return scale, columns
 
 

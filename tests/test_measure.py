@@ -274,3 +274,16 @@ def test_powerup_fails_when_the_output_never_comes(tmp_path):
     write_table(tmp_path / "powerup.txt", ["time", "iout", "vdd", "vp"], [(x, 1e-9, 3.3, 0.0) for x in t])
     with pytest.raises(measure.MeasureError):
         measure.bench_powerup(str(tmp_path), ramp_end=10e-6, stop=20e-6)
+
+
+def test_complex_table_needs_pairs(tmp_path):
+    (tmp_path / "ac.txt").write_text("frequency vx vx ix\n1 1 0 0\n2 1 0 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_complex_table(str(tmp_path / "ac.txt"))
+    (tmp_path / "ac.txt").write_text("frequency vx vx ix ix\n1 1 0 0 0\n2 1 0 inf 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_complex_table(str(tmp_path / "ac.txt"))
+    (tmp_path / "ac.txt").write_text("frequency vx vx ix ix\n1 1 2 3 4\n2 5 6 7 8\n")
+    scale, columns = measure.read_complex_table(str(tmp_path / "ac.txt"))
+    assert scale == [1, 2]
+    assert columns["ix"] == [3 + 4j, 7 + 8j]
