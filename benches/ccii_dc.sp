@@ -4,12 +4,16 @@
 
 * x1 runs at speed 11 and x2 at speed 00 on the same A and G. The difference of
 * their G currents is the conveyor's own output, with the current in R taken out.
+* x3 is powered down, so x2 against x3 shows what speed 00 leaves beside R.
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
+vdd3 vdd3 0 {vdd}
 x1 vdd1 0 vbo enb a g1 s0 s1 sink_ccii
 x2 vdd2 0 vbo enb a g2 z0 z1 sink_ccii
+x3 vdd3 0 vdd3 vdd3 a g3 z0 z1 sink_ccii
 vg1 g1 g 0
 vg2 g2 g 0
+vg3 g3 g 0
 va a 0 1.0
 vg g 0 1.0
 
@@ -31,7 +35,7 @@ rz1 z1 0 1k
 
 .control
 set num_threads=1
-save a i(vg1) i(vg2) i(vdd1)
+save a i(vg1) i(vg2) i(vg3) i(vdd1)
 
 * sweeps at four gate voltages, A limited to 0.3 to 2.2 V. Each side is swept
 * outward from A = G, where the operating point is easy to find.
@@ -69,13 +73,12 @@ foreach gv 0.65 1.0 1.3 1.55
   let win_hi_{$tag}_v = vecmin(va + 10 * (iout le 1e-6)) - $gv
   print iup_{$tag}_ua win_hi_{$tag}_v
 
-* speed 00: what is left in the G current once R is fitted out near A = G
-  let near = dv lt 0.1
-  let gfit = mean(dv * i(vg2) * near) / mean(dv * dv * near)
-  let ioffu = vecmax(abs(i(vg2) - gfit * dv))
-  let r_{$tag}_kohm = 1e-3 / gfit
-  print r_{$tag}_kohm
+* speed 00 against power-down, and R from the slope near A = G
+  let ioffu = vecmax(abs(i(vg2) - i(vg3)))
   set ioffu = $&ioffu
+  let near = dv lt 0.1
+  let r_{$tag}_kohm = 1e-3 * mean(dv * dv * near) / mean(dv * i(vg3) * near)
+  print r_{$tag}_kohm
 
 * pull-down side, A held at 0.3 V or more
   dc va $gv $&lo -0.002
@@ -90,9 +93,7 @@ foreach gv 0.65 1.0 1.3 1.55
   let idn_{$tag}_ua = 1e6 * mean(iout * mdn) / mean(mdn)
   let dvdn_{$tag}_v = adn - $gv
   let win_lo_{$tag}_v = vecmax(va - 10 * (iout ge -1e-6)) - $gv
-  let near = dv gt -0.1
-  let gfit = mean(dv * i(vg2) * near) / mean(dv * dv * near)
-  let ioffd = vecmax(abs(i(vg2) - gfit * dv))
+  let ioffd = vecmax(abs(i(vg2) - i(vg3)))
   let ioff_{$tag}_na = 1e9 * ioffd
   if $ioffu > ioffd
     let ioff_{$tag}_na = 1e9 * $ioffu

@@ -335,6 +335,22 @@ def bench_powerup(folder, ramp_end, stop):
             - mean_over(t, column(table, "vp"), stop - 100e-9, stop)}
 
 
+def bench_lowcode(folder, edge, stop):
+    """Code 1: EN rising with code 1 set, and code0 rising with EN high, to 1 % of the final value."""
+    figures = {}
+    for mode, name, pin in ((1, "wake_code1", "en"), (0, "step_code0_to_1", "code0")):
+        table = read_table(os.path.join(folder, f"lowcode{mode}.txt"))
+        t, current = column(table, "time"), column(table, "iout")
+        vdd = column(table, "vdd")[0]
+        start = crossing(t, column(table, pin), vdd / 2, after=edge - 10e-9, rising=True)
+        final = mean_over(t, current, stop - 100e-9, stop)
+        if abs(final / LSB_OUT - 1) > 0.2:
+            raise MeasureError(f"{name}: the output reached {final * 1e6:.2f} uA, not code 1")
+        figures[f"{name}_ns"] = settle_time(t, current, start, stop, final, SETTLE_FRACTION * final) * 1e9
+        figures[f"{name}_final_ua"] = final * 1e6
+    return figures
+
+
 def bench_loop(folder):
     worst = None
     figures = {}
@@ -362,6 +378,7 @@ BENCHES = {
     "wake": lambda folder: bench_wake(folder, wake_at=5e-6, stop=9e-6),
     "loop": lambda folder: bench_loop(folder),
     "powerup": lambda folder: bench_powerup(folder, ramp_end=10e-6, stop=20e-6),
+    "lowcode": lambda folder: bench_lowcode(folder, edge=2e-6, stop=8e-6),
 }
 
 

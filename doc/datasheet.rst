@@ -200,5 +200,6 @@ The rows of the specification that are not met yet, and the parts that are not b
 - The core is not laid out, so rows a, b and c, which the specification holds after extraction, are met on the schematic only, and the core area is not reported.
 - The settling stretch of 200 ns is missed at tt (216 ns), ss_hot (280 ns) and ff_hot (253 ns). It gates nothing.
 - No planted faults exist yet.
-- The largest gate-oxide stress at ff_hot, the wake at code 1, the step from code 0 to 1 and the open-LED case are not benched yet.
+- At code 1 the output reaches 1 % of 64 uA 4.7 us after EN rises at tt (4.4 us at ss_cold), and 1.6 us after a step from code 0 (lowcode bench, signoff sim at tt and ss_cold, schematic). No row holds code 1, but the slow tail is not understood yet.
+- The largest gate-oxide stress at ff_hot and the open-LED case are not benched yet.
 - The operating points of the power-down and speed-00 runs converge only through ngspice's transient fallback.

@@ -56,7 +56,7 @@ The plan was reviewed twice before any circuit was drawn, by readers who had no 
      - Codes 1 and 2 never fire the CCII with R = 30 kOhm.
      - minor
      - R = 150 kOhm, so R x 3.2 uA exceeds V_w.
-     - not run: the wake at code 1 and the step from code 0 to 1 are listed as pending
+     - lowcode bench at tt and ss_cold: the conveyor fires at code 1, but the output then creeps to its final value, 4.4 to 4.7 us to 1 % on wake and 1.6 us for a step from code 0. Listed as pending
    * - 10
      - The sleep bench subtracted a nominal reference current.
      - minor

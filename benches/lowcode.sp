@@ -1,0 +1,45 @@
+* Tausink at code 1: wake at code 1, and a step from code 0 to 1 with EN high
+.include ../top/tausink.spice
+.include led.spice
+
+.param edge=2u wake=1
+vdd VDD 0 {vdd}
+vref IREF iref_sink 0
+* the bench's reference sink runs out of compliance near VSS
+biref iref_sink 0 i = 3.2u * tanh(max(v(iref_sink), 0) / 50m)
+
+* wake = 1: EN rises at the edge with code 1 set; wake = 0: EN high, code0 rises at the edge
+ven en_source 0 pwl(0 {vdd*(1-wake)} {edge} {vdd*(1-wake)} {edge+2n} {vdd})
+ren en_source EN 1k
+vcode0 code0_source 0 pwl(0 {vdd*wake} {edge} {vdd*wake} {edge+2n} {vdd})
+rcode0 code0_source code0 1k
+rcode1 0 code1 1k
+rcode2 0 code2 1k
+rcode3 0 code3 1k
+rcode4 0 code4 1k
+rspeed0 VDD speed0 1k
+rspeed1 VDD speed1 1k
+
+xdut VDD 0 IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT tausink
+vanode anode 0 3.3
+xled anode pad bench_led
+cpad pad 0 20p
+vout pad OUT 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach mode 1 0
+  alterparam wake = $mode
+  reset
+  save i(vout) v(EN) v(code0) v(VDD)
+  tran 1n 8u
+  let iout = i(vout)
+  let en = v(EN)
+  let code0 = v(code0)
+  let vdd = v(VDD)
+  wrdata lowcode{$mode}.txt iout en code0 vdd
+end
+.endc
+.end
