@@ -24,6 +24,12 @@ MOS capacitor as one ng=10 device aborted the transient
 Wake of 644 ns at ss_hot
    VPC landed above its target after sharing charge with VPCR and crept down on 1.6 uA. A 0.2 pF cap_cmim on VPCR makes VPC land below its target, where the stack pulls it up hard.
 
+Assembly
+--------
+
+Wake of 2.2 us at ss_hot with a slow conveyor
+   In the first assemblies (the series resistor alone, then an early conveyor) G rose from 0 V at about 2 V/us after EN, because the conveyor's reference nodes started from their power-down rails. A then sat near VDD, the DAC units lost their V_SD, VP was kicked by 85 mV and VPC by 0.3 V, and the output took 2.2 us to settle at ss_hot (wake bench). The conveyor that the design now carries brings G to its target within about 50 ns of EN (wake bench at ss_hot), so the DAC keeps its bias, and the wake takes 395 to 856 ns over the four corners.
+
 Mirror and OTA
 --------------
 
