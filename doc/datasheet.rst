@@ -127,7 +127,7 @@ The rows below come from the whole signoff run on the circuits of commit 8640bef
 Block figures
 -------------
 
-These come from the block benches, run on each cell alone at the four corners while it was designed (schematic, no mismatch unless stated).
+These come from the block benches, run at the four corners while the blocks were designed (schematic, no mismatch). Each bench holds its own cell with ideal stand-ins for its neighbours, and mirror_op holds the mirror and the OTA together.
 
 .. list-table::
    :header-rows: 1
