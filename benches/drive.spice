@@ -5,9 +5,7 @@
 .param s0={speed-2*floor(speed/2)} s1={floor(speed/2)}
 
 vdd VDD 0 {vdd}
-vref IREF iref_sink 0
-* the bench's reference sink runs out of compliance near VSS
-biref iref_sink 0 i = 3.2u * tanh(max(v(iref_sink), 0) / 50m)
+.include reference.spice
 
 vcode0 code0_source 0 {vdd*b0}
 rcode0 code0_source code0 1k

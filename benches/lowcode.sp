@@ -4,9 +4,7 @@
 
 .param edge=2u wake=1
 vdd VDD 0 {vdd}
-vref IREF iref_sink 0
-* the bench's reference sink runs out of compliance near VSS
-biref iref_sink 0 i = 3.2u * tanh(max(v(iref_sink), 0) / 50m)
+.include reference.spice
 
 * wake = 1: EN rises at the edge with code 1 set; wake = 0: EN high, code0 rises at the edge
 ven en_source 0 pwl(0 {vdd*(1-wake)} {edge} {vdd*(1-wake)} {edge+2n} {vdd})

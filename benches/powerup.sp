@@ -4,9 +4,7 @@
 
 .param ramp=10u
 vdd VDD 0 pwl(0 0 {ramp} {vdd})
-vref IREF iref_sink 0
-* the bench's reference sink runs out of compliance near VSS
-biref iref_sink 0 i = 3.2u * tanh(max(v(iref_sink), 0) / 50m)
+.include reference.spice
 ren VDD EN 1k
 rcode0 VDD code0 1k
 rcode1 VDD code1 1k

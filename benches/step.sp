@@ -6,9 +6,7 @@
 .param s0={speed-2*floor(speed/2)} s1={floor(speed/2)}
 
 vdd VDD 0 {vdd}
-vref IREF iref_sink 0
-* the bench's reference sink runs out of compliance near VSS
-biref iref_sink 0 i = 3.2u * tanh(max(v(iref_sink), 0) / 50m)
+.include reference.spice
 ren VDD EN 1k
 
 * Code 2 is 00010 and code 31 is 11111, so bit 1 stays high
