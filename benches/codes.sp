@@ -20,7 +20,7 @@ while code < 32
   let iout = i(vout)
   let vo = v(OUT)
   echo "$&code $&iout $&vo" >> codes.txt
-  echo "point code=$&code iout=$&iout vout=$&vo din=$&v(xdut.xcore.din) g=$&v(xdut.xcore.g)"
+  echo "point code=$&code iout=$&iout vout=$&vo din=$&v(xdut.xcore.din) g=$&v(xdut.g)"
   let code = code + 1
 end
 .endc

@@ -22,8 +22,7 @@ renb enbsrc enb 1k
 iin vdd a 3.2u
 xr a g 0 rppd w=1u l=582u m=1 b=0
 
-xmirror 0 enb a vcn g din dout cg out sink_mirror
-xota vdd 0 vbo din dout ota_out sink_ota
+xcore vdd 0 vbo enb a vcn g din dout ota_out cg out sink_core
 
 * Tian probe, OTA side first
 vprobe ota_out cg dc 0 ac 0
@@ -58,11 +57,11 @@ foreach code 1 4 31
   echo "cg_code$code = $&v(cg)"
   echo "vcn_code$code = $&v(vcn)"
 
-  let margin20 = v(din) - @n.xmirror.xm20.nsg13_hv_nmos[vdss]
+  let margin20 = v(din) - @n.xcore.xm20.nsg13_hv_nmos[vdss]
   echo "m20_vds_over_vdss_code$code = $&margin20"
   let margin21 = 10
   foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-    let each = v(dout) - @n.xmirror.xm21_{$unit}.nsg13_hv_nmos[vdss]
+    let each = v(dout) - @n.xcore.xm21_{$unit}.nsg13_hv_nmos[vdss]
     if each < margin21
       let margin21 = each
     end
@@ -70,13 +69,13 @@ foreach code 1 4 31
   echo "m21_vds_over_vdss_code$code = $&margin21"
   let margin23 = 10
   foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-    let each = v(out) - v(dout) - @n.xmirror.xm23_{$unit}.nsg13_hv_nmos[vdss]
+    let each = v(out) - v(dout) - @n.xcore.xm23_{$unit}.nsg13_hv_nmos[vdss]
     if each < margin23
       let margin23 = each
     end
   end
   echo "m23_vds_over_vdss_code$code = $&margin23"
-  let top = v(xota.tail) - @n.xota.xm2.nsg13_hv_pmos[vdss] - v(cg)
+  let top = v(xcore.tail) - @n.xcore.xm2.nsg13_hv_pmos[vdss] - v(cg)
   echo "ota_range_margin_code$code = $&top"
 
   if $code = 31

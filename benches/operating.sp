@@ -16,17 +16,17 @@ foreach code 1 4 31
   let din = v(xdut.xcore.din)
   let dout = v(xdut.xcore.dout)
   let offset_mv = (din - dout)*1e3
-  let a_minus_g_mv = (v(xdut.xcore.a) - v(xdut.xcore.g))*1e3
-  let m20 = @n.xdut.xcore.xmirror.xm20.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmirror.xm20.nsg13_hv_nmos[vdss]
-  let m21 = @n.xdut.xcore.xmirror.xm21_1.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmirror.xm21_1.nsg13_hv_nmos[vdss]
-  let m23 = @n.xdut.xcore.xmirror.xm23_1.nsg13_hv_nmos[vds] - @n.xdut.xcore.xmirror.xm23_1.nsg13_hv_nmos[vdss]
-  let ota_inp = abs(@n.xdut.xcore.xota.xm1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xota.xm1.nsg13_hv_pmos[vdss])
-  let ota_inn = abs(@n.xdut.xcore.xota.xm2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xota.xm2.nsg13_hv_pmos[vdss])
+  let a_minus_g_mv = (v(xdut.xcore.a) - v(xdut.g))*1e3
+  let m20 = @n.xdut.xcore.xcore.xm20.nsg13_hv_nmos[vds] - @n.xdut.xcore.xcore.xm20.nsg13_hv_nmos[vdss]
+  let m21 = @n.xdut.xcore.xcore.xm21_1.nsg13_hv_nmos[vds] - @n.xdut.xcore.xcore.xm21_1.nsg13_hv_nmos[vdss]
+  let m23 = @n.xdut.xcore.xcore.xm23_1.nsg13_hv_nmos[vds] - @n.xdut.xcore.xcore.xm23_1.nsg13_hv_nmos[vdss]
+  let ota_inp = abs(@n.xdut.xcore.xcore.xm1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xcore.xm1.nsg13_hv_pmos[vdss])
+  let ota_inn = abs(@n.xdut.xcore.xcore.xm2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xcore.xm2.nsg13_hv_pmos[vdss])
   echo "iout_code$code = $&iout"
   echo "din_v_code$code = $&din"
   echo "dout_v_code$code = $&dout"
   echo "din_minus_dout_mv_code$code = $&offset_mv"
-  echo "g_v_code$code = $&v(xdut.xcore.g)"
+  echo "g_v_code$code = $&v(xdut.g)"
   echo "cg_v_code$code = $&v(xdut.cg)"
   echo "vcn_v_code$code = $&v(xdut.xcore.vcn)"
   echo "a_minus_g_mv_code$code = $&a_minus_g_mv"

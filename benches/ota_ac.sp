@@ -9,7 +9,15 @@ ibias vbo 0 2u
 vinn inn 0 0.5
 vdiff inp inn dc 0 ac 1 pulse(-0.6 0.6 1u 2n 2n 2u 4u)
 
-xota vdd 0 vbo inp inn out sink_ota
+* The OTA inside the core: its inputs are DIN and DOUT, driven here, and the
+* mirror's drains sink their current into the sources
+venb enb 0 0
+vg g 0 0.5
+vcn vcn 0 1.2
+va a 0 1.0
+vcg cg 0 1.0
+vo o 0 1.0
+xcore vdd 0 vbo enb a vcn g inp inn out cg o sink_core
 cload out 0 3p
 
 .control

@@ -24,14 +24,14 @@ vout pad OUT 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vout) v(VDD) v(xdut.xcore.vp) v(xdut.xcore.vpc) v(xdut.cg) v(xdut.xcore.g)
+save i(vout) v(VDD) v(xdut.xcore.vp) v(xdut.xcore.vpc) v(xdut.cg) v(xdut.g)
 tran 2n 20u
 let iout = i(vout)
 let vdd = v(VDD)
 let vp = v(xdut.xcore.vp)
 let vpc = v(xdut.xcore.vpc)
 let cg = v(xdut.cg)
-let g = v(xdut.xcore.g)
+let g = v(xdut.g)
 wrdata powerup.txt iout vdd vp vpc cg g
 .endc
 .end

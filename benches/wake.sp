@@ -16,14 +16,14 @@ vout pad OUT 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vout) v(EN) v(VDD) v(xdut.xcore.vp) v(xdut.cg) v(xdut.xcore.g)
+save i(vout) v(EN) v(VDD) v(xdut.xcore.vp) v(xdut.cg) v(xdut.g)
 tran 1n 9u
 let iout = i(vout)
 let en = v(EN)
 let vdd = v(VDD)
 let vp = v(xdut.xcore.vp)
 let cg = v(xdut.cg)
-let g = v(xdut.xcore.g)
+let g = v(xdut.g)
 wrdata wake.txt iout en vdd vp cg g
 .endc
 .end

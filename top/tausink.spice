@@ -1,21 +1,20 @@
 * Tausink top assembly
 
-* The OTA output (CGO) and the cascode gate (CG) are separate ports so that
-* the loop bench can break the drain-regulation loop there. tausink joins them.
-.subckt tausink_core VDD VSS IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT CGO CG
+* The OTA output (CGO) and the cascode gate (CG) are separate ports, and so are
+* the conveyor side of the gate (G) and the mirror gates (GM), so that the loop
+* bench can break the drain loop and the gate loop. tausink joins each pair.
+.subckt tausink_core VDD VSS IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT CGO CG G GM
 xbias VDD VSS IREF EN ENB VP VPC VCN VBO sink_bias
 xdac VDD VSS VP VPC ENB code0 code1 code2 code3 code4 A sink_dac
 xccii VDD VSS VBO ENB A G speed0 speed1 sink_ccii
-xota VDD VSS VBO DIN DOUT CGO sink_ota
-xmirror VSS ENB A VCN G DIN DOUT CG OUT sink_mirror
+xcore VDD VSS VBO ENB A VCN GM DIN DOUT CGO CG OUT sink_core
 
 * Wire loads between blocks, 0.1 fF per um of estimated route
 xwire_a A VSS cparasitic C=30f
 xwire_g G VSS cparasitic C=20f
+xwire_gm GM VSS cparasitic C=10f
 xwire_cg CG VSS cparasitic C=15f
 xwire_cgo CGO VSS cparasitic C=5f
-xwire_din DIN VSS cparasitic C=10f
-xwire_dout DOUT VSS cparasitic C=10f
 xwire_vp VP VSS cparasitic C=30f
 xwire_vpc VPC VSS cparasitic C=30f
 xwire_vcn VCN VSS cparasitic C=15f
@@ -24,5 +23,5 @@ xwire_enb ENB VSS cparasitic C=40f
 .ends tausink_core
 
 .subckt tausink VDD VSS IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT
-xcore VDD VSS IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT CG CG tausink_core
+xcore VDD VSS IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT CG CG G G tausink_core
 .ends tausink
