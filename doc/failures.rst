@@ -42,6 +42,18 @@ OTA gain collapsing before the output-range margin reaches zero
 Output change of 0.13 % from 1.0 to 3.0 V
    First taken for a lack of loop gain, but DIN - DOUT stays under 0.2 mV. Summing the device currents showed about 2.6 uA of impact-ionisation current from drain to bulk in M23 at 2.5 V of V_DS. Neither a longer nor a wider M23 reduced it in a device sweep. It stays within the 0.2 % of the specification, and a second cascode would change the architecture.
 
+Core layout
+-----------
+
+Thick-oxide ring too narrow on one side (TGO.f)
+   The kit's ``sg13g2::hvnwell_draw`` drew the top side of the NWell ring's ThickGateOx 0.84 um wide, under the 0.86 um minimum, while the other three sides were 0.86 um. The ring is now built from 0.3 um hvnsc taps, which gives a thick-oxide strip of about 0.98 um.
+
+Gate vias silently missing
+   ``sg13g2::via1_draw`` printed "Via1 width must be at least 0.2um" for 0.2 um boxes, painted nothing and let the script go on, so the gate contacts would have been missing from the GDS with no error. The layout script draws its gate vias with a small procedure of its own.
+
+Magic exits 0 when its script stops
+   A Tcl error ends the script, but Magic still returns 0, and an old GDS could stand in for a new one. The make rule removes the GDS first and fails when no new one is written.
+
 Benches
 -------
 

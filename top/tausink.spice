@@ -12,9 +12,6 @@ xcore VDD VSS VBO ENB A VCN GM DIN DOUT CGO CG OUT sink_core
 * Wire loads between blocks, 0.1 fF per um of estimated route
 xwire_a A VSS cparasitic C=30f
 xwire_g G VSS cparasitic C=20f
-xwire_gm GM VSS cparasitic C=10f
-xwire_cg CG VSS cparasitic C=15f
-xwire_cgo CGO VSS cparasitic C=5f
 xwire_vp VP VSS cparasitic C=30f
 xwire_vpc VPC VSS cparasitic C=30f
 xwire_vcn VCN VSS cparasitic C=15f
