@@ -8,9 +8,10 @@
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
 vdd3 vdd3 0 {vdd}
-x1 vdd1 0 vbo enb a g1 s0 s1 sink_ccii
+x1 vdd1 0 vbo enb a1 g1 s0 s1 sink_ccii
 x2 vdd2 0 vbo enb a g2 z0 z1 sink_ccii
 x3 vdd3 0 vdd3 vdd3 a g3 z0 z1 sink_ccii
+va1 a a1 0
 vg1 g1 g 0
 vg2 g2 g 0
 vg3 g3 g 0
@@ -35,10 +36,11 @@ rz1 z1 0 1k
 
 .control
 set num_threads=1
-save a i(vg1) i(vg2) i(vg3) i(vdd1)
+save a i(vg1) i(vg2) i(vg3) i(va1) i(vdd1)
 
 * sweeps at four gate voltages, A limited to 0.3 to 2.2 V. Each side is swept
 * outward from A = G, where the operating point is easy to find.
+set ioffmax = 0
 foreach gv 0.65 1.0 1.3 1.55
   alter vg dc = $gv
   let lo = $gv - 1.0
@@ -64,16 +66,17 @@ foreach gv 0.65 1.0 1.3 1.55
 
 * pull-up side: conveyor current at V_w + 0.3 V and the window edge at 1 uA
   dc va $gv $&hi 0.002
-  let va = v(a)
+  let av = v(a)
   let iout = i(vg1) - i(vg2)
-  let dv = va - $gv
+  let dv = av - $gv
   let aup = $gv + 0.6
-  let mup = abs(va - aup) lt 0.0011
+  let mup = abs(av - aup) lt 0.0011
   let iup_{$tag}_ua = 1e6 * mean(iout * mup) / mean(mup)
-  let win_hi_{$tag}_v = vecmin(va + 10 * (iout le 1e-6)) - $gv
+  let win_hi_{$tag}_v = vecmin(av + 10 * (iout le 1e-6)) - $gv
   print iup_{$tag}_ua win_hi_{$tag}_v
 
-* speed 00 against power-down, and R from the slope near A = G
+* speed 00 against power-down, and R from the slope near A = G. With mismatch,
+* x2 and x3 draw their own R, and ioff then shows the R mismatch instead.
   let ioffu = vecmax(abs(i(vg2) - i(vg3)))
   set ioffu = $&ioffu
   let near = dv lt 0.1
@@ -82,32 +85,39 @@ foreach gv 0.65 1.0 1.3 1.55
 
 * pull-down side, A held at 0.3 V or more
   dc va $gv $&lo -0.002
-  let va = v(a)
+  let av = v(a)
   let iout = i(vg1) - i(vg2)
-  let dv = va - $gv
+  let dv = av - $gv
   let adn = $gv - 0.6
   if adn < 0.3
     let adn = 0.3
   end
-  let mdn = abs(va - adn) lt 0.0011
+  let mdn = abs(av - adn) lt 0.0011
   let idn_{$tag}_ua = 1e6 * mean(iout * mdn) / mean(mdn)
   let dvdn_{$tag}_v = adn - $gv
-  let win_lo_{$tag}_v = vecmax(va - 10 * (iout ge -1e-6)) - $gv
+  let win_lo_{$tag}_v = vecmax(av - 10 * (iout ge -1e-6)) - $gv
+  let ioffu = $ioffu
   let ioffd = vecmax(abs(i(vg2) - i(vg3)))
-  let ioff_{$tag}_na = 1e9 * ioffd
-  if $ioffu > ioffd
-    let ioff_{$tag}_na = 1e9 * $ioffu
-  end
+  let ioff_{$tag}_na = 1e9 * (ioffd + (ioffu - ioffd) * (ioffu gt ioffd))
   print idn_{$tag}_ua dvdn_{$tag}_v win_lo_{$tag}_v ioff_{$tag}_na
+  let prev = $ioffmax
+  let ioffmax = prev + (ioff_{$tag}_na - prev) * (ioff_{$tag}_na gt prev)
+  set ioffmax = $&ioffmax
   destroy all
 end
+let ioff_max_na = $ioffmax
+print ioff_max_na
 
-* rest currents from a transient with A = G, averaged over the second microsecond
+* rest currents from a transient with A = G, averaged over the second microsecond.
+* ia_rest is what the cell takes out of A, which the DAC then misses in M20.
+set irestmax = 0
+set iamax = 0
+set iddmax = 0
 foreach gv 0.65 1.0 1.3 1.55
   alter vg dc = $gv
   alter va dc = $gv
   tran 10n 2u
-  linearize i(vg1) i(vdd1)
+  linearize i(vg1) i(va1) i(vdd1)
   let late = time ge 1e-6
   if $gv < 1
     set tag = g065
@@ -123,18 +133,31 @@ foreach gv 0.65 1.0 1.3 1.55
   end
   let irest_{$tag}_na = 1e9 * mean(i(vg1) * late) / mean(late)
   let idd_rest_{$tag}_ua = -1e6 * mean(i(vdd1) * late) / mean(late)
-  print irest_{$tag}_na idd_rest_{$tag}_ua
+  let ia_rest_{$tag}_na = 1e9 * mean(i(va1) * late) / mean(late)
+  print irest_{$tag}_na ia_rest_{$tag}_na idd_rest_{$tag}_ua
+  let prev = $irestmax
+  let irestmax = prev + (abs(irest_{$tag}_na) - prev) * (abs(irest_{$tag}_na) gt prev)
+  set irestmax = $&irestmax
+  let prev = $iamax
+  let iamax = prev + (abs(ia_rest_{$tag}_na) - prev) * (abs(ia_rest_{$tag}_na) gt prev)
+  set iamax = $&iamax
+  let prev = $iddmax
+  let iddmax = prev + (idd_rest_{$tag}_ua - prev) * (idd_rest_{$tag}_ua gt prev)
+  set iddmax = $&iddmax
   destroy all
 end
+let irest_na = $irestmax
+let ia_rest_na = $iamax
+let idd_rest_ua = $iddmax
+print irest_na ia_rest_na idd_rest_ua
 
-* power-down: ENB high, VBO pulled to VDD, A = G = 0.65 V. The biases float there
-* and the operating point does not converge, so the run starts from zero (uic).
+* power-down: ENB high, VBO pulled to VDD, A = G = 0.65 V
 alter ve dc = $&vddc
 alter ibo dc = 0
 alter rbo r = 1k
 alter vg dc = 0.65
 alter va dc = 0.65
-tran 10n 2u uic
+tran 10n 2u
 linearize i(vg1) i(vdd1)
 let late = time ge 1e-6
 let ipd_g_na = 1e9 * mean(i(vg1) * late) / mean(late)

@@ -102,10 +102,16 @@ let irest_na = 1e9 * mean(i(vcg) * rest) / mean(rest)
 let idd_rest_ua = -1e6 * mean(i(vdd1) * rest) / mean(rest)
 print irest_na idd_rest_ua
 
-* rising edge: pull-up fires as A rises past G + 0.3 V
+* window edges of the cell: 0.3 V for the pull-up, 0.2 V for the pull-down
+let vw_up = 0.3
+let vw_dn = 0.2
+
+* rising edge: pull-up fires as A rises past G + vw_up. The release delay runs
+* from A coming back inside the window to the output falling under 10 % of its
+* peak, so it is negative when the output has tapered off before A is back.
 let w = (t gt 1e-6) and (t lt 3e-6)
 let ipk_up_ua = 1e6 * vecmax(iout * w)
-let beyond = w * (vag gt 0.3)
+let beyond = w * (vag gt vw_up)
 let on = w * (iout gt 0.1e-6 * ipk_up_ua)
 let fire_up_ns = 1e9 * (vecmin(t + 1 - on) - vecmin(t + 1 - beyond))
 let release_up_ns = 1e9 * (vecmax(t * on) - vecmax(t * beyond))
@@ -119,10 +125,10 @@ let fires_up_rise = mean(up[1,n-1] * (1 - up[0,n-2])) * (n - 1)
 let fires_dn_rise = mean(dn[1,n-1] * (1 - dn[0,n-2])) * (n - 1)
 print ipk_up_ua fire_up_ns release_up_ns settle_up_ns fires_up_rise fires_dn_rise
 
-* falling edge: pull-down fires as A falls past G - 0.3 V
+* falling edge: pull-down fires as A falls past G - vw_dn
 let w = (t gt 3e-6) and (t lt 5e-6)
 let ipk_dn_ua = 1e6 * vecmin(iout * w)
-let beyond = w * (vag lt -0.3)
+let beyond = w * (vag lt -vw_dn)
 let on = w * (iout lt 0.1e-6 * ipk_dn_ua)
 let fire_dn_ns = 1e9 * (vecmin(t + 1 - on) - vecmin(t + 1 - beyond))
 let release_dn_ns = 1e9 * (vecmax(t * on) - vecmax(t * beyond))
