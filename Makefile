@@ -5,7 +5,9 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := sink_bias sink_dac sink_ccii sink_ota sink_mirror
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+CELLS := sink_bias sink_dac sink_ccii sink_core
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 CONFIG := signoff/tausink.toml
@@ -13,11 +15,25 @@ BENCH ?= codes
 BLOCK_BENCHES := operating bias_op bias_ramp dac_op ccii_dc ccii_tran ota_ac mirror_op
 CORNER ?= tt
 
-.PHONY: all schematics netlists sim blocks test check signoff pending clean
+# make crossings runs these at the corners of benches/crossings.toml
+CROSSING_BENCHES := $(BLOCK_BENCHES) codes copy rout loop sleep wake supply step powerup
+
+.PHONY: all schematics netlists layout layout-rules sim blocks test check signoff pending clean crossings step-loaded device-range
 
 all: netlists
 
 netlists: $(NETLISTS)
+
+# the drawn core: Magic runs its script in build/layout, KLayout plots it
+layout: build/layout/sink_core.gds
+
+# Magic exits 0 even when the script stops, so an old GDS is removed first
+build/layout/sink_core.gds: layout/sink_core.tcl doc/plots/sink_core_layout.py
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sink_core.tcl > magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) doc/plots/sink_core_layout.py $@
 
 # the schematics are typed out by scripts, which are committed beside them
 schematics:
@@ -39,6 +55,19 @@ sim: netlists
 blocks: netlists
 	for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
+# Outside CI. A failed simulation is recorded, and makes the target fail after the record is written.
+# Both targets run the schematics, because the block benches probe devices by their schematic names
+# and the layout loads stand in for an extraction.
+crossings: netlists
+	python3 benches/crossings.py run --name 'make crossings' --config benches/crossings.toml \
+	  --out build/crossings --jobs 4 --schematic $(CROSSING_BENCHES); status=$$?; \
+	python3 benches/crossings.py record || exit 1; exit $$status
+
+step-loaded: netlists
+	python3 benches/crossings.py run --name 'make step-loaded' --config $(CONFIG) \
+	  --out build/step_loaded --jobs 2 --corners tt,ss_hot --schematic step step_loaded; status=$$?; \
+	python3 benches/crossings.py record || exit 1; exit $$status
+
 signoff: netlists
 	signoff run $(CONFIG)
 
@@ -49,9 +78,20 @@ pending:
 test:
 	python3 -m pytest -q tests
 
-# the pending list is printed whatever the verdict
-check: netlists test
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+# every hv MOS device within the model's range, or listed in signoff/pending
+device-range: netlists
+	python3 checks/device_range.py
+
+# our own LU.b and wide-line spacing measurement on the built core
+layout-rules: layout
+	python3 checks/layout_rules.py build/layout/sink_core.gds
+
+# every configuration in signoff/ is run whole, and the pending list is printed whatever the verdict
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: netlists layout test device-range layout-rules
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

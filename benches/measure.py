@@ -148,6 +148,39 @@ def firings(t, current, start, stop, threshold=FIRE_THRESHOLD):
     return count
 
 
+def releases(t, current, start, stop, threshold=FIRE_THRESHOLD):
+    """Times at which the current falls back through the threshold between start and stop."""
+    times, previous = [], None
+    for k in range(len(t)):
+        if t[k] < start or t[k] > stop:
+            continue
+        if previous is not None and current[previous] >= threshold > current[k]:
+            share = (threshold - current[previous]) / (current[k] - current[previous])
+            times.append(t[previous] + share * (t[k] - t[previous]))
+        previous = k
+    if previous is not None and current[previous] >= threshold:
+        raise MeasureError(f"the conveyor is still firing at {t[previous]:g}")
+    return times
+
+
+def value_at(t, y, when):
+    for k in range(1, len(t)):
+        if t[k - 1] <= when <= t[k]:
+            if t[k] == t[k - 1]:
+                return y[k]
+            return y[k - 1] + (y[k] - y[k - 1]) * (when - t[k - 1]) / (t[k] - t[k - 1])
+    raise MeasureError(f"{when:g} is outside the run")
+
+
+def release_gap(t, current, a, g, start, stop):
+    """A - G at the conveyor release of largest |A - G| between start and stop, and its time."""
+    found = releases(t, current, start, stop)
+    if not found:
+        raise MeasureError(f"no conveyor release between {start:g} and {stop:g}")
+    gaps = [(value_at(t, a, when) - value_at(t, g, when), when) for when in found]
+    return max(gaps, key=lambda gap: abs(gap[0]))
+
+
 # Bench figures
 
 def code_errors(codes, currents, first=1):
@@ -286,6 +319,13 @@ def bench_step(folder, rise_at, fall_at, stop):
     figures["ccii_fires_fall_down"] = firings(t, down, fall_edge, stop)
     figures["ccii_fires_fall_up"] = firings(t, up, fall_edge, stop)
     figures["ccii_opposite_fires"] = figures["ccii_fires_rise_down"] + figures["ccii_fires_fall_up"]
+
+    # A - G where the firing side lets go
+    a, g = column(fast, "a"), column(fast, "g")
+    for name, side, start, end in (("rise", up, rise_edge, fall_edge), ("fall", down, fall_edge, stop)):
+        gap, when = release_gap(t, side, a, g, start, end)
+        figures[f"a_minus_g_release_{name}_mv"] = gap * 1e3
+        figures[f"release_{name}_ns"] = (when - start) * 1e9
     return figures
 
 
@@ -351,19 +391,39 @@ def bench_lowcode(folder, edge, stop):
     return figures
 
 
-def bench_loop(folder):
+def probe_margins(folder, prefix, cases, figure_prefix=""):
+    """Phase margin of each Tian-probe case, and the worst of them."""
     worst = None
     figures = {}
-    for case in ("code1_out1.0", "code1_out3.0", "code31_out1.0", "code31_out3.0"):
-        frequency, first = read_complex_table(os.path.join(folder, f"loop_{case}_v.txt"))
-        _, second = read_complex_table(os.path.join(folder, f"loop_{case}_i.txt"))
+    for case in cases:
+        frequency, first = read_complex_table(os.path.join(folder, f"{prefix}_{case}_v.txt"))
+        _, second = read_complex_table(os.path.join(folder, f"{prefix}_{case}_i.txt"))
         gain = tian_loop_gain(column(first, "vx"), column(first, "ix"), column(second, "vx"), column(second, "ix"))
         margin, crossover = phase_margin([f.real for f in frequency], gain)
-        tag = case.replace(".", "v")
+        tag = figure_prefix + case.replace(".", "v")
         figures[f"pm_{tag}_deg"] = margin
         figures[f"ugf_{tag}_mhz"] = crossover / 1e6
         figures[f"dc_gain_{tag}_db"] = 20 * math.log10(abs(gain[0]))
         worst = margin if worst is None else min(worst, margin)
+    return worst, figures
+
+
+DRAIN_CASES = [f"code{code}_out{level}" for code in (1, 31) for level in ("1.0", "3.0")]
+
+
+def bench_loop(folder):
+    gate_cases = [f"code{code}_out{level}" for code in (1, 4, 31) for level in ("1.0", "3.0")]
+    drain_worst, figures = probe_margins(folder, "loop", DRAIN_CASES)
+    gate_worst, gate_figures = probe_margins(folder, "gate", gate_cases, figure_prefix="gate_")
+    figures.update(gate_figures)
+    figures["phase_margin_deg"] = drain_worst
+    figures["gate_phase_margin_deg"] = gate_worst
+    return figures
+
+
+def bench_core_loop(folder):
+    """Drain-loop phase margin of the core alone, at codes 1 and 31 and OUT at 1.0 and 3.0 V."""
+    worst, figures = probe_margins(folder, "core_loop", DRAIN_CASES)
     figures["phase_margin_deg"] = worst
     return figures
 
@@ -377,6 +437,7 @@ BENCHES = {
     "supply": lambda folder: bench_average(folder, "supply", start=4e-6, stop=6e-6),
     "wake": lambda folder: bench_wake(folder, wake_at=5e-6, stop=9e-6),
     "loop": lambda folder: bench_loop(folder),
+    "core_loop": lambda folder: bench_core_loop(folder),
     "powerup": lambda folder: bench_powerup(folder, ramp_end=10e-6, stop=20e-6),
     "lowcode": lambda folder: bench_lowcode(folder, edge=2e-6, stop=8e-6),
 }

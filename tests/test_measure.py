@@ -129,7 +129,10 @@ def step_waveform(tau_rise, tau_fall, tau_slow, overshoot=0.0):
             value = low + (high - low) * math.exp(-(x - fall_at - 1e-9) / tau_fall)
         current.append(value)
         code.append(3.3 if rise_at + 1e-9 <= x < fall_at + 1e-9 else 0.0)
-    fast = [(x, i, c, 3.3, 0.5, 1.0, 1.0, 0.0, 0.0) for x, i, c in zip(t, current, code)]
+    # one firing of the edge's own conveyor side, 20 ns long
+    up = [300e-6 if rise_at < x < rise_at + 20e-9 else 0.0 for x in t]
+    down = [300e-6 if fall_at < x < fall_at + 20e-9 else 0.0 for x in t]
+    fast = [(x, i, c, 3.3, 0.5, 1.0, 1.0, u, d) for x, i, c, u, d in zip(t, current, code, up, down)]
     slow_current = [low if x < rise_at + 1e-9 else high + (low - high) * math.exp(-(x - rise_at - 1e-9) / tau_slow)
                     for x in t if x <= fall_at]
     slow = [(x, i, c, 3.3, 0.5, 1.0, 1.0, 0.0, 0.0) for x, i, c in zip(t, slow_current, code)]
@@ -203,6 +206,76 @@ def test_step_counts_an_opposite_firing(tmp_path):
     assert figures["ccii_fires_fall_down"] == 1
     assert figures["ccii_opposite_fires"] == 1
     assert figures["iccii_up_peak_ua"] == pytest.approx(300)
+
+
+# A - G at the conveyor release
+
+def pulse(x, start, top_end, end, peak=300e-6):
+    """Trapezoid: 2 ns up, flat to top_end, then straight down to zero at end."""
+    if x <= start or x >= end:
+        return 0.0
+    if x < start + 2e-9:
+        return peak * (x - start) / 2e-9
+    if x <= top_end:
+        return peak
+    return peak * (end - x) / (end - top_end)
+
+
+def with_release(fast, up, down, gap):
+    """Rows with G at 1 V, A at 1 V + gap(t) and the conveyor currents up(t) and down(t)."""
+    return [row[:5] + (1.0, 1.0 + gap(row[0]), up(row[0]), down(row[0])) for row in fast]
+
+
+def test_step_reads_a_minus_g_where_each_side_releases(tmp_path):
+    fast, slow = step_waveform(40e-9, 40e-9, 200e-9)
+    # releases at 0.559 us (A - G = +205 mV) and 2.03933 us (A - G = -242.67 mV)
+    fast = with_release(fast, lambda x: pulse(x, 0.5e-6, 0.53e-6, 0.56e-6),
+                        lambda x: pulse(x, 2.0e-6, 2.02e-6, 2.04e-6),
+                        lambda x: 0.5 - 5e6 * (x - 0.5e-6) if x < 2e-6 else -(0.4 - 4e6 * (x - 2e-6)))
+    figures = run_step(tmp_path, fast, slow)
+    assert figures["a_minus_g_release_rise_mv"] == pytest.approx(205, abs=0.5)
+    assert figures["a_minus_g_release_fall_mv"] == pytest.approx(-242.67, abs=0.5)
+    assert figures["release_rise_ns"] == pytest.approx(58.5, abs=1)
+    assert figures["release_fall_ns"] == pytest.approx(38.8, abs=1)
+
+
+@pytest.mark.parametrize("first, second, picked", [(0.1, 0.3, 300), (0.3, 0.1, 300), (0.1, -0.25, -250),
+                                                   (-0.25, 0.1, -250)])
+def test_step_release_takes_the_largest_gap_in_either_order(tmp_path, first, second, picked):
+    fast, slow = step_waveform(40e-9, 40e-9, 200e-9)
+    fast = with_release(fast, lambda x: pulse(x, 0.5e-6, 0.51e-6, 0.52e-6) + pulse(x, 0.8e-6, 0.81e-6, 0.82e-6),
+                        lambda x: pulse(x, 2.0e-6, 2.02e-6, 2.04e-6),
+                        lambda x: first if x < 0.7e-6 else second if x < 2e-6 else -0.2)
+    figures = run_step(tmp_path, fast, slow)
+    assert figures["a_minus_g_release_rise_mv"] == pytest.approx(picked)
+    assert figures["a_minus_g_release_fall_mv"] == pytest.approx(-200)
+
+
+def test_step_release_fails_without_a_release(tmp_path):
+    fast, slow = step_waveform(40e-9, 40e-9, 200e-9)
+    stuck = with_release(fast, lambda x: 300e-6 if x > 0.5e-6 else 0.0, lambda x: 0.0, lambda x: 0.1)
+    with pytest.raises(measure.MeasureError):
+        run_step(tmp_path, stuck, slow)
+    silent = with_release(fast, lambda x: pulse(x, 0.5e-6, 0.51e-6, 0.52e-6), lambda x: 0.0, lambda x: 0.1)
+    with pytest.raises(measure.MeasureError):
+        run_step(tmp_path, silent, slow)
+
+
+def test_step_release_needs_a_readable_a(tmp_path):
+    fast, slow = step_waveform(40e-9, 40e-9, 200e-9)
+    names = ["time", "iout", "code4", "vdd", "din", "g", "iccii_up", "iccii_down"]
+    write_table(tmp_path / "step11.txt", names, [row[:6] + row[7:] for row in fast])
+    write_table(tmp_path / "step00.txt", names, [row[:6] + row[7:] for row in slow])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_step(str(tmp_path), rise_at=0.5e-6, fall_at=2.0e-6, stop=3.5e-6)
+    run_step(tmp_path, fast, slow)
+    text = (tmp_path / "step11.txt").read_text().splitlines()
+    fields = text[600].split()
+    fields[6] = "garbled"
+    text[600] = " ".join(fields)
+    (tmp_path / "step11.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_step(str(tmp_path), rise_at=0.5e-6, fall_at=2.0e-6, stop=3.5e-6)
 
 
 # Supply averages
@@ -287,3 +360,92 @@ def test_complex_table_needs_pairs(tmp_path):
     scale, columns = measure.read_complex_table(str(tmp_path / "ac.txt"))
     assert scale == [1, 2]
     assert columns["ix"] == [3 + 4j, 7 + 8j]
+
+
+# Loop bench: drain loop and gate loop from the same run
+
+def write_probe_pair(folder, prefix, case, frequency, loop):
+    # ideal driver, unloaded input, as in the Tian test above
+    v1 = [1 / (1 + g) for g in loop]
+    first = [(f, v.real, v.imag, 0.0, 0.0) for f, v in zip(frequency, v1)]
+    second = [(f, 0.0, 0.0, 1.0, 0.0) for f in frequency]
+    write_table(os.path.join(folder, f"{prefix}_{case}_v.txt"), ["frequency", "vx", "vx", "ix", "ix"], first)
+    write_table(os.path.join(folder, f"{prefix}_{case}_i.txt"), ["frequency", "vx", "vx", "ix", "ix"], second)
+
+
+def write_loop_bench(folder, drain_second, gate_second):
+    frequency = [10 ** (k / 20) for k in range(40, 200)]
+    for case, second in drain_second.items():
+        write_probe_pair(folder, "loop", case, frequency, two_pole(frequency, 1000, 1e3, second))
+    for case, second in gate_second.items():
+        write_probe_pair(folder, "gate", case, frequency, two_pole(frequency, 300, 1e4, second))
+
+
+DRAIN_CASES = ["code1_out1.0", "code1_out3.0", "code31_out1.0", "code31_out3.0"]
+GATE_CASES = [f"code{code}_out{level}" for code in (1, 4, 31) for level in ("1.0", "3.0")]
+
+
+@pytest.mark.parametrize("weak", [0, -1])
+def test_loop_bench_keeps_the_two_loops_apart(tmp_path, weak):
+    # one weak case in each loop, first or last, with a margin the other loop never has
+    drain = {case: 50e6 for case in DRAIN_CASES}
+    drain[DRAIN_CASES[weak]] = 0.5e6
+    gate = {case: 100e6 for case in GATE_CASES}
+    gate[GATE_CASES[weak]] = 20e6
+    write_loop_bench(str(tmp_path), drain, gate)
+    figures = measure.bench_loop(str(tmp_path))
+    assert figures["phase_margin_deg"] == pytest.approx(analytic_margin(1000, 1e3, 0.5e6), abs=0.5)
+    assert figures["gate_phase_margin_deg"] == pytest.approx(analytic_margin(300, 1e4, 20e6), abs=0.5)
+    assert figures["phase_margin_deg"] < 50 < figures["gate_phase_margin_deg"] < 85
+
+
+def test_loop_bench_needs_every_gate_case(tmp_path):
+    write_loop_bench(str(tmp_path), {case: 50e6 for case in DRAIN_CASES},
+                     {case: 100e6 for case in GATE_CASES[:-1]})
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(str(tmp_path))
+
+
+# Core loop bench: the drawn core alone
+
+CORE_CASES = [f"code{code}_out{level}" for code in (1, 31) for level in ("1.0", "3.0")]
+
+
+def write_core_loop(folder, second_poles):
+    # ideal driver and unloaded probe node: v = 1/(1+T) in the voltage run, i = 1 in the current run
+    frequency = [10 ** (k / 20) for k in range(40, 200)]
+    for case, second in second_poles.items():
+        loop = two_pole(frequency, 1000, 1e3, second)
+        voltage = [(f, (1 / (1 + g)).real, (1 / (1 + g)).imag, 0.0, 0.0) for f, g in zip(frequency, loop)]
+        current = [(f, 0.0, 0.0, 1.0, 0.0) for f in frequency]
+        names = ["frequency", "vx", "vx", "ix", "ix"]
+        write_table(os.path.join(folder, f"core_loop_{case}_v.txt"), names, voltage)
+        write_table(os.path.join(folder, f"core_loop_{case}_i.txt"), names, current)
+
+
+@pytest.mark.parametrize("weak", [0, 1, 2, 3])
+def test_core_loop_takes_the_worst_case(tmp_path, weak):
+    poles = {case: 50e6 for case in CORE_CASES}
+    poles[CORE_CASES[weak]] = 2e6
+    write_core_loop(str(tmp_path), poles)
+    figures = measure.bench_core_loop(str(tmp_path))
+    weakest = analytic_margin(1000, 1e3, 2e6)
+    # a second pole at half the frequency would read about 52 degrees
+    assert figures["phase_margin_deg"] == pytest.approx(weakest, abs=0.5)
+    assert 60 < weakest < 75
+    tag = CORE_CASES[weak].replace(".", "v")
+    assert figures[f"pm_{tag}_deg"] == pytest.approx(weakest, abs=0.5)
+    assert figures[f"dc_gain_{tag}_db"] == pytest.approx(60, abs=0.1)
+    others = [figures[f"pm_{case.replace('.', 'v')}_deg"] for case in CORE_CASES if case != CORE_CASES[weak]]
+    assert min(others) > 85
+
+
+def test_core_loop_fails_on_a_missing_or_garbled_case(tmp_path):
+    write_core_loop(str(tmp_path), {case: 50e6 for case in CORE_CASES})
+    (tmp_path / "core_loop_code31_out3.0_i.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_core_loop(str(tmp_path))
+    write_core_loop(str(tmp_path), {case: 50e6 for case in CORE_CASES})
+    (tmp_path / "core_loop_code1_out1.0_v.txt").write_text("frequency vx vx ix ix\n100 nan 0 0 0\n200 1 0 0 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_core_loop(str(tmp_path))
