@@ -1,7 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit was drawn, by readers who had no part in it. Each finding below is a failing case worked by hand from the plan, with the fix that the design now carries and the bench that shows the fault absent. Cases 15 to 17 come from the second reading. The last column says what was run for the case, on the schematic. Figures from the row benches come from the signoff run named in the README, and the block benches (bias_op, bias_ramp, dac_op, ccii_dc, ccii_tran, ota_ac, mirror_op) were run at the four corners while the blocks were designed. Nothing in this table was run on an extracted layout, because the core is not drawn yet.
+The plan was reviewed twice before any circuit was drawn, by readers who had no part in it. Each finding below is a failing case worked by hand from the plan, with the fix that the design now carries and the bench that shows the fault absent. Cases 15 to 17 come from the second reading. Cases FC1 to FC6 come from a reading of the first circuit, its waveforms and its runs at nine crossings.
+
+The last column says what was run for the case. Figures from the row benches come from the signoff run named in the README (commit fefe8f3), where the drawn core (mirror, cascodes and OTA) is simulated from its extracted layout and the bias cell, the DAC and the conveyor from their schematics. The block benches (bias_op, bias_ramp, dac_op, ccii_dc, ccii_tran, ota_ac, mirror_op, operating) run on schematics only, because they probe devices by their schematic names. The crossing figures come from ``make crossings`` (doc/crossings.rst), on schematics.
+
+The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the reviewed plan (FC1). The cases that rest on R (2, 9 and 12) were run again with the new value, but the change has not had a second reading of its own.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +24,8 @@ The plan was reviewed twice before any circuit was drawn, by readers who had no 
    * - 2
      - With R = 30 kOhm the plain diode (speed 00) covers most of the rising step in 100 ns, so the boost ratio is 1.05 to 1.6 against a minimum of 2.
      - serious
-     - R of about 150 kOhm with C_F across it, and the boost measured as the ratio of the times to half the rising step.
-     - step bench at the four corners (ccii_boost 4.6 to 9.9), ccii_tran
+     - R weak enough that speed 00 stays slow, and the boost measured as the ratio of the times to half the rising step. R is 50 kOhm since FC1, with C_F across it.
+     - step bench at the four corners (ccii_boost 3.23 to 4.51), make crossings (3.28 at the lowest, ff with worst-case passives at 3.6 V and 125 C)
    * - 3
      - Source-follower output devices stop short of the gate voltage at both ends of G's range.
      - serious
@@ -36,7 +40,7 @@ The plan was reviewed twice before any circuit was drawn, by readers who had no 
      - The OTA output cannot reach CG at the slow corners with M23 at an inversion coefficient near 11.
      - serious
      - M23 at an inversion coefficient of 2 to 4 (1.6 mm at L = 0.5 um), a 20 uA OTA tail, 100 mV of output margin.
-     - rout and loop benches at their corners (0.10 % at most, 67 degrees at least), mirror_op at the four corners, operating bench at tt, ss_hot and ff_hot. The sf crossing was run by hand only, and ss_cold's operating point waits for the crossings target
+     - rout and loop benches at their corners (0.101 % at most, 62.1 degrees at least), mirror_op at the four corners, operating bench in make crossings (OTA output-side margin 123.5 mV at sf and -40 C, 128 mV at sf and 125 C)
    * - 6
      - Copy error mean plus 3 sigma of 2.7 to 3.0 % with a single-unit reference and an I x R cascode bias.
      - serious
@@ -55,8 +59,8 @@ The plan was reviewed twice before any circuit was drawn, by readers who had no 
    * - 9
      - Codes 1 and 2 never fire the CCII with R = 30 kOhm.
      - minor
-     - R = 150 kOhm, so R x 3.2 uA exceeds V_w.
-     - lowcode bench at tt and ss_cold: the conveyor fires at code 1, but the output then creeps to its final value, 4.4 to 4.7 us to 1 % on wake and 1.6 us for a step from code 0. Listed as pending
+     - R = 150 kOhm in the first circuit, so R x 3.2 uA exceeded V_w. At 50 kOhm (FC1) it no longer does.
+     - With R at 50 kOhm (FC1), R x 3.2 uA is 0.16 V and a step to code 1 no longer fires the conveyor. lowcode at the four corners: EN to 1 % of 64 uA in 1.9 to 2.9 us, code 0 to 1 in 0.89 to 1.25 us. The slow node is not found yet (listed as pending)
    * - 10
      - The sleep bench subtracted a nominal reference current.
      - minor
@@ -70,18 +74,18 @@ The plan was reviewed twice before any circuit was drawn, by readers who had no 
    * - 12
      - The code-2 time constant is 155 to 161 ns when hot, not 100 ns.
      - minor
-     - R = 150 kOhm brings the hand-over error to 2 uA.
-     - step bench at ss_hot and ff_hot (280 and 253 ns)
+     - R = 150 kOhm brought the hand-over error to 2 uA. At 50 kOhm (FC1) the window's linear tail is faster, and the step settles well inside its row.
+     - step bench at the four corners (117.8 ns at the slowest, ss_cold) with R at 50 kOhm
    * - 13
      - CCII rest leakage through R costs -0.9 % at code 1.
      - minor
      - The dead-zone stage holds the output gates at their rails.
-     - ccii_dc (rest current), operating bench at ff_hot (A - G of -0.11 mV at codes 1 and 4, under 1 nA in R)
+     - ccii_dc (rest current under 1 nA), operating bench at ff_hot (A - G of -0.04 mV at codes 1 and 4, under 1 nA in R)
    * - 14
      - The falling edge drags DIN down and the output undershoots code 2.
      - minor
      - A fast common-source pull-down and a 20 uA OTA tail.
-     - step bench at the four corners (lowest DIN 0.34 to 0.49 V, undershoot 0.8 to 2.2 % of the step)
+     - step bench at the four corners (lowest DIN 0.41 to 0.63 V, undershoot under 0.03 % of the step)
    * - 15
      - Power-down turns off the reference cascode when it shares VPC, VP falls to VSS, and the sleep figure hides real leakage behind the 3.2 uA that the bench still draws.
      - serious
@@ -97,3 +101,33 @@ The plan was reviewed twice before any circuit was drawn, by readers who had no 
      - serious
      - VPCR from a PMOS diode pulled down by an NMOS copy, so a low VP pulls the cascode lines down.
      - own row on the powerup bench at the four corners (the whole sink reaches code 31 22 to 84 ns after a 10 us ramp), bias_ramp on the bias cell alone
+   * - FC1
+     - On the step from code 31 to 2, A collapses onto DIN and then recovers on the few uA between the DAC and M20, so settling to 1 % of the final value takes 480 to 575 ns (1.07 to 1.14 us with layout loads).
+     - serious
+     - R is 50 kOhm and the pull-down window 0.2 V, so the linear tail inside the window is three times faster, and the pull-up sense device is half as wide, which takes capacitance off A. The cause itself stays. The input cascode MC is in triode at low codes (A - DIN is 10 to 15 mV at code 2), and a VCN that keeps it saturated there would take M20 into triode at code 31 (listed as pending with FC6)
+     - locked row c_settle_final at the four corners on the extracted core (270.7 to 369.6 ns), make step-loaded (223 ns at tt, 192 ns at ss_hot, schematic), make crossings (371 ns at the slowest, ss with best-case passives at 125 C)
+   * - FC2
+     - The pull-up lets go with A 244 to 322 mV above G, and the charge left on A overshoots the rising edge by 3 %.
+     - serious
+     - Partly fixed. A carries less capacitance, so the overshoot is 0.46 to 0.69 %, but the release still comes 308 to 376 mV above G. A narrower window made the overshoot with layout loads 2.3 to 4.8 %, so it was not kept (listed as pending)
+     - step bench prints A - G at each release (308 to 376 mV rising, -82 to -162 mV falling, four corners, extracted core), make step-loaded
+   * - FC3
+     - The well of the pull-up sense device sits on A and is in no netlist.
+     - serious
+     - The sense device is 160 um (10 um fingers) instead of 320 um, and its well junction is in the schematic as a fixed 60 fF on A from the kit's junction coefficients. Its leakage (about 0.2 nA at 125 C) is not, because the kit parts that model it stop the ss_cold operating points (listed as pending)
+     - every step, copy and wake run carries the junction capacitance
+   * - FC4
+     - The wake rests on the charge that ten MOS capacitors on VP hand back against the DAC units.
+     - serious
+     - Not reworked yet (listed as pending)
+     - wake bench at the four corners (488 to 553 ns), make crossings (829 ns at tt, 3.6 V and -40 C)
+   * - FC5
+     - Devices outside the model's range.
+     - minor
+     - The conveyor's devices are in range (series stacks for the narrow devices, 10 um fingers). MQ2 in the bias cell (L = 24 um) is not mended yet (listed as pending)
+     - checks/device_range.py on every built netlist in make check (248 devices, one listed miss)
+   * - FC6
+     - M20 and M21 sit 23 mV above V_DSsat at code 31 at ff, 2.7 V and 125 C.
+     - serious
+     - Not reworked yet (listed as pending)
+     - make crossings (25 mV at ff, 2.7 V, 125 C; 27 mV at ff with worst-case passives; 45 mV at fs, 125 C; 84 mV at sf, 125 C), no row missed there

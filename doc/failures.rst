@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix that the design now carries. Figures are schematic figures from the block benches named.
+Each entry is a failure met while designing, with its cause and the fix that the design now carries. Figures are schematic figures from the block benches named, unless an entry says extracted core.
 
 Bias cell and DAC
 -----------------
@@ -29,6 +29,24 @@ Assembly
 
 Wake of 2.2 us at ss_hot with a slow conveyor
    In the first assemblies (the series resistor alone, then an early conveyor) G rose from 0 V at about 2 V/us after EN, because the conveyor's reference nodes started from their power-down rails. A then sat near VDD, the DAC units lost their V_SD, VP was kicked by 85 mV and VPC by 0.3 V, and the output took 2.2 us to settle at ss_hot (wake bench). The conveyor that the design now carries brings G to its target within about 50 ns of EN (wake bench at ss_hot), so the DAC keeps its bias, and the wake takes 395 to 856 ns over the four corners.
+
+Conveyor
+--------
+
+Slow falling-edge tail to the final value
+   At code 2 the input cascode MC sits in triode at rest, so DIN's capacitance adds to A (1.6 to 1.7 pF in all). With R at 150 kOhm the linear loop inside the window decayed over about 370 ns, and settling to 1 % of the final value took 565 to 575 ns at ss_hot. R is now 50 kOhm, the pull-down window 0.2 V with a 1.5 uA threshold on MTD, and the pull-up sense device 160 um, which gives 271 to 370 ns on the extracted core. The triode cascode itself is still open.
+
+Pull-up overshoot with a strong sense device
+   With MXU at 40 um and a pull-up gain of 13.5 the rising edge overshot by 39 % at ss_hot and fired the pull-down, and a gain of 6.75 still overshot by 14 %. The pull-up keeps a gain of 3.9 with the 6 uA threshold on MTU, and MXU is 160 um so that the pull-up still gives 0.3 mA at ss_hot.
+
+Pull-down release point moved by its threshold
+   With 0.5 to 1 uA on MTD the pull-down let go late at ff_hot (12 to 24 % undershoot), partly because dn_ref lags G by up to 50 mV during the fall, and with 2 uA it let go early at ss_cold (23 % short). 1.5 uA together with R at 50 kOhm lands on the target at every corner.
+
+Kit junction parts stopped the cold operating points
+   Putting the sense device's well junction in as a kit device failed three ways: ddnwpsub alone has no subcircuit that signoff accepts, isolbox stopped the power-down operating point of lowcode at ss_cold, and dantenna stopped copy sample 29 at ss_cold. The junction is a fixed 60 fF on A from the kit's area and perimeter coefficients, without its leakage.
+
+Copy figures moved with the device count
+   Two unconnected dummy devices in the conveyor moved the code-4 copy error at tt from -1.81 to -1.99 %. The mismatch draws follow the order of the devices in the netlist, so a change in one cell reshuffles the mirror's draws. Cells are compared with the conveyor expanded last, and the 40 nA once blamed on a faster conveyor variant was in fact this reshuffle (its current into A at G = 0.65 V is 0.2 nA).
 
 Mirror and OTA
 --------------
@@ -65,6 +83,12 @@ Stand-in sources drove A to 20 V in power-down
 
 B-source PWL lines
    A B-source PWL extrapolates its last segment and sets no breakpoints, and a DC sweep feeds its sweep value to B-sources as time. Code lines are V-source PWLs.
+
+False release in ccii_tran
+   A fixed 0.3 V window in the bench reported a 14 ns pull-down release against the cell's 0.2 V window. The bench takes its thresholds from the cell.
+
+Layout loads on a net that no longer existed
+   After the gate was split into the conveyor side and the mirror side, ``xdut.xcore.g`` was gone, and a capacitor tied to it floated with only a singular-matrix warning. The loads sit on ``xdut.g`` and the other nets of the assembly, and the loaded step is checked for a settling change.
 
 Cascode gate probe in the assembly
    The first rout and operating benches probed CG inside the core, where the net is a port that takes the assembly's name. They probe ``xdut.cg``.

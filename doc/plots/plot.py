@@ -34,7 +34,7 @@ def step_plot():
         axis.set_xlabel("time after the code edge / ns")
         axis.grid(alpha=0.3)
     rise.legend(fontsize=8)
-    figure.suptitle("Step into the bench LED and 20 pF, speed 11 (schematic)", fontsize=10)
+    figure.suptitle("Step into the bench LED and 20 pF, speed 11 (extracted core, other blocks schematic)", fontsize=10)
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, "step.png"), dpi=90)
 
@@ -47,7 +47,7 @@ def codes_plot():
         axis.plot([c for c, _ in pairs], [e for _, e in pairs], marker=".", label=corner, linewidth=1)
     axis.set_xlabel("code")
     axis.set_ylabel("I(OUT) / (code x 64 uA) - 1 / %")
-    axis.set_title("Code error through the bench LED, no mismatch (schematic)", fontsize=10)
+    axis.set_title("Code error through the bench LED, no mismatch (extracted core, other blocks schematic)", fontsize=10)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
