@@ -2,18 +2,7 @@ Tausink core alone: drain-loop Tian probe between CGO and CG
 
 vdd vdd 0 {vdd}
 
-* VBO stand-in, one 2 uA diode unit
-xmbias vbo vbo vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
-ibias vbo 0 2u
-
-* VCN stand-in: a diode replica of MC on 0.5 V at the code-31 current
-vdinref dinref 0 0.5
-xmcrep vcn vcn dinref 0 sg13_hv_nmos w=40u l=0.5u ng=4 m=1
-icn vdd vcn 99.2u
-
-* enable low through the pin resistance
-venb enbsrc 0 0
-renb enbsrc enb 1k
+.include core_bias.spice
 
 .param code=1 vout=1.0 probe_v=1 probe_i=0
 

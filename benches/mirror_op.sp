@@ -2,25 +2,11 @@ Tausink mirror and drain-regulation OTA operating points and loop gain
 
 vdd vdd 0 {vdd}
 
-* VBO stand-in, one 2 uA diode unit
-xmbias vbo vbo vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
-ibias vbo 0 2u
-rvbopd vdd vbo 1e12
+.include core_bias.spice
 
-* VCN stand-in: 0.5 V plus a diode replica of MC at the code-31 current
-* It puts DIN near 0.5 V at code 31 at every corner, as the replica in sink_bias is meant to.
-vdinref dinref 0 0.5
-xmcrep vcn vcn dinref 0 sg13_hv_nmos w=40u l=0.5u ng=4 m=1
-icn vdd vcn 99.2u
-rvcnpd vcn 0 1e12
-
-* enable low through the pin resistance
-venb enbsrc 0 0
-renb enbsrc enb 1k
-
-* DAC current and the CCII series resistor
+* DAC current and the conveyor's 50 kOhm series resistor
 iin vdd a 3.2u
-xr a g 0 rppd w=1u l=582u m=1 b=0
+xr a g 0 rppd w=1u l=194u m=1 b=0
 
 xcore vdd 0 vbo enb a vcn g din dout ota_out cg out sink_core
 

@@ -3,8 +3,9 @@ from grid import Sheet
 
 # The MXU well sits on A, and its junction to the substrate is a fixed 60 fF
 # here, from the kit's NWell coefficients (ddnwpsub) on the 23 x 15 um well. The
-# kit's own junction parts (isolbox, dantenna) stop the ss_cold operating points,
-# and the junction's 0.2 nA at 125 C is small beside the conveyor's own leakage.
+# kit's own junction parts (isolbox, dantenna) stop the ss_cold operating points.
+# The junction's leakage, about 0.2 nA at 125 C, is left out: it is 0.006 % of
+# the 3.2 uA that code 1 puts into A.
 N, P, R, C, CP = 'nmos', 'pmos', 'rppd', 'cmim', 'cpara'
 # (name, kind, pins, params, note); mos pins d g s b, rppd p m, caps c0 c1
 rows = [
