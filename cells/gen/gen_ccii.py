@@ -1,13 +1,12 @@
 """Types out cells/sink_ccii.sch from the device table below."""
 from grid import Sheet
 
-# The MXU well sits on A, and its junction to the substrate is a fixed 60 fF
-# here, from the kit's NWell coefficients (ddnwpsub) on the 23 x 15 um well. The
-# kit's own junction parts (isolbox, dantenna) stop the ss_cold operating points.
-# The junction's leakage, about 0.2 nA at 125 C, is left out: it is 0.006 % of
-# the 3.2 uA that code 1 puts into A.
-N, P, R, C, CP = 'nmos', 'pmos', 'rppd', 'cmim', 'cpara'
-# (name, kind, pins, params, note); mos pins d g s b, rppd p m, caps c0 c1
+# The MXU well sits on A. Its junction to the substrate is in as two diodes with
+# the kit's NWell cards (models/nwell_junction.lib, from ddnwpsub) on the
+# 23 x 15 um well: 42 to 46 fF at 0.6 V and about 0.5 nA of leakage out of A at
+# 125 C, which is 0.015 % of the 3.2 uA that code 1 puts into A.
+N, P, R, C, CP, D = 'nmos', 'pmos', 'rppd', 'cmim', 'cpara', 'diode'
+# (name, kind, pins, params, note); mos pins d g s b, rppd p m, caps c0 c1, diode p m
 rows = [
  ('# complements', 'Complements of EN and the speed bits'),
  ('MIEP', P, 'en ENB VDD VDD', 'w=1u l=0.5u', 'ENB inverter, L 0.5 for 3.6 V'),
@@ -77,7 +76,8 @@ rows = [
  ('CQU', C, 'up_ref G', 'w=28e-6 l=28e-6', '1.2 pF, about 3x the gate capacitance of MXU'),
  ('# up conveyor', 'Pull-up conveyor, 3.9x at speed 11'),
  ('MXU', P, 'up_sense up_ref A A', 'w=160u l=0.5u ng=16', 'X device in its own well on A, 160u for 0.3 mA at ss_hot'),
- ('CWU', CP, 'A VSS', 'C=60f', 'MXU well junction, 23 x 15 um'),
+ ('DWU1', D, 'VSS A', 'model=nwj_bottom area=345 pj=0', 'MXU well bottom, 23 x 15 um'),
+ ('DWU2', D, 'VSS A', 'model=nwj_edge area=76 pj=76', 'MXU well edge, 76 um'),
  ('MSXU', N, 'up_sense speed_on up_mirror VSS', 'w=8u l=0.6u ng=2', 'opens the X path at speed 00 and in power-down'),
  ('MPKU', N, 'up_sense x_off A VSS', 'w=0.5u l=0.6u', 'parks the open X drain on A'),
  ('MDNU', N, 'up_mirror up_mirror VSS VSS', 'w=8u l=0.6u ng=2', 'mirror input, L 0.6 as MMNU'),
@@ -125,6 +125,8 @@ for row in rows:
         device(name, nets[0], nets[1], nets[2], size['w'], size['l'], ng=int(size.get('ng', 1)), b=nets[3], note=note)
     elif kind == R:
         sheet.rppd(name, nets[0], nets[1], size['w'], size['l'], b=size.get('b', 0), note=note)
+    elif kind == D:
+        sheet.diode(name, nets[0], nets[1], size['model'], size['area'], size['pj'], note=note)
     elif kind == C:
         sheet.cmim(name, nets[0], nets[1], size['w'], size['l'], note=note)
     else:

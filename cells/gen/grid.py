@@ -1,11 +1,11 @@
 """xschem text writer that places devices on a grid, connected by labels on their pins."""
 from schlib import PINS, HEADER, cell_path
 
-PINS = dict(PINS, cmim=PINS["cap"], cpara=PINS["cap"])
+PINS = dict(PINS, cmim=PINS["cap"], cpara=PINS["cap"], diode={'p': (0, -30), 'm': (0, 30)})
 SYMS = {
     'nmos': 'sg13g2_pr/sg13_hv_nmos.sym', 'pmos': 'sg13g2_pr/sg13_hv_pmos.sym',
     'rppd': 'sg13g2_pr/rppd.sym', 'cmim': 'sg13g2_pr/cap_cmim.sym',
-    'cpara': 'sg13g2_pr/cap_cpara.sym',
+    'cpara': 'sg13g2_pr/cap_cpara.sym', 'diode': 'devices/diode.sym',
 }
 
 
@@ -70,6 +70,10 @@ class Sheet:
     def cpara(self, name, net, value, note=None):
         self.place('cpara', f'name={name} model=cparasitic C={value} spiceprefix=X',
                    {'c0': net, 'c1': 'VSS'}, note)
+
+    def diode(self, name, p, m, model, area, pj, note=None):
+        # a plain ngspice diode: area and pj go out as 'area=A pj=P'
+        self.place('diode', f'name={name} model={model} area="{area} pj={pj}"', {'p': p, 'm': m}, note)
 
     def text(self):
         return '\n'.join(self.lines) + '\n'
