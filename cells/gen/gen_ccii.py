@@ -3,8 +3,8 @@ from grid import Sheet
 
 # The MXU well sits on A. Its junction to the substrate is in as two diodes with
 # the kit's NWell cards (models/nwell_junction.lib, from ddnwpsub) on the
-# 23 x 15 um well: 42 to 46 fF at 0.6 V and about 0.5 nA of leakage out of A at
-# 125 C, which is 0.015 % of the 3.2 uA that code 1 puts into A.
+# 23 x 15 um well: 45 to 50 fF at 0.6 V and 0.49 nA of leakage out of A at
+# 125 C (tests/test_nwell_junction.py), 0.015 % of the 3.2 uA of code 1.
 N, P, R, C, CP, D = 'nmos', 'pmos', 'rppd', 'cmim', 'cpara', 'diode'
 # (name, kind, pins, params, note); mos pins d g s b, rppd p m, caps c0 c1, diode p m
 rows = [
@@ -76,7 +76,7 @@ rows = [
  ('CQU', C, 'up_ref G', 'w=28e-6 l=28e-6', '1.2 pF, about 3x the gate capacitance of MXU'),
  ('# up conveyor', 'Pull-up conveyor, 3.9x at speed 11'),
  ('MXU', P, 'up_sense up_ref A A', 'w=160u l=0.5u ng=16', 'X device in its own well on A, 160u for 0.3 mA at ss_hot'),
- ('DWU1', D, 'VSS A', 'model=nwj_bottom area=345 pj=0', 'MXU well bottom, 23 x 15 um'),
+ ('DWU1', D, 'VSS A', 'model=nwj_bottom area=345 pj=14.4', 'MXU well bottom, 23 x 15 um, and its corners'),
  ('DWU2', D, 'VSS A', 'model=nwj_edge area=76 pj=76', 'MXU well edge, 76 um'),
  ('MSXU', N, 'up_sense speed_on up_mirror VSS', 'w=8u l=0.6u ng=2', 'opens the X path at speed 00 and in power-down'),
  ('MPKU', N, 'up_sense x_off A VSS', 'w=0.5u l=0.6u', 'parks the open X drain on A'),
