@@ -1,24 +1,27 @@
 * The junction of an NWell to the substrate, from the kit's ddnwpsub
-* (diodes.lib of the IHP SG13G2 kit, at xd = 0, its expressions evaluated there).
-* Two diodes carry the kit's four:
-* - nwj_bottom, instanced with area = the well's area in um2 and pj = 14.4: the
-*   bottom's current (dsub_mod), the bottom's capacitance (doutcaparea_mod, cj)
-*   and the corner capacitance (doutcapcorner_mod) as its sidewall.
-* - nwj_edge, instanced with area = pj = the well's perimeter in um, as the kit
-*   instances its edge diode: the edge's current (dsubedge0_mod) and the edge's
-*   capacitance (doutcaparea_mod, cjsw).
-* The kit's capacitance cards carry no current of their own (is 1e-25), and in
-* that form they stopped the ss_cold operating point of the lowcode bench.
-* tests/test_nwell_junction.py holds these cards to the kit's ddnwpsub.
+* (diodes.lib of the IHP SG13G2 kit, at xd = 0, its expressions evaluated there),
+* as one diode card. Instance it with area = the well's area in um2 and pj = its
+* perimeter in um.
 *
-* signoff refuses a cell that calls ddnwpsub itself (see signoff/pending), so the
-* cells that need this junction call these cards by name.
+* The kit's subcircuit holds four diodes: the bottom's current (dsub_mod, on the
+* area), the edge's current (dsubedge0_mod, on the perimeter as both area and pj),
+* and two capacitance cards (doutcaparea_mod on area and perimeter,
+* doutcapcorner_mod on a fixed 14.4 um). Here, per um2 of a well with 76 um of
+* edge per 345 um2 (the sense device of sink_ccii):
+* - is carries the bottom's is and the edge's area-scaled is (4.052e-18 x 421/345),
+*   jsw the edge's 17.26e-18 per um, isr both recombination terms, rs and ik
+*   the parallel of both (they act only in forward bias);
+* - cj, mj, vj are the bottom's; cjsw, mjsw, php fit the edge and the corner
+*   together within 0.02 % from 0 to 3.6 V of reverse bias.
+* The breakdowns (13.5 V on the edge, 95 V on the bottom) are left out, far
+* beyond 3.6 V. tests/test_nwell_junction.py holds the card to the kit's ddnwpsub.
+*
+* Why a card of our own: signoff refuses a cell that calls ddnwpsub itself (see
+* signoff/pending), and the kit's capacitance cards, which carry no current,
+* stopped the ss_cold operating point of the lowcode bench. Instances start 'off':
+* a diode on A that starts the operating point at its forward critical voltage
+* stopped the sf_cold operating points of the codes, sleep and wake benches.
 
-.model nwj_bottom d tnom=27 level=1 tlevc=0 tlev=2
-+ is=4.052e-18 n=1.01 ik=1.023e-9 xti=2.112 bv=94.7 nbv=6 tcv=-422.386e-6 isr=86e-18 rs=5e5
-+ cj=70.13e-18 mj=0.3874 vj=0.3357
-+ cjsw=389.8354e-18 mjsw=0.3029153 php=0.51
-
-.model nwj_edge d tnom=27 level=1 tlevc=0 tlev=2
-+ is=4.052e-18 n=1.01 jsw=17.26e-18 ik=1.023e-9 xti=2.112 bv=13.54 tcv=-747.415e-6 isr=10e-18 nbv=0.5 rs=10e3
-+ cjsw=471.3008e-18 mjsw=0.2842892 php=0.6372219
+.model nwj d tnom=27 level=1 tlevc=0 tlev=2
++ is=4.944e-18 jsw=17.26e-18 n=1.01 xti=2.112 isr=8.82e-17 rs=41.6e3 ik=1.249e-9
++ cj=70.13e-18 mj=0.3874 vj=0.3357 cjsw=545.16e-18 mjsw=0.286 php=0.614

@@ -1,8 +1,8 @@
 """Types out cells/sink_ccii.sch from the device table below."""
 from grid import Sheet
 
-# The MXU well sits on A. Its junction to the substrate is in as two diodes with
-# the kit's NWell cards (models/nwell_junction.lib, from ddnwpsub) on the
+# The MXU well sits on A. Its junction to the substrate is in as one diode with
+# the kit's NWell figures (models/nwell_junction.lib, from ddnwpsub) on the
 # 23 x 15 um well: 45 to 50 fF at 0.6 V and 0.49 nA of leakage out of A at
 # 125 C (tests/test_nwell_junction.py), 0.015 % of the 3.2 uA of code 1.
 N, P, R, C, CP, D = 'nmos', 'pmos', 'rppd', 'cmim', 'cpara', 'diode'
@@ -76,8 +76,7 @@ rows = [
  ('CQU', C, 'up_ref G', 'w=28e-6 l=28e-6', '1.2 pF, about 3x the gate capacitance of MXU'),
  ('# up conveyor', 'Pull-up conveyor, 3.9x at speed 11'),
  ('MXU', P, 'up_sense up_ref A A', 'w=160u l=0.5u ng=16', 'X device in its own well on A, 160u for 0.3 mA at ss_hot'),
- ('DWU1', D, 'VSS A', 'model=nwj_bottom area=345 pj=14.4', 'MXU well bottom, 23 x 15 um, and its corners'),
- ('DWU2', D, 'VSS A', 'model=nwj_edge area=76 pj=76', 'MXU well edge, 76 um'),
+ ('DWU', D, 'VSS A', 'model=nwj area=345 pj=76 off=1', 'MXU well junction, 23 x 15 um, reverse biased'),
  ('MSXU', N, 'up_sense speed_on up_mirror VSS', 'w=8u l=0.6u ng=2', 'opens the X path at speed 00 and in power-down'),
  ('MPKU', N, 'up_sense x_off A VSS', 'w=0.5u l=0.6u', 'parks the open X drain on A'),
  ('MDNU', N, 'up_mirror up_mirror VSS VSS', 'w=8u l=0.6u ng=2', 'mirror input, L 0.6 as MMNU'),
@@ -126,7 +125,7 @@ for row in rows:
     elif kind == R:
         sheet.rppd(name, nets[0], nets[1], size['w'], size['l'], b=size.get('b', 0), note=note)
     elif kind == D:
-        sheet.diode(name, nets[0], nets[1], size['model'], size['area'], size['pj'], note=note)
+        sheet.diode(name, nets[0], nets[1], size['model'], size['area'], size['pj'], off=size.get('off') == '1', note=note)
     elif kind == C:
         sheet.cmim(name, nets[0], nets[1], size['w'], size['l'], note=note)
     else:

@@ -71,9 +71,11 @@ class Sheet:
         self.place('cpara', f'name={name} model=cparasitic C={value} spiceprefix=X',
                    {'c0': net, 'c1': 'VSS'}, note)
 
-    def diode(self, name, p, m, model, area, pj, note=None):
-        # a plain ngspice diode: area and pj go out as 'area=A pj=P'
-        self.place('diode', f'name={name} model={model} area="{area} pj={pj}"', {'p': p, 'm': m}, note)
+    def diode(self, name, p, m, model, area, pj, off=False, note=None):
+        # a plain ngspice diode: area and pj go out as 'area=A pj=P', and 'off' starts
+        # a junction that is never forward biased at zero volts in the operating point
+        tail = ' off' if off else ''
+        self.place('diode', f'name={name} model={model} area="{area} pj={pj}{tail}"', {'p': p, 'm': m}, note)
 
     def text(self):
         return '\n'.join(self.lines) + '\n'

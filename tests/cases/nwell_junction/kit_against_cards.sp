@@ -1,13 +1,12 @@
-* The kit's ddnwpsub on a 23 x 15 um well (node a) against the project's two
-* diode cards on the same well (node b), both 0.6 V reverse biased.
+* The kit's ddnwpsub on a 23 x 15 um well (node a) against the project's
+* one diode card on the same well (node b), both 0.6 V reverse biased.
 * {kit_dio} and {cards} are filled in by tests/test_nwell_junction.py.
 .lib {kit_dio} dio_tt
 .include {cards}
 va a 0 dc 0.6 ac 1
 xkit a 0 ddnwpsub w=23u l=15u
 vb b 0 dc 0.6 ac 1
-dbottom 0 b nwj_bottom area=345 pj=14.4
-dedge 0 b nwj_edge area=76 pj=76
+dwell 0 b nwj area=345 pj=76
 .option gmin=1e-18
 .control
 foreach t -40 27 125
