@@ -43,7 +43,13 @@ Pull-down release point moved by its threshold
    With 0.5 to 1 uA on MTD the pull-down let go late at ff_hot (12 to 24 % undershoot), partly because dn_ref lags G by up to 50 mV during the fall, and with 2 uA it let go early at ss_cold (23 % short). 1.5 uA together with R at 50 kOhm lands on the target at every corner.
 
 Kit junction parts stopped the cold operating points
-   Putting the sense device's well junction in as a kit device failed three ways: ddnwpsub alone has no subcircuit that signoff accepts, isolbox stopped the power-down operating point of lowcode at ss_cold, and dantenna stopped copy sample 29 at ss_cold. The junction is a fixed 60 fF on A from the kit's area and perimeter coefficients, without its leakage.
+   Putting the sense device's well junction in as a kit device failed three ways: isolbox stopped the power-down operating point of lowcode at ss_cold, dantenna stopped copy sample 29 at ss_cold, and signoff refuses a cell that calls ddnwpsub ("has no .subckt ddnwpsub", also with the kit's diodes.lib in the configuration's include). The kit's ddnwpsub cards, netlisted as plain diodes, stopped the same lowcode operating point: its two capacitance cards carry no current (is 1e-25), and either one alone was enough. With the capacitance carried on the current cards, two diodes on A then stopped the sf_cold operating points of the codes, sleep and wake benches (make crossings), and so did a single diode, even a plain is = 1e-15 one, while a resistor or a capacitor on A did not: ngspice starts a junction at its forward critical voltage, and a junction with its cathode on A or G started that way kept the power-down operating point from converging. The junction is now one diode card with the kit's figures (models/nwell_junction.lib), started off, and it converges at the four corners and the nine crossings. tests/test_nwell_junction.py shows the same capacitance as the kit's ddnwpsub (46, 50 and 45 fF at -40, 27 and 125 C) and the same leakage at 125 C (0.485 nA).
+
+Code-following VCN for the triode input cascode
+   MC sits in triode at low codes because VCN is fixed for M20's headroom at code 31. A PMOS follower from G (100u/0.5u on 3.2 uA, VCN = G + 0.35 to 0.55 V) made VCN follow the code: at rest A - DIN became 139 to 194 mV at code 1, M20 kept 0.12 to 0.45 V above V_DSsat at code 31, and on the falling edge A stayed 80 mV above DIN at ss_hot. But DIN then moves 0.21 V between codes 2 and 31, DOUT and CG have to follow it through the drain loop, and G overshoots: on the schematic (step bench, four corners, with the junction on A still a fixed 60 fF) c_settle became 128 to 175 ns, c_settle_final 299 to 402 ns and the rising overshoot 1.8 to 6.0 %, against 55 to 106 ns, 188 to 320 ns and 0.50 to 0.68 % with the fixed VCN. A 0.5 pF capacitor from G to VCN changed none of these, and 2 pF from VCN to VSS, which lets VCN follow slowly, made them worse (291 to 438 ns, overshoot up to 4.8 %). At ff_hot, MC saturated at code 2 needs DIN at or under 0.40 V and M20 100 mV above V_DSsat at code 31 needs DIN at or over 0.52 V, so DIN has to move with the code, and the drain loop pays for that swing on every step. M20's V_DSsat of 0.42 V at code 31 (W/L 10) closes the window. The follower was not kept.
+
+Pull-up released near A = G
+   With the pull-up window at 0.12 V (RWU 120 kOhm) and 3 uA on MTU, the pull-up let go 79 to 121 mV above G instead of 308 to 376 mV, but the rising edge overshot by 3.5 to 5.5 % (4.7 to 7.2 % with layout loads) and c_settle_final reached 577 ns at ff_hot, over the 500 ns row (schematic, step and step_loaded benches, with the junction on A still a fixed 60 fF). A only falls once M20 carries more than the DAC, that is once G has passed its target, so a pull-up held until A nears G drives G past its target first. The charge that A holds at the 0.3 V release is what completes the edge through R. The window stays at 0.24 V with 6 uA on MTU.
 
 Copy figures moved with the device count
    Two unconnected dummy devices in the conveyor moved the code-4 copy error at tt from -1.81 to -1.99 %. The mismatch draws follow the order of the devices in the netlist, so a change in one cell reshuffles the mirror's draws. Cells are compared with the conveyor expanded last, and the 40 nA once blamed on a faster conveyor variant was in fact this reshuffle (its current into A at G = 0.65 V is 0.2 nA).
