@@ -50,7 +50,7 @@ The corners of the sign-off are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, worst-c
 Results
 -------
 
-The rows below come from one whole ``.ci/run`` on a clean clone of commit fefe8f3, which ran ``signoff run`` on both configurations at tt, ss_cold, ss_hot and ff_hot. In every row of the sink the core is its extracted layout (capacitance only) and the other cells are schematics. A blank tt entry means the specification does not hold the row at tt. Margin is the distance from the worst corner to the limit.
+The rows below come from one whole ``make check`` (the test command that ``.ci/run`` calls) at commit c3b71ee, which ran ``signoff run`` on both configurations at tt, ss_cold, ss_hot and ff_hot. In every row of the sink the core is its extracted layout (capacitance only) and the other cells are schematics. A blank tt entry means the specification does not hold the row at tt. Margin is the distance from the worst corner to the limit.
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +63,8 @@ The rows below come from one whole ``.ci/run`` on a clean clone of commit fefe8f
    * - function: worst code error, codes 1 to 31, through the LED
      - at most 3 %
      - 0.065 %
-     - 0.34 % (ff_hot)
-     - 2.66 %
+     - 0.33 % (ff_hot)
+     - 2.67 %
    * - a: copy error at code 4, mean and 3 sigma of 30 seeds, OUT at 1.0 V
      - within 3 %
      - -1.82 to +1.79 %
@@ -82,13 +82,13 @@ The rows below come from one whole ``.ci/run`` on a clean clone of commit fefe8f
      - 0.099 %
    * - c: settling of code 2 to 31 and back, 1 % of the step
      - at most 500 ns
-     - 66.7 ns
-     - 117.8 ns (ss_cold)
+     - 66.6 ns
+     - 117.9 ns (ss_cold)
      - 382 ns
    * - c: settling to 1 % of the final value, both edges
      - at most 500 ns
-     - 300.0 ns
-     - 369.6 ns (ff_hot)
+     - 302.3 ns
+     - 370.5 ns (ff_hot)
      - 130 ns
    * - c: conveyor boost
      - at least 2
@@ -97,13 +97,13 @@ The rows below come from one whole ``.ci/run`` on a clean clone of commit fefe8f
      - 1.23
    * - c: overshoot
      - reported
-     - 0.51 %
-     - 0.69 % (ss_cold)
+     - 0.46 %
+     - 0.60 % (ss_cold)
      -
    * - c stretch: settling, 1 % of the step
      - at most 200 ns
-     - 66.7 ns
-     - 117.8 ns (ss_cold)
+     - 66.6 ns
+     - 117.9 ns (ss_cold)
      - 82 ns
    * - d: supply current with EN low, less I(IREF)
      - at most 2 uA
@@ -113,7 +113,7 @@ The rows below come from one whole ``.ci/run`` on a clean clone of commit fefe8f
    * - e: EN rising to 1 % of code 31
      - at most 2 us
      - 505 ns
-     - 553 ns (ss_hot)
+     - 554 ns (ss_hot)
      - 1.45 us
    * - f: supply current at code 31, less I(IREF)
      - at most 260 uA
@@ -132,18 +132,18 @@ The rows below come from one whole ``.ci/run`` on a clean clone of commit fefe8f
      -
    * - drain-loop phase margin
      - at least 45 deg
-     - 63.3 deg
-     - 62.1 deg (ff_hot)
-     - 17.1 deg
+     - 63.2 deg
+     - 62.0 deg (ff_hot)
+     - 17.0 deg
    * - gate-loop phase margin, conveyor at rest
      - at least 45 deg
-     - 77.2 deg
-     - 76.3 deg (ss_cold)
-     - 31.3 deg
+     - 77.8 deg
+     - 77.0 deg (ss_cold)
+     - 32.0 deg
    * - start-up, VDD ramped in 10 us with EN high
      - at most 2 us
      - 23 ns
-     - 62 ns (ss_cold)
+     - 61 ns (ss_cold)
      - 1.94 us
    * - core alone, drain-loop phase margin (core_loop, extracted core)
      - at least 45 deg
@@ -243,12 +243,12 @@ Unmet and open items
 Every row of the specification that runs is met. The items below are listed in ``signoff/pending``:
 
 - The Python model is not built, so row g and the INL stretch row have no figure, and the circuit fault that must move a model figure is not planted yet.
-- On the falling edge A still collapses onto DIN, because the input cascode is in triode at low codes. Settling to 1 % of the final value meets 500 ns (at most 369.6 ns), but the cause stays.
-- The pull-up still lets go with A 308 to 376 mV above G. The overshoot it leaves is 0.46 to 0.69 %.
-- The junction of the pull-up sense device's well is in the netlist as 60 fF, without its leakage (about 0.2 nA at 125 C).
+- On the falling edge A still collapses onto DIN, because the input cascode is in triode at low codes. Settling to 1 % of the final value meets 500 ns (at most 370.5 ns), but the cause stays after three recorded attempts: a VCN that follows the code keeps the cascode saturated, but the drain loop then pays for DIN's swing on every step (Design failures, Code-following VCN for the triode input cascode).
+- The pull-up still lets go with A 308 to 376 mV above G, after three recorded attempts. The overshoot it leaves is 0.43 to 0.60 %.
+- signoff does not take the kit's NWell junction device, so the junction of the pull-up sense device's well on A is a diode card of our own with the kit's figures (45 to 50 fF at 0.6 V, 0.49 nA at 125 C), held to the kit's device by a test.
 - The wake still rests on the charge that the MOS capacitors on VP return, and M20 and M21 have only 25 to 84 mV above V_DSsat at code 31 at four of the crossings (doc/crossings.rst). No row is missed there.
 - At ss_hot and G = 0.65 V the pull-down gives 188 uA with A at 0.3 V, against the 0.3 mA asked (ccii_dc, schematic).
-- At code 1 the output reaches 1 % of 64 uA 1.9 to 2.9 us after EN rises, and 0.89 to 1.25 us after a step from code 0 (lowcode, four corners, schematic). No row holds code 1.
+- At code 1 the output reaches 1 % of 64 uA 1.9 to 2.9 us after EN rises, and 0.89 to 1.24 us after a step from code 0 (lowcode, four corners, schematic). No row holds code 1.
 - The largest gate-oxide stress at ff_hot, the DAC gain in the codes bench and the open-LED case are not benched yet.
-- The operating points of the wake and powerup benches converge only through ngspice's transient fallback.
+- The operating points of the wake and powerup benches at ss_cold, and of one copy sample at ss_cold, converge only through ngspice's transient fallback.
 - MQ2 in the bias cell is 24 um long, beyond the model's 10 um.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before any circuit was drawn, by readers who had no part in it. Each finding below is a failing case worked by hand from the plan, with the fix that the design now carries and the bench that shows the fault absent. Cases 15 to 17 come from the second reading. Cases FC1 to FC6 come from a reading of the first circuit, its waveforms and its runs at nine crossings.
 
-The last column says what was run for the case. Figures from the row benches come from the signoff run named in the README (commit fefe8f3), where the drawn core (mirror, cascodes and OTA) is simulated from its extracted layout and the bias cell, the DAC and the conveyor from their schematics. The block benches (bias_op, bias_ramp, dac_op, ccii_dc, ccii_tran, ota_ac, mirror_op, operating) run on schematics only, because they probe devices by their schematic names. The crossing figures come from ``make crossings`` (doc/crossings.rst), on schematics.
+The last column says what was run for the case. Figures from the row benches come from the make check run named in the README (commit c3b71ee), where the drawn core (mirror, cascodes and OTA) is simulated from its extracted layout and the bias cell, the DAC and the conveyor from their schematics. The block benches (bias_op, bias_ramp, dac_op, ccii_dc, ccii_tran, ota_ac, mirror_op, operating) run on schematics only, because they probe devices by their schematic names. The crossing figures come from ``make crossings`` (doc/crossings.rst), on schematics.
 
 The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the reviewed plan (FC1). The cases that rest on R (2, 9 and 12) were run again with the new value, but the change has not had a second reading of its own.
 
@@ -20,17 +20,17 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - With VP pulled to VDD in power-down, only the bench's 3.2 uA discharges the 4 to 5 pF on VP, so EN to 1 % of code 31 takes 1.7 to 2.5 us.
      - serious
      - The reference cell stays biased in power-down. The DAC is cut by VPC at VDD, the string and the OTA tail by their bias lines, and CG is held at a defined voltage.
-     - wake bench at the four corners (395 to 856 ns, with the settling of VP, CG and G printed), sleep bench at ff_hot (0.036 uA)
+     - wake bench at the four corners (489 to 554 ns, with the settling of VP, CG and G printed), sleep bench at ff_hot (0.036 uA)
    * - 2
      - With R = 30 kOhm the plain diode (speed 00) covers most of the rising step in 100 ns, so the boost ratio is 1.05 to 1.6 against a minimum of 2.
      - serious
      - R weak enough that speed 00 stays slow, and the boost measured as the ratio of the times to half the rising step. R is 50 kOhm since FC1, with C_F across it.
-     - step bench at the four corners (ccii_boost 3.23 to 4.51), make crossings (3.28 at the lowest, ff with worst-case passives at 3.6 V and 125 C)
+     - step bench at the four corners (ccii_boost 3.23 to 4.55), make crossings (3.29 at the lowest, ff with worst-case passives at 3.6 V and 125 C)
    * - 3
      - Source-follower output devices stop short of the gate voltage at both ends of G's range.
      - serious
      - Common-source output devices, a PMOS from VDD and an NMOS to VSS.
-     - ccii_dc at G = 0.65, 1.0, 1.3 and 1.55 V, and the step bench's peak conveyor currents (220 to 370 uA) at the four corners
+     - ccii_dc at G = 0.65, 1.0, 1.3 and 1.55 V, and the step bench's peak conveyor currents (222 to 425 uA) at the four corners
    * - 4
      - An unbiased dead-zone stage moves the output gates in 1 to 3.6 us.
      - serious
@@ -40,12 +40,12 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - The OTA output cannot reach CG at the slow corners with M23 at an inversion coefficient near 11.
      - serious
      - M23 at an inversion coefficient of 2 to 4 (1.6 mm at L = 0.5 um), a 20 uA OTA tail, 100 mV of output margin.
-     - rout and loop benches at their corners (0.101 % at most, 62.1 degrees at least), mirror_op at the four corners, operating bench in make crossings (OTA output-side margin 123.5 mV at sf and -40 C, 128 mV at sf and 125 C)
+     - rout and loop benches at their corners (0.101 % at most, 62.0 degrees at least), mirror_op at the four corners, operating bench in make crossings (OTA output-side margin 123.5 mV at sf and -40 C, 128 mV at sf and 125 C)
    * - 6
      - Copy error mean plus 3 sigma of 2.7 to 3.0 % with a single-unit reference and an I x R cascode bias.
      - serious
      - A four-unit replica reference with its own cascode, the cold gm/I in the budget, a 160 um2 mirror unit.
-     - copy bench with 30 seeds at the four corners (code 4 within -1.97 and +1.81 %). The codes bench does not print the DAC gain yet (listed as pending)
+     - copy bench with 30 seeds at the four corners (code 4 within -1.97 and +1.94 %). The codes bench does not print the DAC gain yet (listed as pending)
    * - 7
      - DIN follows an I x R voltage, and the mirror runs in triode at code 31.
      - serious
@@ -75,7 +75,7 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - The code-2 time constant is 155 to 161 ns when hot, not 100 ns.
      - minor
      - R = 150 kOhm brought the hand-over error to 2 uA. At 50 kOhm (FC1) the window's linear tail is faster, and the step settles well inside its row.
-     - step bench at the four corners (117.8 ns at the slowest, ss_cold) with R at 50 kOhm
+     - step bench at the four corners (117.9 ns at the slowest, ss_cold) with R at 50 kOhm
    * - 13
      - CCII rest leakage through R costs -0.9 % at code 1.
      - minor
@@ -100,27 +100,27 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - The bias loop can rest with VP at VSS and the cascode lines at VDD when VDD rises with EN high, and no bench ramps VDD.
      - serious
      - VPCR from a PMOS diode pulled down by an NMOS copy, so a low VP pulls the cascode lines down.
-     - own row on the powerup bench at the four corners (the whole sink reaches code 31 22 to 84 ns after a 10 us ramp), bias_ramp on the bias cell alone
+     - own row on the powerup bench at the four corners (the whole sink reaches code 31 23 to 61 ns after a 10 us ramp), bias_ramp on the bias cell alone
    * - FC1
      - On the step from code 31 to 2, A collapses onto DIN and then recovers on the few uA between the DAC and M20, so settling to 1 % of the final value takes 480 to 575 ns (1.07 to 1.14 us with layout loads).
      - serious
-     - R is 50 kOhm and the pull-down window 0.2 V, so the linear tail inside the window is three times faster, and the pull-up sense device is half as wide, which takes capacitance off A. The cause itself stays. The input cascode MC is in triode at low codes (A - DIN is 10 to 15 mV at code 2), and a VCN that keeps it saturated there would take M20 into triode at code 31 (listed as pending with FC6)
-     - locked row c_settle_final at the four corners on the extracted core (270.7 to 369.6 ns), make step-loaded (223 ns at tt, 192 ns at ss_hot, schematic), make crossings (371 ns at the slowest, ss with best-case passives at 125 C)
+     - Partly fixed, and out of reach at its cause with this mirror after three recorded attempts. R is 50 kOhm and the pull-down window 0.2 V, so the linear tail inside the window is three times faster, and the pull-up sense device is half as wide, which takes capacitance off A. The input cascode MC is still in triode at low codes (A - DIN is 10 to 15 mV at code 2). A VCN that follows G through a PMOS follower kept MC saturated and A 80 mV above DIN on the falling edge, but DIN then moves 0.21 V with the code, and the drain loop pays for that swing on every step: c_settle_final rose to 299 to 402 ns and the rising overshoot to 6 % on the schematic, fast or slow (Design failures, Code-following VCN). At ff_hot no fixed DIN keeps MC saturated at code 2 and M20 100 mV above its V_DSsat of 0.42 V at code 31. The follower was not kept (listed as pending, with FC6)
+     - locked row c_settle_final at the four corners on the extracted core (280.0 to 370.5 ns, make check), make step-loaded (224 ns at tt, 193 ns at ss_hot, schematic), make crossings (372 ns at the slowest, ss with best-case passives at 125 C)
    * - FC2
      - The pull-up lets go with A 244 to 322 mV above G, and the charge left on A overshoots the rising edge by 3 %.
      - serious
-     - Partly fixed. A carries less capacitance, so the overshoot is 0.46 to 0.69 %, but the release still comes 308 to 376 mV above G. A narrower window made the overshoot with layout loads 2.3 to 4.8 %, so it was not kept (listed as pending)
-     - step bench prints A - G at each release (308 to 376 mV rising, -82 to -162 mV falling, four corners, extracted core), make step-loaded
+     - Partly fixed, and out of reach without a new drive after three recorded attempts. A carries less capacitance, so the overshoot is 0.43 to 0.60 %, but the release still comes 308 to 376 mV above G. A narrower window made the overshoot with layout loads 2.3 to 4.8 %, and a 0.12 V window with 3 uA on MTU let go 79 to 121 mV above G but overshot by 3.5 to 5.5 % and took c_settle_final to 577 ns at ff_hot (Design failures, Pull-up released near A = G). A falls only once M20 carries more than the DAC, that is once G has passed its target, so a drive held until A nears G overshoots, while the charge that A holds at the 0.3 V release completes the edge through R (listed as pending)
+     - step bench prints A - G at each release (308 to 376 mV rising, -82 to -162 mV falling, four corners, extracted core, make check), make step-loaded (overshoot 1.78 % at tt and 1.57 % at ss_hot with layout loads, schematic)
    * - FC3
      - The well of the pull-up sense device sits on A and is in no netlist.
      - serious
-     - The sense device is 160 um (10 um fingers) instead of 320 um, and its well junction is in the schematic as a fixed 60 fF on A from the kit's junction coefficients. Its leakage (about 0.2 nA at 125 C) is not, because the kit parts that model it stop the ss_cold operating points (listed as pending)
-     - every step, copy and wake run carries the junction capacitance
+     - Fixed. The sense device is 160 um (10 um fingers) instead of 320 um, and its well junction is in the schematic as one diode on A with the kit's NWell figures (ddnwpsub at xd = 0): 45 to 50 fF at 0.6 V, and 0.49 nA of leakage out of A at 125 C, 0.015 % of code 1. signoff refuses a cell that calls ddnwpsub itself, so the card is our own (a tool row in the pending list), and it starts off in the operating point (Design failures, Kit junction parts stopped the cold operating points)
+     - tests/test_nwell_junction.py (the card against the kit's ddnwpsub at -40, 27 and 125 C), every run of make check, make step-loaded and make crossings carries the junction (153 crossing simulations, none failed)
    * - FC4
      - The wake rests on the charge that ten MOS capacitors on VP hand back against the DAC units.
      - serious
      - Not reworked yet (listed as pending)
-     - wake bench at the four corners (488 to 553 ns), make crossings (829 ns at tt, 3.6 V and -40 C)
+     - wake bench at the four corners (489 to 554 ns, make check), make crossings (829 ns at tt, 3.6 V and -40 C)
    * - FC5
      - Devices outside the model's range.
      - minor
