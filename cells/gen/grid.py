@@ -72,8 +72,8 @@ class Sheet:
                    {'c0': net, 'c1': 'VSS'}, note)
 
     def diode(self, name, p, m, model, area, pj, off=False, note=None):
-        # a plain ngspice diode: area and pj go out as 'area=A pj=P', and 'off' starts
-        # a junction that is never forward biased at zero volts in the operating point
+        # a plain ngspice diode: area and pj go out as 'area=A pj=P'; with off, the
+        # operating point starts the junction at 0 V instead of its forward critical voltage
         tail = ' off' if off else ''
         self.place('diode', f'name={name} model={model} area="{area} pj={pj}{tail}"', {'p': p, 'm': m}, note)
 
