@@ -38,18 +38,19 @@ rz1 z1 0 1k
 set num_threads=1
 save a i(vg1) i(vg2) i(vg3) i(va1) i(vdd1)
 
-* sweeps at four gate voltages, A limited to 0.3 to 2.2 V. Each side is swept
-* outward from A = G, where the operating point is easy to find.
+* sweeps at four gate voltages, A limited to 0.1 to 2.4 V. Each side is swept
+* outward from A = G, where the operating point is easy to find. The drive is
+* read 0.3 V beyond the window edge that the same sweep finds (V_w + 0.3 V).
 set ioffmax = 0
 foreach gv 0.65 1.0 1.3 1.55
   alter vg dc = $gv
   let lo = $gv - 1.0
   let hi = $gv + 1.0
-  if lo < 0.3
-    let lo = 0.3
+  if lo < 0.1
+    let lo = 0.1
   end
-  if hi > 2.2
-    let hi = 2.2
+  if hi > 2.4
+    let hi = 2.4
   end
   if $gv < 1
     set tag = g065
@@ -64,16 +65,17 @@ foreach gv 0.65 1.0 1.3 1.55
     set tag = g155
   end
 
-* pull-up side: conveyor current at V_w + 0.3 V and the window edge at 1 uA
+* pull-up side: the window edge at 1 uA, and the conveyor current 0.3 V beyond it
   dc va $gv $&hi 0.002
   let av = v(a)
   let iout = i(vg1) - i(vg2)
   let dv = av - $gv
-  let aup = $gv + 0.6
+  let win_hi_{$tag}_v = vecmin(av + 10 * (iout le 1e-6)) - $gv
+  let aup = $gv + win_hi_{$tag}_v + 0.3
   let mup = abs(av - aup) lt 0.0011
   let iup_{$tag}_ua = 1e6 * mean(iout * mup) / mean(mup)
-  let win_hi_{$tag}_v = vecmin(av + 10 * (iout le 1e-6)) - $gv
-  print iup_{$tag}_ua win_hi_{$tag}_v
+  let dvup_{$tag}_v = aup - $gv
+  print iup_{$tag}_ua dvup_{$tag}_v win_hi_{$tag}_v
 
 * speed 00 against power-down, and R from the slope near A = G. With mismatch,
 * x2 and x3 draw their own R, and ioff then shows the R mismatch instead.
@@ -83,19 +85,16 @@ foreach gv 0.65 1.0 1.3 1.55
   let r_{$tag}_kohm = 1e-3 * mean(dv * dv * near) / mean(dv * i(vg3) * near)
   print r_{$tag}_kohm
 
-* pull-down side, A held at 0.3 V or more
+* pull-down side: the window edge at 1 uA, and the conveyor current 0.3 V beyond it
   dc va $gv $&lo -0.002
   let av = v(a)
   let iout = i(vg1) - i(vg2)
   let dv = av - $gv
-  let adn = $gv - 0.6
-  if adn < 0.3
-    let adn = 0.3
-  end
+  let win_lo_{$tag}_v = vecmax(av - 10 * (iout ge -1e-6)) - $gv
+  let adn = $gv + win_lo_{$tag}_v - 0.3
   let mdn = abs(av - adn) lt 0.0011
   let idn_{$tag}_ua = 1e6 * mean(iout * mdn) / mean(mdn)
   let dvdn_{$tag}_v = adn - $gv
-  let win_lo_{$tag}_v = vecmax(av - 10 * (iout ge -1e-6)) - $gv
   let ioffu = $ioffu
   let ioffd = vecmax(abs(i(vg2) - i(vg3)))
   let ioff_{$tag}_na = 1e9 * (ioffd + (ioffu - ioffd) * (ioffu gt ioffd))

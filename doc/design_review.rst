@@ -30,7 +30,7 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - Source-follower output devices stop short of the gate voltage at both ends of G's range.
      - serious
      - Common-source output devices, a PMOS from VDD and an NMOS to VSS.
-     - ccii_dc at G = 0.65, 1.0, 1.3 and 1.55 V, and the step bench's peak conveyor currents (222 to 425 uA) at the four corners
+     - ccii_dc at G = 0.65, 1.0, 1.3 and 1.55 V at the four corners, reading the current 0.3 V beyond the window edge that the same sweep finds: at least 361 uA up and 532 uA down (ss_hot, schematic), make crossings (335 uA up and 507 uA down at the least, ss with best-case passives at 125 C), and the step bench's peak conveyor currents (222 to 425 uA) at the four corners
    * - 4
      - An unbiased dead-zone stage moves the output gates in 1 to 3.6 us.
      - serious

@@ -93,6 +93,9 @@ B-source PWL lines
 False release in ccii_tran
    A fixed 0.3 V window in the bench reported a 14 ns pull-down release against the cell's 0.2 V window. The bench takes its thresholds from the cell.
 
+Conveyor drive read short of its test point
+   ccii_dc read the conveyor's current at a fixed 0.6 V from A = G (the first plan's 0.3 V window plus 0.3 V) and held A at 0.3 V or more, so at G = 0.65 V it read the pull-down 0.35 V from A = G, inside V_w + 0.3 V, and printed 188 uA at ss_hot against the 0.3 mA of the review. The bench now finds each window edge first and reads the current 0.3 V beyond it, with A down to 0.1 V: 532 uA down and 361 uA up at the least (ss_hot).
+
 Layout loads on a net that no longer existed
    After the gate was split into the conveyor side and the mirror side, ``xdut.xcore.g`` was gone, and a capacitor tied to it floated with only a singular-matrix warning. The loads sit on ``xdut.g`` and the other nets of the assembly, and the loaded step is checked for a settling change.
 
