@@ -214,7 +214,7 @@ These come from the block benches, run at the four corners while the blocks were
      - 2.21 V
      - 2.03 V
      - 2.05 V
-   * - sink_ccii (ccii_dc, one signoff sim at the four corners at commit 3db83ef, with the junction on A and the drive read at V_w + 0.3 V)
+   * - sink_ccii (ccii_dc, one signoff sim at the four corners on the circuits of commit 3db83ef, with the junction on A and the drive read at V_w + 0.3 V)
      - pull-up window edge (1 uA), over G = 0.65 to 1.55 V
      - 250 to 284 mV
      - 256 to 306 mV
