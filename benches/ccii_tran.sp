@@ -102,7 +102,8 @@ let irest_na = 1e9 * mean(i(vcg) * rest) / mean(rest)
 let idd_rest_ua = -1e6 * mean(i(vdd1) * rest) / mean(rest)
 print irest_na idd_rest_ua
 
-* window edges of the cell: 0.3 V for the pull-up, 0.2 V for the pull-down
+* fixed window edges near the cell's: ccii_dc finds the 1 uA edges at 0.24 to 0.34 V
+* for the pull-up and 0.15 to 0.25 V for the pull-down over G and the four corners
 let vw_up = 0.3
 let vw_dn = 0.2
 
