@@ -11,7 +11,7 @@ vout led_cathode OUT 0
 
 .control
 set num_threads=1
-echo "code iout vout" > codes.txt
+echo "code iout vout idac iref" > codes.txt
 let code = 0
 while code < 32
   alterparam code = $&code
@@ -19,7 +19,9 @@ while code < 32
   op
   let iout = i(vout)
   let vo = v(OUT)
-  echo "$&code $&iout $&vo" >> codes.txt
+  let idac = i(v.xdut.xcore.vdac)
+  let iref = i(vref)
+  echo "$&code $&iout $&vo $&idac $&iref" >> codes.txt
   echo "point code=$&code iout=$&iout vout=$&vo din=$&v(xdut.xcore.din) g=$&v(xdut.g)"
   let code = code + 1
 end

@@ -197,6 +197,22 @@ def code_errors(codes, currents, first=1):
     return worst, worst_code
 
 
+def dac_gain(codes, currents, reference):
+    """DAC gain errors in % against code x reference: the least-squares slope over every code, and code 31 alone."""
+    if len(codes) < 2 or len(set(codes)) < 2:
+        raise MeasureError("the DAC gain needs at least two codes")
+    if not reference > 0:
+        raise MeasureError(f"reference current {reference:g} is not positive")
+    if 31 not in codes:
+        raise MeasureError("no code 31 to judge the DAC gain at")
+    count = len(codes)
+    mean_code, mean_current = sum(codes) / count, sum(currents) / count
+    spread = sum((code - mean_code) ** 2 for code in codes)
+    slope = sum((code - mean_code) * (current - mean_current) for code, current in zip(codes, currents)) / spread
+    full = currents[codes.index(31)]
+    return (slope / reference - 1) * 100, (full / (31 * reference) - 1) * 100
+
+
 def edge_figures(t, current, edge, stop, step_size):
     """Settling of one code edge: times to the band of the step and to 1% of the final value."""
     final = mean_over(t, current, stop - 50e-9, stop)
@@ -247,7 +263,19 @@ def bench_codes(folder):
         raise MeasureError(f"codes.txt holds codes {codes}, not 0 to 31")
     worst, worst_code = code_errors(codes, currents)
     zero = currents[codes.index(0)]
-    return {"error_max_pct": worst, "error_max_code": worst_code, "code0_ua": zero * 1e6}
+    figures = {"error_max_pct": worst, "error_max_code": worst_code, "code0_ua": zero * 1e6}
+
+    # DAC gain against the reference current of the same operating points
+    dac, reference = column(table, "idac"), column(table, "iref")
+    mean_reference = sum(reference) / len(reference)
+    if max(reference) - min(reference) > 1e-3 * mean_reference:
+        raise MeasureError(f"the reference current moves from {min(reference):g} to {max(reference):g} over the codes")
+    slope_error, full_error = dac_gain(codes, dac, mean_reference)
+    figures["dac_gain_error_pct"] = slope_error
+    figures["dac_error31_pct"] = full_error
+    figures["dac_code0_na"] = dac[codes.index(0)] * 1e9
+    figures["iref_ua"] = mean_reference * 1e6
+    return figures
 
 
 def bench_copy(folder):

@@ -91,6 +91,53 @@ def test_codes_bench_needs_every_code(tmp_path):
         measure.bench_codes(str(tmp_path))
 
 
+def codes_table(folder, gain=1.0, offset=0.0, reference=3.2e-6, bend=0.0):
+    """Every code through an exact output, with I(A) = offset + code x gain x reference (+ bend at code 31)."""
+    rows = [(c, c * 64e-6, 1.5, offset + c * gain * reference + (bend if c == 31 else 0.0), reference)
+            for c in range(32)]
+    write_table(os.path.join(folder, "codes.txt"), ["code", "iout", "vout", "idac", "iref"], rows)
+    return measure.bench_codes(folder)
+
+
+def test_dac_gain_from_the_slope_and_from_code_31(tmp_path):
+    figures = codes_table(str(tmp_path), gain=1.005)
+    assert figures["dac_gain_error_pct"] == pytest.approx(0.5)
+    assert figures["dac_error31_pct"] == pytest.approx(0.5)
+    assert figures["iref_ua"] == pytest.approx(3.2)
+    # a fixed offset moves code 31 but not the slope
+    figures = codes_table(str(tmp_path), gain=1.0, offset=-0.31 * 3.2e-6)
+    assert figures["dac_gain_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["dac_error31_pct"] == pytest.approx(-1.0)
+    assert figures["dac_code0_na"] == pytest.approx(-992)
+    # a factor of 2 and a gain under one
+    assert codes_table(str(tmp_path), gain=2.0)["dac_gain_error_pct"] == pytest.approx(100)
+    assert codes_table(str(tmp_path), gain=0.99)["dac_gain_error_pct"] == pytest.approx(-1.0)
+
+
+def test_dac_gain_is_judged_against_the_measured_reference(tmp_path):
+    figures = codes_table(str(tmp_path), gain=1.0, reference=3.0e-6)
+    assert figures["dac_gain_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["iref_ua"] == pytest.approx(3.0)
+    # code 31 alone 1 % high: the slope moves by 31 x 31 x 1 % over sum (c - 15.5)^2 = 2728
+    figures = codes_table(str(tmp_path), bend=0.31 * 3.2e-6)
+    assert figures["dac_error31_pct"] == pytest.approx(1.0)
+    assert figures["dac_gain_error_pct"] == pytest.approx(0.31 * 15.5 / 2728 * 100)
+
+
+def test_dac_gain_needs_its_columns(tmp_path):
+    write_table(tmp_path / "codes.txt", ["code", "iout", "vout"], [(c, c * 64e-6, 1.5) for c in range(32)])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_codes(str(tmp_path))
+    rows = [(c, c * 64e-6, 1.5, c * 3.2e-6, 3.2e-6 if c < 16 else 3.0e-6) for c in range(32)]
+    write_table(tmp_path / "codes.txt", ["code", "iout", "vout", "idac", "iref"], rows)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_codes(str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        measure.dac_gain([31, 31], [1e-6, 2e-6], 3.2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.dac_gain([0, 31], [0, 99.2e-6], 0.0)
+
+
 def test_garbled_and_missing_tables_fail(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_table(str(tmp_path / "absent.txt"))

@@ -5,7 +5,9 @@
 * bench can break the drain loop and the gate loop. tausink joins each pair.
 .subckt tausink_core VDD VSS IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT CGO CG G GM
 xbias VDD VSS IREF EN ENB VP VPC VCN VBO sink_bias
-xdac VDD VSS VP VPC ENB code0 code1 code2 code3 code4 A sink_dac
+xdac VDD VSS VP VPC ENB code0 code1 code2 code3 code4 ADAC sink_dac
+* DAC output current probe, read by the codes bench
+vdac ADAC A 0
 xccii VDD VSS VBO ENB A G speed0 speed1 sink_ccii
 xcore VDD VSS VBO ENB A VCN GM DIN DOUT CGO CG OUT sink_core
 
