@@ -36,13 +36,13 @@ rz1 z1 0 1k
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save a i(vg1) i(vg2) i(vg3) i(va1) i(vdd1)
 
-* sweeps at four gate voltages, A limited to 0.1 to 2.4 V. Each side is swept
-* outward from A = G, where the operating point is easy to find. The drive is
-* read 0.3 V beyond the window edge that the same sweep finds (V_w + 0.3 V).
-set ioffmax = 0
-foreach gv 0.65 1.0 1.3 1.55
+* Sweeps at four gate voltages, each side outward from A = G, where the
+* operating point is easy to find, with A kept within 0.1 to 2.4 V
+foreach gv 0.65 1.00 1.30 1.55
   alter vg dc = $gv
   let lo = $gv - 1.0
   let hi = $gv + 1.0
@@ -52,103 +52,32 @@ foreach gv 0.65 1.0 1.3 1.55
   if hi > 2.4
     let hi = 2.4
   end
-  if $gv < 1
-    set tag = g065
-  end
-  if $gv = 1.0
-    set tag = g100
-  end
-  if $gv = 1.3
-    set tag = g130
-  end
-  if $gv = 1.55
-    set tag = g155
-  end
-
-* pull-up side: the window edge at 1 uA, and the conveyor current 0.3 V beyond it
   dc va $gv $&hi 0.002
   let av = v(a)
-  let iout = i(vg1) - i(vg2)
-  let dv = av - $gv
-  let win_hi_{$tag}_v = vecmin(av + 10 * (iout le 1e-6)) - $gv
-  let aup = $gv + win_hi_{$tag}_v + 0.3
-  let mup = abs(av - aup) lt 0.0011
-  let iup_{$tag}_ua = 1e6 * mean(iout * mup) / mean(mup)
-  let dvup_{$tag}_v = aup - $gv
-  print iup_{$tag}_ua dvup_{$tag}_v win_hi_{$tag}_v
-
-* speed 00 against power-down, and R from the slope near A = G. With mismatch,
-* x2 and x3 draw their own R, and ioff then shows the R mismatch instead.
-  let ioffu = vecmax(abs(i(vg2) - i(vg3)))
-  set ioffu = $&ioffu
-  let near = dv lt 0.1
-  let r_{$tag}_kohm = 1e-3 * mean(dv * dv * near) / mean(dv * i(vg3) * near)
-  print r_{$tag}_kohm
-
-* pull-down side: the window edge at 1 uA, and the conveyor current 0.3 V beyond it
+  let ig1 = i(vg1)
+  let ig2 = i(vg2)
+  let ig3 = i(vg3)
+  wrdata ccii_dc_{$gv}_up.txt av ig1 ig2 ig3
   dc va $gv $&lo -0.002
   let av = v(a)
-  let iout = i(vg1) - i(vg2)
-  let dv = av - $gv
-  let win_lo_{$tag}_v = vecmax(av - 10 * (iout ge -1e-6)) - $gv
-  let adn = $gv + win_lo_{$tag}_v - 0.3
-  let mdn = abs(av - adn) lt 0.0011
-  let idn_{$tag}_ua = 1e6 * mean(iout * mdn) / mean(mdn)
-  let dvdn_{$tag}_v = adn - $gv
-  let ioffu = $ioffu
-  let ioffd = vecmax(abs(i(vg2) - i(vg3)))
-  let ioff_{$tag}_na = 1e9 * (ioffd + (ioffu - ioffd) * (ioffu gt ioffd))
-  print idn_{$tag}_ua dvdn_{$tag}_v win_lo_{$tag}_v ioff_{$tag}_na
-  let prev = $ioffmax
-  let ioffmax = prev + (ioff_{$tag}_na - prev) * (ioff_{$tag}_na gt prev)
-  set ioffmax = $&ioffmax
+  let ig1 = i(vg1)
+  let ig2 = i(vg2)
+  let ig3 = i(vg3)
+  wrdata ccii_dc_{$gv}_down.txt av ig1 ig2 ig3
   destroy all
 end
-let ioff_max_na = $ioffmax
-print ioff_max_na
 
-* rest currents from a transient with A = G, averaged over the second microsecond.
-* ia_rest is what the cell takes out of A, which the DAC then misses in M20.
-set irestmax = 0
-set iamax = 0
-set iddmax = 0
-foreach gv 0.65 1.0 1.3 1.55
+* rest currents with A = G
+foreach gv 0.65 1.00 1.30 1.55
   alter vg dc = $gv
   alter va dc = $gv
   tran 10n 2u
-  linearize i(vg1) i(va1) i(vdd1)
-  let late = time ge 1e-6
-  if $gv < 1
-    set tag = g065
-  end
-  if $gv = 1.0
-    set tag = g100
-  end
-  if $gv = 1.3
-    set tag = g130
-  end
-  if $gv = 1.55
-    set tag = g155
-  end
-  let irest_{$tag}_na = 1e9 * mean(i(vg1) * late) / mean(late)
-  let idd_rest_{$tag}_ua = -1e6 * mean(i(vdd1) * late) / mean(late)
-  let ia_rest_{$tag}_na = 1e9 * mean(i(va1) * late) / mean(late)
-  print irest_{$tag}_na ia_rest_{$tag}_na idd_rest_{$tag}_ua
-  let prev = $irestmax
-  let irestmax = prev + (abs(irest_{$tag}_na) - prev) * (abs(irest_{$tag}_na) gt prev)
-  set irestmax = $&irestmax
-  let prev = $iamax
-  let iamax = prev + (abs(ia_rest_{$tag}_na) - prev) * (abs(ia_rest_{$tag}_na) gt prev)
-  set iamax = $&iamax
-  let prev = $iddmax
-  let iddmax = prev + (idd_rest_{$tag}_ua - prev) * (idd_rest_{$tag}_ua gt prev)
-  set iddmax = $&iddmax
+  let ig1 = i(vg1)
+  let ia1 = i(va1)
+  let idd1 = i(vdd1)
+  wrdata ccii_rest_{$gv}.txt ig1 ia1 idd1
   destroy all
 end
-let irest_na = $irestmax
-let ia_rest_na = $iamax
-let idd_rest_ua = $iddmax
-print irest_na ia_rest_na idd_rest_ua
 
 * power-down: ENB high, VBO pulled to VDD, A = G = 0.65 V
 alter ve dc = $&vddc
@@ -157,11 +86,10 @@ alter rbo r = 1k
 alter vg dc = 0.65
 alter va dc = 0.65
 tran 10n 2u
-linearize i(vg1) i(vdd1)
-let late = time ge 1e-6
-let ipd_g_na = 1e9 * mean(i(vg1) * late) / mean(late)
-let idd_pd_na = -1e9 * mean(i(vdd1) * late) / mean(late)
-print ipd_g_na idd_pd_na
+let ig1 = i(vg1)
+let ia1 = i(va1)
+let idd1 = i(vdd1)
+wrdata ccii_power_down.txt ig1 ia1 idd1
 .endc
 
 .end

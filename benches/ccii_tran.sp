@@ -67,81 +67,69 @@ xm21r d21 g 0 0 sg13_hv_nmos w=40u l=4u ng=4 m=1
 xm21s d21 g 0 0 sg13_hv_nmos w=40u l=4u ng=4 m=1
 xm21t d21 g 0 0 sg13_hv_nmos w=40u l=4u ng=4 m=1
 
+* Window copies: x3 at speed 11 and x4 at speed 00 on ideal A and G, with a
+* bias device of their own. They sit still in the transients, and a DC sweep
+* afterwards finds the window edges at the G levels that the transient reached.
+x3 vdd3 0 vbo3 enb as g3c s0 s1 sink_ccii
+x4 vdd3 0 vbo3 enb as g4c z0 z1 sink_ccii
+vdd3 vdd3 0 {vdd}
+vgs3 g3c gs 0
+vgs4 g4c gs 0
+vas as 0 1.0
+vgs gs 0 1.0
+xpbo3 vbo3 vbo3 vddb vddb sg13_hv_pmos w=2u l=2u ng=1 m=1
+ibo3 vbo3 0 2u
+
 .control
 set num_threads=1
-save a g i(vcg) i(vcg2) i(vm20) i(vdd1)
+set wr_singlescale
+set wr_vecnames
+save a g as i(vcg) i(vcg2) i(vm20) i(vdd1) i(vgs3) i(vgs4)
 
 * speed 00 first: the plain diode through R, for the boost ratio
 tran 0.2n 5u
-linearize a i(vm20)
-let t = time
-let rising = (t gt 1e-6) and (i(vm20) ge 52.8e-6)
-let th00 = 1e9 * (vecmin(t + 1 - rising) - 1e-6)
-set th00 = $&th00
+let im = i(vm20)
+wrdata ccii_tran00.txt im
 destroy all
 
 * speed 11
 alter vs0 dc = $&vddc
 alter vs1 dc = $&vddc
 tran 0.2n 5u
-linearize a g i(vcg) i(vcg2) i(vm20) i(vdd1)
-let t = time
-let n = length(t)
-let iout = i(vcg) - i(vcg2)
-let vag = v(a) - v(g)
+let av = v(a)
+let gv = v(g)
+let iccii = i(vcg) - i(vcg2)
+let ig = i(vcg)
 let im = i(vm20)
-let rising = (t gt 1e-6) and (im ge 52.8e-6)
-let t_half11_ns = 1e9 * (vecmin(t + 1 - rising) - 1e-6)
-let t_half00_ns = $th00
-let boost = t_half00_ns / t_half11_ns
-print t_half00_ns t_half11_ns boost
+let idd = i(vdd1)
+wrdata ccii_tran11.txt av gv iccii ig im idd
+meas tran g_high find v(g) at=2.95u
+meas tran g_low find v(g) at=4.95u
+let top = g_high + 0.8
+let bottom = g_low - 0.6
+if bottom < 0.05
+  let bottom = 0.05
+end
+set g_high = $&g_high
+set g_low = $&g_low
+set top = $&top
+set bottom = $&bottom
+destroy all
 
-* rest, averaged over the 200 ns before the rising edge
-let rest = (t gt 0.8e-6) and (t lt 1e-6)
-let irest_na = 1e9 * mean(i(vcg) * rest) / mean(rest)
-let idd_rest_ua = -1e6 * mean(i(vdd1) * rest) / mean(rest)
-print irest_na idd_rest_ua
-
-* fixed window edges near the cell's: ccii_dc finds the 1 uA edges at 0.24 to 0.34 V
-* for the pull-up and 0.15 to 0.25 V for the pull-down over G and the four corners
-let vw_up = 0.3
-let vw_dn = 0.2
-
-* rising edge: pull-up fires as A rises past G + vw_up. The release delay runs
-* from A coming back inside the window to the output falling under 10 % of its
-* peak, so it is negative when the output has tapered off before A is back.
-let w = (t gt 1e-6) and (t lt 3e-6)
-let ipk_up_ua = 1e6 * vecmax(iout * w)
-let beyond = w * (vag gt vw_up)
-let on = w * (iout gt 0.1e-6 * ipk_up_ua)
-let fire_up_ns = 1e9 * (vecmin(t + 1 - on) - vecmin(t + 1 - beyond))
-let release_up_ns = 1e9 * (vecmax(t * on) - vecmax(t * beyond))
-let last = (t gt 2.95e-6) and (t lt 3e-6)
-let final = mean(im * last) / mean(last)
-let off = w * (abs(im - final) gt 0.93e-6)
-let settle_up_ns = 1e9 * (vecmax(t * off) - 1e-6)
-let up = w * (iout gt 10e-6)
-let dn = w * (iout lt -10e-6)
-let fires_up_rise = mean(up[1,n-1] * (1 - up[0,n-2])) * (n - 1)
-let fires_dn_rise = mean(dn[1,n-1] * (1 - dn[0,n-2])) * (n - 1)
-print ipk_up_ua fire_up_ns release_up_ns settle_up_ns fires_up_rise fires_dn_rise
-
-* falling edge: pull-down fires as A falls past G - vw_dn
-let w = (t gt 3e-6) and (t lt 5e-6)
-let ipk_dn_ua = 1e6 * vecmin(iout * w)
-let beyond = w * (vag lt -vw_dn)
-let on = w * (iout lt 0.1e-6 * ipk_dn_ua)
-let fire_dn_ns = 1e9 * (vecmin(t + 1 - on) - vecmin(t + 1 - beyond))
-let release_dn_ns = 1e9 * (vecmax(t * on) - vecmax(t * beyond))
-let last = t gt 4.95e-6
-let final = mean(im * last) / mean(last)
-let off = w * (abs(im - final) gt 0.93e-6)
-let settle_dn_ns = 1e9 * (vecmax(t * off) - 3e-6)
-let up = w * (iout gt 10e-6)
-let dn = w * (iout lt -10e-6)
-let fires_up_fall = mean(up[1,n-1] * (1 - up[0,n-2])) * (n - 1)
-let fires_dn_fall = mean(dn[1,n-1] * (1 - dn[0,n-2])) * (n - 1)
-print ipk_dn_ua fire_dn_ns release_dn_ns settle_dn_ns fires_up_fall fires_dn_fall
+* window edges: the pull-up at G of code 31, the pull-down at G of code 2
+alter vgs dc = $g_high
+dc vas $g_high $top 0.001
+let av = v(as)
+let iccii = i(vgs3) - i(vgs4)
+let gv = av * 0 + $g_high
+wrdata ccii_window_up.txt av gv iccii
+destroy all
+alter vgs dc = $g_low
+dc vas $g_low $bottom -0.001
+let av = v(as)
+let iccii = i(vgs3) - i(vgs4)
+let gv = av * 0 + $g_low
+wrdata ccii_window_down.txt av gv iccii
 .endc
 
 .end

@@ -419,6 +419,433 @@ def bench_lowcode(folder, edge, stop):
     return figures
 
 
+# Conveyor block benches
+
+CCII_GATES = ("0.65", "1.00", "1.30", "1.55")
+WINDOW_CURRENT = 1e-6
+DRIVE_BEYOND = 0.3
+REST_START, REST_STOP = 1e-6, 2e-6
+DAC_LOW, DAC_HIGH = 6.4e-6, 99.2e-6
+
+
+def crossings(t, y, level, start, stop, rising=True):
+    """Every time between start and stop at which y crosses level in the given direction."""
+    times = []
+    for k in range(1, len(t)):
+        if t[k - 1] < start or t[k] > stop:
+            continue
+        if rising and y[k - 1] < level <= y[k] or not rising and y[k - 1] > level >= y[k]:
+            times.append(t[k - 1] + (level - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1]))
+    return times
+
+
+def window_edge(offset, drive, level=WINDOW_CURRENT):
+    """First |A - G| outward from A = G at which the drive reaches level.
+
+    offset is A - G along a sweep that starts at A = G and moves one way, and
+    drive is the conveyor current counted positive in the firing direction.
+    The edge is returned with the sign of the sweep.
+    """
+    distance = [abs(x) for x in offset]
+    if any(b <= a for a, b in zip(distance, distance[1:])):
+        raise MeasureError("the sweep does not move steadily away from A = G")
+    if drive[0] >= level:
+        raise MeasureError(f"the conveyor already gives {drive[0]:g} A at A = G")
+    edge = crossing(distance, drive, level)
+    return edge if offset[-1] > 0 else -edge
+
+
+def sweep_side(table, gate, upward):
+    """A - G and the drive in the firing direction, speed 11 less speed 00, for one sweep of ccii_dc."""
+    a = column(table, "av")
+    drive = [one - two for one, two in zip(column(table, "ig1"), column(table, "ig2"))]
+    if not upward:
+        drive = [-value for value in drive]
+    offset = [value - gate for value in a]
+    if abs(offset[0]) > 1e-6 or (offset[-1] > 0) != upward:
+        raise MeasureError(f"the sweep at G = {gate} V runs from {a[0]:g} to {a[-1]:g} V")
+    return offset, drive
+
+
+def bench_ccii_dc(folder):
+    figures, least_up, least_down, widest_off = {}, None, None, 0.0
+    for gate_text in CCII_GATES:
+        gate = float(gate_text)
+        tag = "g" + gate_text.replace(".", "")
+        up = read_table(os.path.join(folder, f"ccii_dc_{gate_text}_up.txt"))
+        down = read_table(os.path.join(folder, f"ccii_dc_{gate_text}_down.txt"))
+        sides = {}
+        for name, table, upward in (("up", up, True), ("dn", down, False)):
+            offset, drive = sweep_side(table, gate, upward)
+            edge = window_edge(offset, drive)
+            target = abs(edge) + DRIVE_BEYOND
+            distance = [abs(x) for x in offset]
+            if distance[-1] < target:
+                raise MeasureError(f"the sweep at G = {gate} V ends {distance[-1]:g} V from A = G, short of {target:g} V")
+            sides[name] = (edge, value_at(distance, drive, target), table)
+        edge_up, drive_up, _ = sides["up"]
+        edge_down, drive_down, _ = sides["dn"]
+        figures[f"win_hi_{tag}_v"] = edge_up
+        figures[f"win_lo_{tag}_v"] = edge_down
+        figures[f"iup_{tag}_ua"] = drive_up * 1e6
+        figures[f"idn_{tag}_ua"] = -drive_down * 1e6
+        figures[f"dvup_{tag}_v"] = edge_up + DRIVE_BEYOND
+        figures[f"dvdn_{tag}_v"] = edge_down - DRIVE_BEYOND
+        least_up = drive_up if least_up is None else min(least_up, drive_up)
+        least_down = drive_down if least_down is None else min(least_down, drive_down)
+
+        # R from the powered-down copy within 0.1 V above A = G
+        a, current = column(up, "av"), column(up, "ig3")
+        near = [(x - gate, i) for x, i in zip(a, current) if x - gate < 0.1]
+        if len(near) < 3:
+            raise MeasureError(f"fewer than three points near A = G at G = {gate} V")
+        figures[f"r_{tag}_kohm"] = sum(v * v for v, _ in near) / sum(v * i for v, i in near) * 1e-3
+
+        # speed 00 against power-down, what the slow setting leaves beside R
+        off = max(abs(two - three) for table in (up, down)
+                  for two, three in zip(column(table, "ig2"), column(table, "ig3")))
+        figures[f"ioff_{tag}_na"] = off * 1e9
+        widest_off = max(widest_off, off)
+    figures["ioff_max_na"] = widest_off * 1e9
+    figures["iup_least_ua"] = least_up * 1e6
+    figures["idn_least_ua"] = least_down * 1e6
+
+    # rest currents with A = G, the largest of each over G
+    largest = {"irest_na": 0.0, "ia_rest_na": 0.0, "idd_rest_ua": None}
+    for gate_text in CCII_GATES:
+        tag = "g" + gate_text.replace(".", "")
+        table = read_table(os.path.join(folder, f"ccii_rest_{gate_text}.txt"))
+        t = column(table, "time")
+        rest = mean_over(t, column(table, "ig1"), REST_START, REST_STOP) * 1e9
+        into_a = mean_over(t, column(table, "ia1"), REST_START, REST_STOP) * 1e9
+        supply = -mean_over(t, column(table, "idd1"), REST_START, REST_STOP) * 1e6
+        figures[f"irest_{tag}_na"] = rest
+        figures[f"ia_rest_{tag}_na"] = into_a
+        figures[f"idd_rest_{tag}_ua"] = supply
+        largest["irest_na"] = max(largest["irest_na"], abs(rest))
+        largest["ia_rest_na"] = max(largest["ia_rest_na"], abs(into_a))
+        largest["idd_rest_ua"] = supply if largest["idd_rest_ua"] is None else max(largest["idd_rest_ua"], supply)
+    figures.update(largest)
+
+    table = read_table(os.path.join(folder, "ccii_power_down.txt"))
+    t = column(table, "time")
+    figures["ipd_g_na"] = mean_over(t, column(table, "ig1"), REST_START, REST_STOP) * 1e9
+    figures["idd_pd_na"] = -mean_over(t, column(table, "idd1"), REST_START, REST_STOP) * 1e9
+    return figures
+
+
+def drive_delays(t, offset, drive, edge, start, stop, threshold=FIRE_THRESHOLD):
+    """Fire and release delays of one conveyor side, in s, against the window edge found at the same threshold.
+
+    offset is A - G and drive the conveyor current, both counted positive in the
+    firing direction. The fire delay runs from A - G passing the edge to the drive
+    rising through the threshold, the release delay from A - G coming back inside
+    the edge to the drive falling through it. A conveyor that follows A - G at DC
+    has zero delays.
+    """
+    fired = crossings(t, drive, threshold, start, stop, rising=True)
+    released = crossings(t, drive, threshold, start, stop, rising=False)
+    out = crossings(t, offset, edge, start, stop, rising=True)
+    back = crossings(t, offset, edge, start, stop, rising=False)
+    if not fired or not released:
+        raise MeasureError(f"the conveyor does not fire and let go between {start:g} and {stop:g}")
+    if not out or not back:
+        raise MeasureError(f"A - G does not leave the window and come back between {start:g} and {stop:g}")
+    if released[-1] < fired[0] or back[-1] < out[0]:
+        raise MeasureError("a release comes before its firing")
+    if value_at(t, drive, stop) >= threshold:
+        raise MeasureError(f"the conveyor is still firing at {stop:g}")
+    return fired[0] - out[0], released[-1] - back[-1], released[-1]
+
+
+def bench_ccii_tran(folder, rise_at=1e-6, fall_at=3e-6, stop=5e-6):
+    fast = read_table(os.path.join(folder, "ccii_tran11.txt"))
+    slow = read_table(os.path.join(folder, "ccii_tran00.txt"))
+    t, drive, mirror = column(fast, "time"), column(fast, "iccii"), column(fast, "im")
+    offset = [a - g for a, g in zip(column(fast, "av"), column(fast, "gv"))]
+    step = DAC_HIGH - DAC_LOW
+    half = DAC_LOW + 0.5 * step
+    figures = {}
+
+    # boost: time to half the step at speed 00 over speed 11
+    half_fast = crossing(t, mirror, half, after=rise_at) - rise_at
+    half_slow = crossing(column(slow, "time"), column(slow, "im"), half, after=rise_at) - rise_at
+    figures["t_half00_ns"] = half_slow * 1e9
+    figures["t_half11_ns"] = half_fast * 1e9
+    figures["boost"] = half_slow / half_fast
+
+    figures["irest_na"] = mean_over(t, column(fast, "ig"), rise_at - 200e-9, rise_at) * 1e9
+    figures["idd_rest_ua"] = -mean_over(t, column(fast, "idd"), rise_at - 200e-9, rise_at) * 1e6
+
+    # window edges of this run, at the threshold that times the drive and at 1 uA
+    edges = {}
+    for side, name, upward in (("up", "ccii_window_up.txt", True), ("dn", "ccii_window_down.txt", False)):
+        table = read_table(os.path.join(folder, name))
+        gate = column(table, "gv")[0]
+        offset_dc = [a - gate for a in column(table, "av")]
+        drive_dc = column(table, "iccii") if upward else [-i for i in column(table, "iccii")]
+        if abs(offset_dc[0]) > 1e-6 or (offset_dc[-1] > 0) != upward:
+            raise MeasureError(f"{name}: the sweep runs from A - G = {offset_dc[0]:g} to {offset_dc[-1]:g} V")
+        edges[side] = window_edge(offset_dc, drive_dc, FIRE_THRESHOLD)
+        figures[f"win_{side}_mv"] = window_edge(offset_dc, drive_dc) * 1e3
+        figures[f"edge_{side}_mv"] = edges[side] * 1e3
+        figures[f"window_gate_{side}_v"] = gate
+
+    for side, edge_name, start, end, sign in (("up", "rise", rise_at, fall_at, 1), ("dn", "fall", fall_at, stop, -1)):
+        side_drive = [sign * i for i in drive]
+        side_offset = [sign * v for v in offset]
+        fire, release, let_go = drive_delays(t, side_offset, side_drive, abs(edges[side]), start, end)
+        figures[f"ipk_{side}_ua"] = extreme(t, drive, start, end, sign > 0) * 1e6
+        figures[f"fire_{side}_ns"] = fire * 1e9
+        figures[f"release_{side}_ns"] = release * 1e9
+        figures[f"a_minus_g_release_{side}_mv"] = value_at(t, offset, let_go) * 1e3
+        final = mean_over(t, mirror, end - 50e-9, end)
+        figures[f"settle_{side}_ns"] = settle_time(t, mirror, start, end, final, SETTLE_FRACTION * step) * 1e9
+        figures[f"fires_up_{edge_name}"] = firings(t, drive, start, end)
+        figures[f"fires_dn_{edge_name}"] = firings(t, [-i for i in drive], start, end)
+    return figures
+
+
+# Gate stress
+
+RATED_GATE = 3.3
+PIN_STRESS = 3.0
+PIN_LENGTH = {"nmos": 0.6e-6, "pmos": 0.5e-6}
+TOP_PINS = ("en", "code0", "code1", "code2", "code3", "code4", "speed0", "speed1")
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (0.5u, 10meg, 2e-6)."""
+    text = text.lower()
+    for suffix in sorted(SI, key=len, reverse=True):
+        if text.endswith(suffix):
+            try:
+                return float(text[:-len(suffix)]) * SI[suffix]
+            except ValueError:
+                break
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"not a number: {text}")
+
+
+def read_raw(path):
+    """Real vectors of an ngspice raw file, binary or ascii, by lower-case name."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path, "rb") as handle:
+        data = handle.read()
+    names, count, points, offset = [], None, None, None
+    position = 0
+    while position < len(data):
+        end = data.find(b"\n", position)
+        if end < 0:
+            break
+        line = data[position:end].decode(errors="replace")
+        position = end + 1
+        key = line.split(":")[0].strip().lower()
+        if key == "flags" and "complex" in line.lower():
+            raise MeasureError(f"{path}: complex data")
+        elif key == "no. variables":
+            count = int(line.split(":")[1])
+        elif key == "no. points":
+            points = int(line.split(":")[1])
+        elif key == "variables":
+            for _ in range(count or 0):
+                end = data.find(b"\n", position)
+                fields = data[position:end].decode(errors="replace").split()
+                position = end + 1
+                names.append(fields[1].lower())
+        elif key in ("binary", "values"):
+            offset = (key, position)
+            break
+    if offset is None or not count or points is None or len(names) != count:
+        raise MeasureError(f"{path}: not an ngspice raw file")
+    kind, position = offset
+    if kind == "binary":
+        import struct
+        size = 8 * count * points
+        if len(data) - position < size:
+            raise MeasureError(f"{path}: {len(data) - position} bytes of data, {size} expected")
+        values = struct.unpack(f"<{count * points}d", data[position:position + size])
+    else:
+        fields = data[position:].decode(errors="replace").split()
+        try:
+            values = [float(field) for index, field in enumerate(fields) if index % (count + 1)]
+        except ValueError:
+            raise MeasureError(f"{path}: garbled values")
+        if len(values) != count * points:
+            raise MeasureError(f"{path}: {len(values)} values, {count * points} expected")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: values that are not finite")
+    vectors = {}
+    for index, name in enumerate(names):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        vectors[name] = list(values[index::count])
+    return vectors
+
+
+def read_netlist(paths):
+    """Subcircuits and top-level lines of SPICE files, continuation lines joined, in lower case."""
+    subcircuits, top, current = {}, [], None
+    for path in paths:
+        if not os.path.isfile(path):
+            raise MeasureError(f"{path}: missing")
+        lines = []
+        with open(path) as handle:
+            for raw in handle:
+                line = raw.split(";")[0].rstrip().lower()
+                if line.startswith("+") and lines:
+                    lines[-1] += " " + line[1:]
+                elif line.strip() and not line.lstrip().startswith("*"):
+                    lines.append(line.strip())
+        for line in lines:
+            fields = line.split()
+            if fields[0] == ".subckt":
+                ports = [field for field in fields[2:] if "=" not in field]
+                current = subcircuits[fields[1]] = (ports, [])
+            elif fields[0] == ".ends":
+                current = None
+            elif current is not None:
+                current[1].append(fields)
+            else:
+                top.append(fields)
+    return subcircuits, top
+
+
+def mos_devices(subcircuits, top):
+    """Every sg13 MOS device under the top level: path, type, drain, gate, source, bulk nets and L."""
+    devices = []
+
+    def expand(lines, path, nets):
+        for fields in lines:
+            if not fields[0].startswith("x"):
+                continue
+            words = [field for field in fields[1:] if "=" not in field]
+            params = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+            model, nodes = words[-1], words[:-1]
+            name = path + fields[0]
+            mapped = [nets.get(node, node if node == "0" or not path else path + node) for node in nodes]
+            if model.startswith("sg13_") and model.endswith(("nmos", "pmos")):
+                if len(mapped) != 4 or "l" not in params:
+                    raise MeasureError(f"{name}: a MOS device needs four nets and l")
+                devices.append({"name": name, "type": model[-4:], "d": mapped[0], "g": mapped[1],
+                                "s": mapped[2], "b": mapped[3], "l": spice_number(params["l"])})
+            elif model in subcircuits:
+                ports, body = subcircuits[model]
+                if len(ports) != len(mapped):
+                    raise MeasureError(f"{name}: {len(mapped)} nets for the {len(ports)} ports of {model}")
+                expand(body, name + ".", dict(zip(ports, mapped)))
+
+    expand(top, "", {})
+    if not devices:
+        raise MeasureError("no MOS device found in the netlist")
+    return devices
+
+
+def logic_nets(devices, pins=TOP_PINS, supply="vdd", ground="0"):
+    """The pins, and every net driven rail to rail by a PMOS and an NMOS gated from logic.
+
+    A pull-up or pull-down may pass through a series node that only logic-gated
+    devices of its own type touch (the middle of a NOR stack). A transmission gate
+    or a switch into a bias net does not make that net logic, because its other
+    side is not a rail.
+    """
+    logic = set(pins)
+    touching = {}
+    for device in devices:
+        for terminal in "dgsb":
+            touching.setdefault(device[terminal], []).append((device, terminal))
+
+    def reaches_rail(device, net, rail, seen):
+        other = device["s"] if device["d"] == net else device["d"]
+        if other == rail:
+            return True
+        if other in seen:
+            return False
+        links = touching.get(other, [])
+        stack = [item for item, terminal in links if terminal in "ds" and item is not device]
+        if any(terminal in "gb" for _, terminal in links):
+            return False
+        if any(item["type"] != device["type"] or item["g"] not in logic for item in stack):
+            return False
+        return any(reaches_rail(item, other, rail, seen | {other}) for item in stack)
+
+    changed = True
+    while changed:
+        changed = False
+        for net, links in touching.items():
+            if net in logic or net in (supply, ground):
+                continue
+            drivers = [device for device, terminal in links if terminal in "ds" and device["g"] in logic]
+            up = any(d["type"] == "pmos" and reaches_rail(d, net, supply, {net}) for d in drivers)
+            down = any(d["type"] == "nmos" and reaches_rail(d, net, ground, {net}) for d in drivers)
+            if up and down:
+                logic.add(net)
+                changed = True
+    return logic
+
+
+def device_stress(devices, cases):
+    """Largest |VGS|, |VGD| and |VDS| of each device over the cases, with the case of each."""
+    results = []
+    for device in devices:
+        worst = {"vgs": (0.0, None), "vgd": (0.0, None), "vds": (0.0, None)}
+        for case, vectors in cases.items():
+            def trace(net):
+                if net == "0":
+                    return None
+                if net not in vectors:
+                    raise MeasureError(f"{case}: no voltage of {net} for {device['name']}")
+                return vectors[net]
+            nets = {terminal: trace(device[terminal]) for terminal in "dgs"}
+            length = max(len(v) for v in nets.values() if v is not None) if any(nets.values()) else 1
+            series = {terminal: v if v is not None else [0.0] * length for terminal, v in nets.items()}
+            for key, first, second in (("vgs", "g", "s"), ("vgd", "g", "d"), ("vds", "d", "s")):
+                value = max(abs(x - y) for x, y in zip(series[first], series[second]))
+                if value > worst[key][0]:
+                    worst[key] = (value, case)
+        results.append((device, worst))
+    return results
+
+
+def bench_gate_stress(folder, enabled=("code0", "code1", "code31", "step"), powered_down=("off",)):
+    """Largest gate and drain stress of the signal-path and the pin-driven devices, and every device over 3.3 V."""
+    paths = [os.path.join(folder, name) for name in ("run.sp", "cells.spice")]
+    subcircuits, top = read_netlist(paths)
+    devices = mos_devices(subcircuits, top)
+    logic = logic_nets(devices)
+    vectors = {case: read_raw(os.path.join(folder, f"gate_stress_{case}.raw")) for case in enabled + powered_down}
+    working = device_stress(devices, {case: vectors[case] for case in enabled})
+    sleeping = device_stress(devices, {case: vectors[case] for case in powered_down})
+
+    figures, lines = {}, []
+    groups = (("signal", working, False), ("signal_off", sleeping, False), ("pin", working, True),
+              ("pin_off", sleeping, True))
+    for group, stress, pin in groups:
+        members = [item for item in stress if (item[0]["g"] in logic) == pin]
+        if not members:
+            raise MeasureError(f"no {'pin-driven' if pin else 'signal-path'} device")
+        figures[f"{group}_devices"] = len(members)
+        for key in ("vgs", "vgd", "vds"):
+            device, worst = max(members, key=lambda item: item[1][key][0])
+            figures[f"{group}_{key}_max_v"] = worst[key][0]
+            lines.append(f"largest {group} |{key.upper()}| {worst[key][0]:.3f} V on {device['name']} ({worst[key][1]})")
+        over = [(d, w) for d, w in members if max(w["vgs"][0], w["vgd"][0]) > RATED_GATE]
+        if pin:
+            figures[f"{group}_short_over_3v0"] = sum(
+                1 for d, w in members if max(w["vgs"][0], w["vgd"][0]) > PIN_STRESS
+                and d["l"] < PIN_LENGTH[d["type"]] - 1e-9)
+        figures[f"{group}_over_3v3"] = len(over)
+        for device, worst in sorted(over, key=lambda item: item[0]["name"]):
+            lines.append(f"{group} over 3.3 V: {device['name']} {device['type']} L {device['l'] * 1e6:.2f} um, "
+                         f"|VGS| {worst['vgs'][0]:.3f} V ({worst['vgs'][1]}), "
+                         f"|VGD| {worst['vgd'][0]:.3f} V ({worst['vgd'][1]})")
+    return figures, lines
+
+
 def probe_margins(folder, prefix, cases, figure_prefix=""):
     """Phase margin of each Tian-probe case, and the worst of them."""
     worst = None
@@ -468,6 +895,9 @@ BENCHES = {
     "core_loop": lambda folder: bench_core_loop(folder),
     "powerup": lambda folder: bench_powerup(folder, ramp_end=10e-6, stop=20e-6),
     "lowcode": lambda folder: bench_lowcode(folder, edge=2e-6, stop=8e-6),
+    "ccii_dc": lambda folder: bench_ccii_dc(folder),
+    "ccii_tran": lambda folder: bench_ccii_tran(folder),
+    "gate_stress": lambda folder: bench_gate_stress(folder),
 }
 
 
@@ -484,6 +914,10 @@ def main(argv=None):
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1
+    if isinstance(figures, tuple):
+        figures, notes = figures
+        for note in notes:
+            print(note)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -496,3 +496,316 @@ def test_core_loop_fails_on_a_missing_or_garbled_case(tmp_path):
     (tmp_path / "core_loop_code1_out1.0_v.txt").write_text("frequency vx vx ix ix\n100 nan 0 0 0\n200 1 0 0 0\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_core_loop(str(tmp_path))
+
+
+# Conveyor DC transfer
+
+GATES = ("0.65", "1.00", "1.30", "1.55")
+
+
+def conveyor_drive(offset, edge, slope):
+    """Drive in the firing direction: zero inside the window, slope x (|A - G| - edge) beyond it."""
+    return max(0.0, abs(offset) - edge) * slope
+
+
+def write_ccii_dc(folder, edges=None, slopes=None, leak=0.0, resistor=50e3):
+    """Sweeps of ccii_dc with known window edges (V) and drive slopes (A/V), keyed by G and side."""
+    edges = edges or {}
+    slopes = slopes or {}
+    for gate_text in GATES:
+        gate = float(gate_text)
+        for side, sign in (("up", 1), ("down", -1)):
+            edge = edges.get((gate_text, side), 0.25)
+            slope = slopes.get((gate_text, side), 2e-3)
+            rows = []
+            for k in range(400):
+                a = gate + sign * k * 0.002
+                through_r = (a - gate) / resistor
+                drive = sign * conveyor_drive(a - gate, edge, slope)
+                rows.append((a, a, through_r + drive, through_r + leak, through_r))
+            write_table(os.path.join(folder, f"ccii_dc_{gate_text}_{side}.txt"),
+                        ["v-sweep", "av", "ig1", "ig2", "ig3"], rows)
+    t = [k * 10e-9 for k in range(201)]
+    for gate_text in GATES:
+        write_table(os.path.join(folder, f"ccii_rest_{gate_text}.txt"), ["time", "ig1", "ia1", "idd1"],
+                    [(x, 0.2e-9, -1e-9, -6.9e-6) for x in t])
+    write_table(os.path.join(folder, "ccii_power_down.txt"), ["time", "ig1", "ia1", "idd1"],
+                [(x, 1e-12, 0.0, -5e-12) for x in t])
+
+
+def test_ccii_dc_reads_edges_and_drive_beyond_them(tmp_path):
+    write_ccii_dc(str(tmp_path), edges={("1.00", "up"): 0.28, ("1.00", "down"): 0.18}, leak=3e-9)
+    figures = measure.bench_ccii_dc(str(tmp_path))
+    # 1 uA on a 2 mA/V slope is 0.5 mV beyond the edge
+    assert figures["win_hi_g100_v"] == pytest.approx(0.2805, abs=1e-5)
+    assert figures["win_lo_g100_v"] == pytest.approx(-0.1805, abs=1e-5)
+    assert figures["win_hi_g065_v"] == pytest.approx(0.2505, abs=1e-5)
+    # 0.3 V beyond the 1 uA edge
+    assert figures["iup_g100_ua"] == pytest.approx(601, abs=0.1)
+    assert figures["idn_g100_ua"] == pytest.approx(-601, abs=0.1)
+    assert figures["dvup_g100_v"] == pytest.approx(0.5805, abs=1e-5)
+    assert figures["dvdn_g100_v"] == pytest.approx(-0.4805, abs=1e-5)
+    assert figures["r_g130_kohm"] == pytest.approx(50)
+    assert figures["ioff_max_na"] == pytest.approx(3)
+    assert figures["irest_na"] == pytest.approx(0.2)
+    assert figures["ia_rest_na"] == pytest.approx(1)
+    assert figures["idd_rest_ua"] == pytest.approx(6.9)
+    assert figures["idd_pd_na"] == pytest.approx(0.005)
+
+
+@pytest.mark.parametrize("weak", [("0.65", "up"), ("1.55", "up"), ("0.65", "down"), ("1.55", "down")])
+def test_ccii_dc_least_drive_in_either_order(tmp_path, weak):
+    write_ccii_dc(str(tmp_path), slopes={weak: 1e-3})
+    figures = measure.bench_ccii_dc(str(tmp_path))
+    side = "iup_least_ua" if weak[1] == "up" else "idn_least_ua"
+    other = "idn_least_ua" if weak[1] == "up" else "iup_least_ua"
+    # half the slope: the edge moves 0.5 mV out and the drive halves
+    assert figures[side] == pytest.approx(1e-3 * 0.301 * 1e6, abs=0.1)
+    assert figures[other] == pytest.approx(601, abs=0.1)
+
+
+def test_ccii_dc_refuses_a_conveyor_of_the_wrong_sign(tmp_path):
+    write_ccii_dc(str(tmp_path), slopes={("1.30", "down"): -2e-3})
+    with pytest.raises(measure.MeasureError):
+        measure.bench_ccii_dc(str(tmp_path))
+
+
+def test_ccii_dc_refuses_a_sweep_short_of_its_test_point(tmp_path):
+    write_ccii_dc(str(tmp_path), edges={("0.65", "down"): 0.6})
+    with pytest.raises(measure.MeasureError):
+        measure.bench_ccii_dc(str(tmp_path))
+
+
+def test_ccii_dc_missing_or_garbled(tmp_path):
+    write_ccii_dc(str(tmp_path))
+    (tmp_path / "ccii_rest_1.30.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_ccii_dc(str(tmp_path))
+    write_ccii_dc(str(tmp_path))
+    path = tmp_path / "ccii_dc_1.55_up.txt"
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_ccii_dc(str(tmp_path))
+
+
+def test_window_edge_is_signed_by_the_sweep():
+    offset = [k * 0.01 for k in range(50)]
+    drive = [conveyor_drive(x, 0.2, 1e-3) for x in offset]
+    assert measure.window_edge(offset, drive) == pytest.approx(0.201)
+    assert measure.window_edge([-x for x in offset], drive) == pytest.approx(-0.201)
+    assert measure.window_edge(offset, drive, 10e-6) == pytest.approx(0.21)
+    with pytest.raises(measure.MeasureError):
+        measure.window_edge(offset, [1e-3] * 50)
+    with pytest.raises(measure.MeasureError):
+        measure.window_edge(offset[::-1], drive[::-1])
+
+
+# Conveyor step: fire and release against the window of the same run
+
+def excursion(x, start, peak_at, back_at, height):
+    """A - G: up from zero at start to height at peak_at, then straight down to zero at back_at."""
+    if x <= start or x >= back_at:
+        return 0.0
+    if x < peak_at:
+        return height * (x - start) / (peak_at - start)
+    return height * (back_at - x) / (back_at - peak_at)
+
+
+def write_ccii_tran(folder, delay=5e-9, edge=0.25, slope=2e-3, tau_fast=20e-9, tau_slow=80e-9, down_delay=None):
+    down_delay = delay if down_delay is None else down_delay
+    t = [k * 0.2e-9 for k in range(25001)]
+    rows, slow = [], []
+    for x in t:
+        up = excursion(x, 1e-6, 1.02e-6, 1.42e-6, 0.6)
+        down = excursion(x, 3e-6, 3.02e-6, 3.42e-6, 0.5)
+        offset = up - down
+        drive = (conveyor_drive(excursion(x - delay, 1e-6, 1.02e-6, 1.42e-6, 0.6), edge, slope)
+                 - conveyor_drive(excursion(x - down_delay, 3e-6, 3.02e-6, 3.42e-6, 0.5), edge, slope))
+        if x < 1e-6:
+            mirror = 6.4e-6
+        elif x < 3e-6:
+            mirror = 99.2e-6 - 92.8e-6 * math.exp(-(x - 1e-6) / tau_fast)
+        else:
+            mirror = 6.4e-6 + 92.8e-6 * math.exp(-(x - 3e-6) / tau_fast)
+        rows.append((x, 1.0 + offset, 1.0, drive, 0.5e-9 + drive, mirror, -6.9e-6))
+        slow.append((x, 6.4e-6 if x < 1e-6 else 99.2e-6 - 92.8e-6 * math.exp(-(x - 1e-6) / tau_slow)))
+    write_table(os.path.join(folder, "ccii_tran11.txt"), ["time", "av", "gv", "iccii", "ig", "im", "idd"], rows)
+    write_table(os.path.join(folder, "ccii_tran00.txt"), ["time", "im"], slow)
+    for name, gate, sign in (("ccii_window_up.txt", 1.05, 1), ("ccii_window_down.txt", 0.66, -1)):
+        sweep = []
+        for k in range(700):
+            a = gate + sign * k * 0.001
+            sweep.append((a, a, gate, sign * conveyor_drive(a - gate, edge, slope)))
+        write_table(os.path.join(folder, name), ["v-sweep", "av", "gv", "iccii"], sweep)
+    return measure.bench_ccii_tran(folder)
+
+
+@pytest.mark.parametrize("delay", [5e-9, -3e-9])
+def test_ccii_tran_release_against_the_window_of_the_run(tmp_path, delay):
+    figures = write_ccii_tran(str(tmp_path), delay=delay)
+    # the 10 uA edge is 5 mV beyond the window; read at the 1 uA edge, the slow
+    # return of A - G (1.5 mV/ns) would shift the release by 3 ns
+    assert figures["edge_up_mv"] == pytest.approx(255, abs=0.01)
+    assert figures["edge_dn_mv"] == pytest.approx(-255, abs=0.01)
+    assert figures["win_up_mv"] == pytest.approx(250.5, abs=0.01)
+    assert figures["fire_up_ns"] == pytest.approx(delay * 1e9, abs=0.1)
+    assert figures["release_up_ns"] == pytest.approx(delay * 1e9, abs=0.1)
+    assert figures["fire_dn_ns"] == pytest.approx(delay * 1e9, abs=0.1)
+    assert figures["release_dn_ns"] == pytest.approx(delay * 1e9, abs=0.1)
+    assert figures["ipk_up_ua"] == pytest.approx(2e-3 * 0.35 * 1e6, rel=1e-3)
+    assert figures["ipk_dn_ua"] == pytest.approx(-2e-3 * 0.25 * 1e6, rel=1e-3)
+
+
+def test_ccii_tran_keeps_the_two_sides_apart(tmp_path):
+    figures = write_ccii_tran(str(tmp_path), delay=2e-9, down_delay=8e-9)
+    assert figures["release_up_ns"] == pytest.approx(2, abs=0.1)
+    assert figures["release_dn_ns"] == pytest.approx(8, abs=0.1)
+    # A - G where the drive falls through 10 uA, 2 ns after A - G passed 255 mV on its way back
+    assert figures["a_minus_g_release_up_mv"] == pytest.approx(255 - 2 * 1.5, abs=0.1)
+    assert figures["a_minus_g_release_dn_mv"] == pytest.approx(-(255 - 8 * 1.25), abs=0.1)
+    assert figures["fires_up_rise"] == 1 and figures["fires_dn_rise"] == 0
+    assert figures["fires_dn_fall"] == 1 and figures["fires_up_fall"] == 0
+
+
+def test_ccii_tran_boost_rest_and_settling(tmp_path):
+    figures = write_ccii_tran(str(tmp_path), tau_fast=20e-9, tau_slow=80e-9)
+    assert figures["t_half11_ns"] == pytest.approx(20 * math.log(2), rel=0.01)
+    assert figures["boost"] == pytest.approx(4, rel=0.01)
+    assert figures["settle_up_ns"] == pytest.approx(20 * math.log(100), rel=0.01)
+    assert figures["settle_dn_ns"] == pytest.approx(20 * math.log(100), rel=0.01)
+    assert figures["irest_na"] == pytest.approx(0.5)
+    assert figures["idd_rest_ua"] == pytest.approx(6.9)
+
+
+def test_ccii_tran_missing_or_garbled(tmp_path):
+    write_ccii_tran(str(tmp_path))
+    (tmp_path / "ccii_window_down.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_ccii_tran(str(tmp_path))
+    write_ccii_tran(str(tmp_path))
+    (tmp_path / "ccii_window_up.txt").write_text("v-sweep av gv iccii\n1.05 1.05 1.05 0\n1.06 1.06 1.05\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_ccii_tran(str(tmp_path))
+
+
+def test_ccii_tran_refuses_a_conveyor_that_never_lets_go(tmp_path):
+    write_ccii_tran(str(tmp_path))
+    path = tmp_path / "ccii_tran11.txt"
+    names, rows = measure.read_rows(str(path))
+    rows = [row[:3] + [300e-6 if row[0] > 1e-6 else row[3]] + row[4:] for row in rows]
+    write_table(str(path), names, rows)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_ccii_tran(str(tmp_path))
+
+
+# Gate stress
+
+GATE_CASE = os.path.join(CASES, "gate_stress")
+ENABLED = ("code0", "code1", "code31", "step")
+
+
+def write_raw(path, vectors, binary=True):
+    """An ngspice raw file of real vectors, binary or ascii."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    header = ["Title: case", "Date: none", "Plotname: case", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    with open(path, "wb") as handle:
+        if binary:
+            import struct
+            handle.write(("\n".join(header) + "\nBinary:\n").encode())
+            for point in range(points):
+                handle.write(struct.pack(f"<{len(names)}d", *(vectors[name][point] for name in names)))
+        else:
+            lines = header + ["Values:"]
+            for point in range(points):
+                lines.append(f" {point}\t{vectors[names[0]][point]!r}")
+                lines += [f"\t{vectors[name][point]!r}" for name in names[1:]]
+            handle.write(("\n".join(lines) + "\n").encode())
+
+
+def gate_voltages(enabled=True, pb=0.5, bias=1.0):
+    """Node voltages of the case cell at 3.6 V: EN as given, both speed bits low."""
+    en = 3.6 if enabled else 0.0
+    return {"v(vdd)": 3.6, "v(en)": en, "v(speed0)": 0.0, "v(speed1)": 0.0, "v(bias)": bias if enabled else 3.6,
+            "v(outa)": 1.5, "v(xdut.enb)": 3.6 - en, "v(xdut.mid)": 3.6, "v(xdut.nor)": 3.6,
+            "v(xdut.ref)": 0.7, "v(xdut.tail)": 0.35, "v(xdut.pb)": pb, "v(n.xdut.xmn1.nsg13_hv_nmos#bi)": 99.0}
+
+
+def write_gate_case(folder, step=None, binary=True, **levels):
+    for name in ("run.sp", "cells.spice"):
+        shutil.copy(os.path.join(GATE_CASE, name), folder)
+    for case in ("code0", "code1", "code31"):
+        write_raw(os.path.join(folder, f"gate_stress_{case}.raw"),
+                  {key: [value] for key, value in gate_voltages(**levels).items()}, binary)
+    write_raw(os.path.join(folder, "gate_stress_off.raw"),
+              {key: [value] for key, value in gate_voltages(enabled=False).items()}, binary)
+    trace = {key: [value] * 3 for key, value in gate_voltages(**levels).items()}
+    trace["time"] = [0.0, 1e-9, 2e-9]
+    for key, values in (step or {}).items():
+        trace[key] = values
+    write_raw(os.path.join(folder, "gate_stress_step.raw"), trace, binary)
+    return measure.bench_gate_stress(folder)
+
+
+def test_logic_nets_follow_inverters_and_stacks_but_not_switches():
+    subcircuits, top = measure.read_netlist([os.path.join(GATE_CASE, name) for name in ("run.sp", "cells.spice")])
+    devices = measure.mos_devices(subcircuits, top)
+    assert sorted(device["name"] for device in devices)[:3] == ["xdut.xma", "xdut.xmg1", "xdut.xmg3"]
+    assert {"xdut.xsub.xmb": "xdut.pb"}["xdut.xsub.xmb"] in [d["g"] for d in devices]
+    assert [d["l"] for d in devices if d["name"] == "xdut.xmnn1"] == [pytest.approx(0.45e-6)]
+    logic = measure.logic_nets(devices)
+    assert {"en", "xdut.enb", "xdut.nor"} <= logic
+    assert not {"bias", "xdut.ref", "xdut.mid", "xdut.pb", "outa"} & logic
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_gate_stress_names_the_worst_device_of_each_group(tmp_path, binary):
+    figures, lines = write_gate_case(str(tmp_path), binary=binary, pb=0.5, bias=1.0)
+    # xmb: PB at 0.5 V against its source at 3.6 V, xma: BIAS at 1.0 V
+    assert figures["signal_vgs_max_v"] == pytest.approx(3.1)
+    assert any("largest signal |VGS| 3.100 V on xdut.xsub.xmb" in line for line in lines)
+    assert figures["signal_over_3v3"] == 0
+    assert figures["pin_vgs_max_v"] == pytest.approx(3.6)
+    # the 0.45 um NMOS of the NOR sees 3.6 V from NOR to its gate
+    assert figures["pin_short_over_3v0"] == 1
+    assert any(line.startswith("pin over 3.3 V: xdut.xmnn1 nmos L 0.45 um") for line in lines)
+    assert figures["signal_devices"] == 3 and figures["pin_devices"] == 8
+
+
+def test_gate_stress_in_either_order(tmp_path):
+    figures, lines = write_gate_case(str(tmp_path), pb=3.0, bias=3.5)
+    assert figures["signal_vgs_max_v"] == pytest.approx(3.5)
+    assert any("largest signal |VGS| 3.500 V on xdut.xma" in line for line in lines)
+    assert figures["signal_over_3v3"] == 1
+    # power-down holds BIAS at 3.6 V, counted apart
+    assert figures["signal_off_vgs_max_v"] == pytest.approx(3.6)
+    assert figures["signal_off_over_3v3"] == 1
+
+
+def test_gate_stress_takes_the_worst_instant_of_the_step(tmp_path):
+    figures, lines = write_gate_case(str(tmp_path), step={"v(xdut.pb)": [0.5, -0.2, 0.5]})
+    assert figures["signal_vgs_max_v"] == pytest.approx(3.8)
+    assert any("3.800 V on xdut.xsub.xmb (step)" in line for line in lines)
+
+
+def test_gate_stress_refuses_missing_or_garbled_input(tmp_path):
+    write_gate_case(str(tmp_path))
+    (tmp_path / "gate_stress_code1.raw").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_gate_stress(str(tmp_path))
+    write_gate_case(str(tmp_path))
+    data = (tmp_path / "gate_stress_step.raw").read_bytes()
+    (tmp_path / "gate_stress_step.raw").write_bytes(data[:-8])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_gate_stress(str(tmp_path))
+    voltages = {key: [value] for key, value in gate_voltages().items() if key != "v(xdut.ref)"}
+    write_raw(str(tmp_path / "gate_stress_code0.raw"), voltages)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_gate_stress(str(tmp_path))
+    (tmp_path / "gate_stress_code0.raw").write_text("Title: case\nnothing else\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_gate_stress(str(tmp_path))
