@@ -31,13 +31,29 @@ set wr_vecnames
 foreach mode 1 0
   alterparam wake = $mode
   reset
-  save i(vout) v(EN) v(code0) v(VDD)
+  save i(vout) v(EN) v(code0) v(VDD) v(xdut.xcore.a) v(xdut.g) v(xdut.xcore.din) v(xdut.xcore.dout) v(xdut.cg) v(xdut.xcore.vp) v(xdut.xcore.vpc) v(xdut.xcore.vcn) v(xdut.xcore.vbo) v(xdut.xcore.xccii.up_ref) v(xdut.xcore.xccii.dn_ref) v(xdut.xcore.xccii.up_gate) v(xdut.xcore.xccii.dn_gate) v(xdut.xcore.xccii.gbuf) v(xdut.xcore.xccii.up_ref_top) v(xdut.xcore.xccii.nbias)
   tran 1n 8u
   let iout = i(vout)
   let en = v(EN)
   let code0 = v(code0)
   let vdd = v(VDD)
-  wrdata lowcode{$mode}.txt iout en code0 vdd
+  let a = v(xdut.xcore.a)
+  let g = v(xdut.g)
+  let din = v(xdut.xcore.din)
+  let dout = v(xdut.xcore.dout)
+  let cg = v(xdut.cg)
+  let vp = v(xdut.xcore.vp)
+  let vpc = v(xdut.xcore.vpc)
+  let vcn = v(xdut.xcore.vcn)
+  let vbo = v(xdut.xcore.vbo)
+  let up_ref = v(xdut.xcore.xccii.up_ref)
+  let dn_ref = v(xdut.xcore.xccii.dn_ref)
+  let up_gate = v(xdut.xcore.xccii.up_gate)
+  let dn_gate = v(xdut.xcore.xccii.dn_gate)
+  let gbuf = v(xdut.xcore.xccii.gbuf)
+  let up_ref_top = v(xdut.xcore.xccii.up_ref_top)
+  let nbias = v(xdut.xcore.xccii.nbias)
+  wrdata lowcode{$mode}.txt iout en code0 vdd a g din dout cg vp vpc vcn vbo up_ref dn_ref up_gate dn_gate gbuf up_ref_top nbias
 end
 .endc
 .end

@@ -403,9 +403,17 @@ def bench_powerup(folder, ramp_end, stop):
             - mean_over(t, column(table, "vp"), stop - 100e-9, stop)}
 
 
+LOWCODE_NODES = ("a", "g", "din", "dout", "cg", "vp", "vpc", "vcn", "vbo", "nbias", "gbuf", "up_ref_top", "up_ref", "dn_ref")
+
+
 def bench_lowcode(folder, edge, stop):
-    """Code 1: EN rising with code 1 set, and code0 rising with EN high, to 1 % of the final value."""
-    figures = {}
+    """Code 1: EN rising with code 1 set, and code0 rising with EN high, to 1 % of the final value.
+
+    Each node that the deck writes is timed to 1 % of its final level (at least
+    1 mV), and A - G is followed, which must pass the pull-up window for the
+    conveyor to fire.
+    """
+    figures, notes = {}, []
     for mode, name, pin in ((1, "wake_code1", "en"), (0, "step_code0_to_1", "code0")):
         table = read_table(os.path.join(folder, f"lowcode{mode}.txt"))
         t, current = column(table, "time"), column(table, "iout")
@@ -416,6 +424,59 @@ def bench_lowcode(folder, edge, stop):
             raise MeasureError(f"{name}: the output reached {final * 1e6:.2f} uA, not code 1")
         figures[f"{name}_ns"] = settle_time(t, current, start, stop, final, SETTLE_FRACTION * final) * 1e9
         figures[f"{name}_final_ua"] = final * 1e6
+
+        slowest = None
+        for node in LOWCODE_NODES:
+            trace = column(table, node)
+            level = mean_over(t, trace, stop - 100e-9, stop)
+            settle = settle_time(t, trace, start, stop, level, max(0.01 * abs(level), 1e-3))
+            figures[f"{name}_{node}_settle_ns"] = settle * 1e9
+            if slowest is None or settle > slowest[1]:
+                slowest = (node, settle)
+        notes.append(f"{name}: slowest node {slowest[0]}, {slowest[1] * 1e9:.0f} ns to 1 % of its level")
+
+        a, g = column(table, "a"), column(table, "g")
+        gap = [x - y for x, y in zip(a, g)]
+        figures[f"{name}_a_minus_g_peak_mv"] = extreme(t, gap, start, stop, True) * 1e3
+        figures[f"{name}_g_start_v"] = value_at(t, g, start)
+        figures[f"{name}_g_final_v"] = mean_over(t, g, stop - 100e-9, stop)
+    return figures, notes
+
+
+SHARE_BLANKING = 10e-9
+
+
+def bench_open_led(folder, open_at=1e-6, stop=5e-6):
+    """LED away from the pin at code 31: overshoot of the pin current on reconnection, and where CG and DOUT went."""
+    table = read_table(os.path.join(folder, "open_led.txt"))
+    t, current, led, control = column(table, "time"), column(table, "iout"), column(table, "iled"), column(table, "control")
+    opened = crossing(t, control, 0.5, after=open_at - 10e-9, rising=False)
+    closed = crossing(t, control, 0.5, after=opened, rising=True)
+    before = mean_over(t, current, opened - 100e-9, opened)
+    final = mean_over(t, current, stop - 200e-9, stop)
+    if abs(final / (STEP_HIGH * LSB_OUT) - 1) > 0.1:
+        raise MeasureError(f"the output came back to {final * 1e6:.1f} uA, not code 31")
+    # The LED's own capacitance shares its charge with the pin through its 10 Ohm
+    # within a few ns, so the overshoot is read on the LED current from 10 ns on.
+    after = closed + SHARE_BLANKING
+    figures = {
+        "iout_before_ua": before * 1e6,
+        "iout_final_ua": final * 1e6,
+        "iout_open_ua": mean_over(t, current, closed - 100e-9, closed) * 1e6,
+        "overshoot_pct": (extreme(t, led, after, stop, True) - final) / final * 100,
+        "undershoot_pct": (final - extreme(t, led, after, stop, False)) / final * 100,
+        "recover_ns": settle_time(t, led, closed, stop, final, SETTLE_FRACTION * final) * 1e9,
+        "led_peak_ma": extreme(t, led, closed, stop, True) * 1e3,
+        "pin_peak_ma": extreme(t, current, closed, stop, True) * 1e3,
+    }
+    cg, dout, out, g = column(table, "cg"), column(table, "dout"), column(table, "out"), column(table, "g")
+    figures["cg_before_v"] = mean_over(t, cg, opened - 100e-9, opened)
+    figures["cg_open_max_v"] = extreme(t, cg, opened, closed, True)
+    figures["cg_reconnect_max_v"] = extreme(t, cg, closed, stop, True)
+    figures["dout_before_v"] = mean_over(t, dout, opened - 100e-9, opened)
+    figures["dout_open_min_v"] = extreme(t, dout, opened, closed, False)
+    figures["out_open_min_v"] = extreme(t, out, opened, closed, False)
+    figures["g_reconnect_rise_mv"] = (extreme(t, g, closed, stop, True) - mean_over(t, g, stop - 200e-9, stop)) * 1e3
     return figures
 
 
@@ -898,6 +959,7 @@ BENCHES = {
     "ccii_dc": lambda folder: bench_ccii_dc(folder),
     "ccii_tran": lambda folder: bench_ccii_tran(folder),
     "gate_stress": lambda folder: bench_gate_stress(folder),
+    "open_led": lambda folder: bench_open_led(folder),
 }
 
 

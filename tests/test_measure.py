@@ -809,3 +809,68 @@ def test_gate_stress_refuses_missing_or_garbled_input(tmp_path):
     (tmp_path / "gate_stress_code0.raw").write_text("Title: case\nnothing else\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_gate_stress(str(tmp_path))
+
+
+# Open LED
+
+def write_open_led(folder, bump=0.15, dip=0.0, final=31 * 64e-6, reconnect=True):
+    """LED away from 1 us to 2 us: on reconnection a 100 mA charge-sharing spike of 0.5 ns,
+    then bump x final decaying over 30 ns from 10 ns on, and a dip of dip x final at 60 to 80 ns."""
+    rows = []
+    for k in range(5001):
+        x = k * 1e-9
+        connected = x < 1e-6 or (reconnect and x >= 2e-6)
+        control = 1.0 if connected else 0.0
+        if not connected:
+            led = 0.0
+        elif x < 1e-6:
+            led = final
+        else:
+            age = x - 2e-6
+            led = final + 100e-3 * math.exp(-age / 0.5e-9)
+            if age >= 10e-9:
+                led += bump * final * math.exp(-(age - 10e-9) / 30e-9)
+            if 60e-9 <= age <= 80e-9:
+                led -= dip * final
+        out = 1.5 if connected else 0.0
+        cg = 1.4 if x < 1e-6 else 2.0 if not connected else 1.4 + 1.5 * math.exp(-(x - 2e-6) / 20e-9)
+        g = 1.05 + (0.2 * math.exp(-(x - 2e-6) / 20e-9) if x >= 2e-6 else 0.0)
+        rows.append((x, led, led, out, cg, 0.6 * out / 1.5, 0.6, g, control))
+    write_table(os.path.join(folder, "open_led.txt"),
+                ["time", "iout", "iled", "out", "cg", "dout", "din", "g", "control"], rows)
+    return measure.bench_open_led(folder)
+
+
+def test_open_led_reads_past_the_charge_sharing(tmp_path):
+    figures = write_open_led(str(tmp_path), bump=0.15)
+    assert figures["overshoot_pct"] == pytest.approx(15, abs=0.05)
+    # 0.15 exp(-t / 30 ns) falls to 1 % at 30 ns x ln 15, 10 ns after reconnection
+    assert figures["recover_ns"] == pytest.approx(10 + 30 * math.log(15), abs=1)
+    assert figures["led_peak_ma"] == pytest.approx(100 + 1.984, abs=0.5)
+    assert figures["cg_open_max_v"] == pytest.approx(2.0)
+    assert figures["cg_reconnect_max_v"] == pytest.approx(2.9, abs=0.01)
+    assert figures["dout_open_min_v"] == pytest.approx(0)
+    assert figures["g_reconnect_rise_mv"] == pytest.approx(200, abs=1)
+    assert figures["iout_final_ua"] == pytest.approx(1984, abs=0.5)
+    # twice the bump reads twice the overshoot
+    assert write_open_led(str(tmp_path), bump=0.30)["overshoot_pct"] == pytest.approx(30, abs=0.05)
+
+
+def test_open_led_keeps_overshoot_and_undershoot_apart(tmp_path):
+    figures = write_open_led(str(tmp_path), bump=0.15, dip=0.4)
+    assert figures["overshoot_pct"] == pytest.approx(15, abs=0.05)
+    assert figures["undershoot_pct"] == pytest.approx(40 - 15 * math.exp(-70 / 30), abs=0.05)
+    figures = write_open_led(str(tmp_path), bump=0.0, dip=0.1)
+    assert figures["overshoot_pct"] == pytest.approx(0, abs=0.05)
+    assert figures["undershoot_pct"] == pytest.approx(10, abs=0.05)
+    assert figures["recover_ns"] == pytest.approx(80, abs=1.5)
+
+
+def test_open_led_refuses_a_wrong_level_or_no_reconnection(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        write_open_led(str(tmp_path), final=4 * 64e-6)
+    with pytest.raises(measure.MeasureError):
+        write_open_led(str(tmp_path), reconnect=False)
+    (tmp_path / "open_led.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_open_led(str(tmp_path))
