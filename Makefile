@@ -12,11 +12,11 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 CONFIG := signoff/tausink.toml
 BENCH ?= codes
-BLOCK_BENCHES := operating bias_op bias_ramp dac_op ccii_dc ccii_tran ota_ac mirror_op
+BLOCK_BENCHES := operating bias_op bias_ramp dac_op ccii_dc ccii_tran ota_ac mirror_op gate_stress
 CORNER ?= tt
 
 # make crossings runs these at the corners of benches/crossings.toml
-CROSSING_BENCHES := $(BLOCK_BENCHES) codes copy rout loop sleep wake supply step powerup
+CROSSING_BENCHES := $(BLOCK_BENCHES) codes copy rout loop sleep wake supply step powerup open_led
 
 .PHONY: all schematics netlists layout layout-rules sim blocks test check signoff pending clean crossings step-loaded device-range
 
