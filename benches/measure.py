@@ -406,14 +406,14 @@ def bench_powerup(folder, ramp_end, stop):
 LOWCODE_NODES = ("a", "g", "din", "dout", "cg", "vp", "vpc", "vcn", "vbo", "nbias", "gbuf", "up_ref_top", "up_ref", "dn_ref")
 
 
-def bench_lowcode(folder, edge, stop):
+def bench_lowcode(folder, edge, stop, notes=None):
     """Code 1: EN rising with code 1 set, and code0 rising with EN high, to 1 % of the final value.
 
     Each node that the deck writes is timed to 1 % of its final level (at least
     1 mV), and A - G is followed, which must pass the pull-up window for the
     conveyor to fire.
     """
-    figures, notes = {}, []
+    figures = {}
     for mode, name, pin in ((1, "wake_code1", "en"), (0, "step_code0_to_1", "code0")):
         table = read_table(os.path.join(folder, f"lowcode{mode}.txt"))
         t, current = column(table, "time"), column(table, "iout")
@@ -433,14 +433,15 @@ def bench_lowcode(folder, edge, stop):
             figures[f"{name}_{node}_settle_ns"] = settle * 1e9
             if slowest is None or settle > slowest[1]:
                 slowest = (node, settle)
-        notes.append(f"{name}: slowest node {slowest[0]}, {slowest[1] * 1e9:.0f} ns to 1 % of its level")
+        if notes is not None:
+            notes.append(f"{name}: slowest node {slowest[0]}, {slowest[1] * 1e9:.0f} ns to 1 % of its level")
 
         a, g = column(table, "a"), column(table, "g")
         gap = [x - y for x, y in zip(a, g)]
         figures[f"{name}_a_minus_g_peak_mv"] = extreme(t, gap, start, stop, True) * 1e3
         figures[f"{name}_g_start_v"] = value_at(t, g, start)
         figures[f"{name}_g_final_v"] = mean_over(t, g, stop - 100e-9, stop)
-    return figures, notes
+    return figures
 
 
 SHARE_BLANKING = 10e-9
@@ -944,6 +945,12 @@ def bench_core_loop(folder):
     return figures
 
 
+def with_notes(run):
+    notes = []
+    figures = run(notes)
+    return figures, notes
+
+
 BENCHES = {
     "codes": lambda folder: bench_codes(folder),
     "copy": lambda folder: bench_copy(folder),
@@ -955,7 +962,7 @@ BENCHES = {
     "loop": lambda folder: bench_loop(folder),
     "core_loop": lambda folder: bench_core_loop(folder),
     "powerup": lambda folder: bench_powerup(folder, ramp_end=10e-6, stop=20e-6),
-    "lowcode": lambda folder: bench_lowcode(folder, edge=2e-6, stop=8e-6),
+    "lowcode": lambda folder: with_notes(lambda notes: bench_lowcode(folder, edge=2e-6, stop=8e-6, notes=notes)),
     "ccii_dc": lambda folder: bench_ccii_dc(folder),
     "ccii_tran": lambda folder: bench_ccii_tran(folder),
     "gate_stress": lambda folder: bench_gate_stress(folder),

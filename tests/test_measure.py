@@ -874,3 +874,49 @@ def test_open_led_refuses_a_wrong_level_or_no_reconnection(tmp_path):
     (tmp_path / "open_led.txt").unlink()
     with pytest.raises(measure.MeasureError):
         measure.bench_open_led(str(tmp_path))
+
+
+# Code 1
+
+def write_lowcode(folder, tau_out=200e-9, tau_slow=400e-9, slow_node="up_ref", drop=None):
+    """Both lowcode runs: the output settles with tau_out after the edge at 2 us, slow_node with tau_slow, others at once."""
+    t = [k * 4e-9 for k in range(2001)]
+    names = ["time", "iout", "en", "code0", "vdd", "a", "g"] + [n for n in measure.LOWCODE_NODES if n not in ("a", "g")]
+    for mode in (1, 0):
+        rows = []
+        for x in t:
+            after = x >= 2e-6
+            age = x - 2e-6
+            iout = 64e-6 * (1 - math.exp(-age / tau_out)) if after else 0.0
+            pin = 3.3 if after else 0.0
+            levels = {}
+            for node in measure.LOWCODE_NODES:
+                level = 0.6 if node != "g" else 0.5
+                tau = tau_slow if node == slow_node else 1e-9
+                levels[node] = level * (1 - 0.5 * math.exp(-age / tau)) if after else 0.5 * level
+            levels["a"] = levels["g"] + (0.12 * math.exp(-age / tau_out) if after else 0.0)
+            en, code0 = (pin, 3.3) if mode else (3.3, pin)
+            rows.append([x, iout, en, code0, 3.3, levels["a"], levels["g"]]
+                        + [levels[n] for n in names[7:]])
+        columns = [n for n in names if n != drop]
+        write_table(os.path.join(folder, f"lowcode{mode}.txt"), columns,
+                    [[value for name, value in zip(names, row) if name != drop] for row in rows])
+    notes = []
+    return measure.bench_lowcode(folder, edge=2e-6, stop=8e-6, notes=notes), notes
+
+
+@pytest.mark.parametrize("slow", ["up_ref", "vp"])
+def test_lowcode_times_the_output_and_names_the_slowest_node(tmp_path, slow):
+    figures, notes = write_lowcode(str(tmp_path), slow_node=slow)
+    assert figures["step_code0_to_1_ns"] == pytest.approx(200 * math.log(100), rel=0.01)
+    assert figures["wake_code1_ns"] == pytest.approx(200 * math.log(100), rel=0.01)
+    # half the level away, back to 1 % of it: tau ln 50
+    assert figures[f"wake_code1_{slow}_settle_ns"] == pytest.approx(400 * math.log(50), rel=0.01)
+    assert notes[0].startswith(f"wake_code1: slowest node {slow},")
+    assert figures["step_code0_to_1_a_minus_g_peak_mv"] == pytest.approx(120, abs=1)
+    assert figures["step_code0_to_1_g_final_v"] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_lowcode_needs_every_node(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        write_lowcode(str(tmp_path), drop="dn_ref")
