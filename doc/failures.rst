@@ -34,7 +34,7 @@ Slow code-1 tail
    At code 1 the DAC gives 3.2 uA, and R x 3.2 uA is only 0.16 V, under the pull-up window of 0.24 to 0.34 V. The conveyor never fires, so G is charged through R by the DAC current alone (lowcode at tt, schematic: A - G peaks at 128 mV on the step from code 0 and at 170 mV on the wake). On the step, G climbs 0.21 V from its code-0 level of 0.41 V into about 6 pF (the mirror gates, C_F and the conveyor's reference capacitors), which takes about 0.4 us, and the diode loop through R then settles the last percent, 1.0 us after the edge. On the wake G starts from 0 V, and the conveyor's pull-up reference (gbuf, up_ref_top and up_ref, biased from VBO with about 2 uA) takes 2 to 3 us to settle. While up_ref falls, CQU (about 1.2 pF from up_ref to G) draws current out of G, and that alone holds the output 1.4 % low 2 us after EN. A fix needs R x I_DAC above the window (R above 106 kOhm for the 0.34 V window at ss_hot), which the falling-edge tail rules out (Conveyor, Slow falling-edge tail to the final value), or a G that is precharged at code 0 together with a faster reference chain. Neither is in the design, because no row of the specification holds code 1.
 
 Overshoot when an open LED reconnects
-   With the LED away from the pin for 1 us at code 31 (open_led bench), OUT and DOUT fall to 0 V and the OTA drives CG to the top of its range, 1.75 to 1.97 V against 1.13 to 1.65 V at work. When the LED returns, its own 30 pF shares its charge with the pin and OUT jumps to about 1.4 V within a few ns. M23 is fully on, so DOUT follows OUT, and the drain step couples G up by 181 to 195 mV through the M21 array. The LED current then reaches 85 to 115 % above the code-31 current for about 15 ns, undershoots by 11 to 44 % when the pull-down fires, and stays within 1 % of its final value after 111 to 243 ns (four corners, extracted core). An ideal clamp on CG, tried at bench level at tt, cut the overshoot from 102 % to 70 % (clamp at 1.65 V) and 63 % (1.55 V, 0.21 V above CG at work), with 123 and 104 ns of recovery. Most of the kick on G comes from the DOUT step, not from CG, so the clamp is not in the core.
+   With the LED away from the pin for 1 us at code 31 (open_led bench), OUT and DOUT fall to 0 V and the OTA drives CG to the top of its range, 1.75 to 1.97 V against 1.13 to 1.65 V at work. When the LED returns, its own 30 pF shares its charge with the pin and OUT jumps to about 1.4 V within a few ns. M23 is fully on, so DOUT follows OUT, and the drain step couples G up by 181 to 195 mV through the M21 array. The LED current then peaks 85 to 115 % above the code-31 current and stays more than 10 % above it for the first 20 to 29 ns, undershoots by 11 to 44 % when the pull-down fires, and stays within 1 % of its final value after 111 to 243 ns (four corners, extracted core). An ideal clamp on CG, tried at bench level at tt, cut the overshoot from 102 % to 70 % (clamp at 1.65 V) and 63 % (1.55 V, 0.21 V above CG at work), with 123 and 104 ns of recovery. Most of the kick on G comes from the DOUT step, not from CG, so the clamp is not in the core.
 
 Conveyor
 --------
@@ -61,10 +61,10 @@ Copy figures moved with the device count
    Two unconnected dummy devices in the conveyor moved the code-4 copy error at tt from -1.81 to -1.99 %. The mismatch draws follow the order of the devices in the netlist, so a change in one cell reshuffles the mirror's draws. Cells are compared with the conveyor expanded last, and the 40 nA once blamed on a faster conveyor variant was in fact this reshuffle (its current into A at G = 0.65 V is 0.2 nA).
 
 Pull-up release read against fixed window edges
-   ccii_tran timed the release from fixed 0.3 and 0.2 V window edges, while the cell's pull-up edge moves from 0.24 to 0.34 V with G and the corner, so it printed a pull-up release delay of -20.4 ns at ss_hot. The bench now sweeps a still copy of the cell at the G levels that the transient reached, finds each edge at the 10 uA that times the drive, and times fire and release against that edge. The pull-down now lets go 16 to 21 ns after A - G comes back inside its edge, and the pull-up 2.0 to 4.6 ns before it (four corners, schematic).
+   ccii_tran timed the release from fixed 0.3 and 0.2 V window edges, while the cell's pull-up edge moves from 0.24 to 0.34 V with G and the corner, so it printed a pull-up release delay of -20.4 ns at ss_hot. The bench now sweeps a still copy of the cell at the G levels that the transient reached, finds each edge at the 10 uA that times the drive, and times fire and release against that edge. The pull-down now lets go 16 to 21.5 ns after A - G comes back inside its edge, and the pull-up 1.5 to 4.6 ns before it, at the four corners and the nine crossings (schematic).
 
 Conveyor devices over 3.3 V at 3.6 V
-   At ff_hot (3.6 V) the gate_stress bench finds five conveyor devices with more than 3.3 V between gate and drain while the sink is enabled: MOU1 to MOU3 (3.34 V at code 0, where up_gate sits at VDD and G near 0.26 V), MMNU (3.48 V during the full step) and MMPD (3.35 V during the step). The dead-zone stage holds their gates at a rail, so nearly the whole supply lands between gate and drain. All five have the lengths of the pin-driven devices (0.5 um PMOS, 0.6 um NMOS). In power-down, 17 signal-path devices of the bias cell and the conveyor see the full 3.6 V, because their gates and drains are pulled to opposite rails. This is listed as a stress, not changed.
+   At ff_hot (3.6 V) the gate_stress bench finds five conveyor devices with more than 3.3 V between gate and drain while the sink is enabled: MOU1 to MOU3 (3.34 V at code 0, where up_gate sits at VDD and G near 0.26 V), MMNU (3.48 V during the full step) and MMPD (3.35 V during the step). The same five reach 3.35 to 3.50 V at ff with worst-case passives and 125 C, while at 3.6 V and -40 C no signal-path device passes 3.25 V. The dead-zone stage holds their gates at a rail, so nearly the whole supply lands between gate and drain. All five have the lengths of the pin-driven devices (0.5 um PMOS, 0.6 um NMOS). In power-down, 17 signal-path devices of the bias cell and the conveyor see the full 3.6 V, because their gates and drains are pulled to opposite rails. This is listed as a stress, not changed.
 
 Mirror and OTA
 --------------
