@@ -5,6 +5,7 @@ import argparse
 import cmath
 import math
 import os
+import struct
 import sys
 
 LSB_OUT = 64e-6
@@ -726,7 +727,6 @@ def read_raw(path):
         raise MeasureError(f"{path}: not an ngspice raw file")
     kind, position = offset
     if kind == "binary":
-        import struct
         size = 8 * count * points
         if len(data) - position < size:
             raise MeasureError(f"{path}: {len(data) - position} bytes of data, {size} expected")

@@ -2,6 +2,7 @@ import cmath
 import math
 import os
 import shutil
+import struct
 import subprocess
 import sys
 
@@ -715,7 +716,6 @@ def write_raw(path, vectors, binary=True):
     header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
     with open(path, "wb") as handle:
         if binary:
-            import struct
             handle.write(("\n".join(header) + "\nBinary:\n").encode())
             for point in range(points):
                 handle.write(struct.pack(f"<{len(names)}d", *(vectors[name][point] for name in names)))
