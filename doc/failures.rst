@@ -31,7 +31,7 @@ Wake of 2.2 us at ss_hot with a slow conveyor
    In the first assemblies (the series resistor alone, then an early conveyor) G rose from 0 V at about 2 V/us after EN, because the conveyor's reference nodes started from their power-down rails. A then sat near VDD, the DAC units lost their V_SD, VP was kicked by 85 mV and VPC by 0.3 V, and the output took 2.2 us to settle at ss_hot (wake bench). The conveyor that the design now carries brings G to its target within about 50 ns of EN (wake bench at ss_hot), so the DAC keeps its bias, and the wake takes 395 to 856 ns over the four corners.
 
 Slow code-1 tail
-   At code 1 the DAC gives 3.2 uA, and R x 3.2 uA is only 0.16 V, under the pull-up window of 0.24 to 0.34 V. The conveyor never fires, so G is charged through R by the DAC current alone (lowcode at tt, schematic: A - G peaks at 128 mV on the step from code 0 and at 170 mV on the wake). On the step, G climbs 0.21 V from its code-0 level of 0.41 V into about 5.5 pF (the mirror gates, C_F and the conveyor's reference capacitors, from the charge through R), which takes 0.53 us to 90 %, and the diode loop through R then settles A - G with a time constant of 125 to 180 ns, so the output is within 1 % 1.0 us after the edge. On the wake G starts from 0 V, and the conveyor's pull-up reference (gbuf, up_ref_top and up_ref, biased from VBO with about 2 uA) takes 2 to 3 us to settle. While up_ref falls, CQU (about 1.2 pF from up_ref to G) draws current out of G, and that alone holds the output 1.4 % low 2 us after EN. A fix needs R x I_DAC above the window (R above 106 kOhm for the 0.34 V window at ss_hot), which the falling-edge tail rules out (Conveyor, Slow falling-edge tail to the final value), or a G that is precharged at code 0 together with a faster reference chain. A keep-alive current into A at code 0 only, tried at bench level (tt, schematic), raised G at code 0 to 0.49 and 0.51 V with 0.16 and 0.32 uA but shortened the step only from 1000 to 880 and 834 ns, and gave 3.3 and 6.5 uA at the output at code 0. None of these is in the design, because no row of the specification holds code 1.
+   At code 1 the DAC gives 3.2 uA, and R x 3.2 uA is only 0.16 V, under the pull-up window of 0.24 to 0.34 V. The conveyor never fires, so G is charged through R by the DAC current alone (lowcode at tt, schematic: A - G peaks at 128 mV on the step from code 0 and at 170 mV on the wake). On the step, G climbs 0.21 V from its code-0 level of 0.41 V into about 5.5 pF (the mirror gates, C_F and the conveyor's reference capacitors, from the charge through R), which takes 0.53 us to 90 %, and the diode loop through R then settles A - G with a time constant of 125 to 180 ns, so the output is within 1 % 1.0 us after the edge. On the wake G starts from 0 V, and the conveyor's pull-up reference (gbuf, up_ref_top and up_ref, biased from VBO with about 2 uA) takes 2 to 3.6 us to settle (four corners, extracted core). While up_ref falls, CQU (about 1.2 pF from up_ref to G) draws current out of G, and that alone holds the output 1.4 % low 2 us after EN. A fix needs R x I_DAC above the window (R above 106 kOhm for the 0.34 V window at ss_hot), which the falling-edge tail rules out (Conveyor, Slow falling-edge tail to the final value), or a G that is precharged at code 0 together with a faster reference chain. A keep-alive current into A at code 0 only, tried at bench level (tt, schematic), raised G at code 0 to 0.49 and 0.51 V with 0.16 and 0.32 uA but shortened the step only from 1000 to 880 and 834 ns, and gave 3.3 and 6.5 uA at the output at code 0. None of these is in the design, because no row of the specification holds code 1.
 
 Overshoot when an open LED reconnects
    With the LED away from the pin for 1 us at code 31 (open_led bench), OUT and DOUT fall to 0 V and the OTA drives CG to the top of its range, 1.75 to 1.97 V against 1.13 to 1.65 V at work. When the LED returns, its own 30 pF shares its charge with the pin and OUT jumps to about 1.4 V within a few ns. M23 is fully on, so DOUT follows OUT, and the drain step couples G up by 181 to 195 mV through the M21 array. The LED current then peaks 85 to 115 % above the code-31 current and stays more than 10 % above it for the first 20 to 29 ns, undershoots by 11 to 44 % when the pull-down fires, and stays within 1 % of its final value after 111 to 243 ns (four corners, extracted core). At the nine crossings (schematic) the overshoot reaches 131 % (tt at 3.6 V and -40 C), and the kick takes CG to 2.55 to 3.36 V, which is VDD itself for ss with best-case passives at 2.7 V and 125 C. An ideal clamp on CG, tried at bench level at tt, cut the overshoot from 102 % to 70 % (clamp at 1.65 V) and 63 % (1.55 V, 0.21 V above CG at work), with 123 and 104 ns of recovery. Most of the kick on G comes from the DOUT step, not from CG, so the clamp is not in the core.
