@@ -1,11 +1,10 @@
 """Types out cells/sink_ccii.sch: the device table, then the drawing of its groups."""
-from grid import Sheet
+from grid import Drawing, N, P, R, C, CP, D
 
 # The MXU well sits on A. Its junction to the substrate is in as one diode with
 # the kit's NWell figures (models/nwell_junction.lib, from ddnwpsub) on the
 # 23 x 15 um well: 45 to 50 fF at 0.6 V and 0.49 nA of leakage out of A at
 # 125 C (tests/test_nwell_junction.py), 0.015 % of the 3.2 uA of code 1.
-N, P, R, C, CP, D = 'nmos', 'pmos', 'rppd', 'cmim', 'cpara', 'diode'
 # (name, kind, pins, params, note); mos pins d g s b, rppd p m, caps c0 c1, diode p m
 rows = [
  ('# complements', 'Complements of EN and the speed bits'),
@@ -108,95 +107,39 @@ rows = [
 ]
 
 
-def values(text):
-    return dict(item.split('=', 1) for item in text.split())
-
-
 def draw():
     """The sheet, drawn group by group in the order of the signal."""
-    table = {row[0]: row for row in rows if not row[0].startswith('#')}
-    headings = {row[0][2:]: row[1] for row in rows if row[0].startswith('#')}
-    sheet = Sheet('gen_ccii.py', 'VDD VSS VBO ENB A G speed0 speed1'.split())
-    TOP = {N: 'D', P: 'S', R: 'P', C: 'c0', CP: 'c0', D: 'p'}
-    BOTTOM = {N: 'S', P: 'D', R: 'M', C: 'c1', CP: 'c1', D: 'm'}
-    STEP = 100
-
-
-    def put(name, xc, y, flip=False):
-        # xc is the column's line: MOS drains and sources, or a passive's pins
-        _, kind, pins, params, note = table.pop(name)
-        nets, size = pins.split(), values(params)
-        if kind in (N, P):
-            device = sheet.nmos if kind == N else sheet.pmos
-            x = xc + 20 if flip else xc - 20
-            device(name, nets[0], nets[1], nets[2], size['w'], size['l'], ng=int(size.get('ng', 1)), b=nets[3],
-                   note=note, at=(x, y), flip=flip)
-        elif kind == R:
-            sheet.rppd(name, nets[0], nets[1], size['w'], size['l'], b=size.get('b', 0), note=note, at=(xc, y))
-        elif kind == D:
-            sheet.diode(name, nets[0], nets[1], size['model'], size['area'], size['pj'], off=size.get('off') == '1',
-                        note=note, at=(xc, y))
-        elif kind == C:
-            sheet.cmim(name, nets[0], nets[1], size['w'], size['l'], note=note, at=(xc, y))
-        else:
-            sheet.cpara(name, nets[0], size['C'], note=note, at=(xc, y))
-        return sheet.drawn[name]
-
-
-    def stack(xc, y, names, flips=()):
-        """A branch drawn top to bottom, with the series nets wired."""
-        devices = [put(name, xc, y + k * STEP, name in flips) for k, name in enumerate(names)]
-        for upper, lower in zip(devices, devices[1:]):
-            if upper.nets[BOTTOM[upper.kind]] == lower.nets[TOP[lower.kind]]:
-                sheet.wire(f'{upper.name}.{BOTTOM[upper.kind]}', f'{lower.name}.{TOP[lower.kind]}')
-        return devices
-
-
-    def diode(name, drain='D'):
-        # gate to drain, around the side the gate faces
-        sheet.join(f'{name}.G', f'{name}.{drain}', corner='vh')
-
-
-    def gate_bus(names, y):
-        """Gates of a mirror row joined over the row, clear of the bulk pins."""
-        points = [sheet.drawn[name].pin('G') for name in names]
-        for x, py in points:
-            sheet.wire((x, py), (x, y))
-        xs = sorted(x for x, _ in points)
-        sheet.wire((xs[0], y), (xs[-1], y))
-
-
-    def heading(key, x, y):
-        sheet.heading(x, y, headings[key])
-
+    board = Drawing('gen_ccii.py', 'VDD VSS VBO ENB A G speed0 speed1'.split(), rows)
+    heading, put, stack, join, diode = board.heading, board.put, board.stack, board.join, board.diode
+    STEP = board.STEP
 
     # complements: inverters as columns, the two gates as series pairs over parallel pairs
     heading('complements', -40, -160)
     for k, (up, down) in enumerate((('MIEP', 'MIEN'), ('MI0P', 'MI0N'), ('MI1P', 'MI1N'), ('MXOP', 'MXON'))):
         stack(160 * k, 0, [up, down])
-        sheet.wire(f'{up}.G', f'{down}.G')
+        board.wire(f'{up}.G', f'{down}.G')
     for x, (p1, p2, n1, n2) in ((700, ('MNORP1', 'MNORP2', 'MNORN1', 'MNORN2')),
                                 (1000, ('MONP1', 'MONP2', 'MONN1', 'MONN2'))):
         stack(x, 0, [p1, p2, n1])
         put(n2, x + 120, 2 * STEP)
-        sheet.join(f'{n2}.D', f'{n1}.D')
+        join(f'{n2}.D', f'{n1}.D')
 
     # bias: 1 uA from VBO into the sink diode
     heading('bias', 1400, -160)
     stack(1440, 0, ['MB1', 'MB2'])
     diode('MB2')
     put('MB3', 1560, STEP)
-    sheet.join('MB3.D', 'MB2.D')
+    join('MB3.D', 'MB2.D')
 
     # buffer: MF follows G, MR1 copies it back down to gbuf
     heading('buffer', 1760, -160)
     stack(1800, 0, ['MT1', 'MF'])
     stack(1960, 0, ['MT2', 'MR1', 'MS1'])
     diode('MR1')
-    sheet.join('MT2.D', 'MT1.D')
+    join('MT2.D', 'MT1.D')
     put('MS2', 2080, 2 * STEP)
     put('MS3', 2200, 2 * STEP)
-    sheet.join('MS3.D', 'MS1.D')
+    join('MS3.D', 'MS1.D')
     put('MHT', 2360, 0)
     put('MHB', 2360, 2 * STEP)
 
@@ -205,9 +148,9 @@ def draw():
     stack(0, 600, ['MPD1', 'MR2D'])
     diode('MR2D')
     stack(200, 600, ['MPD2', 'RWD', 'MSD'])
-    sheet.join('MPD2.D', 'MPD1.D')
+    join('MPD2.D', 'MPD1.D')
     put('CQD', 340, 600 + 2 * STEP)
-    sheet.join('CQD.c0', 'RWD.M', corner='vh')
+    join('CQD.c0', 'RWD.M', corner='vh')
     put('MHD', 460, 600 + 2 * STEP)
 
     # pull-down conveyor: A through MXD into the PMOS mirror, then the NMOS output mirror
@@ -215,18 +158,18 @@ def draw():
     stack(700, 600, ['MKD', 'MKD2'])
     stack(860, 500, ['MDPD', 'MSXD', 'MXD'], flips=('MDPD',))
     diode('MDPD')
-    sheet.join('MKD.D', 'MSXD.D')
+    join('MKD.D', 'MSXD.D')
     put('MPKD', 980, 500 + 2 * STEP)
-    sheet.join('MPKD.D', 'MXD.D')
-    sheet.join('MPKD.S', 'MXD.S')
+    join('MPKD.D', 'MXD.D')
+    join('MPKD.S', 'MXD.S')
     stack(1100, 500, ['MMPD', 'MDND'], flips=('MDND',))
-    sheet.wire('MDPD.G', 'MMPD.G')
+    board.wire('MDPD.G', 'MMPD.G')
     diode('MDND')
     for x, names in ((1260, ['MOD1', 'MSD1']), (1400, ['MOD2', 'MSD2'])):
         stack(x, 600, names)
     put('MOD3', 1540, 600)
-    gate_bus(['MDND', 'MOD1', 'MOD2', 'MOD3'], 550)
-    sheet.join('MOD3.S', 'MOD2.S')
+    board.gate_bus(['MDND', 'MOD1', 'MOD2', 'MOD3'], 550)
+    join('MOD3.S', 'MOD2.S')
     put('MTD', 1100, 800)
     put('MHND', 1220, 900)
     put('MHM', 860, 900)
@@ -238,9 +181,9 @@ def draw():
     stack(0, 1260, ['MPU1', 'RWU'])
     stack(200, 1260, ['MPU2', 'MR2U', 'MSU'])
     diode('MR2U')
-    sheet.join('MPU2.D', 'MPU1.D')
+    join('MPU2.D', 'MPU1.D')
     put('CQU', 340, 1260 + 2 * STEP)
-    sheet.join('CQU.c0', 'MR2U.D', corner='vh')
+    join('CQU.c0', 'MR2U.D', corner='vh')
     put('MHU', 460, 1260 + 2 * STEP)
 
     # pull-up conveyor: A through MXU into the NMOS mirror, then the PMOS output mirror
@@ -248,18 +191,18 @@ def draw():
     stack(860, 1260, ['MXU', 'MSXU', 'MDNU'], flips=('MDNU',))
     diode('MDNU')
     put('DWU', 980, 1160)
-    sheet.join('DWU.m', 'MXU.S', corner='vh')
+    join('DWU.m', 'MXU.S', corner='vh')
     stack(700, 1260, ['MKU2', 'MKU'])
-    sheet.join('MKU.D', 'MSXU.S')
+    join('MKU.D', 'MSXU.S')
     put('MPKU', 700, 1560)
     stack(1100, 1360, ['MDPU', 'MMNU'], flips=('MDPU',))
-    sheet.wire('MDNU.G', 'MMNU.G')
+    board.wire('MDNU.G', 'MMNU.G')
     diode('MDPU')
     for x, names in ((1260, ['MSU1', 'MOU1']), (1400, ['MSU2', 'MOU2'])):
         stack(x, 1260, names)
     put('MOU3', 1540, 1360)
-    gate_bus(['MDPU', 'MOU1', 'MOU2', 'MOU3'], 1310)
-    sheet.join('MOU3.S', 'MOU2.S')
+    board.gate_bus(['MDPU', 'MOU1', 'MOU2', 'MOU3'], 1310)
+    join('MOU3.S', 'MOU2.S')
     put('MTU', 1100, 1160)
     put('MHPU', 1220, 1160)
     put('MHUM', 860, 1560)
@@ -270,16 +213,14 @@ def draw():
     heading('series', 2000, 440)
     put('R1', 2040, 600)
     put('CF', 2160, 600)
-    sheet.join('CF.c0', 'R1.P')
-    sheet.join('CF.c1', 'R1.M')
+    join('CF.c0', 'R1.P')
+    join('CF.c1', 'R1.M')
 
     heading('loads', 2000, 1100)
     for k, name in enumerate(['CWA', 'CWG', 'CWUG', 'CWDG', 'CWUR', 'CWDR', 'CWON']):
         put(name, 2040 + 120 * k, 1260)
 
-    if table:
-        raise SystemExit(f'not drawn: {" ".join(table)}')
-    return sheet
+    return board.finished()
 
 
 if __name__ == '__main__':

@@ -231,3 +231,79 @@ class Sheet:
     def write(self, cell):
         with open(cell_path(cell), 'w') as handle:
             handle.write(self.text())
+
+
+N, P, R, C, CP, D = 'nmos', 'pmos', 'rppd', 'cmim', 'cpara', 'diode'
+TOP = {N: 'D', P: 'S', R: 'P', C: 'c0', CP: 'c0', D: 'p'}
+BOTTOM = {N: 'S', P: 'D', R: 'M', C: 'c1', CP: 'c1', D: 'm'}
+
+
+def values(text):
+    return dict(item.split('=', 1) for item in text.split())
+
+
+class Drawing:
+    """A device table drawn on a sheet. Rows are (name, kind, pins, params, note),
+    with MOS pins 'd g s b', rppd 'p m', capacitors 'c0 c1' and diodes 'p m';
+    a row ('# key', 'text') is a group heading."""
+
+    STEP = 100
+
+    def __init__(self, generator, ports, rows):
+        self.sheet = Sheet(generator, ports)
+        self.table = {row[0]: row for row in rows if not row[0].startswith('#')}
+        self.headings = {row[0][2:]: row[1] for row in rows if row[0].startswith('#')}
+
+    def heading(self, key, x, y):
+        self.sheet.heading(x, y, self.headings[key])
+
+    def put(self, name, xc, y, flip=False):
+        # xc is the column's line: MOS drains and sources, or a passive's pins
+        _, kind, pins, params, note = self.table.pop(name)
+        nets, size, sheet = pins.split(), values(params), self.sheet
+        if kind in (N, P):
+            device = sheet.nmos if kind == N else sheet.pmos
+            x = xc + 20 if flip else xc - 20
+            device(name, nets[0], nets[1], nets[2], size['w'], size['l'], ng=int(size.get('ng', 1)), b=nets[3],
+                   note=note, at=(x, y), flip=flip)
+        elif kind == R:
+            sheet.rppd(name, nets[0], nets[1], size['w'], size['l'], b=size.get('b', 0), note=note, at=(xc, y))
+        elif kind == D:
+            sheet.diode(name, nets[0], nets[1], size['model'], size['area'], size['pj'], off=size.get('off') == '1',
+                        note=note, at=(xc, y))
+        elif kind == C:
+            sheet.cmim(name, nets[0], nets[1], size['w'], size['l'], note=note, at=(xc, y))
+        else:
+            sheet.cpara(name, nets[0], size['C'], note=note, at=(xc, y))
+        return sheet.drawn[name]
+
+    def stack(self, xc, y, names, flips=()):
+        """A branch drawn top to bottom, with the series nets wired."""
+        devices = [self.put(name, xc, y + k * self.STEP, name in flips) for k, name in enumerate(names)]
+        for upper, lower in zip(devices, devices[1:]):
+            if upper.nets[BOTTOM[upper.kind]] == lower.nets[TOP[lower.kind]]:
+                self.sheet.wire(f'{upper.name}.{BOTTOM[upper.kind]}', f'{lower.name}.{TOP[lower.kind]}')
+        return devices
+
+    def join(self, first, second, corner='hv'):
+        self.sheet.join(first, second, corner)
+
+    def wire(self, *points):
+        self.sheet.wire(*points)
+
+    def diode(self, name):
+        # gate to drain, around the side the gate faces
+        self.sheet.join(f'{name}.G', f'{name}.D', corner='vh')
+
+    def gate_bus(self, names, y):
+        """Gates of a mirror row joined over the row, clear of the bulk pins."""
+        points = [self.sheet.drawn[name].pin('G') for name in names]
+        for x, py in points:
+            self.sheet.wire((x, py), (x, y))
+        xs = sorted(x for x, _ in points)
+        self.sheet.wire((xs[0], y), (xs[-1], y))
+
+    def finished(self):
+        if self.table:
+            raise DrawingError(f'not drawn: {" ".join(self.table)}')
+        return self.sheet
