@@ -1,0 +1,149 @@
+"""Parameters from the block simulations."""
+
+import cmath
+import math
+
+from model.tables import interpolate
+
+
+class FitError(Exception):
+    pass
+
+
+def two_port(z_from_a, z_from_g):
+    """Admittance matrix of nodes A and G from their node voltages under unit current into A, then into G.
+
+    z_from_a = (V_A, V_G) with 1 A into A, z_from_g the same with 1 A into G."""
+    z_aa, z_ga = z_from_a
+    z_ag, z_gg = z_from_g
+    det = z_aa * z_gg - z_ag * z_ga
+    if det == 0:
+        raise FitError("the two-port impedance matrix is singular")
+    return {"aa": z_gg / det, "ag": -z_ag / det, "ga": -z_ga / det, "gg": z_aa / det}
+
+
+def loop_elements(frequency, y):
+    """R, C_F, C_A, C_G and g_m20 from the two-port at one frequency.
+
+    Y_GA = -1/R - jw C_F, Y_AA = 1/R + jw (C_A + C_F), Y_GG = 1/R + jw (C_G + C_F),
+    and Y_AG - Y_GA = g_m20 (the current that V_G draws out of A through M20 and MC)."""
+    omega = 2 * math.pi * frequency
+    r = -1 / y["ga"].real
+    c_f = -y["ga"].imag / omega
+    elements = {"r_ohm": r, "c_f_f": c_f, "c_a_f": y["aa"].imag / omega - c_f,
+                "c_g_f": y["gg"].imag / omega - c_f, "gm20_s": (y["ag"] - y["ga"]).real}
+    for name in ("r_ohm", "c_a_f", "c_g_f"):
+        if not elements[name] > 0:
+            raise FitError(f"{name} = {elements[name]:g} at {frequency:g} Hz is not positive")
+    return elements
+
+
+def output_lag(frequencies, gain):
+    """Time constant of a first-order lag fitted to the phase of gain(f) / gain(lowest f)."""
+    reference = gain[0]
+    if reference == 0:
+        raise FitError("no output gain at the lowest frequency")
+    taus = []
+    for frequency, value in zip(frequencies, gain):
+        phase = cmath.phase(value / reference)
+        omega = 2 * math.pi * frequency
+        if -1.2 < phase < -0.1:
+            taus.append(-math.tan(phase) / omega)
+    if not taus:
+        raise FitError("the output gain shows no first-order phase between 6 and 69 degrees")
+    return sorted(taus)[len(taus) // 2]
+
+
+def regrid(xs, ys, offset, grid):
+    """ys(x) read at x = offset + each grid point, held flat beyond the sweep."""
+    return [interpolate(xs, ys, offset + d) for d in grid]
+
+
+def crossing_after(t, y, level, after, rising):
+    for k in range(1, len(t)):
+        if t[k] <= after:
+            continue
+        if rising and y[k - 1] < level <= y[k] or not rising and y[k - 1] > level >= y[k]:
+            return t[k - 1] + (level - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1])
+    raise FitError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g}")
+
+
+def mean_between(t, y, start, stop):
+    values = [v for time, v in zip(t, y) if start <= time <= stop]
+    if not values:
+        raise FitError(f"no points between {start:g} and {stop:g}")
+    return sum(values) / len(values)
+
+
+def conveyor_delays(t, current, on_at, off_at, settle, edge, floor=0.1e-9):
+    """Fire and release delays: from the middle of the A edges to the current passing half its level.
+
+    A is stepped out of the window with an edge that starts at on_at and back with
+    one that starts at off_at. The fire delay is taken against the level 10 ns
+    after on_at and the release delay against the mean over the `settle` before
+    off_at. A pull-down reads as a negative current. The drive can pass half
+    before the middle of the edge, so a delay shorter than `floor` is held at it."""
+    early = mean_between(t, current, on_at + 9e-9, on_at + 11e-9)
+    plateau = mean_between(t, current, off_at - settle, off_at)
+    if abs(early) < 10e-6 or abs(plateau) < 10e-6:
+        raise FitError(f"the conveyor gives {early * 1e6:.2f} and {plateau * 1e6:.2f} uA beyond its window, not firing")
+    rising = plateau > 0
+    fire = crossing_after(t, current, 0.5 * early, on_at, rising) - on_at - edge / 2
+    release = crossing_after(t, current, 0.5 * plateau, off_at, not rising) - off_at - edge / 2
+    return plateau, max(fire, floor), max(release, floor)
+
+
+def branch(grid, drive, up):
+    """One side of a DC drive row as a rising table of current against A - G beyond the window."""
+    pairs = [(d, i) for d, i in zip(grid, drive) if (d > 0 if up else d < 0)]
+    if not up:
+        pairs = [(-d, -i) for d, i in reversed(pairs)]
+    xs, ys = [], []
+    for d, i in pairs:
+        if i > 1e-6 and (not ys or i > ys[-1]):
+            xs.append(d)
+            ys.append(i)
+    if len(xs) < 3:
+        raise FitError(f"the {'pull-up' if up else 'pull-down'} side never drives above 1 uA")
+    return xs, ys
+
+
+def reference_shift(t, current, grid, drive, difference, on_at, off_at, skip=8e-9, floor=2e-3):
+    """Shift of the window reference after a step, read through the DC drive, and its recovery.
+
+    With A - G held at `difference` from on_at, the current is what the DC drive
+    gives at difference - u, so u is found at each time point. A line through
+    log |u| gives u at the edge and its time constant. Returns (u at the edge,
+    time constant, plateau current); a shift below `floor` is taken as none."""
+    up = difference > 0
+    xs, ys = branch(grid, drive, up)
+    points = []
+    for time, value in zip(t, current):
+        if on_at + skip <= time <= off_at - 2e-9:
+            magnitude = value if up else -value
+            effective = interpolate(ys, xs, magnitude)
+            points.append((time - on_at, abs(difference) - effective))
+    if len(points) < 10:
+        raise FitError("too few points after the step")
+    plateau = mean_between(t, current, off_at - 50e-9, off_at)
+    sign = 1 if up else -1
+    early = points[0][1]
+    used = [(time, math.log(abs(u))) for time, u in points if abs(u) > floor and u * early > 0]
+    if abs(early) <= floor or len(used) < 10:
+        return 0.0, 1.0, plateau
+    n = len(used)
+    mean_t = sum(time for time, _ in used) / n
+    mean_l = sum(value for _, value in used) / n
+    spread = sum((time - mean_t) ** 2 for time, _ in used)
+    gradient = sum((time - mean_t) * (value - mean_l) for time, value in used) / spread
+    start = math.exp(mean_l - gradient * mean_t)
+    tau = -1 / gradient if gradient < 0 else float("inf")
+    if not math.isfinite(tau):
+        raise FitError("the window reference drifts away after the step instead of recovering")
+    return sign * math.copysign(start, early), tau, plateau
+
+
+def gm_over_id(gm, ids):
+    if ids == 0:
+        raise FitError("no drain current for gm/I")
+    return abs(gm / ids)

@@ -1,0 +1,189 @@
+"""The parameter file that the fit writes and the model reads."""
+
+import json
+import math
+
+FORMAT = "tausink-model-1"
+
+
+class ParameterError(Exception):
+    pass
+
+
+# Every key the model reads, with the shape of its value: a number, a list of
+# numbers, a list of lists of numbers, a string, or a nested section.
+SCHEMA = {
+    "format": str,
+    "corner": str,
+    "vdd_v": float,
+    "reference_a": float,
+    "dac": {
+        "a_v": [float],
+        "bit_a": [[float]],
+        "leak_a": [float],
+        "unit_area_um2": float,
+        "unit_gm_over_id": float,
+        "reference_area_um2": float,
+        "reference_gm_over_id": float,
+    },
+    "mirror": {
+        "gate_v": [float],
+        "m20_a": [float],
+        "ratio": [float],
+        "gds21_s": [float],
+        "din_v": [float],
+        "offset_1v0_v": [float],
+        "offset_3v0_v": [float],
+        "m20_area_um2": float,
+        "m21_area_um2": float,
+        "ota_pair_area_um2": float,
+        "ota_load_area_um2": float,
+        "ota_pair_gm_over_id": float,
+        "ota_load_gm_over_id": float,
+    },
+    "input": {
+        "gate_v": [float],
+        "a_minus_g_v": [float],
+        "current_a": [[float]],
+    },
+    "loop": {
+        "gate_v": [float],
+        "c_a_f": [float],
+        "c_g_f": [float],
+        "c_f_f": [float],
+        "r_ohm": [float],
+        "tau_out_s": [float],
+    },
+    "conveyor": {
+        "gate_v": [float],
+        "a_minus_g_v": [float],
+        "current_a": [[float]],
+        "sense_a": [[float]],
+        "couple_a_up": float,
+        "couple_a_down": float,
+        "couple_g_up": float,
+        "couple_g_down": float,
+        "recover_up_s": float,
+        "recover_down_s": float,
+        "fire_up_s": float,
+        "release_up_s": float,
+        "fire_down_s": float,
+        "release_down_s": float,
+    },
+    "mismatch": {
+        "source": str,
+        "nmos_avt_v_um": float,
+        "nmos_abeta_um": float,
+        "pmos_avt_v_um": float,
+        "pmos_abeta_um": float,
+    },
+}
+
+POSITIVE = {
+    "vdd_v", "reference_a", "unit_area_um2", "reference_area_um2", "m20_area_um2", "m21_area_um2",
+    "ota_pair_area_um2", "ota_load_area_um2", "c_a_f", "c_g_f", "r_ohm", "tau_out_s",
+    "fire_up_s", "release_up_s", "fire_down_s", "release_down_s", "recover_up_s", "recover_down_s",
+    "nmos_avt_v_um", "nmos_abeta_um", "pmos_avt_v_um", "pmos_abeta_um",
+}
+RISING = {"a_v", "gate_v", "a_minus_g_v"}
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParameterError(f"{where}: {value!r} is not a number")
+    if not math.isfinite(value):
+        raise ParameterError(f"{where}: {value!r} is not finite")
+    return float(value)
+
+
+def _check(schema, data, where):
+    if not isinstance(data, dict):
+        raise ParameterError(f"{where or 'parameters'}: not a section")
+    for key, shape in schema.items():
+        place = f"{where}.{key}" if where else key
+        if key not in data:
+            raise ParameterError(f"{place}: missing")
+        value = data[key]
+        if isinstance(shape, dict):
+            _check(shape, value, place)
+        elif shape is str:
+            if not isinstance(value, str) or not value:
+                raise ParameterError(f"{place}: {value!r} is not a name")
+        elif shape is float:
+            number = _number(value, place)
+            if key in POSITIVE and number <= 0:
+                raise ParameterError(f"{place}: {number:g} must be positive")
+        else:
+            if not isinstance(value, list) or not value:
+                raise ParameterError(f"{place}: not a list")
+            if shape == [float]:
+                numbers = [_number(item, f"{place}[{k}]") for k, item in enumerate(value)]
+                if key in POSITIVE and min(numbers) <= 0:
+                    raise ParameterError(f"{place}: every value must be positive")
+                if key in RISING and not all(b > a for a, b in zip(numbers, numbers[1:])):
+                    raise ParameterError(f"{place}: does not rise")
+            else:
+                for k, row in enumerate(value):
+                    if not isinstance(row, list) or not row:
+                        raise ParameterError(f"{place}[{k}]: not a list")
+                    for j, item in enumerate(row):
+                        _number(item, f"{place}[{k}][{j}]")
+
+
+def _lengths(data):
+    """Tables that share an axis must have its length."""
+    def same(section, axis, names):
+        size = len(data[section][axis])
+        for name in names:
+            if len(data[section][name]) != size:
+                raise ParameterError(f"{section}.{name}: {len(data[section][name])} values, {axis} has {size}")
+
+    same("dac", "a_v", ["leak_a"])
+    if len(data["dac"]["bit_a"]) != 5:
+        raise ParameterError(f"dac.bit_a: {len(data['dac']['bit_a'])} bits, not 5")
+    for k, row in enumerate(data["dac"]["bit_a"]):
+        if len(row) != len(data["dac"]["a_v"]):
+            raise ParameterError(f"dac.bit_a[{k}]: {len(row)} values, a_v has {len(data['dac']['a_v'])}")
+    same("mirror", "gate_v", ["m20_a", "ratio", "gds21_s", "din_v", "offset_1v0_v", "offset_3v0_v"])
+    if not all(b > a for a, b in zip(data["mirror"]["m20_a"], data["mirror"]["m20_a"][1:])):
+        raise ParameterError("mirror.m20_a: does not rise with the gate voltage")
+    same("loop", "gate_v", ["c_a_f", "c_g_f", "c_f_f", "r_ohm", "tau_out_s"])
+    for section, name in (("input", "current_a"), ("conveyor", "current_a"), ("conveyor", "sense_a")):
+        rows = data[section][name]
+        if len(rows) != len(data[section]["gate_v"]):
+            raise ParameterError(f"{section}.{name}: {len(rows)} rows, gate_v has {len(data[section]['gate_v'])}")
+        for k, row in enumerate(rows):
+            if len(row) != len(data[section]["a_minus_g_v"]):
+                raise ParameterError(f"{section}.{name}[{k}]: {len(row)} values, "
+                                     f"a_minus_g_v has {len(data[section]['a_minus_g_v'])}")
+
+
+def validate(data):
+    _check(SCHEMA, data, "")
+    if data["format"] != FORMAT:
+        raise ParameterError(f"format {data['format']!r}, not {FORMAT!r}")
+    _lengths(data)
+    return data
+
+
+def load(path):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ParameterError(f"{path}: {error.strerror}")
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ParameterError(f"{path}: not JSON ({error})")
+    try:
+        return validate(data)
+    except ParameterError as error:
+        raise ParameterError(f"{path}: {error}")
+
+
+def save(data, path):
+    validate(data)
+    with open(path, "w") as handle:
+        json.dump(data, handle, indent=1)
+        handle.write("\n")
