@@ -23,7 +23,8 @@ from model.tables import interpolate, interpolate_rows  # noqa: E402
 
 RISE_AT, FALL_AT, STOP = 0.5e-6, 2.0e-6, 3.5e-6
 LOOP_CODES = (2, 8, 31)
-LOOP_FIT_HZ = 1e6
+LOOP_FIT_HZ = 40e6
+DIN_FIT_HZ = 1e6
 CONVEYOR_GATE_V = 1.0
 SAMPLES, SEED = 1000, 1
 KIT_MISMATCH = "sg13g2_moshv_mismatch.lib"
@@ -202,8 +203,10 @@ def schematic_core(env):
     return target
 
 
+DIN_LOW, DIN_HIGH = 0.3, 0.9
+
+
 def deck_mirror(env):
-    vdd = env["vdd"]
     sweep = f"""dc vg 0.5 1.8 0.005
 let gate_v = v(g)
 let m20 = i(vda)
@@ -231,17 +234,32 @@ voff x 0 0
 vmd ds DOUT2 0
 vout2 OUT2 0 1.0
 
+* A, DIN and G all held: the input cascode's and M20's currents
+vad AD 0 1.5
+vdinf DIND 0 0.6
+xd VDD 0 VBO ENB AD VCN G DIND DOUTD CGD CGD OUTD sink_core
+voutd OUTD 0 1.0
+
 * schematic core at one current, for the OTA devices
 vam3 G A3 0
 xs VDD 0 VBO ENB A3 VCN G DIN3 DOUT3 CG3 CG3 OUT3 sink_core_schematic
 vout3 OUT3 0 1.0
-""" + CONTROL_START + f"""save v(g) v(a1) i(vda) i(vout1) v(din1) v(dout1) i(vmd) i(vam2)
-dc vda -0.8 1.0 0.02 vg 0.5 1.8 0.05
+""" + CONTROL_START + f"""save v(g) v(ad) v(dind) i(vad) i(vdinf)
+alter vg dc = 1.0
+dc vad {DIN_LOW} 2.0 0.02 vdinf {DIN_LOW} {DIN_HIGH} 0.01
+let din_v = v(dind)
+let a_v = v(ad)
+let current = -i(vad)
+wrdata mirror_cascode.txt din_v a_v current
+alter vad dc = 1.5
+dc vdinf {DIN_LOW} {DIN_HIGH} 0.01 vg 0.5 1.8 0.05
 let gate_v = v(g)
-let a_v = v(a1)
-let current = i(vda)
-wrdata mirror_input.txt gate_v a_v current
+let din_v = v(dind)
+let current = -i(vad) - i(vdinf)
+wrdata mirror_m20.txt gate_v din_v current
+destroy all
 
+save v(g) v(a1) i(vda) i(vout1) v(din1) v(dout1) i(vmd) i(vam2)
 alter voff dc = 0.02
 alter vout1 dc = 3.0
 {sweep}wrdata mirror_plus.txt gate_v m20 iout din offset m21 m20_open
@@ -264,6 +282,47 @@ echo "$&pair_gm $&pair_id $&load_gm $&load_id" >> mirror_op.txt
 """)
 
 
+CASCODE_EDGES = (100e-9, 400e-9, 700e-9, 1000e-9)
+CASCODE_STOP = 1300e-9
+CASCODE_A, CASCODE_STEP_A, CASCODE_DIN, CASCODE_STEP_DIN = 1.05, -0.45, 0.59, -0.05
+
+
+def deck_cascode_gate(env):
+    """The input cascode's gate VCN after steps of A and of DIN, with the bias cell's own drive and wire load."""
+    def pwl(rest, step):
+        points = [(0, rest)]
+        for start, level in zip(CASCODE_EDGES, (rest + step, rest, rest, rest)):
+            points.append((start, points[-1][1]))
+            points.append((start + 2e-9, level))
+        points.append((CASCODE_STOP, rest))
+        return " ".join(f"{t:.4g} {v:.4f}" for t, v in points)
+    din_points = pwl(CASCODE_DIN, 0.0).split()
+    a_points = pwl(CASCODE_A, CASCODE_STEP_A)
+    din_steps = [(0, CASCODE_DIN), (CASCODE_EDGES[2], CASCODE_DIN), (CASCODE_EDGES[2] + 2e-9, CASCODE_DIN + CASCODE_STEP_DIN),
+                 (CASCODE_EDGES[3], CASCODE_DIN + CASCODE_STEP_DIN), (CASCODE_EDGES[3] + 2e-9, CASCODE_DIN),
+                 (CASCODE_STOP, CASCODE_DIN)]
+    din_pwl = " ".join(f"{t:.4g} {v:.4f}" for t, v in din_steps)
+    del din_points
+    return (prelude("Tausink model: the input cascode's gate after steps of A and DIN", env) + BIAS.format(root=ROOT)
+            + f"""xwire_vcn VCN 0 cparasitic C=15f
+vgate G 0 1.05
+va A 0 pwl({a_points})
+vdin DIN 0 pwl({din_pwl})
+xd VDD 0 VBO ENB A VCN G DIN DOUT CG CG OUT sink_core
+vout OUT 0 1.0
+""" + CONTROL_START + f"""save v(vcn) v(a) v(din) i(va)
+tran 0.1n {CASCODE_STOP:.4g}
+linearize v(vcn) v(a) v(din) i(va)
+let vcn_v = v(vcn)
+let a_v = v(a)
+let din_v = v(din)
+let current = -i(va)
+wrdata cascode_gate.txt vcn_v a_v din_v current
+.endc
+.end
+""")
+
+
 def deck_loop(env):
     runs = ""
     for code in LOOP_CODES:
@@ -273,21 +332,32 @@ reset
 op
 let a_v = v(xdut.xcore.a)
 let g_v = v(xdut.g)
-echo "{code} $&a_v $&g_v" >> loop_op.txt
+let din_v = v(xdut.xcore.din)
+echo "{code} $&a_v $&g_v $&din_v" >> loop_op.txt
 alter iinja acmag = 1
 ac dec 10 10k 100meg
 let va = v(xdut.xcore.a)
 let vg = v(xdut.g)
+let vd = v(xdut.xcore.din)
 let io = i(vout)
-wrdata loop_{code}_a.txt va vg io
+wrdata loop_{code}_a.txt va vg vd io
 alter iinja acmag = 0
 alter iinjg acmag = 1
 ac dec 10 10k 100meg
 let va = v(xdut.xcore.a)
 let vg = v(xdut.g)
+let vd = v(xdut.xcore.din)
 let io = i(vout)
-wrdata loop_{code}_g.txt va vg io
+wrdata loop_{code}_g.txt va vg vd io
 alter iinjg acmag = 0
+alter iinjd acmag = 1
+ac dec 10 10k 100meg
+let va = v(xdut.xcore.a)
+let vg = v(xdut.g)
+let vd = v(xdut.xcore.din)
+let io = i(vout)
+wrdata loop_{code}_d.txt va vg vd io
+alter iinjd acmag = 0
 """
     return (prelude("Tausink model: two-port of A and G in the whole sink at rest", env) + f"""
 .include "{ROOT}/benches/led.spice"
@@ -299,10 +369,11 @@ xled anode pad bench_led
 cpad pad 0 20p
 vout pad OUT 0
 
-* unit currents into A and G, one at a time
+* unit currents into A, G and DIN, one at a time
 iinja 0 xdut.xcore.a dc 0 ac 0
 iinjg 0 xdut.g dc 0 ac 0
-""" + CONTROL_START + 'echo "code a g" > loop_op.txt\n' + runs + ".endc\n.end\n")
+iinjd 0 xdut.xcore.din dc 0 ac 0
+""" + CONTROL_START + 'echo "code a g din" > loop_op.txt\n' + runs + ".endc\n.end\n")
 
 
 CONVEYOR_CELLS = """
@@ -338,7 +409,7 @@ wrdata conveyor_dc.txt g_v a_v drive sense
 """)
 
 
-CONVEYOR_UP, CONVEYOR_DOWN = 0.6, 0.5
+CONVEYOR_UP, CONVEYOR_DOWN = 0.45, 0.35
 CONVEYOR_EDGES = (100e-9, 400e-9, 700e-9, 1000e-9)
 CONVEYOR_STOP = 1300e-9
 CONVEYOR_EDGE = 2e-9
@@ -457,12 +528,14 @@ def run_all(env, only=None):
     transistors = os.path.join(folder, "transistors")
     jobs = [
         ("step", transistors, deck_step(env), ["step11.txt", "step00.txt"]),
-        ("mirror", folder, deck_mirror(env), ["mirror_input.txt", "mirror_plus.txt", "mirror_minus.txt", "mirror_op.txt"]),
-        ("loop", folder, deck_loop(env), [f"loop_{c}_{n}.txt" for c in LOOP_CODES for n in "ag"]),
+        ("mirror", folder, deck_mirror(env), ["mirror_plus.txt", "mirror_minus.txt", "mirror_op.txt",
+                                               "mirror_cascode.txt", "mirror_m20.txt"]),
+        ("loop", folder, deck_loop(env), [f"loop_{c}_{n}.txt" for c in LOOP_CODES for n in "agd"]),
         ("conveyor_dc", folder, deck_conveyor_dc(env), ["conveyor_dc.txt"]),
         ("dac", folder, deck_dac(env), ["dac_leak.txt", "dac_op.txt"] + [f"dac_bit{k}.txt" for k in range(5)]),
         ("conveyor_tran", folder, deck_conveyor_tran(env), ["conveyor_a_steps.txt", "conveyor_g_steps.txt"]),
         ("static", folder, deck_static(env), ["static.txt"]),
+        ("cascode_gate", folder, deck_cascode_gate(env), ["cascode_gate.txt"]),
     ]
     if only:
         jobs = [job for job in jobs if job[0] in only]
@@ -545,7 +618,7 @@ def fit_mirror(folder):
     ratio = [(p + m) / 2 / i for p, m, i in zip(m21_plus, m21_minus, m20_open)]
     gds = [(p - m) / 0.04 for p, m in zip(m21_plus, m21_minus)]
     mirror = {"gate_v": pick(gate), "m20_a": pick(m20), "ratio": pick(ratio), "gds21_s": pick(gds),
-              "din_v": pick(measure.column(minus, "din")),
+              "rest_din_v": pick(measure.column(minus, "din")),
               "offset_1v0_v": pick(measure.column(minus, "offset")),
               "offset_3v0_v": pick(measure.column(plus, "offset"))}
     closed = {"gate_v": mirror["gate_v"], "iout_1v0_a": pick(measure.column(minus, "iout")),
@@ -554,44 +627,45 @@ def fit_mirror(folder):
     mirror["ota_pair_gm_over_id"] = fit.gm_over_id(measure.column(op, "pair_gm")[0], measure.column(op, "pair_id")[0])
     mirror["ota_load_gm_over_id"] = fit.gm_over_id(measure.column(op, "load_gm")[0], measure.column(op, "load_id")[0])
 
-    # input cascode: current into A against A - G, a row per gate voltage
-    sweep = table(folder, "mirror_input.txt")
-    gate_2d, a_2d, current_2d = (measure.column(sweep, n) for n in ("gate_v", "a_v", "current"))
-    rows = split_sweep([a_2d, current_2d], gate_2d)
-    grid = [round(-0.8 + 0.02 * k, 4) for k in range(91)]
-    levels, currents = [], []
-    for level, (a_values, i_values) in rows:
-        differences = [a - level for a in a_values]
-        currents.append(fit.regrid(differences, i_values, 0.0, grid))
-        levels.append(level)
-    return mirror, closed, {"gate_v": levels, "a_minus_g_v": grid, "current_a": currents}
+    # input cascode against A at each DIN, and M20 against DIN at each G
+    sweep = table(folder, "mirror_cascode.txt")
+    rows = split_sweep([measure.column(sweep, "a_v"), measure.column(sweep, "current")], measure.column(sweep, "din_v"))
+    cascode = {"din_v": [level for level, _ in rows], "a_v": rows[0][1][0],
+               "current_a": [values for _, (_, values) in rows]}
+    sweep = table(folder, "mirror_m20.txt")
+    rows = split_sweep([measure.column(sweep, "din_v"), measure.column(sweep, "current")], measure.column(sweep, "gate_v"))
+    m20_rows = {"gate_v": [level for level, _ in rows], "din_v": rows[0][1][0],
+                "current_a": [values for _, (_, values) in rows]}
+    return mirror, closed, cascode, m20_rows
 
 
-def fit_loop(folder):
+def fit_loop(folder, cascode):
     op = table(folder, "loop_op.txt")
-    loop = {"gate_v": [], "c_a_f": [], "c_g_f": [], "c_f_f": [], "r_ohm": [], "tau_out_s": []}
+    loop = {"gate_v": [], "c_a_f": [], "c_g_f": [], "c_f_f": [], "c_din_f": [], "r_ohm": [], "tau_out_s": []}
     report = {}
     order = sorted(range(len(op["code"])), key=lambda k: op["g"][k])
     for k in order:
         code = int(op["code"][k])
-        frequency, from_a = measure.read_complex_table(os.path.join(folder, f"loop_{code}_a.txt"))
-        _, from_g = measure.read_complex_table(os.path.join(folder, f"loop_{code}_g.txt"))
+        runs = {}
+        for port in "agd":
+            frequency, runs[port] = measure.read_complex_table(os.path.join(folder, f"loop_{code}_{port}.txt"))
         frequency = [f.real for f in frequency]
         index = min(range(len(frequency)), key=lambda n: abs(math.log(frequency[n] / LOOP_FIT_HZ)))
-        ports = []
+        din_index = min(range(len(frequency)), key=lambda n: abs(math.log(frequency[n] / DIN_FIT_HZ)))
+        gain, admittances = [], []
         for n in range(len(frequency)):
-            ports.append(fit.two_port((from_a["va"][n], from_a["vg"][n]), (from_g["va"][n], from_g["vg"][n])))
-        elements = fit.loop_elements(frequency[index], ports[index])
-        # output current against V_G: i_out = h_A V_A + h_G V_G, solved from the two injections
-        gain = []
-        for n in range(len(frequency)):
-            z_aa, z_ga = from_a["va"][n], from_a["vg"][n]
-            z_ag, z_gg = from_g["va"][n], from_g["vg"][n]
-            det = z_aa * z_gg - z_ag * z_ga
-            gain.append((from_g["io"][n] * z_aa - from_a["io"][n] * z_ag) / det)
+            # column j of Z holds the node voltages under 1 A into port j
+            z = [[runs[port][node][n] for port in "agd"] for node in ("va", "vg", "vd")]
+            y = fit.invert(z)
+            admittances.append(y)
+            # output current against V_G with A and DIN held: the G entry of (i_out row) Z^-1
+            gain.append(sum(runs[port]["io"][n] * y[j][1] for j, port in enumerate("agd")))
+        elements = fit.loop_elements(frequency[0], admittances[0], frequency[index], admittances[index],
+                                     frequency[din_index], admittances[din_index],
+                                     cascode["couple_din"], cascode["recover_s"])
         tau = fit.output_lag(frequency, gain)
         loop["gate_v"].append(op["g"][k])
-        for name in ("c_a_f", "c_g_f", "c_f_f", "r_ohm"):
+        for name in ("c_a_f", "c_g_f", "c_f_f", "c_din_f", "r_ohm"):
             loop[name].append(elements[name])
         loop["tau_out_s"].append(tau)
         report[code] = dict(elements, tau_out_s=tau, gate_v=op["g"][k], a_v=op["a"][k],
@@ -640,11 +714,20 @@ def fit_conveyor(folder):
     return conveyor, report
 
 
+def fit_cascode_gate(folder):
+    rows = table(folder, "cascode_gate.txt")
+    t, vcn = measure.column(rows, "time"), measure.column(rows, "vcn_v")
+    couple_a, tau_a = fit.kick(t, vcn, CASCODE_EDGES[0], CASCODE_STEP_A, 2e-9)
+    couple_din, tau_din = fit.kick(t, vcn, CASCODE_EDGES[2], CASCODE_STEP_DIN, 2e-9)
+    return {"couple_a": couple_a, "couple_din": couple_din, "recover_s": 0.5 * (tau_a + tau_din)}
+
+
 def fit_all(env):
     folder = env["dir"]
     dac, reference_a = fit_dac(folder)
-    mirror, closed, input_table = fit_mirror(folder)
-    loop, loop_report = fit_loop(folder)
+    mirror, closed, cascode, m20_rows = fit_mirror(folder)
+    cascode.update(fit_cascode_gate(folder))
+    loop, loop_report = fit_loop(folder, cascode)
     conveyor, conveyor_report = fit_conveyor(folder)
     mismatch, _ = kit_mismatch(env["header"])
     areas = drawn_areas(env["netlist"])
@@ -653,7 +736,8 @@ def fit_all(env):
     for name in ("m20_area_um2", "m21_area_um2", "ota_pair_area_um2", "ota_load_area_um2"):
         mirror[name] = areas[name]
     p = {"format": parameters.FORMAT, "corner": env["corner"], "vdd_v": env["vdd"], "reference_a": reference_a,
-         "dac": dac, "mirror": mirror, "input": input_table, "loop": loop, "conveyor": conveyor,
+         "dac": dac, "mirror": mirror, "cascode": cascode, "m20": m20_rows,
+         "loop": loop, "conveyor": conveyor,
          "mismatch": mismatch}
     return parameters.validate(p), closed, dict(loop_report, conveyor=conveyor_report)
 
@@ -766,9 +850,13 @@ def evaluate(p, env, closed, loop_report, times):
         figures[f"c_a_code{code}_pf"] = report["c_a_f"] * 1e12
         figures[f"c_g_code{code}_pf"] = report["c_g_f"] * 1e12
         figures[f"c_f_code{code}_pf"] = report["c_f_f"] * 1e12
+        figures[f"c_din_code{code}_pf"] = report["c_din_f"] * 1e12
         figures[f"r_code{code}_kohm"] = report["r_ohm"] * 1e-3
         figures[f"gm20_code{code}_us"] = report["gm20_s"] * 1e6
         figures[f"tau_out_code{code}_ns"] = report["tau_out_s"] * 1e9
+    for name in ("couple_a", "couple_din"):
+        figures[f"vcn_{name}"] = p["cascode"][name]
+    figures["vcn_recover_ns"] = p["cascode"]["recover_s"] * 1e9
     for name in ("fire_up_s", "release_up_s", "fire_down_s", "release_down_s"):
         figures[f"conveyor_{name[:-2]}_ns"] = p["conveyor"][name] * 1e9
 

@@ -10,31 +10,43 @@ class FitError(Exception):
     pass
 
 
-def two_port(z_from_a, z_from_g):
-    """Admittance matrix of nodes A and G from their node voltages under unit current into A, then into G.
+def invert(matrix):
+    """Inverse of a small complex matrix by Gauss-Jordan elimination with partial pivoting."""
+    size = len(matrix)
+    work = [list(row) + [1.0 if i == j else 0.0 for j in range(size)] for i, row in enumerate(matrix)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda r: abs(work[r][column]))
+        if work[pivot][column] == 0:
+            raise FitError("the port impedance matrix is singular")
+        work[column], work[pivot] = work[pivot], work[column]
+        scale = work[column][column]
+        work[column] = [value / scale for value in work[column]]
+        for row in range(size):
+            if row != column and work[row][column] != 0:
+                factor = work[row][column]
+                work[row] = [a - factor * b for a, b in zip(work[row], work[column])]
+    return [row[size:] for row in work]
 
-    z_from_a = (V_A, V_G) with 1 A into A, z_from_g the same with 1 A into G."""
-    z_aa, z_ga = z_from_a
-    z_ag, z_gg = z_from_g
-    det = z_aa * z_gg - z_ag * z_ga
-    if det == 0:
-        raise FitError("the two-port impedance matrix is singular")
-    return {"aa": z_gg / det, "ag": -z_ag / det, "ga": -z_ga / det, "gg": z_aa / det}
 
+def loop_elements(low_frequency, y_low, high_frequency, y_high, din_frequency, y_din, gate_coupling, gate_tau):
+    """R, g_m20, C_F, C_A, C_G and C_DIN from the admittance matrix of A, G and DIN (in that order).
 
-def loop_elements(frequency, y):
-    """R, C_F, C_A, C_G and g_m20 from the two-port at one frequency.
-
-    Y_GA = -1/R - jw C_F, Y_AA = 1/R + jw (C_A + C_F), Y_GG = 1/R + jw (C_G + C_F),
-    and Y_AG - Y_GA = g_m20 (the current that V_G draws out of A through M20 and MC)."""
-    omega = 2 * math.pi * frequency
-    r = -1 / y["ga"].real
-    c_f = -y["ga"].imag / omega
-    elements = {"r_ohm": r, "c_f_f": c_f, "c_a_f": y["aa"].imag / omega - c_f,
-                "c_g_f": y["gg"].imag / omega - c_f, "gm20_s": (y["ag"] - y["ga"]).real}
-    for name in ("r_ohm", "c_a_f", "c_g_f"):
+    Y_GA = -1/R - jw C_F, Y_AA = 1/R + jw (C_A + C_F) + g_MC, Y_GG = 1/R + jw (C_G + C_F),
+    Y_DD = jw C_DIN + g_MC (1 - k_DIN jw tau_n / (1 + jw tau_n)) and Y_DG = g_m20.
+    R and g_m20 are read at the low frequency, C_F, C_A and C_G at the high one, above
+    the slow bias nodes behind the input cascode. C_DIN is read at din_frequency, where
+    the DIN tail lives, with the share of the cascode gate's own deviation (k_DIN and
+    tau_n, which the model carries on its own) taken out."""
+    omega = 2 * math.pi * high_frequency
+    c_f = -y_high[1][0].imag / omega
+    omega_din = 2 * math.pi * din_frequency
+    gate_share = y_din[2][2].real * gate_coupling * gate_tau / (1 + (omega_din * gate_tau) ** 2)
+    elements = {"r_ohm": -1 / y_low[1][0].real, "gm20_s": y_low[2][1].real, "c_f_f": c_f,
+                "c_a_f": y_high[0][0].imag / omega - c_f, "c_g_f": y_high[1][1].imag / omega - c_f,
+                "c_din_f": y_din[2][2].imag / omega_din + gate_share}
+    for name in ("r_ohm", "c_a_f", "c_g_f", "c_din_f"):
         if not elements[name] > 0:
-            raise FitError(f"{name} = {elements[name]:g} at {frequency:g} Hz is not positive")
+            raise FitError(f"{name} = {elements[name]:g} is not positive")
     return elements
 
 
@@ -141,6 +153,28 @@ def reference_shift(t, current, grid, drive, difference, on_at, off_at, skip=8e-
     if not math.isfinite(tau):
         raise FitError("the window reference drifts away after the step instead of recovering")
     return sign * math.copysign(start, early), tau, plateau
+
+
+def kick(t, y, at, step, edge, span=30e-9, floor=1e-4):
+    """A node's jump per volt of a step that starts at `at`, and its recovery time constant.
+
+    A line through log |y - y(before)| from the end of the edge over `span` gives
+    the deviation at the middle of the edge and the time constant."""
+    rest = mean_between(t, y, at - 20e-9, at - 1e-9)
+    points = [(time - at - edge / 2, value - rest) for time, value in zip(t, y)
+              if at + edge + 0.5e-9 <= time <= at + edge + span]
+    early = points[0][1] if points else 0.0
+    used = [(time, math.log(abs(value))) for time, value in points if abs(value) > floor and value * early > 0]
+    if len(used) < 10:
+        raise FitError(f"the node moves by {early:g} V after the step at {at:g} s, too little to fit")
+    n = len(used)
+    mean_t = sum(time for time, _ in used) / n
+    mean_l = sum(value for _, value in used) / n
+    gradient = (sum((time - mean_t) * (value - mean_l) for time, value in used)
+                / sum((time - mean_t) ** 2 for time, _ in used))
+    if gradient >= 0:
+        raise FitError(f"the node does not recover after the step at {at:g} s")
+    return math.copysign(math.exp(mean_l - gradient * mean_t), early) / step, -1 / gradient
 
 
 def gm_over_id(gm, ids):

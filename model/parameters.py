@@ -31,7 +31,7 @@ SCHEMA = {
         "m20_a": [float],
         "ratio": [float],
         "gds21_s": [float],
-        "din_v": [float],
+        "rest_din_v": [float],
         "offset_1v0_v": [float],
         "offset_3v0_v": [float],
         "m20_area_um2": float,
@@ -41,14 +41,23 @@ SCHEMA = {
         "ota_pair_gm_over_id": float,
         "ota_load_gm_over_id": float,
     },
-    "input": {
+    "cascode": {
+        "din_v": [float],
+        "a_v": [float],
+        "current_a": [[float]],
+        "couple_a": float,
+        "couple_din": float,
+        "recover_s": float,
+    },
+    "m20": {
         "gate_v": [float],
-        "a_minus_g_v": [float],
+        "din_v": [float],
         "current_a": [[float]],
     },
     "loop": {
         "gate_v": [float],
         "c_a_f": [float],
+        "c_din_f": [float],
         "c_g_f": [float],
         "c_f_f": [float],
         "r_ohm": [float],
@@ -80,12 +89,12 @@ SCHEMA = {
 }
 
 POSITIVE = {
-    "vdd_v", "reference_a", "unit_area_um2", "reference_area_um2", "m20_area_um2", "m21_area_um2",
+    "vdd_v", "reference_a", "c_din_f", "unit_area_um2", "reference_area_um2", "m20_area_um2", "m21_area_um2",
     "ota_pair_area_um2", "ota_load_area_um2", "c_a_f", "c_g_f", "r_ohm", "tau_out_s",
-    "fire_up_s", "release_up_s", "fire_down_s", "release_down_s", "recover_up_s", "recover_down_s",
+    "fire_up_s", "release_up_s", "fire_down_s", "release_down_s", "recover_up_s", "recover_down_s", "recover_s",
     "nmos_avt_v_um", "nmos_abeta_um", "pmos_avt_v_um", "pmos_abeta_um",
 }
-RISING = {"a_v", "gate_v", "a_minus_g_v"}
+RISING = {"a_v", "gate_v", "a_minus_g_v", "din_v"}
 
 
 def _number(value, where):
@@ -144,18 +153,20 @@ def _lengths(data):
     for k, row in enumerate(data["dac"]["bit_a"]):
         if len(row) != len(data["dac"]["a_v"]):
             raise ParameterError(f"dac.bit_a[{k}]: {len(row)} values, a_v has {len(data['dac']['a_v'])}")
-    same("mirror", "gate_v", ["m20_a", "ratio", "gds21_s", "din_v", "offset_1v0_v", "offset_3v0_v"])
+    same("mirror", "gate_v", ["m20_a", "ratio", "gds21_s", "rest_din_v", "offset_1v0_v", "offset_3v0_v"])
     if not all(b > a for a, b in zip(data["mirror"]["m20_a"], data["mirror"]["m20_a"][1:])):
         raise ParameterError("mirror.m20_a: does not rise with the gate voltage")
-    same("loop", "gate_v", ["c_a_f", "c_g_f", "c_f_f", "r_ohm", "tau_out_s"])
-    for section, name in (("input", "current_a"), ("conveyor", "current_a"), ("conveyor", "sense_a")):
+    same("loop", "gate_v", ["c_a_f", "c_g_f", "c_f_f", "c_din_f", "r_ohm", "tau_out_s"])
+    for section, name, rows_axis, axis in (("conveyor", "current_a", "gate_v", "a_minus_g_v"),
+                                           ("conveyor", "sense_a", "gate_v", "a_minus_g_v"),
+                                           ("cascode", "current_a", "din_v", "a_v"),
+                                           ("m20", "current_a", "gate_v", "din_v")):
         rows = data[section][name]
-        if len(rows) != len(data[section]["gate_v"]):
-            raise ParameterError(f"{section}.{name}: {len(rows)} rows, gate_v has {len(data[section]['gate_v'])}")
+        if len(rows) != len(data[section][rows_axis]):
+            raise ParameterError(f"{section}.{name}: {len(rows)} rows, {rows_axis} has {len(data[section][rows_axis])}")
         for k, row in enumerate(rows):
-            if len(row) != len(data[section]["a_minus_g_v"]):
-                raise ParameterError(f"{section}.{name}[{k}]: {len(row)} values, "
-                                     f"a_minus_g_v has {len(data[section]['a_minus_g_v'])}")
+            if len(row) != len(data[section][axis]):
+                raise ParameterError(f"{section}.{name}[{k}]: {len(row)} values, {axis} has {len(data[section][axis])}")
 
 
 def validate(data):
