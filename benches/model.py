@@ -617,7 +617,13 @@ def fit_mirror(folder):
     pick = lambda values: [values[k] for k in keep]  # noqa: E731
     ratio = [(p + m) / 2 / i for p, m, i in zip(m21_plus, m21_minus, m20_open)]
     gds = [(p - m) / 0.04 for p, m in zip(m21_plus, m21_minus)]
+    # what the closed loop loses from 1.0 V to 3.0 V beside the route through the OTA offset and g_ds21
+    iout_1v0, iout_3v0 = measure.column(minus, "iout"), measure.column(plus, "iout")
+    offset_1v0, offset_3v0 = measure.column(minus, "offset"), measure.column(plus, "offset")
+    direct = [(i3 - i1) / 2.0 - g * (o1 - o3) / 2.0
+              for i1, i3, g, o1, o3 in zip(iout_1v0, iout_3v0, gds, offset_1v0, offset_3v0)]
     mirror = {"gate_v": pick(gate), "m20_a": pick(m20), "ratio": pick(ratio), "gds21_s": pick(gds),
+              "out_s": pick(direct),
               "rest_din_v": pick(measure.column(minus, "din")),
               "offset_1v0_v": pick(measure.column(minus, "offset")),
               "offset_3v0_v": pick(measure.column(plus, "offset"))}
@@ -822,6 +828,11 @@ def evaluate(p, env, closed, loop_report, times):
         figures[f"sigma{code}_pct"] = static.copy_sigma(p, code) * 100
         figures[f"transistor_error{code}_pct"] = (transistor_currents[code] / (code * lsb) - 1) * 100
     figures["change_pct"] = static.output_change(p) * 100
+    _, gate31 = static.operating_point(p, 31)
+    current31 = static.output_current(p, 31)
+    figures["change_offset_route_pct"] = (interpolate(p["mirror"]["gate_v"], p["mirror"]["gds21_s"], gate31)
+                                          * abs(static.offset_at(p, gate31, 3.0) - static.offset_at(p, gate31, 1.0))
+                                          / current31 * 100)
     figures["transistor_change_pct"] = abs(transistor_31_3v0 / transistor_currents[31] - 1) * 100
 
     # the closed drain loop of the mirror bench against the model built from its open-loop parts

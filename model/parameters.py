@@ -31,6 +31,7 @@ SCHEMA = {
         "m20_a": [float],
         "ratio": [float],
         "gds21_s": [float],
+        "out_s": [float],
         "rest_din_v": [float],
         "offset_1v0_v": [float],
         "offset_3v0_v": [float],
@@ -153,7 +154,7 @@ def _lengths(data):
     for k, row in enumerate(data["dac"]["bit_a"]):
         if len(row) != len(data["dac"]["a_v"]):
             raise ParameterError(f"dac.bit_a[{k}]: {len(row)} values, a_v has {len(data['dac']['a_v'])}")
-    same("mirror", "gate_v", ["m20_a", "ratio", "gds21_s", "rest_din_v", "offset_1v0_v", "offset_3v0_v"])
+    same("mirror", "gate_v", ["m20_a", "ratio", "gds21_s", "out_s", "rest_din_v", "offset_1v0_v", "offset_3v0_v"])
     if not all(b > a for a, b in zip(data["mirror"]["m20_a"], data["mirror"]["m20_a"][1:])):
         raise ParameterError("mirror.m20_a: does not rise with the gate voltage")
     same("loop", "gate_v", ["c_a_f", "c_g_f", "c_f_f", "c_din_f", "r_ohm", "tau_out_s"])

@@ -2,11 +2,13 @@
 
     I_A   = sum of b_k I_k(V_A) + I_leak(V_A)        DAC bits into A held at V_A
     V_G   = the gate voltage at which M20 carries I_A (V_A = V_G at rest)
-    I_OUT = K(V_G) I_A - g_ds21(V_G) (V_DIN - V_DOUT)(V_G, V_OUT)
+    I_OUT = K(V_G) I_A - g_ds21(V_G) (V_DIN - V_DOUT)(V_G, V_OUT) + g_out(V_G) (V_OUT - 1.0 V)
 
 K is the ratio of M21 to M20 with DOUT at DIN, g_ds21 the output conductance of
 the M21 array, and V_DIN - V_DOUT the drain-regulation OTA's offset, which moves
-with V_OUT through the OTA's finite gain.
+with V_OUT through the OTA's finite gain. g_out is the rest of the output
+conductance, current from OUT that passes the mirror by (into the output
+cascode's body), which the offset route does not carry.
 """
 
 import math
@@ -88,7 +90,8 @@ def output_from_gate(p, gate, current, vout, sample=NOMINAL):
     mirror = p["mirror"]
     ratio = interpolate(mirror["gate_v"], mirror["ratio"], gate) * (1 + ratio_error(p, gate, sample))
     gds = interpolate(mirror["gate_v"], mirror["gds21_s"], gate)
-    return ratio * current - gds * offset_at(p, gate, vout, sample)
+    direct = interpolate(mirror["gate_v"], mirror["out_s"], gate)
+    return ratio * current - gds * offset_at(p, gate, vout, sample) + direct * (vout - 1.0)
 
 
 def operating_point(p, code, sample=NOMINAL):
