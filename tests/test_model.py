@@ -1,0 +1,332 @@
+"""Tests of the Python model, its fit and its parameter file, on inputs with known answers."""
+
+import cmath
+import copy
+import importlib.util
+import json
+import math
+import os
+import random
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "model")
+sys.path.insert(0, ROOT)
+sys.path.append(os.path.join(ROOT, "benches"))
+
+import measure  # noqa: E402
+from model import dynamic, fit, parameters, static  # noqa: E402
+
+SYNTHETIC = os.path.join(CASES, "synthetic.json")
+GM20, RATIO, C_G = 200e-6, 20.5, 10e-12
+C_A, C_DIN = 0.2e-12, 1e-12
+TAU = (C_G + C_A + C_DIN) / GM20
+
+
+def load_bench():
+    """benches/model.py shares its name with the package, so it is loaded under another."""
+    spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture
+def synthetic():
+    return parameters.load(SYNTHETIC)
+
+
+# Gate loop
+
+def step_time_constant(columns, at):
+    """Time from `at` to 63.2 % of the output's step."""
+    t, current = columns["time"], columns["iout"]
+    start = measure.mean_over(t, current, at - 50e-9, at - 5e-9)
+    final = current[-1]
+    level = start + (1 - math.exp(-1)) * (final - start)
+    return measure.crossing(t, current, level, after=at, rising=final > start) - at
+
+
+def test_first_order_loop_has_its_time_constant(synthetic):
+    # A and DIN follow G here, so their capacitances add to the gate's
+    columns = dynamic.simulate_step(synthetic, rise_at=0.1e-6, fall_at=0.6e-6, stop=0.6e-6)
+    tau = step_time_constant(columns, 0.1e-6 + 1e-9)
+    assert tau == pytest.approx(TAU, rel=0.03)
+    assert columns["iout"][-1] == pytest.approx(RATIO * 31 * 3.2e-6 - 10e-6 * 1e-3 + 2e-6 * 0.5, rel=1e-3)
+
+
+def test_first_order_loop_follows_its_gate_capacitance(synthetic):
+    doubled = copy.deepcopy(synthetic)
+    doubled["loop"]["c_g_f"] = [2 * c for c in doubled["loop"]["c_g_f"]]
+    columns = dynamic.simulate_step(doubled, rise_at=0.1e-6, fall_at=0.6e-6, stop=0.6e-6)
+    assert step_time_constant(columns, 0.1e-6 + 1e-9) == pytest.approx((2 * C_G + C_A + C_DIN) / GM20, rel=0.03)
+
+
+def test_falling_step_has_the_same_time_constant(synthetic):
+    columns = dynamic.simulate_step(synthetic, code_from=31, code_to=2, rise_at=0.1e-6, fall_at=0.6e-6, stop=0.6e-6)
+    tau = step_time_constant(columns, 0.1e-6 + 1e-9)
+    # the falling step runs against a falling g_m, so only its order is held here
+    assert TAU * 0.8 < tau < TAU * 1.3
+
+
+def test_conveyor_pulls_the_gate_its_own_way(synthetic):
+    firing = copy.deepcopy(synthetic)
+    # 1 mA per volt beyond 0.2 V on either side
+    grid = [round(-1.0 + 0.01 * k, 2) for k in range(201)]
+    row = [1e-3 * (max(d - 0.2, 0) + min(d + 0.2, 0)) for d in grid]
+    firing["conveyor"].update(a_minus_g_v=grid, current_a=[row, row], sense_a=[[0.0] * 201] * 2)
+    firing["loop"]["r_ohm"] = [50e3] * 2
+    slow = dynamic.simulate_step(synthetic, rise_at=0.1e-6, fall_at=0.6e-6, stop=0.6e-6)
+    fast = dynamic.simulate_step(firing, rise_at=0.1e-6, fall_at=0.6e-6, stop=0.6e-6)
+    assert max(fast["iccii_up"]) > 10e-6
+    assert step_time_constant(fast, 0.1e-6 + 1e-9) < 0.8 * step_time_constant(slow, 0.1e-6 + 1e-9)
+
+    # a conveyor wired the wrong way round must not look like a fast one
+    swapped = copy.deepcopy(firing)
+    swapped["conveyor"]["current_a"] = [[-value for value in row]] * 2
+    try:
+        columns = dynamic.simulate_step(swapped, rise_at=0.1e-6, fall_at=0.6e-6, stop=0.6e-6)
+        expected = RATIO * 31 * 3.2e-6
+        settled = abs(columns["iout"][-1] / expected - 1) < 0.01
+        quick = settled and step_time_constant(columns, 0.1e-6 + 1e-9) < 0.8 * TAU
+    except (ArithmeticError, measure.MeasureError):
+        quick = False
+    assert not quick
+
+
+# Static transfer
+
+def test_mirror_ratio_offset_and_output_conductance(synthetic):
+    for code in (1, 4, 31):
+        current = code * 3.2e-6
+        at_1v0 = RATIO * current - 10e-6 * 1e-3
+        at_3v0 = RATIO * current - 10e-6 * 0.5e-3 + 2e-6 * 2.0
+        assert static.output_current(synthetic, code, 1.0) == pytest.approx(at_1v0, rel=1e-9)
+        assert static.output_current(synthetic, code, 3.0) == pytest.approx(at_3v0, rel=1e-9)
+    assert static.copy_error(synthetic, 4) == pytest.approx((RATIO * 12.8e-6 - 1e-8) / (4 * 64e-6) - 1, rel=1e-9)
+    change = abs(static.output_current(synthetic, 31, 3.0) / static.output_current(synthetic, 31, 1.0) - 1)
+    assert static.output_change(synthetic) == pytest.approx(change, rel=1e-9)
+
+
+def test_a_bit_error_moves_its_codes_only(synthetic):
+    wrong = copy.deepcopy(synthetic)
+    wrong["dac"]["bit_a"][2] = [2 * value for value in wrong["dac"]["bit_a"][2]]
+    for code in (1, 2, 3, 8):
+        assert static.output_current(wrong, code) == pytest.approx(static.output_current(synthetic, code), rel=1e-9)
+    assert static.output_current(wrong, 4) == pytest.approx(2 * RATIO * 12.8e-6 - 10e-6 * 1e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("bow", [0.01, -0.01])
+def test_inl_endpoint_of_a_known_bow(bow):
+    currents = [code + bow * code * (31 - code) for code in range(32)]
+    inl = static.inl_endpoint(currents)
+    assert inl[0] == pytest.approx(0) and inl[31] == pytest.approx(0)
+    assert max(abs(value) for value in inl) == pytest.approx(abs(bow) * 15 * 16, rel=1e-9)
+    assert (inl[15] > 0) == (bow > 0)
+    scaled = static.inl_endpoint([2 * c + 5 for c in currents])
+    assert scaled == pytest.approx(inl)
+    with pytest.raises(ValueError):
+        static.inl_endpoint(list(reversed(currents)))
+
+
+def test_mismatch_spread_follows_area(synthetic):
+    small = copy.deepcopy(synthetic)
+    small["mirror"]["m20_area_um2"] /= 4
+    small["mirror"]["m21_area_um2"] /= 4
+    assert static.sigmas(small)["ratio"] == pytest.approx(2 * static.sigmas(synthetic)["ratio"], rel=1e-9)
+    assert static.copy_sigma(synthetic, 4) > static.copy_sigma(synthetic, 31)
+    rng = random.Random(1)
+    draws = [static.draw(synthetic, rng).mirror_vt_v for _ in range(4000)]
+    spread = math.sqrt(sum(d * d for d in draws) / len(draws))
+    assert spread == pytest.approx(static.sigmas(synthetic)["mirror_vt_v"], rel=0.05)
+
+
+# Fit
+
+def test_loop_elements_from_a_known_admittance():
+    r, c_f, c_a, c_g, c_din, gm20, g_mc = 50e3, 0.4e-12, 0.2e-12, 10e-12, 1.5e-12, 100e-6, 500e-6
+
+    def admittance(frequency):
+        s = 2j * math.pi * frequency
+        return [[1 / r + s * (c_a + c_f) + g_mc, -1 / r - s * c_f, -g_mc],
+                [-1 / r - s * c_f, 1 / r + s * (c_g + c_f), 0],
+                [-g_mc, gm20, s * c_din + g_mc]]
+    low, high, middle = 1e4, 4e7, 1e6
+    elements = fit.loop_elements(low, admittance(low), high, admittance(high), middle, admittance(middle), 0.0, 1e-8)
+    assert elements["r_ohm"] == pytest.approx(r, rel=1e-9)
+    assert elements["c_f_f"] == pytest.approx(c_f, rel=1e-9)
+    assert elements["c_a_f"] == pytest.approx(c_a, rel=1e-9)
+    assert elements["c_g_f"] == pytest.approx(c_g, rel=1e-9)
+    assert elements["c_din_f"] == pytest.approx(c_din, rel=1e-9)
+    assert elements["gm20_s"] == pytest.approx(gm20, rel=1e-9)
+
+
+def test_din_capacitance_takes_out_the_cascode_gate_share():
+    c_din, g_mc, k, tau, frequency = 1.5e-12, 500e-6, 0.2, 12e-9, 1e6
+    s = 2j * math.pi * frequency
+    y_dd = s * c_din + g_mc * (1 - k * s * tau / (1 + s * tau))
+    y = [[1 / 5e4 + s * 0.6e-12, -1 / 5e4 - s * 0.4e-12, 0], [-1 / 5e4 - s * 0.4e-12, 1 / 5e4 + s * 10e-12, 0],
+         [0, 1e-4, y_dd]]
+    elements = fit.loop_elements(1e4, y, 4e7, y, frequency, y, k, tau)
+    assert elements["c_din_f"] == pytest.approx(c_din, rel=0.01)
+    unfixed = fit.loop_elements(1e4, y, 4e7, y, frequency, y, 0.0, tau)
+    assert unfixed["c_din_f"] < 0.5 * c_din
+
+
+def test_invert_gives_the_inverse():
+    rng = random.Random(3)
+    matrix = [[complex(rng.uniform(-1, 1), rng.uniform(-1, 1)) for _ in range(3)] for _ in range(3)]
+    inverse = fit.invert(matrix)
+    for i in range(3):
+        for j in range(3):
+            product = sum(matrix[i][k] * inverse[k][j] for k in range(3))
+            assert abs(product - (1 if i == j else 0)) < 1e-12
+    with pytest.raises(fit.FitError):
+        fit.invert([[1, 2], [2, 4]])
+
+
+def test_output_lag_of_a_first_order_gain():
+    tau = 2.5e-9
+    frequencies = [10 ** (4 + 0.1 * k) for k in range(41)]
+    gain = [4e-3 / (1 + 2j * math.pi * f * tau) for f in frequencies]
+    assert fit.output_lag(frequencies, gain) == pytest.approx(tau, rel=1e-6)
+    with pytest.raises(fit.FitError):
+        fit.output_lag(frequencies, [4e-3 * (1 + 2j * math.pi * f * tau) for f in frequencies])
+
+
+def window_drive(grid):
+    return [1e-3 * (max(d - 0.3, 0) + min(d + 0.2, 0)) for d in grid]
+
+
+@pytest.mark.parametrize("difference, shift, tau", [(0.6, 0.08, 500e-9), (0.6, -0.05, 300e-9),
+                                                    (-0.5, -0.04, 600e-9), (-0.5, 0.06, 200e-9)])
+def test_reference_shift_recovers_jump_and_time_constant(difference, shift, tau):
+    grid = [round(-1.0 + 0.01 * k, 2) for k in range(201)]
+    drive = window_drive(grid)
+    on, off = 100e-9, 400e-9
+    t = [k * 0.5e-9 for k in range(1000)]
+    current = []
+    for time in t:
+        if on <= time <= off:
+            u = shift * math.exp(-(time - on) / tau)
+            current.append(fit.interpolate(grid, drive, difference - u))
+        else:
+            current.append(0.0)
+    jump, fitted_tau, plateau = fit.reference_shift(t, current, grid, drive, difference, on, off)
+    assert jump == pytest.approx(shift, rel=0.02)
+    assert fitted_tau == pytest.approx(tau, rel=0.02)
+    assert (plateau > 0) == (difference > 0)
+
+
+def test_kick_of_a_known_exponential():
+    at, edge, step, k, tau = 100e-9, 2e-9, -0.45, 0.09, 8e-9
+    t = [n * 0.1e-9 for n in range(3000)]
+    y = [1.5 + (step * k * math.exp(-(time - at - edge / 2) / tau) if time >= at + edge else 0.0) for time in t]
+    coupling, fitted = fit.kick(t, y, at, step, edge)
+    assert coupling == pytest.approx(k, rel=1e-6)
+    assert fitted == pytest.approx(tau, rel=1e-6)
+    coupling, _ = fit.kick(t, [3.0 - value for value in y], at, step, edge)
+    assert coupling == pytest.approx(-k, rel=1e-6)
+
+
+def test_conveyor_delays_of_known_lags():
+    on, off, edge = 100e-9, 400e-9, 2e-9
+    fire, release = 3e-9, 1.5e-9
+    t = [n * 0.05e-9 for n in range(10000)]
+
+    def drive(sign):
+        values = []
+        for time in t:
+            if time < on + edge / 2 + fire:
+                values.append(0.0)
+            elif time < off + edge / 2 + release:
+                values.append(sign * 500e-6)
+            else:
+                values.append(0.0)
+        return values
+    for sign in (1, -1):
+        plateau, fired, released = fit.conveyor_delays(t, drive(sign), on, off, 50e-9, edge)
+        assert plateau == pytest.approx(sign * 500e-6)
+        assert fired == pytest.approx(fire, abs=0.1e-9)
+        assert released == pytest.approx(release, abs=0.1e-9)
+    with pytest.raises(fit.FitError):
+        fit.conveyor_delays(t, [0.0] * len(t), on, off, 50e-9, edge)
+
+
+# Parameter file
+
+def write(tmp_path, data, name="parameters.json"):
+    path = tmp_path / name
+    path.write_text(json.dumps(data))
+    return str(path)
+
+
+def test_synthetic_file_round_trips(tmp_path, synthetic):
+    path = str(tmp_path / "again.json")
+    parameters.save(synthetic, path)
+    assert parameters.load(path) == synthetic
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(parameters.ParameterError, match="missing.json"):
+        parameters.load(str(tmp_path / "missing.json"))
+
+
+def test_truncated_file_is_refused():
+    with pytest.raises(parameters.ParameterError, match="not JSON"):
+        parameters.load(os.path.join(CASES, "truncated.json"))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda p: p["loop"].pop("c_g_f"), "loop.c_g_f: missing"),
+    (lambda p: p.pop("mismatch"), "mismatch: missing"),
+    (lambda p: p["loop"].update(r_ohm=[5e3, "5k"]), r"loop.r_ohm\[1\]"),
+    (lambda p: p["loop"].update(c_g_f=[10e-12, -10e-12]), "positive"),
+    (lambda p: p["mirror"].update(gate_v=list(reversed(p["mirror"]["gate_v"]))), "does not rise"),
+    (lambda p: p["dac"]["bit_a"].pop(), "5"),
+    (lambda p: p["conveyor"]["current_a"][0].append(0.0), "conveyor.current_a"),
+    (lambda p: p.update(format="tausink-model-0"), "format"),
+    (lambda p: p["conveyor"].update(fire_up_s=True), "fire_up_s"),
+    (lambda p: p["cascode"].update(recover_s=float("nan")), "recover_s"),
+])
+def test_garbled_parameter_is_refused(tmp_path, synthetic, edit, message):
+    garbled = copy.deepcopy(synthetic)
+    edit(garbled)
+    path = tmp_path / "garbled.json"
+    path.write_text(json.dumps(garbled))
+    with pytest.raises(parameters.ParameterError, match=message):
+        parameters.load(str(path))
+
+
+# Bench helpers
+
+def test_spice_numbers():
+    bench = load_bench()
+    assert bench.spice_number("40u") == pytest.approx(40e-6)
+    assert bench.spice_number("0.5e-6") == pytest.approx(0.5e-6)
+    assert bench.spice_number("2meg") == pytest.approx(2e6)
+    assert bench.spice_number("3.4p") == pytest.approx(3.4e-12)
+    with pytest.raises(bench.BenchError):
+        bench.spice_number("w")
+
+
+def test_split_sweep_rows_in_order():
+    bench = load_bench()
+    outer = [0.5, 0.5, 0.5, 0.6, 0.6, 0.6]
+    inner = [1, 2, 3, 1, 2, 3]
+    rows = bench.split_sweep([inner], outer)
+    assert [level for level, _ in rows] == [0.5, 0.6]
+    assert rows[1][1][0] == [1, 2, 3]
+
+
+def test_drawn_areas_from_an_extracted_core():
+    bench = load_bench()
+    areas = bench.drawn_areas(os.path.join(CASES, "cells.spice"))
+    assert areas["unit_area_um2"] == pytest.approx(40.0)
+    assert areas["reference_area_um2"] == pytest.approx(4 * 4.955 * 8)
+    assert areas["m20_area_um2"] == pytest.approx(2 * 10 * 4)
+    assert areas["m21_area_um2"] == pytest.approx(3 * 10 * 4)
+    assert areas["ota_pair_area_um2"] == pytest.approx(10 * 6)
+    assert areas["ota_load_area_um2"] == pytest.approx(4 * 8)
