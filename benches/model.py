@@ -234,32 +234,11 @@ voff x 0 0
 vmd ds DOUT2 0
 vout2 OUT2 0 1.0
 
-* A, DIN and G all held: the input cascode's and M20's currents
-vad AD 0 1.5
-vdinf DIND 0 0.6
-xd VDD 0 VBO ENB AD VCN G DIND DOUTD CGD CGD OUTD sink_core
-voutd OUTD 0 1.0
-
 * schematic core at one current, for the OTA devices
 vam3 G A3 0
 xs VDD 0 VBO ENB A3 VCN G DIN3 DOUT3 CG3 CG3 OUT3 sink_core_schematic
 vout3 OUT3 0 1.0
-""" + CONTROL_START + f"""save v(g) v(ad) v(dind) i(vad) i(vdinf)
-alter vg dc = 1.0
-dc vad {DIN_LOW} 2.0 0.02 vdinf {DIN_LOW} {DIN_HIGH} 0.01
-let din_v = v(dind)
-let a_v = v(ad)
-let current = -i(vad)
-wrdata mirror_cascode.txt din_v a_v current
-alter vad dc = 1.5
-dc vdinf {DIN_LOW} {DIN_HIGH} 0.01 vg 0.5 1.8 0.05
-let gate_v = v(g)
-let din_v = v(dind)
-let current = -i(vad) - i(vdinf)
-wrdata mirror_m20.txt gate_v din_v current
-destroy all
-
-save v(g) v(a1) i(vda) i(vout1) v(din1) v(dout1) i(vmd) i(vam2)
+""" + CONTROL_START + f"""save v(g) v(a1) i(vda) i(vout1) v(din1) v(dout1) i(vmd) i(vam2)
 alter voff dc = 0.02
 alter vout1 dc = 3.0
 {sweep}wrdata mirror_plus.txt gate_v m20 iout din offset m21 m20_open
@@ -318,6 +297,32 @@ let a_v = v(a)
 let din_v = v(din)
 let current = -i(va)
 wrdata cascode_gate.txt vcn_v a_v din_v current
+.endc
+.end
+""")
+
+
+def deck_cascode(env):
+    """A, DIN and G all held: the input cascode's current against A and DIN, and M20's against G and DIN."""
+    return (prelude("Tausink model: input cascode and M20 with A, DIN and G held", env) + BIAS.format(root=ROOT)
+            + """xwire_vcn VCN 0 cparasitic C=15f
+vg G 0 1.0
+vad AD 0 1.5
+vdinf DIND 0 0.6
+xd VDD 0 VBO ENB AD VCN G DIND DOUTD CGD CGD OUTD sink_core
+voutd OUTD 0 1.0
+""" + CONTROL_START + f"""save v(g) v(ad) v(dind) i(vad) i(vdinf)
+dc vad {DIN_LOW} 2.0 0.02 vdinf {DIN_LOW} {DIN_HIGH} 0.01
+let din_v = v(dind)
+let a_v = v(ad)
+let current = -i(vad)
+wrdata mirror_cascode.txt din_v a_v current
+alter vad dc = 1.5
+dc vdinf {DIN_LOW} {DIN_HIGH} 0.01 vg 0.5 1.8 0.05
+let gate_v = v(g)
+let din_v = v(dind)
+let current = -i(vad) - i(vdinf)
+wrdata mirror_m20.txt gate_v din_v current
 .endc
 .end
 """)
@@ -528,8 +533,8 @@ def run_all(env, only=None):
     transistors = os.path.join(folder, "transistors")
     jobs = [
         ("step", transistors, deck_step(env), ["step11.txt", "step00.txt"]),
-        ("mirror", folder, deck_mirror(env), ["mirror_plus.txt", "mirror_minus.txt", "mirror_op.txt",
-                                               "mirror_cascode.txt", "mirror_m20.txt"]),
+        ("mirror", folder, deck_mirror(env), ["mirror_plus.txt", "mirror_minus.txt", "mirror_op.txt"]),
+        ("cascode", folder, deck_cascode(env), ["mirror_cascode.txt", "mirror_m20.txt"]),
         ("loop", folder, deck_loop(env), [f"loop_{c}_{n}.txt" for c in LOOP_CODES for n in "agd"]),
         ("conveyor_dc", folder, deck_conveyor_dc(env), ["conveyor_dc.txt"]),
         ("dac", folder, deck_dac(env), ["dac_leak.txt", "dac_op.txt"] + [f"dac_bit{k}.txt" for k in range(5)]),
@@ -865,6 +870,10 @@ def evaluate(p, env, closed, loop_report, times):
         figures[f"r_code{code}_kohm"] = report["r_ohm"] * 1e-3
         figures[f"gm20_code{code}_us"] = report["gm20_s"] * 1e6
         figures[f"tau_out_code{code}_ns"] = report["tau_out_s"] * 1e9
+    for name in ("couple_a_up", "couple_a_down", "couple_g_up", "couple_g_down"):
+        figures[f"conveyor_{name}"] = p["conveyor"][name]
+    for name in ("recover_up_s", "recover_down_s"):
+        figures[f"conveyor_{name[:-2]}_ns"] = p["conveyor"][name] * 1e9
     for name in ("couple_a", "couple_din"):
         figures[f"vcn_{name}"] = p["cascode"][name]
     figures["vcn_recover_ns"] = p["cascode"]["recover_s"] * 1e9
