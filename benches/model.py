@@ -156,6 +156,7 @@ set wr_vecnames
 def deck_dac(env):
     vdd = env["vdd"]
     code_sources = "".join(f"vc{k} c{k}s 0 0\nrc{k} c{k}s c{k} 1k\n" for k in range(5))
+    all_bits = "".join(f"alter vc{k} dc = {vdd}\n" for k in range(5))
     bits = "".join(f"""alter vc{k} dc = {vdd}
 dc va 0.2 {vdd - 0.2:.3f} 0.01
 let current = i(va)
@@ -173,7 +174,7 @@ let va_v = v(a)
 wrdata dac_leak.txt va_v current
 {bits}
 save all @n.xdac.xmu0.nsg13_hv_pmos[gm] @n.xdac.xmu0.nsg13_hv_pmos[ids] @n.xbias.xmr1.nsg13_hv_pmos[gm] @n.xbias.xmr1.nsg13_hv_pmos[ids]
-{"".join(f"alter vc{k} dc = {vdd}" + chr(10) for k in range(5))}alter va dc = 1.1
+{all_bits}alter va dc = 1.1
 op
 let unit_gm = @n.xdac.xmu0.nsg13_hv_pmos[gm]
 let unit_id = @n.xdac.xmu0.nsg13_hv_pmos[ids]
@@ -268,20 +269,17 @@ CASCODE_A, CASCODE_STEP_A, CASCODE_DIN, CASCODE_STEP_DIN = 1.05, -0.45, 0.59, -0
 
 def deck_cascode_gate(env):
     """The input cascode's gate VCN after steps of A and of DIN, with the bias cell's own drive and wire load."""
-    def pwl(rest, step):
+    def pwl(rest, levels):
         points = [(0, rest)]
-        for start, level in zip(CASCODE_EDGES, (rest + step, rest, rest, rest)):
+        for start, level in zip(CASCODE_EDGES, levels):
             points.append((start, points[-1][1]))
             points.append((start + 2e-9, level))
         points.append((CASCODE_STOP, rest))
         return " ".join(f"{t:.4g} {v:.4f}" for t, v in points)
-    din_points = pwl(CASCODE_DIN, 0.0).split()
-    a_points = pwl(CASCODE_A, CASCODE_STEP_A)
-    din_steps = [(0, CASCODE_DIN), (CASCODE_EDGES[2], CASCODE_DIN), (CASCODE_EDGES[2] + 2e-9, CASCODE_DIN + CASCODE_STEP_DIN),
-                 (CASCODE_EDGES[3], CASCODE_DIN + CASCODE_STEP_DIN), (CASCODE_EDGES[3] + 2e-9, CASCODE_DIN),
-                 (CASCODE_STOP, CASCODE_DIN)]
-    din_pwl = " ".join(f"{t:.4g} {v:.4f}" for t, v in din_steps)
-    del din_points
+
+    # A steps at the first two edges, DIN at the last two
+    a_points = pwl(CASCODE_A, (CASCODE_A + CASCODE_STEP_A, CASCODE_A))
+    din_pwl = pwl(CASCODE_DIN, (CASCODE_DIN, CASCODE_DIN, CASCODE_DIN + CASCODE_STEP_DIN, CASCODE_DIN))
     return (prelude("Tausink model: the input cascode's gate after steps of A and DIN", env) + BIAS.format(root=ROOT)
             + f"""xwire_vcn VCN 0 cparasitic C=15f
 vgate G 0 1.05

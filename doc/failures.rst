@@ -101,3 +101,20 @@ Layout loads on a net that no longer existed
 
 Cascode gate probe in the assembly
    The first rout and operating benches probed CG inside the core, where the net is a port that takes the assembly's name. They probe ``xdut.cg``.
+
+Model
+-----
+
+The figures in this section come from the model bench run on its own, with the header and netlists of a ``signoff sim`` run at tt (extracted core), while the model was built. The transistors' settling time in each of them is 66.6 ns.
+
+Conveyor drive from its DC sweep alone
+   The first model read the conveyor's drive straight from its DC sweep. Its step settled in 756 ns, with 106 % overshoot. Right after firing the conveyor gives only about half of its DC drive (553 against 969 uA, 0.6 V beyond the window at G = 1.0 V), because the sense device's gate capacitance drags the window reference along with A, and the reference then recovers over about 0.6 us. The sense devices also take current from A, which the first model left out. A table from fast ramps of A - G in place of the DC sweep gave 516 ns (674 %). The conveyor fires late on the way out and lets go late on the way back, so one table cannot hold both. The model now reads the DC sweep through a shift of each side's reference, with its own coupling to A and G and its own recovery, and carries the sense current (209 ns, 214 %).
+
+Two nodes could not hold the falling edge
+   On the falling edge A collapses onto DIN and then rises only as fast as DIN recovers. With C_A tabled against V_A the two-node model reached 194 ns (191 %). DIN as a third node with its capacitance read at 40 MHz gave 157 ns, the conveyor's delays measured at the step's own overdrive 150 ns, and the cascode gate VCN, which A kicks by 42 mV as it collapses, as one more state 143 ns (115 %).
+
+C_DIN read where the cascode gate hides it
+   C_DIN from the three-port at 40 MHz came out at 0.66 to 1.2 pF, and below 1 MHz it was even negative at code 31, because the deviation of VCN shows in the DIN admittance as a negative capacitance of g_MC k_DIN tau_n. The model carries that deviation on its own, so its share is now taken out, and C_DIN is read at 1 MHz, where the falling-edge tail lives. That gives 1.3 to 2.2 pF, and the model settles in 75.9 ns (14 %, row g met). The settling figure is steep in C_DIN (1.5 times the 40 MHz value alone moved it from 143 to 74 ns), so row g rests on this fit.
+
+Output change from the offset route only
+   The first static model carried the whole output conductance through the OTA offset and g_ds21, which gives 0.0002 % from 1.0 to 3.0 V at code 31 against 0.083 % on the transistors. The core's closed drain loop shows the same 0.083 %, so the rest is current from OUT that passes the mirror by. It is in the model as g_out, from the core's closed loop.
