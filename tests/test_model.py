@@ -1,6 +1,5 @@
 """Tests of the Python model, its fit and its parameter file, on inputs with known answers."""
 
-import cmath
 import copy
 import importlib.util
 import json
@@ -300,7 +299,7 @@ def test_garbled_parameter_is_refused(tmp_path, synthetic, edit, message):
         parameters.load(str(path))
 
 
-# Bench helpers
+# Netlist and sweep reading of the bench
 
 def test_spice_numbers():
     bench = load_bench()
