@@ -502,7 +502,24 @@ def spiceinit(folder, models):
         handle.write("\n".join(lines) + "\n")
 
 
-ERROR_LINE = re.compile(r"^\s*(error|.*\berror\b:|.*timestep too small|.*singular matrix|.*no such vector)", re.I)
+ERROR_LINE = re.compile(r"^\s*(error|.*\berror\b:|.*timestep too small|.*no such vector)", re.I)
+SINGULAR = re.compile(r"singular matrix:\s*check node (\S+)", re.I)
+RECOVERED = re.compile(r"(gmin|source) stepping completed", re.I)
+
+
+def singular_failures(log):
+    """Singular-matrix warnings that matter: on a node that the deck reaches by its hierarchical
+    name (a misspelt one floats), or with no stepping after it that recovered the operating point."""
+    lines = log.splitlines()
+    failures = []
+    for number, line in enumerate(lines):
+        match = SINGULAR.search(line)
+        if not match:
+            continue
+        node = match.group(1)
+        if "." in node or not any(RECOVERED.search(later) for later in lines[number + 1:]):
+            failures.append(line.strip())
+    return failures
 
 
 def run_deck(folder, name, text, outputs):
@@ -517,7 +534,7 @@ def run_deck(folder, name, text, outputs):
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
-    errors = [line for line in log.splitlines() if ERROR_LINE.match(line)]
+    errors = [line for line in log.splitlines() if ERROR_LINE.match(line)] + singular_failures(log)
     if result.returncode != 0 or errors:
         raise BenchError(f"{name}: ngspice exit {result.returncode}: {'; '.join(errors[:5]) or log[-500:]}")
     for output in outputs:

@@ -329,3 +329,12 @@ def test_drawn_areas_from_an_extracted_core():
     assert areas["m21_area_um2"] == pytest.approx(3 * 10 * 4)
     assert areas["ota_pair_area_um2"] == pytest.approx(10 * 6)
     assert areas["ota_load_area_um2"] == pytest.approx(4 * 8)
+
+
+def test_singular_matrix_warnings():
+    bench = load_bench()
+    recovered = "Warning: singular matrix:  check node vp\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert bench.singular_failures(recovered) == []
+    assert bench.singular_failures("Warning: singular matrix:  check node vp\nNo. of Data Rows : 3\n")
+    floating = "Warning: singular matrix:  check node xdut.xcore.a\nNote: Dynamic gmin stepping completed\n"
+    assert bench.singular_failures(floating)
