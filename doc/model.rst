@@ -40,7 +40,7 @@ The spread comes from the kit's hv MOS mismatch parameters in its ngspice model 
      - pair and load of the OTA
      - sqrt(2) (sigma_VT,pair, gm_load/gm_pair sigma_VT,load, beta parts / (gm/I)_pair), seen through g_ds21
 
-The OTA's gm/I is taken from the core's schematic, because the extraction renumbers its devices. Everything else is simulated on the extracted core. The INL figure with mismatch draws 1000 dies with a fixed seed and gives the mean plus three sigma of each die's worst |INL|.
+The OTA's gm/I is taken from the core's schematic, because the extraction renumbers its devices. Everything else is simulated on the extracted core. The INL figure with mismatch draws 1000 dies with a fixed seed and gives the mean plus three sigma of the largest INL magnitude of each die.
 
 Gate loop
 ---------
@@ -129,7 +129,7 @@ The figures below come from ``signoff sim signoff/tausink.toml model --corner tt
    * - settling of code 2 to 31 and back, 1 % of the step, slower edge
      - 75.9 ns
      - 66.6 ns
-   * - row g: |model - transistors| / transistors
+   * - row g: ``|model - transistors| / transistors``
      - 14.0 % (at most 20 %, met)
      -
    * - rising edge, falling edge
