@@ -36,14 +36,19 @@ def loop_elements(low_frequency, y_low, high_frequency, y_high, din_frequency, y
     R and g_m20 are read at the low frequency, C_F, C_A and C_G at the high one, above
     the slow bias nodes behind the input cascode. C_DIN is read at din_frequency, where
     the DIN tail lives, with the share of the cascode gate's own deviation (k_DIN and
-    tau_n, which the model carries on its own) taken out."""
+    tau_n, which the model carries on its own) taken out. That share is one pole's worth
+    and does not hold for every corner, so C_DIN is never taken below its value at the
+    high frequency, where the slow nodes have dropped out."""
     omega = 2 * math.pi * high_frequency
     c_f = -y_high[1][0].imag / omega
-    omega_din = 2 * math.pi * din_frequency
-    gate_share = y_din[2][2].real * gate_coupling * gate_tau / (1 + (omega_din * gate_tau) ** 2)
+
+    def din_capacitance(frequency, y):
+        w = 2 * math.pi * frequency
+        return y[2][2].imag / w + y[2][2].real * gate_coupling * gate_tau / (1 + (w * gate_tau) ** 2)
+
     elements = {"r_ohm": -1 / y_low[1][0].real, "gm20_s": y_low[2][1].real, "c_f_f": c_f,
                 "c_a_f": y_high[0][0].imag / omega - c_f, "c_g_f": y_high[1][1].imag / omega - c_f,
-                "c_din_f": y_din[2][2].imag / omega_din + gate_share}
+                "c_din_f": max(din_capacitance(din_frequency, y_din), din_capacitance(high_frequency, y_high))}
     for name in ("r_ohm", "c_a_f", "c_g_f", "c_din_f"):
         if not elements[name] > 0:
             raise FitError(f"{name} = {elements[name]:g} is not positive")

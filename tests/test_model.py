@@ -170,8 +170,16 @@ def test_din_capacitance_takes_out_the_cascode_gate_share():
          [0, 1e-4, y_dd]]
     elements = fit.loop_elements(1e4, y, 4e7, y, frequency, y, k, tau)
     assert elements["c_din_f"] == pytest.approx(c_din, rel=0.01)
-    unfixed = fit.loop_elements(1e4, y, 4e7, y, frequency, y, 0.0, tau)
+    y_high = copy.deepcopy(y)
+    y_high[2][2] = 2j * math.pi * 4e7 * 0.4e-12 + g_mc
+    unfixed = fit.loop_elements(1e4, y, 4e7, y_high, frequency, y, 0.0, tau)
     assert unfixed["c_din_f"] < 0.5 * c_din
+
+    # never below what the node shows at the high frequency
+    negative = copy.deepcopy(y)
+    negative[2][2] = s * -1e-12 + g_mc
+    floor = fit.loop_elements(1e4, y, 4e7, y_high, frequency, negative, 0.0, tau)
+    assert floor["c_din_f"] == pytest.approx(0.4e-12, rel=1e-9)
 
 
 def test_invert_gives_the_inverse():
