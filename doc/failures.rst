@@ -118,3 +118,6 @@ C_DIN read where the cascode gate hides it
 
 Output change from the offset route only
    The first static model carried the whole output conductance through the OTA offset and g_ds21, which gives 0.0002 % from 1.0 to 3.0 V at code 31 against 0.083 % on the transistors. The core's closed drain loop shows the same 0.083 %, so the rest is current from OUT that passes the mirror by. It is in the model as g_out, from the core's closed loop.
+
+C_DIN negative at ff_hot
+   With the cascode gate's share taken out at 1 MHz, C_DIN still came out at -0.25 pF at code 31 in a signoff sim run of the model bench at ff_hot (extracted core), and the fit stopped the bench. The share is one pole's worth and does not describe the DIN admittance there. C_DIN is now never taken below its value at 40 MHz (0.92 pF at that point), which leaves tt unchanged.

@@ -106,19 +106,19 @@ Every deck includes the corner's header and the netlists that signoff hands the 
      - the step bench's own circuit (``benches/step.spice``)
      - the transistors' settling time
 
-C_DIN is read at 1 MHz, where the falling-edge tail lives. At that frequency the cascode gate's deviation shows in the DIN admittance as a negative capacitance of g_MC k_DIN tau_n / (1 + (w tau_n)^2). The model carries v_n on its own, so that share is taken out before C_DIN is read. The steps of the conveyor are the sizes that the full-range step produces (A - G peaks near 0.5 V on the rising edge and -0.4 V on the falling edge). The fire delays depend on the overdrive, so they are only right at about that size.
+C_DIN is read at 1 MHz, where the falling-edge tail lives. At that frequency the cascode gate's deviation shows in the DIN admittance as a negative capacitance of g_MC k_DIN tau_n / (1 + (w tau_n)^2). The model carries v_n on its own, so that share is taken out before C_DIN is read. The share is one pole's worth, and at ff_hot it leaves C_DIN negative at code 31, so C_DIN is never taken below what the node shows at 40 MHz, where the slow nodes have dropped out. The steps of the conveyor are the sizes that the full-range step produces (A - G peaks near 0.5 V on the rising edge and -0.4 V on the falling edge). The fire delays depend on the overdrive, so they are only right at about that size.
 
 The fit writes ``model_parameters.json`` into the run folder, and the model reads it back from there. A missing file, text that is not JSON, a missing or non-numeric entry, a table whose axis does not rise, or rows of the wrong length are refused with the name of the entry.
 
 What the model leaves out
 -------------------------
 
-The DAC switches are taken as ramps over the code pins' 2 ns edges, without their charge injection. The conveyor's drive depends on the overdrive's history only through u and the lag, so steps of other sizes, codes far from the full range, and the conveyor's speed 01 and 10 are not covered. The output lag is first order, and the current into the pad's capacitance is left out. The static model takes the conveyor's rest current out of A as zero, and the mismatch leaves out the cascodes, the switches and the conveyor. The model is fitted and checked at one corner at a time and does not extrapolate in supply or temperature.
+The DAC switches are taken as ramps over the code pins' 2 ns edges, without their charge injection. The conveyor's drive depends on the overdrive's history only through u and the lag, so steps of other sizes, codes far from the full range, and the conveyor's speed 01 and 10 are not covered. The output lag is first order, and the current into the pad's capacitance is left out. The static model takes the conveyor's rest current out of A as zero, and the mismatch leaves out the cascodes, the switches and the conveyor. The model is fitted and checked at one corner at a time and does not extrapolate in supply or temperature. Its settling agrees with the transistors at tt and ss_cold but not at the hot corners (see below), where the falling-edge tail depends on C_DIN and on the cascode gate more than the fit can follow.
 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/tausink.toml model --corner tt -j 2 --out build/model_run`` at commit 041909f. In that run sink_core is the extraction of its layout (capacitance only), and the other three cells are schematics. The model figures are the model's, fitted in the same run, and the transistor figures come from the same run on the same netlists.
+The figures below come from ``signoff sim signoff/tausink.toml model --corner tt -j 2 --out build/model_run`` at commit 044b0d8. In that run sink_core is the extraction of its layout (capacitance only), and the other three cells are schematics. The model figures are the model's, fitted in the same run, and the transistor figures come from the same run on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -160,10 +160,10 @@ The figures below come from ``signoff sim signoff/tausink.toml model --corner tt
      - 0.083 %
      - 0.083 %
    * - time of the model's step and INL record, against the transistors' step bench
-     - 2.2 s
-     - 61.5 s (ratio 0.036)
+     - 3.1 s
+     - 48.4 s (ratio 0.064)
 
-The INL row of the specification (stretch, at most 0.5 LSB) is the systematic figure, so it holds no mismatch. With mismatch the model's three sigma is 1.75 % at code 4 and 0.80 % at code 31, against -1.82 to +1.79 % and -0.92 to +0.91 % from the 30 seeds on the transistors in the last whole check. The transistors' time is the step bench's whole run, which holds the speed 00 transient as well. The whole model bench took about 2.7 minutes on two cores, most of it in the step, loop and mirror decks.
+The INL row of the specification (stretch, at most 0.5 LSB) is the systematic figure, so it holds no mismatch. With mismatch the model's three sigma is 1.75 % at code 4 and 0.80 % at code 31, against -1.82 to +1.79 % and -0.92 to +0.91 % from the 30 seeds on the transistors in the whole make check at commit c3b71ee (extracted core). The transistors' time is the step bench's whole run, which holds the speed 00 transient as well. The whole model bench took about 2.3 minutes on two cores, most of it in the step and loop decks, while other simulations shared the machine.
 
 The fitted loop at the three rest points:
 
