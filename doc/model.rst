@@ -205,6 +205,53 @@ The fitted loop at the three rest points:
 
 The conveyor's window references move by 0.135 (pull-up) and 0.086 (pull-down) of a step of A and recover over 0.61 and 0.65 us, so its drive right after firing is only about half of its DC drive. The cascode gate moves by 0.067 of a step of A and 0.23 of a step of DIN and recovers over 12 ns.
 
+Other corners
+~~~~~~~~~~~~~
+
+The same bench ran at the other three corners with ``signoff sim signoff/tausink.toml model --corner ss_cold,ss_hot,ff_hot -j 1 --out build/model_corners`` at commit 044b0d8, with sink_core extracted and the other cells as schematics. Row g holds at tt only, so these figures gate nothing. The command exits 1 all the same, because it judges row g at the corners that it is asked for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - settling, model against transistors (slower edge)
+     - 138.9 against 117.9 ns, falling (17.8 %)
+     - 115.9 against 81.3 ns, rising (42.6 %)
+     - 109.0 against 61.0 ns, rising (78.7 %)
+   * - the other edge
+     - 54.7 against 46.9 ns
+     - 89.3 against 62.0 ns
+     - 60.6 against 56.4 ns
+   * - overshoot
+     - 0.74 against 0.60 %
+     - 0.27 against 0.52 %
+     - 0.06 against 0.43 %
+   * - INL, no mismatch
+     - 0.00001 against 0.0027 LSB
+     - 0.0024 against 0.0118 LSB
+     - 0.0071 against 0.0179 LSB
+   * - INL with mismatch, mean + 3 sigma
+     - 0.049 LSB
+     - 0.039 LSB
+     - 0.045 LSB
+   * - copy error at code 4 (model sigma)
+     - +0.039 against +0.039 % (0.64 %)
+     - -0.081 against -0.109 % (0.47 %)
+     - -0.046 against -0.029 % (0.50 %)
+   * - copy error at code 31 (model sigma)
+     - +0.040 against +0.040 % (0.30 %)
+     - -0.098 against -0.092 % (0.21 %)
+     - -0.098 against -0.063 % (0.22 %)
+   * - output change from 1.0 to 3.0 V at code 31
+     - 0.051 against 0.051 %
+     - 0.101 against 0.101 %
+     - 0.157 against 0.157 %
+
+The model's rising edge is slow at every corner (64 against 41 ns at tt), and at the hot corners the rising edge is the slower one on the transistors too, which is where the model misses by 43 and 79 %. Its settling to 1 % of the final value is also slow there (624 against 280 ns at ss_hot, 955 against 370 ns at ff_hot). The static figures hold at every corner.
+
 Running it
 ----------
 
