@@ -121,3 +121,6 @@ Output change from the offset route only
 
 C_DIN negative at ff_hot
    With the cascode gate's share taken out at 1 MHz, C_DIN still came out at -0.25 pF at code 31 in a signoff sim run of the model bench at ff_hot (extracted core), and the fit stopped the bench. The share is one pole's worth and does not describe the DIN admittance there. C_DIN is now never taken below its value at 40 MHz (0.92 pF at that point), which leaves tt unchanged.
+
+Rising edge slow at every corner (open)
+   The model's rising edge settles in 64 ns against 41 ns at tt, and 116 and 109 ns against 81 and 61 ns at ss_hot and ff_hot, where it is the slower edge on the transistors too and row g's comparison misses by 43 and 79 % (model bench, ``signoff sim`` at ss_hot and ff_hot, extracted core; row g holds at tt only). The pull-up delivers as much charge as on the transistors but G moves less, so the 40 MHz C_G of 9.9 to 11.6 pF is likely too large for the fast edge. 0.9 times C_G alone gives 47 ns up and 51 ns down at tt, so no single factor fits both edges. Not reworked yet.
