@@ -32,14 +32,16 @@ s.remark('MS4 runs at the current density of M20 at code 4. DIN at code 31 then 
 
 s.section('VPCR, self-biased cascode replica at 1.6 uA')
 s.nmos('MQ1', 'VPCR', 'N2', 'VSS', '5u', '4u', note='1.6 uA copy')
-s.pmos('MQ2', 'Q1', 'VPCR', 'VDD', '5u', '24u', note='triode, L sets the unit V_SD')
+s.pmos('MQ2', 'Q1', 'VPCR', 'Q0', '5u', '8.2u', note='triode, 24.6u in all sets the unit V_SD')
+s.pmos('MQ6', 'Q0', 'VPCR', 'QT', '5u', '8.2u', note='three in series, L within the model')
+s.pmos('MQ7', 'QT', 'VPCR', 'VDD', '5u', '8.2u')
 s.pmos('MQ3', 'Q2', 'VPCR', 'Q1', '5u', '0.5u', note='half a unit cascode')
 s.pmos('MQ4', 'VPCR', 'ENB', 'Q2', '2u', '0.5u', note='cuts the stack')
 s.nmos('MQ5', 'VPCR', 'ENB', 'VSS', '1u', '0.6u', note='VPCR to VSS')
 s.cmim('CV1', 'VPCR', 'VSS', '11.5e-6', '11.5e-6', note='0.2 pF')
 s.remark('VPCR goes to VSS in power-down, so the reference keeps its 3.2 uA and VP holds.\n'
          'On wake VPC shares its charge with CV1 and lands under its target, where the PMOS stack\n'
-         'pulls up hard. MQ2 puts the DAC units 0.11 to 0.15 V above V_DSsat (dac_op).')
+         'pulls up hard. MQ2, MQ6 and MQ7 put the DAC units 0.112 to 0.153 V above V_DSsat (dac_op).')
 
 s.section('VPC, transmission gate from VPCR, VDD in power-down')
 s.nmos('MG1', 'VPC', 'EN', 'VPCR', '2u', '0.6u', note='transmission gate')
