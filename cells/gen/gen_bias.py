@@ -22,16 +22,16 @@ s.remark('RR1 joins the two ports, because one net cannot carry both names. No D
 s.section('VCN string')
 s.pmos('MS1', 'S1', 'VP', 'VDD', '5u', '8u', note='unit copy, 3.2 uA')
 s.pmos('MS2', 'VCN', 'ENB', 'S1', '2u', '0.5u', note='string switch')
-s.nmos('MS3', 'VCN', 'VCN', 'N1', '40u', '0.5u', ng=4, note='MC replica')
-s.rppd('RS1', 'N1', 'N2', '0.5e-6', '10e-6', note='5.3 kOhm, 17 mV')
-s.nmos('MS4', 'N2', 'N2', 'VSS', '10u', '4u', note='one finger of M20')
+s.rppd('RS1', 'VCN', 'N2', '0.5e-6', '175e-6', note='91 kOhm, 0.29 V')
+s.nmos('MS4', 'N2', 'N2', 'VSS', '2u', '8u', note='near its zero-TC point at 3.2 uA')
 s.nmos('MS5', 'VCN', 'ENB', 'VSS', '1u', '0.6u', note='VCN to VSS')
 s.nmos('MS6', 'N2', 'ENB', 'VSS', '1u', '0.6u', note='cuts the NMOS copies')
-s.remark('MS4 runs at the current density of M20 at code 4. DIN at code 31 then tracks V_DSsat\n'
-         'over temperature, and DIN stays under G at code 4 (bias_op).')
+s.remark('V_GS of the input cascode MC at code 31 plus V_DSsat of M20 there hardly moves with\n'
+         'temperature, so VCN is taken from a diode that sits near its zero-TC point and an rppd drop.\n'
+         'DIN then keeps M20 100 mV above V_DSsat when hot, and falls back when cold (operating).')
 
 s.section('VPCR, self-biased cascode replica at 1.6 uA')
-s.nmos('MQ1', 'VPCR', 'N2', 'VSS', '5u', '4u', note='1.6 uA copy')
+s.nmos('MQ1', 'VPCR', 'N2', 'VSS', '1u', '8u', note='1.6 uA copy of MS4')
 s.pmos('MQ2', 'Q1', 'VPCR', 'Q0', '5u', '8.2u', note='triode, 24.6u in all sets the unit V_SD')
 s.pmos('MQ6', 'Q0', 'VPCR', 'QT', '5u', '8.2u', note='three in series, L within the model')
 s.pmos('MQ7', 'QT', 'VPCR', 'VDD', '5u', '8.2u')
@@ -49,7 +49,7 @@ s.pmos('MG2', 'VPC', 'ENB', 'VPCR', '2u', '0.5u')
 s.pmos('MG3', 'VPC', 'EN', 'VDD', '2u', '0.5u', note='cuts the DAC cascodes')
 
 s.section('VBO')
-s.nmos('MB1', 'VBO', 'N2', 'VSS', '6.25u', '4u', note='2.0 uA copy')
+s.nmos('MB1', 'VBO', 'N2', 'VSS', '1.25u', '8u', note='2.0 uA copy of MS4')
 s.pmos('MB2', 'VBO', 'VBO', 'VDD', '2u', '2u', note='same size as its loads')
 s.pmos('MB3', 'VBO', 'EN', 'VDD', '1u', '0.5u', note='VBO to VDD')
 
