@@ -20,19 +20,8 @@ for bit, size in enumerate(groups):
     s.nmos(f'MN{bit}', f'CB{bit}', f'code{bit}', 'VSS', '1u', '0.6u', note='L 0.6u, sees 3.6 V')
     s.pmos(f'MP{bit}', f'CB{bit}', f'code{bit}', 'VDD', '2u', '0.5u')
 
-s.section('VP charge compensation')
-s.nmos('MK1', 'ENI', 'ENB', 'VSS', '1u', '0.6u', note='inverter')
-s.pmos('MK2', 'ENI', 'ENB', 'VDD', '1u', '0.5u')
-for k in range(10):
-    s.pmos(f'MK{3 + k}', 'ENI', 'VP', 'ENI', '5u', '8u', note='unit as MOS cap' if k == 0 else None)
-s.remark('Cutting the cascodes leaves the 31 units in triode at zero V_SD. On wake they enter saturation\n'
-         'and hand back about a third of their channel charge, which kicked VP by 155 mV at tt and held the DAC\n'
-         'outside 1 % for 1.6 to 2.2 us. MK3 to MK12 take up that charge as their channels form on ENI.\n'
-         'The count matters: 9 or 11 caps give 0.65 to 1.1 us, 10 give 45 to 86 ns (dac_op).')
-
 s.section('Wire loads, 0.1 fF/um')
 s.cpara('CW1', 'VP', '30f', note='across 41 units')
 s.cpara('CW2', 'VPC', '20f')
 s.cpara('CW3', 'A', '20f')
-s.cpara('CW4', 'ENI', '10f')
 s.write('sink_dac')
