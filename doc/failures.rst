@@ -10,19 +10,28 @@ Latch-off state found by op
    The string switch was wired to a dead node, and the operating point of bias_op settled at VP = 0 with VPCR near VDD. The switch now feeds VCN. The same run showed that op finds such a state when one exists, which is why bias_ramp ramps VDD in a transient.
 
 Timestep too small on IREF at a code edge
-   The reference diode net carried almost no capacitance, so dac_op stopped at a code edge. The reference gates now sit on IREF, and VP is joined to it through a 1.2 kOhm rppd that carries no DC current.
+   The reference diode net carried almost no capacitance, so dac_op stopped at a code edge. The reference gates then sat on IREF, joined to VP through a 1.2 kOhm rppd. Since the VP buffer, IREF is the sense node of the reference loop and carries its 0.5 pF through 50 kOhm.
 
 Reference gain error of 0.9 %
    At W = 5 um the 2 by 2 reference stack carried 0.8 to 1.0 % more than one unit at the same gate voltage and V_SD, at every corner (dac_op). The stack devices are trimmed to W = 4.955 um, which brings the DAC error under 0.1 %.
 
 Slow DAC wake of 1.6 to 2.2 us
-   With the cascodes cut, every unit sits at zero V_SD in power-down. On wake the units hand back their channel charge, which kicked VP by 155 mV and kept I(A) outside 1 % for 1.6 to 2.2 us. Ten unit-size PMOS MOS capacitors on VP, driven from ENB through an inverter, now return an equal charge (45 to 86 ns in dac_op). The count matters: 9 or 11 capacitors give 0.65 to 1.1 us.
+   With the cascodes cut, every unit sits at zero V_SD in power-down. On wake the units hand back their channel charge, which kicked VP by 155 mV and kept I(A) outside 1 % for 1.6 to 2.2 us. Ten unit-size PMOS MOS capacitors on VP, driven from ENB through an inverter, returned an equal charge (45 to 86 ns in dac_op), but the count mattered: 9 or 11 capacitors gave 0.65 to 1.1 us. They have since been replaced by the VP buffer (Wake resting on a capacitor count).
 
 MOS capacitor as one ng=10 device aborted the transient
-   An even finger count takes a different junction-area branch of the kit's model. The capacitor is ten separate ng=1 units.
+   An even finger count takes a different junction-area branch of the kit's model. The capacitors were ten separate ng=1 units until the VP buffer replaced them.
 
 Wake of 644 ns at ss_hot
    VPC landed above its target after sharing charge with VPCR and crept down on 1.6 uA. A 0.2 pF cap_cmim on VPCR makes VPC land below its target, where the stack pulls it up hard.
+
+Wake resting on a capacitor count
+   With the ten capacitors, what was left of the kick still decayed at the speed of the reference diode, C(VP)/gm of one unit, about 600 ns. At 3.6 V and -40 C the capacitors over-compensated, VP stood 2.1 mV high 600 ns after EN, and the wake took 832 ns (wake bench, tt and 3.6 V, extracted core). Holding the units at their working V_SD in power-down is not possible, because a unit with its gate on VP and any V_SD carries its 3.2 uA, 99 uA for the DAC against the 2 uA of the sleep row. VP is now driven by a unity-gain buffer whose input is the reference's cascode drain IREF. The buffer delivers the charge, and the reference only corrects IREF, which carries 0.5 pF instead of the 3 pF on VP. In power-down MR6 makes the reference a diode again and the buffer draws nothing. The first buffer, with a 16 uA tail, 12.5u/8u load devices and 0.5 pF on IREF, rang for 1 us after the wake (dac_op, 0.9 to 1.8 us), because the load gates took 50 ns to come down and the reference loop had no zero. A 50 kOhm rppd in series with 1 pF gave 440 to 570 ns, small 4u/1u load devices and a 32 uA tail 308 to 391 ns, and 0.5 pF behind the 50 kOhm 179 to 322 ns, with no capacitors on VP (dac_op, four corners). In the whole sink the wake is then 509 to 559 ns at the four corners and the 3.6 V crossings, set by the core's drain loop and not by VP (wake bench, extracted core).
+
+Power-up latch with the VP buffer
+   The buffer's tail is a copy of VP, so on the supply ramp VP stayed near VDD, IREF at VSS and the tail off, and the output never came up (powerup, every corner). MR7, a PMOS from VP to IREF with its gate on IREF, conducts only when VP stands a threshold above IREF and pulls VP down. It is off in operation, where VP and IREF are within a few mV.
+
+Mirror headroom when hot
+   VCN came from a replica of MC, 17 mV on an rppd and a diode at M20's density at code 4, so DIN carried a whole threshold voltage and fell with temperature while M20's V_DSsat at code 31 rose. M20 kept 0.28 to 0.37 V above V_DSsat when cold but only 24 mV at ff, 2.7 V and 125 C (operating bench). V_GS of MC at code 31 plus that V_DSsat hardly moves with temperature (1.30 V at ff and 1.46 V at ss, cold and hot alike), so VCN now comes from a 2u/8u diode near its zero-TC point at 3.2 uA and 0.29 V on an rppd, whose wcs and bcs corners move the drop in the direction that the process needs. M20 and M21 keep 106 to 192 mV above V_DSsat at code 31 at the four corners and the nine crossings (operating bench, schematic). At cold DIN is 0.15 to 0.18 V lower, which gives MC more room at low codes, and when hot VCN is up to 0.15 V higher, so MC sits deeper in triode at codes 1 to 4 (A - DIN at code 4 is 19 mV instead of 64 mV at ff_hot).
 
 Assembly
 --------
