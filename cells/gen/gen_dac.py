@@ -21,7 +21,7 @@ for bit, size in enumerate(groups):
     s.pmos(f'MP{bit}', f'CB{bit}', f'code{bit}', 'VDD', '2u', '0.5u')
 
 s.section('Wire loads, 0.1 fF/um')
-s.cpara('CW1', 'VP', '30f', note='across 41 units')
+s.cpara('CW1', 'VP', '30f', note='across 31 units')
 s.cpara('CW2', 'VPC', '20f')
 s.cpara('CW3', 'A', '20f')
 s.write('sink_dac')
