@@ -25,13 +25,19 @@ Wake of 644 ns at ss_hot
    VPC landed above its target after sharing charge with VPCR and crept down on 1.6 uA. A 0.2 pF cap_cmim on VPCR makes VPC land below its target, where the stack pulls it up hard.
 
 Wake resting on a capacitor count
-   With the ten capacitors, what was left of the kick still decayed at the speed of the reference diode, C(VP)/gm of one unit, about 600 ns. At 3.6 V and -40 C the capacitors over-compensated, VP stood 2.1 mV high 600 ns after EN, and the wake took 832 ns (wake bench, tt and 3.6 V, extracted core). Holding the units at their working V_SD in power-down is not possible, because a unit with its gate on VP and any V_SD carries its 3.2 uA, 99 uA for the DAC against the 2 uA of the sleep row. VP is now driven by a unity-gain buffer whose input is the reference's cascode drain IREF. The buffer delivers the charge, and the reference only corrects IREF, which carries 0.5 pF instead of the 3 pF on VP. In power-down MR6 makes the reference a diode again and the buffer draws nothing. The first buffer, with a 16 uA tail, 12.5u/8u load devices and 0.5 pF on IREF, rang for 1 us after the wake (dac_op, 0.9 to 1.8 us), because the load gates took 50 ns to come down and the reference loop had no zero. A 50 kOhm rppd in series with 1 pF gave 440 to 570 ns, small 4u/1u load devices and a 32 uA tail 308 to 391 ns, and 0.5 pF behind the 50 kOhm 179 to 322 ns, with no capacitors on VP (dac_op, four corners). In the whole sink the wake is then 509 to 559 ns at the four corners and the 3.6 V crossings, set by the core's drain loop and not by VP (wake bench, extracted core).
+   With the ten capacitors, what was left of the kick still decayed at the speed of the reference diode, C(VP)/gm of one unit, about 600 ns. At 3.6 V and -40 C the capacitors over-compensated, VP stood 2.1 mV high 600 ns after EN, and the wake took 832 ns (wake bench, tt at 3.6 V, extracted core). Holding the units at their working V_SD in power-down is not possible, because a unit with its gate on VP and any V_SD carries its 3.2 uA, 99 uA for the DAC against the 2 uA of the sleep row. VP is now driven by a unity-gain buffer whose input is the reference's cascode drain IREF. The buffer delivers the charge, and the reference only has to correct IREF, which carries 0.5 pF instead of the 3 pF on VP. In power-down MR6 makes the reference a diode again and the buffer draws nothing. The first buffer, with a 16 uA tail, 12.5u/8u load devices and 0.5 pF on IREF, rang for 1 us after the wake (dac_op, 0.9 to 1.8 us), because the load gates took 50 ns to come down and the reference loop had no zero. A 50 kOhm rppd in series with 1 pF gave 440 to 570 ns, small 4u/1u load devices and a 32 uA tail 308 to 391 ns, and 0.5 pF behind the 50 kOhm 179 to 322 ns, all with no capacitor on VP (dac_op, four corners). In the whole sink the wake is then 528 to 579 ns at the four corners and the 3.6 V crossings, set by CG and G in the core and no longer by VP, and the buffer adds 34 uA to the supply current (168 uA at tt).
 
 Power-up latch with the VP buffer
-   The buffer's tail is a copy of VP, so on the supply ramp VP stayed near VDD, IREF at VSS and the tail off, and the output never came up (powerup, every corner). MR7, a PMOS from VP to IREF with its gate on IREF, conducts only when VP stands a threshold above IREF and pulls VP down. It is off in operation, where VP and IREF are within a few mV.
+   The buffer's tail is a copy of VP, so on the supply ramp VP stayed near VDD, IREF at VSS and the tail off, and the output never came up (powerup, every corner). MR7, a PMOS from VP to IREF with its gate on IREF, conducts only when VP stands a threshold above IREF and pulls VP down. It is off in operation, where VP and IREF are within a few mV. Power-up now takes 116 to 160 ns after the ramp (powerup, four corners).
 
 Mirror headroom when hot
-   VCN came from a replica of MC, 17 mV on an rppd and a diode at M20's density at code 4, so DIN carried a whole threshold voltage and fell with temperature while M20's V_DSsat at code 31 rose. M20 kept 0.28 to 0.37 V above V_DSsat when cold but only 24 mV at ff, 2.7 V and 125 C (operating bench). V_GS of MC at code 31 plus that V_DSsat hardly moves with temperature (1.30 V at ff and 1.46 V at ss, cold and hot alike), so VCN now comes from a 2u/8u diode near its zero-TC point at 3.2 uA and 0.29 V on an rppd, whose wcs and bcs corners move the drop in the direction that the process needs. M20 and M21 keep 106 to 192 mV above V_DSsat at code 31 at the four corners and the nine crossings (operating bench, schematic). At cold DIN is 0.15 to 0.18 V lower, which gives MC more room at low codes, and when hot VCN is up to 0.15 V higher, so MC sits deeper in triode at codes 1 to 4 (A - DIN at code 4 is 19 mV instead of 64 mV at ff_hot).
+   VCN came from a replica of MC, 17 mV on an rppd and a diode at M20's density at code 4, so DIN carried a whole threshold voltage and fell with temperature while M20's V_DSsat at code 31 rose. M20 kept 0.28 to 0.37 V above V_DSsat when cold but only 24 mV at ff, 2.7 V and 125 C (operating bench). V_GS of MC at code 31 plus that V_DSsat hardly moves with temperature (1.30 V at ff and 1.46 V at ss, cold and hot alike), so VCN now comes from a 2u/8u diode near its zero-TC point at 3.2 uA and 0.29 V on an rppd, whose wcs and bcs corners move the drop the way the process needs. M20 and M21 keep 106 to 192 mV above V_DSsat at code 31 at the four corners and the nine crossings (operating bench, schematic). The price is paid when hot. VCN is up to 0.15 V higher, so MC sits deeper in triode at codes 1 to 4 (A - DIN at code 4 is 19 mV instead of 64 mV at ff_hot), the OTA input device M2 keeps 102 mV at sf and 125 C instead of 128 mV, and the rising step overshoots by 2.8 % at ff_hot instead of at most 0.6 % (step bench, extracted core). c_settle_final stays at 116 to 373 ns over the four corners. When cold DIN is 0.09 to 0.18 V lower, which gives MC room (A - DIN at code 4 is 213 mV at ss_cold) and M23 more headroom.
+
+Narrow copy of the VCN diode
+   With the VCN diode at 2u/8u, a 1u/8u copy for the 1.6 uA of VPCR carried more than half of the diode's current, and the DAC units dropped to 0.100 V above V_DSsat at ss_cold (dac_op). MQ1 is now two 2u devices in series, 8u and 8.4u long, which gives 0.116 to 0.146 V at the four corners. MQ2 itself, the 24 um triode device, is three 8.2u devices in series, because the model covers L up to 10 um only.
+
+Operating points through the transient fallback at ss_cold
+   The operating points of the wake and powerup benches at ss_cold still need ngspice's transient fallback. The node behind it is not in the bias cell or the DAC. With 1 GOhm from a node to VSS as a probe, DOUT alone makes both operating points converge directly, while DIN, the OTA tail and the cascode nodes of the DAC do not. In power-down, and with the supply still at 0 V at the start of the ramp, DOUT sits between M21 and M23 with both off.
 
 Assembly
 --------
