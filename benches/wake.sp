@@ -17,7 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vout) v(EN) v(VDD) v(xdut.xcore.vp) v(xdut.cg) v(xdut.g)
-tran 1n 9u
+tran 2n 9u
 let iout = i(vout)
 let en = v(EN)
 let vdd = v(VDD)
