@@ -31,7 +31,7 @@ Power-up latch with the VP buffer
    The buffer's tail is a copy of VP, so on the supply ramp VP stayed near VDD, IREF at VSS and the tail off, and the output never came up (powerup, every corner). MR7, a PMOS from VP to IREF with its gate on IREF, conducts only when VP stands a threshold above IREF and pulls VP down. It is off in operation, where VP and IREF are within a few mV. Power-up now takes 116 to 160 ns after the ramp (powerup, four corners).
 
 Mirror headroom when hot
-   VCN came from a replica of MC, 17 mV on an rppd and a diode at M20's density at code 4, so DIN carried a whole threshold voltage and fell with temperature while M20's V_DSsat at code 31 rose. M20 kept 0.28 to 0.37 V above V_DSsat when cold but only 24 mV at ff, 2.7 V and 125 C (operating bench). V_GS of MC at code 31 plus that V_DSsat hardly moves with temperature (1.30 V at ff and 1.46 V at ss, cold and hot alike), so VCN now comes from a 2u/8u diode near its zero-TC point at 3.2 uA and 0.29 V on an rppd, whose wcs and bcs corners move the drop the way the process needs. M20 and M21 keep 106 to 192 mV above V_DSsat at code 31 at the four corners and the nine crossings (operating bench, schematic). The price is paid when hot. VCN is up to 0.15 V higher, so MC sits deeper in triode at codes 1 to 4 (A - DIN at code 4 is 19 mV instead of 64 mV at ff_hot), the OTA input device M2 keeps 102 mV at sf and 125 C instead of 128 mV, and the rising step overshoots by 2.8 % at ff_hot instead of at most 0.6 % (step bench, extracted core). c_settle_final stays at 116 to 373 ns over the four corners. When cold DIN is 0.09 to 0.18 V lower, which gives MC room (A - DIN at code 4 is 213 mV at ss_cold) and M23 more headroom.
+   VCN came from a replica of MC, 17 mV on an rppd and a diode at M20's density at code 4, so DIN carried a whole threshold voltage and fell with temperature while M20's V_DSsat at code 31 rose. M20 kept 0.28 to 0.37 V above V_DSsat when cold but only 24 mV at ff, 2.7 V and 125 C (operating bench). V_GS of MC at code 31 plus that V_DSsat hardly moves with temperature (1.30 V at ff and 1.46 V at ss, cold and hot alike), so VCN now comes from a 2u/8u diode near its zero-TC point at 3.2 uA and 0.29 V on an rppd, whose wcs and bcs corners move the drop the way the process needs. M20 and M21 keep 106 to 192 mV above V_DSsat at code 31 at the four corners and the nine crossings (operating bench, schematic). The price is paid when hot. VCN is up to 0.15 V higher, so MC sits deeper in triode at codes 1 to 4 (A - DIN at code 4 is 19 mV instead of 64 mV at ff_hot), the OTA input device M2 keeps 102 mV at sf and 125 C instead of 128 mV, and the rising step overshoots by 2.8 % at ff_hot instead of at most 0.6 % (step bench, extracted core). With 0.23 V on the rppd instead of 0.29 V the overshoot at ff_hot is 1.6 %, so it follows VCN. c_settle_final stays at 116 to 373 ns over the four corners. When cold DIN is 0.09 to 0.18 V lower, which gives MC room (A - DIN at code 4 is 213 mV at ss_cold) and M23 more headroom.
 
 Narrow copy of the VCN diode
    With the VCN diode at 2u/8u, a 1u/8u copy for the 1.6 uA of VPCR carried more than half of the diode's current, and the DAC units dropped to 0.100 V above V_DSsat at ss_cold (dac_op). MQ1 is now two 2u devices in series, 8u and 8.4u long, which gives 0.116 to 0.146 V at the four corners. MQ2 itself, the 24 um triode device, is three 8.2u devices in series, because the model covers L up to 10 um only.
