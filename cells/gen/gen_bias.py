@@ -58,7 +58,7 @@ s.nmos('MQ5', 'VPCR', 'ENB', 'VSS', '1u', '0.6u', note='VPCR to VSS')
 s.cmim('CV1', 'VPCR', 'VSS', '11.5e-6', '11.5e-6', note='0.2 pF')
 s.remark('VPCR goes to VSS in power-down, so the reference keeps its 3.2 uA and VP holds.\n'
          'On wake VPC shares its charge with CV1 and lands under its target, where the PMOS stack\n'
-         'pulls up hard. MQ2, MQ6 and MQ7 put the DAC units 0.112 to 0.153 V above V_DSsat (dac_op).')
+         'pulls up hard. MQ2, MQ6 and MQ7 put the DAC units 0.116 to 0.146 V above V_DSsat (dac_op).')
 
 s.section('VPC, transmission gate from VPCR, VDD in power-down')
 s.nmos('MG1', 'VPC', 'EN', 'VPCR', '2u', '0.6u', note='transmission gate')
