@@ -42,14 +42,15 @@ def netlist(schematic, folder):
     return devices
 
 
-def test_drawn_conveyor_connects_as_its_table(tmp_path):
-    import gen_ccii
-    devices = netlist(os.path.join(ROOT, 'cells', 'sink_ccii.sch'), tmp_path)
-    rows = [row for row in gen_ccii.rows if not row[0].startswith('#')]
+@pytest.mark.parametrize('cell', ['sink_bias', 'sink_ccii'])
+def test_drawn_cell_connects_as_its_table(cell, tmp_path):
+    generator = __import__(GENERATORS[cell][:-3])
+    devices = netlist(os.path.join(ROOT, 'cells', f'{cell}.sch'), tmp_path)
+    rows = [row for row in generator.rows if not row[0].startswith('#')]
     assert len(devices) == len(rows)
     for name, kind, pins, _, _ in rows:
         nets = pins.split()
-        if kind == gen_ccii.CP:
+        if kind == grid.CP:
             nets = nets[:1] + ['VSS']
         assert devices[name][:len(nets)] == nets, name
 
