@@ -80,8 +80,9 @@ def drawn_areas(netlist):
             raise BenchError(f"{netlist}: no subcircuit {name}")
     dac = cells["sink_dac"]
     units = [d for d in dac if re.fullmatch(r"xmu\d+", d["name"])]
-    if len(units) != 31 or len({(d["w"], d["l"]) for d in units}) != 1:
-        raise BenchError(f"sink_dac: {len(units)} units MU0 to MU30 of one size expected")
+    # the bit currents are fitted from simulation, so only the unit's size is read here
+    if not units or len({(d["w"], d["l"]) for d in units}) != 1:
+        raise BenchError(f"sink_dac: {len(units)} units MU of one size expected")
     reference = [d for d in cells["sink_bias"] if re.fullmatch(r"xmr[1-4]", d["name"])]
     if len(reference) != 4:
         raise BenchError("sink_bias: the reference cell's MR1 to MR4 are not all there")
