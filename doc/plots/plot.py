@@ -60,7 +60,7 @@ def codes_plot():
 def speeds_plot():
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for speed in (3, 2, 1, 0):
-        folder = os.path.join(SPEEDS, "step", f"tt_speed_{speed}")
+        folder = os.path.join(SPEEDS, "step", f"tt_speed_{speed}.0")
         table = measure.read_table(os.path.join(folder, "step11.txt"))
         t = [x * 1e9 - 500 for x in table["time"]]
         axis.plot(t, [i * 1e3 for i in table["iout"]], label=f"speed {speed >> 1}{speed & 1}", linewidth=1)
