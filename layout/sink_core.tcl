@@ -192,13 +192,14 @@ foreach y {23.8 36.8} {
     }
 }
 
-# Input cascode MC under M20, power-down switches under the G and CG trunks
+# Input cascode MC under M20, power-down switches under the G, CG and DOUT trunks
 device MC sg13_hv_nmos 82.77 -13.0 $input
 strap_vias 82.92 0.88 5 -13.0 $drain_vias $source_vias
 fill m2 82.27 -12.0 87.09 -8.1
 fill m2 82.27 -7.4 87.09 -3.0
 via 2 84.38 -7.2 84.98 -3.2
-foreach {name x trunk} {MPG 75.85 76.48 MPC 193.95 194.77} {
+fill m3 206.4 -7.8 207.2 5.5
+foreach {name x trunk} {MPG 75.85 76.48 MPC 193.95 194.77 MPD 205.77 206.4} {
     device $name sg13_hv_nmos $x -10.0 $switch
     set drain [expr {$x + 0.15}]
     via 1 [expr {$drain - 0.1}] -9.40 [expr {$drain + 0.1}] -8.86
@@ -211,7 +212,7 @@ foreach {name x trunk} {MPG 75.85 76.48 MPC 193.95 194.77} {
     gate_via [expr {$gate - 0.1}] -9.95 [expr {$gate + 0.1}] -9.75
     fill m2 [expr {$gate - 0.16}] -16.0 [expr {$gate + 0.16}] -9.7
 }
-fill m2 76.33 -16.0 194.73 -15.4
+fill m2 76.33 -16.0 206.57 -15.4
 
 # OTA load M3/M4 as one two-finger device: MIRROR left, VSS in the middle, CGO right
 device load sg13_hv_nmos 0.0 66.0 $load

@@ -30,6 +30,7 @@ s.remark('M23 runs at gm/ID near 15 /V at tt, so VGS is only about 0.1 V above V
 s.section('Power-down')
 s.nmos('MPG', 'G', 'ENB', 'VSS', '1u', '0.6u', note='L 0.6u, ENB sees 3.6 V; narrow for low leakage')
 s.nmos('MPC', 'CG', 'ENB', 'VSS', '1u', '0.6u', note='same as MPG')
+s.nmos('MPD', 'DOUT', 'ENB', 'VSS', '1u', '0.6u', note='same as MPG, DOUT would float between M21 and M23')
 
 s.section('OTA tail, ten 2 uA VBO units')
 for index in range(10):
