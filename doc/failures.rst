@@ -93,6 +93,9 @@ OTA gain collapsing before the output-range margin reaches zero
 Output change of 0.13 % from 1.0 to 3.0 V
    First taken for a lack of loop gain, but DIN - DOUT stays under 0.2 mV. Summing the device currents showed about 2.6 uA of impact-ionisation current from drain to bulk in M23 at 2.5 V of V_DS. Neither a longer nor a wider M23 reduced it in a device sweep. It stays within the 0.2 % of the specification, and a second cascode would change the architecture.
 
+DOUT floating in power-down
+   With EN low, M21 and M23 are both off and DOUT had no path to either rail, so the operating points of the wake and powerup benches at ss_cold converged only through ngspice's transient fallback. 1 GOhm from DOUT to VSS made both converge directly, while the same on DIN, the OTA tail or the cascode nodes of the DAC did not. MPD, a 1u/0.6u NMOS switch on ENB like MPG and MPC, now holds DOUT at VSS in power-down. At ss_cold (extracted core) the wake operating point then converges after dynamic gmin stepping, in the nominal run and in all 30 mismatch samples, and the powerup one directly, although ENB is still low with the supply at 0 V. The copy bench at ss_cold (30 samples, sample 19 included) needs no fallback either. The sleep current at ff_hot stays at 0.035 uA and the wake at 526 ns (tt) and 579 ns (ss_hot). The 3-sigma copy error at code 4 and ss_cold went from -1.97/+1.94 % to -1.47/+1.77 %, which is what a reshuffle of the mismatch draws by one more device in the core looks like (Conveyor, Copy figures moved with the device count).
+
 Core layout
 -----------
 
