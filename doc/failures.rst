@@ -97,18 +97,23 @@ DOUT floating in power-down
    With EN low, M21 and M23 are both off and DOUT had no path to either rail, so the operating points of the wake and powerup benches at ss_cold converged only through ngspice's transient fallback. 1 GOhm from DOUT to VSS made both converge directly, while the same on DIN, the OTA tail or the cascode nodes of the DAC did not. MPD, a 1u/0.6u NMOS switch on ENB like MPG and MPC, now holds DOUT at VSS in power-down. At ss_cold (extracted core) the wake operating point then converges after dynamic gmin stepping, in the nominal run and in all 30 mismatch samples, and the powerup one directly, although ENB is still low with the supply at 0 V. The copy bench at ss_cold (30 samples, sample 19 included) needs no fallback either. The sleep current at ff_hot stays at 0.035 uA and the wake at 526 ns (tt) and 579 ns (ss_hot). The 3-sigma copy error at code 4 and ss_cold went from -1.97/+1.94 % to -1.47/+1.77 %, which is what a reshuffle of the mismatch draws by one more device in the core looks like (Conveyor, Copy figures moved with the device count).
 
 CG at the rail when an open LED reconnects
-   On reconnection the pin, DOUT with it, rises by 1.15 V within 1 ns, and M23's gate capacitance passes about 0.8 of that step to CG. At ss with best-case passives, 2.7 V and 125 C, CG goes from its open level of 1.75 V to 2.71 V, the supply plus the junction of the OTA's output device (open_led bench, schematic). We tried three limits in the core, each at schematic level on the same bench at ss_bcs_hot and tt. None keeps CG off the rail, so none is in the core.
+   On reconnection the pin, DOUT with it, rises by 1.15 V within 1 ns, and M23's gate capacitance passes about 0.8 of that step to CG. At ss with best-case passives, 2.7 V and 125 C, CG goes from its open level of 1.75 V to 2.71 V, the supply plus the junction of the OTA's output device (open_led bench, schematic). We tried three kinds of limit in the core, each at schematic level on the same bench. None is in the core.
 
-   ======================================================  =============  ==========  ============
-   Limit on CG                                             CG max (V)     Overshoot   Back to 1 %
-   ======================================================  =============  ==========  ============
-   none                                                    2.71 / 3.04    86 / 102 %  211 / 165 ns
-   PMOS 40u/0.5u, source and bulk CG, gate VCN, to VSS     2.69 / 2.98    84 / 98 %   181 / 125 ns
-   the same PMOS at 200u/0.5u                              2.68 / 2.95    80 / 89 %   198 / 261 ns
-   three 100u/0.5u NMOS diodes from CG to VSS              2.66 / 2.93    85 / 95 %   193 / 129 ns
-   ======================================================  =============  ==========  ============
+   ======================================================  =============  ==========  ============  ==========
+   Limit on CG                                             CG max (V)     Overshoot   Back to 1 %   Loop gain
+   ======================================================  =============  ==========  ============  ==========
+   none                                                    2.71 / 3.04    86 / 102 %  211 / 165 ns  48.6 dB
+   PMOS 40u/0.5u, source and bulk CG, gate VCN, to VSS     2.69 / 2.98    84 / 98 %   181 / 125 ns  not run
+   the same PMOS at 200u/0.5u                              2.68 / 2.95    80 / 89 %   198 / 261 ns  not run
+   three 100u/0.5u NMOS diodes from CG to VSS              2.66 / 2.93    85 / 95 %   193 / 129 ns  not run
+   PMOS 20u/0.5u, source CG, gate DIN, bulk VDD, to VSS    2.54 / -       71 / - %    152 / - ns    29.2 dB
+   the same PMOS at 40u/0.5u                               2.48 / 2.74    66 / 72 %   153 / 63 ns   23.9 dB
+   the same PMOS at 200u/0.5u                              2.32 / 2.56    62 / 71 %   139 / 96 ns   11.9 dB
+   ======================================================  =============  ==========  ============  ==========
 
-   Figures are ss_bcs_hot / tt. The PMOS uses VCN as its reference because CG at work sits 0.05 to 0.22 V below VCN at every corner and crossing, so the device stays off at work and turns on only about a threshold above VCN. The diode stack is the only one that came close, but it conducts at work when hot: at ff_hot it lowers CG at code 31 by 19 mV and the output by 2.3 uA (1980.3 against 1982.6 uA). The kick is over within 1 ns, faster than either clamp can take the charge, and the open level itself is set by M2's V_SG with DOUT at 0 V, only about 0.3 V above VCN, so a ceiling between work and open has little room.
+   CG max, overshoot and recovery are given at ss_bcs_hot / tt (a dash where tt was not run). Loop gain is the drain loop's DC gain at code 31 with OUT at 1.0 V and ss_hot (loop bench).
+
+   The PMOS on VCN stays off at work, because CG sits 0.05 to 0.22 V below VCN at every corner and crossing, but it turns on only about a threshold above VCN, and the kick is over within 1 ns, faster than it can take the charge. The diode stack conducts at work when hot (at ff_hot it lowers CG at code 31 by 19 mV and the output by 2.3 uA). The PMOS on DIN works another way. It lowers the open level of CG (1.61 V instead of 1.75 V at ss_bcs_hot with 40u), since CG stands at DIN plus M23's V_GS at work and only a little higher while open, and that keeps the kick off the rail. With 40u the overshoot falls to 53 to 75 % at the four corners and the loop's phase margin stays at 60.6 deg or more, but at ss_hot and code 31 CG at work is 1.44 V with DIN at 0.58 V, where the device already conducts, and the drain loop's gain there drops from 48.6 to 23.9 dB (the output change at ss_hot goes from 0.080 to 0.087 %). Even at 20u the gain is 29.2 dB, so the margin between work and the open level, about 0.2 V at ss_hot, is too small for a fixed threshold.
 
 Core layout
 -----------
