@@ -1,7 +1,7 @@
 Tausink datasheet
 =================
 
-Tausink sinks code x 64 uA into its OUT pin, from 64 uA at code 1 to 1.984 mA at code 31, for an indicator LED whose anode sits on a board rail. It runs from one 2.7 to 3.6 V supply at -40 to 125 C, takes a 3.2 uA reference current, powers down to leakage with EN low, and settles a full-range code step in a few hundred ns. The core (the 1:20 mirror, both cascodes and the drain-regulation OTA) is laid out, and the row figures on this page simulate it as extracted from that layout, while the bias cell, the DAC and the conveyor stay schematics with estimated wire loads. Each figure names the run that made it and says which it is. No figure here comes from the model, which is not built yet.
+Tausink sinks code x 64 uA into its OUT pin, from 64 uA at code 1 to 1.984 mA at code 31, for an indicator LED whose anode sits on a board rail. It runs from one 2.7 to 3.6 V supply at -40 to 125 C, takes a 3.2 uA reference current, powers down to leakage with EN low, and settles a full-range code step in a few hundred ns. The core (the 1:20 mirror, both cascodes and the drain-regulation OTA) is laid out, and the row figures on this page simulate it as extracted from that layout, while the bias cell, the DAC and the conveyor stay schematics with estimated wire loads. Row g and the INL record come from the Python model in ``model/`` (described in ``doc/model.rst``), which fits its parameters from block simulations at the same corner. Each figure names the run that made it and says whether it comes from the model, a schematic or the extraction.
 
 Pins
 ----
@@ -45,140 +45,305 @@ Pins
 Operating conditions
 --------------------
 
-The corners of the sign-off are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, worst-case passives), ss_hot (2.7 V, 125 C, worst-case passives) and ff_hot (3.6 V, 125 C, best-case passives). The kit rates the gate oxide of its 3.3 V devices at 3.3 V, so operation between 3.3 and 3.6 V is a listed stress and not a rated condition. The devices driven by the pins (the EN, code and speed inverters and switches) and the bias cell's power-down devices see up to 3.6 V across their gate oxide there. They have L of at least 0.6 um (NMOS) or 0.5 um (PMOS).
+The corners of the sign-off are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, worst-case passives), ss_hot (2.7 V, 125 C, worst-case passives) and ff_hot (3.6 V, 125 C, best-case passives). The output is held from 1.0 to 3.0 V. The bench sinks 3.2 uA from IREF in every mode, and drives the code, speed and EN pins through 1 kOhm with 2 ns edges.
+
+Gate stress
+~~~~~~~~~~~
+
+The kit rates the gate oxide of its 3.3 V devices at 3.3 V, so operation between 3.3 and 3.6 V is a listed stress and not a rated condition. Every device that sees more than 3.0 V there has L of at least 0.6 um (NMOS) or 0.5 um (PMOS). The gate_stress bench (``signoff sim signoff/tausink.toml gate_stress --schematic --corner ff_hot`` at commit c04c4b7) writes every node at codes 0, 1 and 31, in power-down and through a full step, and prints the largest stress of each device. While the sink is enabled, the largest ``|VGS|`` of a signal-path device is 1.50 V (the OTA input device M2, during the step). Five conveyor devices see more than 3.3 V from gate to drain at 3.6 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - L
+     - Largest ``|VGD|`` at ff_hot
+     - When
+   * - MMNU (conveyor, pull-up mirror)
+     - 0.6 um NMOS
+     - 3.48 V
+     - during the full step
+   * - MMPD (conveyor, pull-down mirror)
+     - 0.5 um PMOS
+     - 3.35 V
+     - during the full step
+   * - MOU1 to MOU3 (conveyor, pull-up output)
+     - 0.5 um PMOS
+     - 3.34 V
+     - at code 0, with their gates at VDD and G at 0.26 V
+
+In power-down the devices whose gate or drain is pulled to a rail (the bias cell's cascode replica, the conveyor's bias copies, output mirrors and output devices, listed in the bench's log) see the full supply, and the pin-driven inverters and switches see 3.6 V whenever their input is at a rail. All of them have the lengths above. At the 3.6 V crossings the five conveyor devices reach 3.35 to 3.50 V (ff with worst-case passives at 125 C, ``make crossings``).
 
 Results
 -------
 
-The rows below come from one whole ``make check`` (the test command that ``.ci/run`` calls) at commit c3b71ee, which ran ``signoff run`` on both configurations at tt, ss_cold, ss_hot and ff_hot. In every row of the sink the core is its extracted layout (capacitance only) and the other cells are schematics. A blank tt entry means the specification does not hold the row at tt. Margin is the distance from the worst corner to the limit.
+The rows below come from one whole ``make check`` (the test command that ``.ci/run`` calls) at commit c04c4b7, which ran ``signoff run`` on both configurations at tt, ss_cold, ss_hot and ff_hot. In every row of the sink the core is its extracted layout (capacitance only) and the bias cell, the DAC and the conveyor are schematics. Row g compares the model with that circuit, and the INL row is the model's own. A blank tt entry means the specification does not hold the row at tt. Margin is the distance from the worst corner to the limit.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Specification
+     - Source
      - tt
      - Worst corner
      - Margin
-   * - function: worst code error, codes 1 to 31, through the LED
+   * - function_tt: worst code error, codes 1 to 31, through the LED
+     - at most 3 % at tt
+     - extracted core, other blocks schematic
+     - 0.0744 %
+     -
+     - 2.93 %
+   * - function: the same
      - at most 3 %
-     - 0.065 %
-     - 0.33 % (ff_hot)
-     - 2.67 %
-   * - a: copy error at code 4, mean and 3 sigma of 30 seeds, OUT at 1.0 V
+     - extracted core, other blocks schematic
+     - 0.0744 %
+     - 0.374 % (ff_hot)
+     - 2.63 %
+   * - a: copy error at code 4, mean and 3 sigma, OUT at 1.0 V
      - within 3 %
-     - -1.82 to +1.79 %
-     - -1.97 to +1.94 % (ss_cold)
-     - 1.03 %
+     - extracted core, other blocks schematic, 30 seeds
+     - -1.39 to +1.64 %
+     - -1.47 to +1.77 % (ss_cold)
+     - 1.23 %
    * - a: copy error at code 31, same
      - within 3 %
-     - -0.92 to +0.91 %
-     - -1.00 to +1.02 % (ss_cold)
-     - 1.98 %
+     - extracted core, other blocks schematic, 30 seeds
+     - -0.71 to +0.83 %
+     - -0.76 to +0.93 % (ss_cold)
+     - 2.07 %
    * - b: output change from 1.0 to 3.0 V at code 31
-     - at most 0.2 %
+     - at most 0.2 % at ss_cold and ss_hot
+     - extracted core, other blocks schematic
      -
-     - 0.101 % (ss_hot)
-     - 0.099 %
+     - 0.121 % (ss_cold)
+     - 0.0786 %
    * - c: settling of code 2 to 31 and back, 1 % of the step
      - at most 500 ns
-     - 66.6 ns
-     - 117.9 ns (ss_cold)
-     - 382 ns
+     - extracted core, other blocks schematic
+     - 62.1 ns
+     - 143.4 ns (ss_cold)
+     - 357 ns
    * - c: settling to 1 % of the final value, both edges
      - at most 500 ns
-     - 302.3 ns
-     - 370.5 ns (ff_hot)
-     - 130 ns
-   * - c: conveyor boost
+     - extracted core, other blocks schematic
+     - 328.3 ns
+     - 373.1 ns (ss_cold)
+     - 127 ns
+   * - c: conveyor boost (time to half the rising step, speed 00 over speed 11)
      - at least 2
-     - 3.45
-     - 3.23 (ff_hot)
-     - 1.23
-   * - c: overshoot
+     - extracted core, other blocks schematic
+     - 3.56
+     - 3.00 (ff_hot)
+     - 1.00
+   * - c: overshoot, larger of the two edges
      - reported
-     - 0.46 %
-     - 0.60 % (ss_cold)
+     - extracted core, other blocks schematic
+     - 0.32 %
+     - 2.77 % (ff_hot)
      -
-   * - c stretch: settling, 1 % of the step
+   * - c stretch: the same settling
      - at most 200 ns
-     - 66.6 ns
-     - 117.9 ns (ss_cold)
-     - 82 ns
+     - extracted core, other blocks schematic
+     - 62.1 ns
+     - 143.4 ns (ss_cold)
+     - 56.6 ns
    * - d: supply current with EN low, less I(IREF)
-     - at most 2 uA
+     - at most 2 uA at ff_hot
+     - extracted core, other blocks schematic
      -
-     - 0.036 uA (ff_hot)
-     - 1.96 uA
+     - 0.035 uA (ff_hot)
+     - 1.97 uA
    * - e: EN rising to 1 % of code 31
-     - at most 2 us
-     - 505 ns
-     - 554 ns (ss_hot)
-     - 1.45 us
+     - at most 2000 ns
+     - extracted core, other blocks schematic
+     - 526 ns
+     - 579 ns (ss_hot)
+     - 1,421 ns
    * - f: supply current at code 31, less I(IREF)
-     - at most 260 uA
-     - 134 uA
+     - at most 260 uA at tt
+     - extracted core, other blocks schematic
+     - 168.1 uA
      -
-     - 126 uA
+     - 91.9 uA
    * - g: model settling against the transistors
-     - within 20 %
-     - not built
-     - not built
+     - within 20 % at tt
+     - model against the extracted core
+     - 6.8 %
      -
-   * - INL from the model (stretch)
-     - at most 0.5 LSB
-     - not built
-     - not built
+     - 13.2 %
+   * - INL over the 32 codes, endpoint fit (stretch)
+     - at most 0.5 LSB at tt
+     - model, systematic only
+     - 0.00064 LSB
      -
-   * - drain-loop phase margin
+     - 0.499 LSB
+   * - drain-loop phase margin, codes 1 and 31, OUT at 1.0 and 3.0 V
      - at least 45 deg
-     - 63.2 deg
-     - 62.0 deg (ff_hot)
-     - 17.0 deg
-   * - gate-loop phase margin, conveyor at rest
+     - extracted core, other blocks schematic
+     - 62.7 deg
+     - 60.8 deg (ss_cold)
+     - 15.8 deg
+   * - gate-loop phase margin, codes 1, 4 and 31, OUT at 1.0 and 3.0 V
      - at least 45 deg
-     - 77.8 deg
-     - 77.0 deg (ss_cold)
-     - 32.0 deg
-   * - start-up, VDD ramped in 10 us with EN high
-     - at most 2 us
-     - 23 ns
-     - 61 ns (ss_cold)
-     - 1.94 us
-   * - core alone, drain-loop phase margin (core_loop, extracted core)
+     - extracted core, other blocks schematic
+     - 76.5 deg
+     - 75.8 deg (ss_cold)
+     - 30.8 deg
+   * - start-up: VDD ramped in 10 us, EN high, end of ramp to 1 % of code 31
+     - at most 2000 ns
+     - extracted core, other blocks schematic
+     - 124 ns
+     - 160 ns (ss_hot)
+     - 1,840 ns
+   * - own: VDD - VP in power-down, reference still biased
+     - 1.0 to 1.6 V
+     - extracted core, other blocks schematic
+     - 1.28 V
+     - 1.21 to 1.34 V
+     - 0.21 V
+   * - own: opposite-side conveyor firings on the full step
+     - none
+     - extracted core, other blocks schematic
+     - 0
+     - 0
+     -
+   * - own: wake with 30 mismatch seeds at ss_hot, every seed
+     - at most 2000 ns
+     - extracted core, other blocks schematic
+     -
+     - 570 to 586 ns (ss_hot)
+     - 1414 ns
+   * - core alone: drain-loop phase margin (core_loop)
      - at least 45 deg
+     - extraction of the core alone
      - 66.7 deg
      - 63.0 deg (ss_cold)
      - 18.0 deg
-   * - core area (layout)
+   * - core area
      - reported
+     - layout
      - 23,194 um2
      -
      -
 
-The core's own configuration passed whole in the same run: zero errors in the kit's DRC deck, 83 devices and 12 ports matched by netgen, 1,355 fF of extracted wiring capacitance, and its planted fault caught.
+Both configurations ended in SIGNOFF PASS in that run. The core's own configuration passed zero errors in the kit's DRC deck, an LVS match in netgen, its row on the extraction and its planted fault. The sink's passed every row and its two planted circuit faults.
 
 .. figure:: plots/step.png
 
-   Step from code 2 to 31 and back at speed 11, at the four corners (step bench of the same run, extracted core).
+   Step from code 2 to 31 and back at speed 11, at the four corners (step bench of the same make check, extracted core).
+
+.. figure:: plots/speeds.png
+
+   The rising step at the four speed settings, tt (``signoff sim signoff/tausink.toml step --corner tt --at speed=0,1,2,3`` at commit 711aea3, which differs from c04c4b7 only by the core's power-down switch on DOUT, extracted core). Speed 00 leaves the conveyor off, so the plain diode connection through R moves the gate.
+
+.. figure:: plots/copy.png
+
+   Copy error of the 30 mismatch seeds at codes 4 and 31, OUT at 1.0 V, at the four corners (copy bench of the same make check, extracted core). The lines mark the specification's 3 %.
+
+.. figure:: plots/iv.png
+
+   I(OUT) against V(OUT) from 0 to 3.3 V at code 31, tt (``signoff sim signoff/tausink.toml iv --corner tt`` at commit 711aea3, the same circuits as the speed runs, extracted core). The output is held from 1.0 to 3.0 V by the specification.
+
+.. figure:: plots/wake.png
+
+   EN rising at code 31 after 5 us of power-down, at the four corners (wake bench of the same make check, extracted core).
 
 .. figure:: plots/codes.png
 
-   Code error through the bench LED without mismatch, at the four corners (codes bench of the same run, extracted core).
+   Code error through the bench LED without mismatch, at the four corners (codes bench of the same make check, extracted core).
 
 .. figure:: plots/sink_core_layout.png
 
-   The drawn core (make layout). The mirror array sits in the middle with M20 at its centre and a ring of dummies, the output cascode units to its right, and the OTA with its compensation capacitor above it.
+   The drawn core (make layout), 23,194 um2 (220.5 x 105.2 um). The mirror array sits in the middle with M20 at its centre and a ring of dummies, the output cascode units to its right, and the OTA with its compensation capacitor above it.
 
-Block figures
--------------
+Settling is measured on the current into OUT (through the bench LED with 20 pF at the pin), from the 50 % point of the code4 pin edge until the current stays within 1 % of the step (18.56 uA) of its final value. The bench also prints the time to within 1 % of the final value, which is longer on the falling edge, where that band is only 1.28 uA (1 % of code 2).
 
-These come from the block benches, run at the four corners while the blocks were designed (schematic, no mismatch). Each bench holds its own cell with ideal stand-ins for its neighbours. The OTA and the mirror were separate cells then. They are now one cell, sink_core, with the same devices, and ota_ac and mirror_op hold its schematic. ota_ac was run again at tt on sink_core's schematic and gave the same gain and slew rate. The other corners of those two rows have not been run again.
+Model
+-----
+
+The model bench runs in every ``make check`` at tt. It fits the model from block simulations of the same netlists (DAC bit currents, mirror ratio and output conductance, OTA offset, the capacitances of A, G and DIN, g_m20 at codes 2, 8 and 31, the conveyor's DC drive and delays), runs the model, and simulates the transistors' full-range step beside it. The figures below come from the model bench of the make check at c04c4b7 (tt, the core extracted).
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
+   * - Figure
+     - Model
+     - Transistors
+   * - settling of the slower edge, 1 % of the step (row g compares these)
+     - 66.3 ns (rising edge)
+     - 62.1 ns (falling edge)
+   * - rising edge, 1 % of the step
+     - 66.3 ns
+     - 36.4 ns
+   * - falling edge, 1 % of the step
+     - 42.5 ns
+     - 62.1 ns
+   * - settling to 1 % of the final value, both edges
+     - 141.8 ns
+     - 328.3 ns
+   * - overshoot
+     - 0.41 %
+     - 0.32 %
+   * - time to half the rising step, speed 11
+     - 15.4 ns
+     - 14.9 ns
+   * - conveyor boost
+     - 3.57
+     - 3.56
+   * - INL over the 32 codes, endpoint fit, systematic only (the INL row)
+     - 0.0006 LSB
+     - 0.0069 LSB (codes bench at tt, without mismatch)
+   * - INL with the mismatch spread, mean and 3 sigma of the largest INL of 1000 model dies (fixed seed)
+     - 0.019 and 0.046 LSB
+     -
+   * - copy error at code 4, nominal and sigma
+     - +0.024 %, sigma 0.58 %
+     - +0.026 % (nominal)
+   * - copy error at code 31, nominal and sigma
+     - +0.019 %, sigma 0.27 %
+     - +0.022 % (nominal)
+   * - output change from 1.0 to 3.0 V at code 31
+     - 0.115 %
+     - 0.115 %
+   * - time for the step and the INL record, over the transistors' time for one step
+     - 5.2 s against 119 s, 0.044 (both timed in the same run, on a machine that was running other simulations)
+     -
+
+The model holds the slower edge's 1 % settling that row g compares, but it does not hold the falling edge's tail to the final value: the transistors' tail is set by A collapsing onto DIN at code 2 (Design failures, Slow falling-edge tail to the final value), and the model recovers faster from it. At the other corners the model's settling lies further from the transistors': 23.5 % at ss_cold, and at ss_hot and ff_hot its falling edge takes 750 and 657 ns against 58 and 52 ns (``signoff sim signoff/tausink.toml model --corner ss_cold,ss_hot,ff_hot`` at commit c04c4b7, extracted core; Design failures, Model, Falling edge at the hot corners). Row g is held at tt only, as the specification asks, and the model's static figures match the transistors at every corner.
+
+Planted faults
+--------------
+
+Each fault is a patch that signoff applies to a copy of the project and that must fail the row named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row it fails
+   * - core_ties_left_out (layout)
+     - the substrate-tie loop of the core steps by six rows
+     - our LU.b measurement (make layout-rules)
+   * - ccii_resistor_short (circuit)
+     - the conveyor's series resistor drawn 2.4 um long instead of 24 um
+     - c_ccii_fires
+   * - dac_bit4_unit_short (circuit)
+     - the last unit of the DAC's most significant bit left out of the schematic
+     - function_tt
+
+The DAC fault also moves the model. On a copy of commit f0dab03 with the patch applied, ``signoff sim signoff/tausink.toml model codes --corner tt`` gave an INL of 0.500 LSB from the model against 0.0006 LSB without the fault (make check at c04c4b7), and a model copy error at code 31 of -3.20 % against +0.019 %. The codes bench in the same run found 6.22 % at code 16, against the 3 % of the function row.
+
+Block figures
+-------------
+
+These come from the block benches at the four corners (``signoff sim signoff/tausink.toml operating bias_op dac_op ccii_dc ccii_tran ota_ac mirror_op --schematic`` at commit 711aea3, which differs from c04c4b7 only by the core's power-down switch on DOUT, schematics, no mismatch). Each bench holds its own cell with stand-ins for its neighbours, except operating, which runs the whole sink.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (bench)
      - Figure
      - tt
      - ss_cold
@@ -192,86 +357,186 @@ These come from the block benches, run at the four corners while the blocks were
      - 1.207 V
    * - sink_bias (bias_op)
      - DIN at code 31 above V_DSsat of M20
-     - 233 mV
-     - 367 mV
-     - 104 mV
-     - 23 mV
+     - 165 mV
+     - 192 mV
+     - 153 mV
+     - 127 mV
    * - sink_bias (bias_op)
-     - bias current enabled, less IREF
-     - 6.89 uA
-     - 6.84 uA
-     - 6.83 uA
-     - 6.91 uA
+     - time for VP to settle after EN rises
+     - 51 ns
+     - 96 ns
+     - 121 ns
+     - 89 ns
    * - sink_dac (dac_op)
      - worst code error against code x 3.2 uA
-     - +0.027 %
-     - +0.042 %
-     - -0.081 %
-     - -0.051 %
+     - +0.025 %
+     - +0.046 %
+     - -0.083 %
+     - -0.056 %
    * - sink_dac (dac_op)
-     - compliance of A at 2.7 V
+     - units above V_DSsat
+     - 130 mV
+     - 116 mV
+     - 131 mV
+     - 146 mV
+   * - sink_dac (dac_op)
+     - compliance of A
      - 2.14 V
-     - 2.21 V
+     - 2.20 V
      - 2.03 V
      - 2.05 V
-   * - sink_ccii (ccii_dc, one signoff sim at the four corners on the circuits of commit 3db83ef, with the junction on A and the drive read at V_w + 0.3 V)
-     - pull-up window edge (1 uA), over G = 0.65 to 1.55 V
-     - 250 to 284 mV
-     - 256 to 306 mV
-     - 300 to 342 mV
-     - 242 to 272 mV
-   * - sink_ccii (ccii_dc, same run)
-     - pull-down window edge (1 uA), same
-     - -160 to -204 mV
-     - -180 to -240 mV
-     - -190 to -246 mV
+   * - sink_dac (dac_op)
+     - DAC wake to 1 %
+     - 181 ns
+     - 185 ns
+     - 249 ns
+     - 324 ns
+   * - sink_ccii (ccii_dc), G = 0.65 to 1.55 V
+     - pull-up window edge (1 uA)
+     - 248 to 282 mV
+     - 255 to 305 mV
+     - 299 to 341 mV
+     - 241 to 271 mV
+   * - sink_ccii (ccii_dc), same
+     - pull-down window edge (1 uA)
+     - -160 to -203 mV
+     - -180 to -239 mV
+     - -189 to -246 mV
      - -146 to -188 mV
-   * - sink_ccii (ccii_dc, same run)
-     - least pull-up current 0.3 V beyond the window edge, same
-     - 593 uA
-     - 482 uA
-     - 361 uA
+   * - sink_ccii (ccii_dc), same
+     - least pull-up current 0.3 V beyond the edge
+     - 589 uA
+     - 481 uA
+     - 360 uA
+     - 531 uA
+   * - sink_ccii (ccii_dc), same
+     - least pull-down current 0.3 V beyond the edge
+     - 1069 uA
+     - 724 uA
      - 532 uA
-   * - sink_ccii (ccii_dc, same run)
-     - least pull-down current 0.3 V beyond the window edge, same
-     - 1074 uA
-     - 728 uA
-     - 532 uA
-     - 758 uA
-   * - OTA (ota_ac)
+     - 757 uA
+   * - sink_ccii (ccii_tran)
+     - fire delay, pull-up and pull-down
+     - 2.9 and 2.5 ns
+     - 2.7 and 2.5 ns
+     - 3.6 and 3.1 ns
+     - 3.4 and 2.8 ns
+   * - sink_ccii (ccii_tran)
+     - release against the window edge, pull-up and pull-down
+     - -2.4 and +17.6 ns
+     - -4.2 and +16.4 ns
+     - -4.6 and +20.4 ns
+     - -2.0 and +21.5 ns
+   * - OTA (ota_ac, core schematic)
      - DC gain
      - 56.9 dB
      - 57.1 dB
      - 52.5 dB
      - 55.4 dB
-   * - OTA (ota_ac)
+   * - OTA (ota_ac, core schematic)
      - slew rate into 3 pF
      - 5.31 V/us
      - 5.20 V/us
      - 5.18 V/us
      - 5.42 V/us
-   * - OTA with the mirror (mirror_op)
-     - OTA output margin below the top of its range, code 31
-     - 386 mV
-     - 247 mV
-     - 173 mV
-     - 428 mV
+   * - whole sink (operating)
+     - M20 at code 31 above V_DSsat, OUT at 1.0 V
+     - 165 mV
+     - 192 mV
+     - 153 mV
+     - 128 mV
+   * - whole sink (operating)
+     - OTA output-side device above V_DSsat, code 31
+     - 371 mV
+     - 231 mV
+     - 127 mV
+     - 405 mV
+   * - whole sink (operating)
+     - M23 above V_DSsat, code 31, OUT at 1.0 V
+     - 330 mV
+     - 350 mV
+     - 237 mV
+     - 280 mV
 
-The bias cell's margin of DIN above V_DSsat at ff_hot is only 23 mV, which is the edge of triode that the plan accepts at 125 C, because the OTA keeps DOUT at DIN. At ss_hot the working CG sits only 34 mV below the OTA's -3 dB range top (mirror_op), so the OTA runs at about 51 dB there.
+The pull-up lets go a few ns before A - G comes back through its window edge (negative release in ccii_tran), which we have not explained. The mirror_op bench, which holds the core with a fixed stand-in for VCN, is not listed, because its stand-in predates the present VCN string.
 
-Settling is measured on the current into OUT (through the bench LED with 20 pF at the pin), from the 50 % point of the code4 pin edge until the current stays within 1 % of the step (18.56 uA) of its final value. The bench also prints the time to within 1 % of the final value. It is longer on the falling edge, where that band is only 1.28 uA (1 % of code 2).
+Abnormal cases
+--------------
+
+Code 1
+~~~~~~
+
+No row holds code 1, but its settling is slow and recorded here. At code 1 the DAC gives 3.2 uA, and R x 3.2 uA (0.16 V) stays inside the conveyor's window, so the conveyor never fires and the DAC current alone charges the mirror gate through R. The lowcode bench (``signoff sim signoff/tausink.toml lowcode open_led`` at the four corners, commit c04c4b7, extracted core) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - EN rising at code 1 to 1 % of 64 uA
+     - 2.54 us
+     - 2.93 us
+     - 2.51 us
+     - 1.98 us
+   * - code 0 to 1, to 1 % of 64 uA
+     - 1.08 us
+     - 1.00 us
+     - 1.30 us
+     - 1.32 us
+
+On the wake the conveyor's pull-up reference (gbuf, up_ref) settles last, 2.6 to 3.6 us after EN, and its coupling capacitor draws current out of G while it does (Design failures, Slow code-1 tail).
+
+Open LED
+~~~~~~~~
+
+With the LED away from the pin for 1 us at code 31 (open_led bench, ``signoff sim signoff/tausink.toml lowcode open_led`` at the four corners, commit c04c4b7, extracted core), OUT and DOUT fall to 0 V and the OTA drives CG to the top of its range. When the LED returns, its own capacitance shares its charge with the pin, the DOUT step couples into G through the M21 array, and the LED current overshoots before the pull-down catches it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - overshoot, in % of the code-31 current, from 10 ns after reconnection
+     - 99 %
+     - 108 %
+     - 85 %
+     - 89 %
+   * - undershoot
+     - 25 %
+     - 32 %
+     - 16 %
+     - 15 %
+   * - back within 1 % of the final value
+     - 173 ns
+     - 126 ns
+     - 215 ns
+     - 233 ns
+   * - CG at work, while open, highest after reconnection
+     - 1.35, 1.91, 3.01 V
+     - 1.44, 1.83, 3.01 V
+     - 1.44, 1.79, 2.70 V
+     - 1.26, 1.89, 2.85 V
+   * - G kicked up on reconnection
+     - 181 mV
+     - 177 mV
+     - 195 mV
+     - 192 mV
+
+The kick takes CG to the supply at 2.7 V (the ss corners). Limits on CG in the core were tried and none was kept, because the kick arrives through M23 within 1 ns and the one clamp that holds CG off the rail costs the drain loop half its gain at ss_hot (Design failures, CG at the rail when an open LED reconnects). This stays in the pending list.
 
 Unmet and open items
 --------------------
 
-Every row of the specification that runs is met. The items below are listed in ``signoff/pending``:
+Every row of the specification is met. The items below stay in ``signoff/pending``:
 
-- The Python model is not built, so row g and the INL stretch row have no figure, and the circuit fault that must move a model figure is not planted yet.
-- On the falling edge A still collapses onto DIN, because the input cascode is in triode at low codes. Settling to 1 % of the final value meets 500 ns (at most 370.5 ns), but the cause stays after three recorded attempts: a VCN that follows the code keeps the cascode saturated, but the drain loop then pays for DIN's swing on every step (Design failures, Code-following VCN for the triode input cascode).
-- The pull-up still lets go with A 308 to 376 mV above G, after three recorded attempts. The overshoot it leaves is 0.43 to 0.60 %.
+- On the falling edge A still collapses onto DIN, because the input cascode is in triode at low codes. Settling to 1 % of the final value meets 500 ns (at most 373 ns), but the cause stays after three recorded attempts (Design failures, Code-following VCN for the triode input cascode). The VCN that keeps M20 out of triode when hot puts the cascode deeper into triode at low codes when hot.
+- The pull-up lets go with A 292 to 365 mV above G, after three recorded attempts. The overshoot it leaves is 0.32 to 0.65 % at tt, ss_cold and ss_hot and 2.77 % at ff_hot.
 - signoff does not take the kit's NWell junction device, so the junction of the pull-up sense device's well on A is a diode card of our own with the kit's figures (45 to 50 fF at 0.6 V, 0.49 nA at 125 C), held to the kit's device by a test.
-- The wake still rests on the charge that the MOS capacitors on VP return, and M20 and M21 have only 25 to 84 mV above V_DSsat at code 31 at four of the crossings (doc/crossings.rst). No row is missed there.
-- At code 1 the output reaches 1 % of 64 uA 1.9 to 2.9 us after EN rises, and 0.89 to 1.24 us after a step from code 0 (lowcode, four corners, schematic). No row holds code 1.
-- The largest gate-oxide stress at ff_hot, the DAC gain in the codes bench and the open-LED case are not benched yet.
-- The operating points of the wake and powerup benches at ss_cold, and of one copy sample at ss_cold, converge only through ngspice's transient fallback.
-- MQ2 in the bias cell is 24 um long, beyond the model's 10 um.
+- CG reaches the supply when an open LED reconnects (see Abnormal cases), after three kinds of limit were tried.
+- Two enabled operating points at ss_cold (the codes bench at code 1 and eight analyses of the loop bench) converge only through ngspice's transient fallback, which signoff notes. The node behind them is not found yet. The power-down ones of the wake and powerup benches converge directly since the core's MPD holds DOUT in power-down.

@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed twice before any circuit was drawn, by readers who had no part in it. Each finding below is a failing case worked by hand from the plan, with the fix that the design now carries and the bench that shows the fault absent. Cases 15 to 17 come from the second reading. Cases FC1 to FC6 come from a reading of the first circuit, its waveforms and its runs at nine crossings.
 
-The last column says what was run for the case. Figures from the row benches come from the make check run named in the README (commit c3b71ee), where the drawn core (mirror, cascodes and OTA) is simulated from its extracted layout and the bias cell, the DAC and the conveyor from their schematics. The block benches (bias_op, bias_ramp, dac_op, ccii_dc, ccii_tran, ota_ac, mirror_op, operating) run on schematics only, because they probe devices by their schematic names. The crossing figures come from ``make crossings`` (doc/crossings.rst), on schematics.
+The last column says what was run for the case. Figures from the row benches come from the make check run named in the README (commit c04c4b7), where the drawn core (mirror, cascodes and OTA) is simulated from its extracted layout and the bias cell, the DAC and the conveyor from their schematics. The block benches (bias_op, bias_ramp, dac_op, ccii_dc, ccii_tran, ota_ac, mirror_op, operating) run on schematics only, because they probe devices by their schematic names. The crossing figures come from ``make crossings`` (doc/crossings.rst), on schematics.
 
-The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the reviewed plan (FC1). The cases that rest on R (2, 9 and 12) were run again with the new value, but the change has not had a second reading of its own.
+The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the reviewed plan (FC1). The cases that rest on R (2, 9 and 12) were run again with the new value, but the change has not had a second reading of its own. Neither have the later changes of the bias cell (the VP buffer for FC4 and the VCN string for FC6) and the core's power-down switch on DOUT, which were checked only by the benches named below.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - With R = 30 kOhm the plain diode (speed 00) covers most of the rising step in 100 ns, so the boost ratio is 1.05 to 1.6 against a minimum of 2.
      - serious
      - R weak enough that speed 00 stays slow, and the boost measured as the ratio of the times to half the rising step. R is 50 kOhm since FC1, with C_F across it.
-     - step bench at the four corners (ccii_boost 3.23 to 4.55), make crossings (3.29 at the lowest, ff with worst-case passives at 3.6 V and 125 C)
+     - step bench at the four corners (ccii_boost 3.00 to 4.62), make crossings (2.96 at the lowest, ff with worst-case passives at 3.6 V and 125 C)
    * - 3
      - Source-follower output devices stop short of the gate voltage at both ends of G's range.
      - serious
@@ -35,17 +35,17 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - An unbiased dead-zone stage moves the output gates in 1 to 3.6 us.
      - serious
      - A few uA of bias per side from VBO, cut in power-down, with the output devices off inside the window.
-     - ccii_tran (fire and release delays, rest current)
+     - ccii_tran at the four corners (fire delays 2.5 to 3.6 ns, rest current of the cell 6.9 to 7.0 uA, schematic, commit 711aea3)
    * - 5
      - The OTA output cannot reach CG at the slow corners with M23 at an inversion coefficient near 11.
      - serious
      - M23 at an inversion coefficient of 2 to 4 (1.6 mm at L = 0.5 um), a 20 uA OTA tail, 100 mV of output margin.
-     - rout and loop benches at their corners (0.101 % at most, 62.0 degrees at least), mirror_op at the four corners, operating bench in make crossings (OTA output-side margin 123.5 mV at sf and -40 C, 128 mV at sf and 125 C)
+     - rout and loop benches at their corners (0.121 % at most, 60.8 degrees at least), mirror_op at the four corners, operating bench at the four corners (OTA output-side margin 127 mV at the least, ss_hot) and in make crossings (202 mV at sf and -40 C, 102 mV at sf and 125 C)
    * - 6
      - Copy error mean plus 3 sigma of 2.7 to 3.0 % with a single-unit reference and an I x R cascode bias.
      - serious
      - A four-unit replica reference with its own cascode, the cold gm/I in the budget, a 160 um2 mirror unit.
-     - copy bench with 30 seeds at the four corners (code 4 within -1.97 and +1.94 %). The codes bench does not print the DAC gain yet (listed as pending)
+     - copy bench with 30 seeds at the four corners (code 4 within -1.47 and +1.77 %, extracted core), codes bench printing the DAC gain against I(IREF) of the same run at the four corners (gain error +0.025 % at tt, +0.046 % at ss_cold, -0.083 % at ss_hot and -0.057 % at ff_hot, make check at c04c4b7)
    * - 7
      - DIN follows an I x R voltage, and the mirror runs in triode at code 31.
      - serious
@@ -55,12 +55,12 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - Gate oxide sees 3.6 V at the top of the supply range.
      - serious
      - L of at least 0.6 um (NMOS) and 0.5 um (PMOS) on every pin-driven device, and the stress listed in the datasheet. The supply range is not reduced.
-     - not run: no bench prints the largest VGS at ff_hot yet (listed as pending)
+     - gate_stress bench at ff_hot (schematic): the largest ``|VGS|`` of a signal-path device while enabled is 1.50 V, and five conveyor devices see 3.34 to 3.48 V from gate to drain, listed in the datasheet with the power-down stresses
    * - 9
      - Codes 1 and 2 never fire the CCII with R = 30 kOhm.
      - minor
      - R = 150 kOhm in the first circuit, so R x 3.2 uA exceeded V_w. At 50 kOhm (FC1) it no longer does.
-     - With R at 50 kOhm (FC1), R x 3.2 uA is 0.16 V and a step to code 1 no longer fires the conveyor. lowcode at the four corners: EN to 1 % of 64 uA in 1.9 to 2.9 us, code 0 to 1 in 0.89 to 1.25 us. The slow node is not found yet (listed as pending)
+     - With R at 50 kOhm (FC1), R x 3.2 uA is 0.16 V and a step to code 1 no longer fires the conveyor. The slow node is G, charged by the DAC's 3.2 uA alone through R, and on the wake also the conveyor's pull-up reference (Design failures, Slow code-1 tail). lowcode at the four corners (extracted core): EN to 1 % of 64 uA in 1.98 to 2.93 us, code 0 to 1 in 1.00 to 1.32 us, commit c04c4b7. No row holds code 1, so the tail is recorded in the datasheet and not mended
    * - 10
      - The sleep bench subtracted a nominal reference current.
      - minor
@@ -69,23 +69,23 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
    * - 11
      - An open LED that reconnects overshoots by about 15 %.
      - minor
-     - Reported in the datasheet once measured.
-     - not run: listed as pending
+     - Reported in the datasheet. Three kinds of limit on CG in the core were tried and none was kept, because the kick comes from the DOUT step through M23 within 1 ns, and the one clamp that keeps CG off the rail (a PMOS on DIN) costs the drain loop half its gain at ss_hot (Design failures, CG at the rail when an open LED reconnects, listed as pending)
+     - open_led bench at the four corners (overshoot 85 to 108 % of the code-31 current, back within 1 % after 126 to 233 ns, CG up to 2.70 to 3.01 V on reconnection, commit c04c4b7, extracted core), make crossings (CG at the supply for ss with best-case passives at 125 C, schematic)
    * - 12
      - The code-2 time constant is 155 to 161 ns when hot, not 100 ns.
      - minor
      - R = 150 kOhm brought the hand-over error to 2 uA. At 50 kOhm (FC1) the window's linear tail is faster, and the step settles well inside its row.
-     - step bench at the four corners (117.9 ns at the slowest, ss_cold) with R at 50 kOhm
+     - step bench at the four corners (143.4 ns at the slowest, ss_cold) with R at 50 kOhm
    * - 13
      - CCII rest leakage through R costs -0.9 % at code 1.
      - minor
      - The dead-zone stage holds the output gates at their rails.
-     - ccii_dc (rest current under 1 nA), operating bench at ff_hot (A - G of -0.04 mV at codes 1 and 4, under 1 nA in R)
+     - ccii_dc at the four corners (output devices' rest current under 0.03 nA; the sense devices take 0.9 nA from A at G = 0.65 V and up to 34 nA at G = 1.55 V at ff_hot), operating bench at ff_hot (A - G of -0.04 mV at codes 1 and 4, under 1 nA in R, schematic, commit 711aea3)
    * - 14
      - The falling edge drags DIN down and the output undershoots code 2.
      - minor
      - A fast common-source pull-down and a 20 uA OTA tail.
-     - step bench at the four corners (lowest DIN 0.41 to 0.63 V, undershoot under 0.03 % of the step)
+     - step bench at the four corners (lowest DIN 0.46 to 0.50 V, undershoot 0.013 % of the step at tt, ss_cold and ss_hot and 0.22 % at ff_hot)
    * - 15
      - Power-down turns off the reference cascode when it shares VPC, VP falls to VSS, and the sleep figure hides real leakage behind the 3.2 uA that the bench still draws.
      - serious
@@ -100,34 +100,34 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - The bias loop can rest with VP at VSS and the cascode lines at VDD when VDD rises with EN high, and no bench ramps VDD.
      - serious
      - VPCR from a PMOS diode pulled down by an NMOS copy, so a low VP pulls the cascode lines down.
-     - own row on the powerup bench at the four corners (the whole sink reaches code 31 23 to 61 ns after a 10 us ramp), bias_ramp on the bias cell alone
+     - own row on the powerup bench at the four corners (the whole sink reaches code 31 116 to 160 ns after a 10 us ramp), bias_ramp on the bias cell alone
    * - FC1
      - On the step from code 31 to 2, A collapses onto DIN and then recovers on the few uA between the DAC and M20, so settling to 1 % of the final value takes 480 to 575 ns (1.07 to 1.14 us with layout loads).
      - serious
      - Partly fixed, and out of reach at its cause with this mirror after three recorded attempts. R is 50 kOhm and the pull-down window 0.2 V, so the linear tail inside the window is three times faster, and the pull-up sense device is half as wide, which takes capacitance off A. The input cascode MC is still in triode at low codes (A - DIN is 10 to 15 mV at code 2). A VCN that follows G through a PMOS follower kept MC saturated and A 80 mV above DIN on the falling edge, but DIN then moves 0.21 V with the code, and the drain loop pays for that swing on every step: c_settle_final rose to 299 to 402 ns and the rising overshoot to 6 % on the schematic, fast or slow (Design failures, Code-following VCN). At ff_hot no fixed DIN keeps MC saturated at code 2 and M20 100 mV above its V_DSsat of 0.42 V at code 31. The follower was not kept (listed as pending, with FC6)
-     - locked row c_settle_final at the four corners on the extracted core (280.0 to 370.5 ns, make check), make step-loaded (224 ns at tt, 193 ns at ss_hot, schematic), make crossings (372 ns at the slowest, ss with best-case passives at 125 C)
+     - locked row c_settle_final at the four corners on the extracted core (116 to 373 ns, make check), make step-loaded (233 ns at tt, 413 ns at ss_hot with layout loads, schematic), make crossings (410 ns at the slowest, ff with worst-case passives at 3.6 V and 125 C)
    * - FC2
      - The pull-up lets go with A 244 to 322 mV above G, and the charge left on A overshoots the rising edge by 3 %.
      - serious
-     - Partly fixed, and out of reach without a new drive after three recorded attempts. A carries less capacitance, so the overshoot is 0.43 to 0.60 %, but the release still comes 308 to 376 mV above G. A narrower window made the overshoot with layout loads 2.3 to 4.8 %, and a 0.12 V window with 3 uA on MTU let go 79 to 121 mV above G but overshot by 3.5 to 5.5 % and took c_settle_final to 577 ns at ff_hot (Design failures, Pull-up released near A = G). A falls only once M20 carries more than the DAC, that is once G has passed its target, so a drive held until A nears G overshoots, while the charge that A holds at the 0.3 V release completes the edge through R (listed as pending)
-     - step bench prints A - G at each release (308 to 376 mV rising, -82 to -162 mV falling, four corners, extracted core, make check), make step-loaded (overshoot 1.78 % at tt and 1.57 % at ss_hot with layout loads, schematic)
+     - Partly fixed, and out of reach without a new drive after three recorded attempts. A carries less capacitance, so the overshoot is 0.32 to 0.65 % (2.77 % at ff_hot, where the VCN of FC6 raises it), but the release still comes 292 to 365 mV above G. A narrower window made the overshoot with layout loads 2.3 to 4.8 %, and a 0.12 V window with 3 uA on MTU let go 79 to 121 mV above G but overshot by 3.5 to 5.5 % and took c_settle_final to 577 ns at ff_hot (Design failures, Pull-up released near A = G). A falls only once M20 carries more than the DAC, that is once G has passed its target, so a drive held until A nears G overshoots, while the charge that A holds at the 0.3 V release completes the edge through R (listed as pending)
+     - step bench prints A - G at each release (292 to 365 mV rising, -76 to -151 mV falling, four corners, extracted core, make check), make step-loaded (overshoot 1.92 % at tt and 2.04 % at ss_hot with layout loads, schematic)
    * - FC3
      - The well of the pull-up sense device sits on A and is in no netlist.
      - serious
      - Fixed. The sense device is 160 um (10 um fingers) instead of 320 um, and its well junction is in the schematic as one diode on A with the kit's NWell figures (ddnwpsub at xd = 0): 45 to 50 fF at 0.6 V, and 0.49 nA of leakage out of A at 125 C, 0.015 % of code 1. signoff refuses a cell that calls ddnwpsub itself, so the card is our own (a tool row in the pending list), and it starts off in the operating point (Design failures, Kit junction parts stopped the cold operating points)
-     - tests/test_nwell_junction.py (the card against the kit's ddnwpsub at -40, 27 and 125 C), every run of make check, make step-loaded and make crossings carries the junction (153 crossing simulations, none failed)
+     - tests/test_nwell_junction.py (the card against the kit's ddnwpsub at -40, 27 and 125 C), every run of make check, make step-loaded and make crossings carries the junction (171 crossing simulations, none failed)
    * - FC4
      - The wake rests on the charge that ten MOS capacitors on VP hand back against the DAC units.
      - serious
-     - Not reworked yet (listed as pending)
-     - wake bench at the four corners (489 to 554 ns, make check), make crossings (829 ns at tt, 3.6 V and -40 C)
+     - Fixed. VP is driven by a unity-gain buffer from the reference's cascode drain, which delivers the channel charge of the DAC units on wake, and the ten MOS capacitors are gone. The buffer adds 34 uA to the supply current (Design failures, Wake resting on a capacitor count)
+     - wake bench at the four corners (526 to 579 ns, make check), own row with 30 mismatch seeds at ss_hot (570 to 586 ns), make crossings (498 to 548 ns at the nine crossings, 514 ns at tt and 498 ns at ff at 3.6 V and -40 C, schematic)
    * - FC5
      - Devices outside the model's range.
      - minor
-     - The conveyor's devices are in range (series stacks for the narrow devices, 10 um fingers). MQ2 in the bias cell (L = 24 um) is not mended yet (listed as pending)
-     - checks/device_range.py on every built netlist in make check (248 devices, one listed miss)
+     - Fixed. The conveyor's devices are in range (series stacks for the narrow devices, 10 um fingers), and MQ2 in the bias cell is three 8.2 um devices in series
+     - checks/device_range.py on every built netlist in make check (250 devices, no miss)
    * - FC6
      - M20 and M21 sit 23 mV above V_DSsat at code 31 at ff, 2.7 V and 125 C.
      - serious
-     - Not reworked yet (listed as pending)
-     - make crossings (25 mV at ff, 2.7 V, 125 C; 27 mV at ff with worst-case passives; 45 mV at fs, 125 C; 84 mV at sf, 125 C), no row missed there
+     - Fixed. VCN comes from a diode near its zero-TC point and an rppd drop, because V_GS of MC plus V_DSsat of M20 at code 31 hardly moves with temperature. The price is a deeper triode of MC at low codes when hot and a rising overshoot of 2.8 % at ff_hot (Design failures, Mirror headroom when hot)
+     - operating bench at the four corners (M20 at code 31 165, 192, 153 and 128 mV above V_DSsat at tt, ss_cold, ss_hot and ff_hot, commit 711aea3, schematic) and in make crossings (106 to 191 mV at the nine crossings, the least at ss with best-case passives at 125 C)

@@ -37,7 +37,7 @@ Narrow copy of the VCN diode
    With the VCN diode at 2u/8u, a 1u/8u copy for the 1.6 uA of VPCR carried more than half of the diode's current, and the DAC units dropped to 0.100 V above V_DSsat at ss_cold (dac_op). MQ1 is now two 2u devices in series, 8u and 8.4u long, which gives 0.116 to 0.146 V at the four corners. MQ2 itself, the 24 um triode device, is three 8.2u devices in series, because the model covers L up to 10 um only.
 
 Operating points through the transient fallback at ss_cold
-   The operating points of the wake and powerup benches at ss_cold still need ngspice's transient fallback. The node behind it is not in the bias cell or the DAC. With 1 GOhm from a node to VSS as a probe, DOUT alone makes both operating points converge directly, while DIN, the OTA tail and the cascode nodes of the DAC do not. In power-down, and with the supply still at 0 V at the start of the ramp, DOUT sits between M21 and M23 with both off.
+   The operating points of the wake and powerup benches at ss_cold needed ngspice's transient fallback after the bias cell changed. The node behind it was not in the bias cell or the DAC but DOUT in the core, which now has a power-down switch of its own (Mirror and OTA, DOUT floating in power-down).
 
 Assembly
 --------
@@ -94,7 +94,7 @@ Output change of 0.13 % from 1.0 to 3.0 V
    First taken for a lack of loop gain, but DIN - DOUT stays under 0.2 mV. Summing the device currents showed about 2.6 uA of impact-ionisation current from drain to bulk in M23 at 2.5 V of V_DS. Neither a longer nor a wider M23 reduced it in a device sweep. It stays within the 0.2 % of the specification, and a second cascode would change the architecture.
 
 DOUT floating in power-down
-   With EN low, M21 and M23 are both off and DOUT had no path to either rail, so the operating points of the wake and powerup benches at ss_cold converged only through ngspice's transient fallback. 1 GOhm from DOUT to VSS made both converge directly, while the same on DIN, the OTA tail or the cascode nodes of the DAC did not. MPD, a 1u/0.6u NMOS switch on ENB like MPG and MPC, now holds DOUT at VSS in power-down. At ss_cold (extracted core) the wake operating point then converges after dynamic gmin stepping, in the nominal run and in all 30 mismatch samples, and the powerup one directly, although ENB is still low with the supply at 0 V. The copy bench at ss_cold (30 samples, sample 19 included) needs no fallback either. The sleep current at ff_hot stays at 0.035 uA and the wake at 526 ns (tt) and 579 ns (ss_hot). The 3-sigma copy error at code 4 and ss_cold went from -1.97/+1.94 % to -1.47/+1.77 %, which is what a reshuffle of the mismatch draws by one more device in the core looks like (Conveyor, Copy figures moved with the device count).
+   With EN low, M21 and M23 are both off and DOUT had no path to either rail, so the operating points of the wake and powerup benches at ss_cold converged only through ngspice's transient fallback. 1 GOhm from DOUT to VSS made both converge directly, while the same on DIN, the OTA tail or the cascode nodes of the DAC did not. MPD, a 1u/0.6u NMOS switch on ENB like MPG and MPC, now holds DOUT at VSS in power-down. At ss_cold (extracted core) the wake operating point then converges after dynamic gmin stepping, in the nominal run and in all 30 mismatch samples, and the powerup one directly, although ENB is still low with the supply at 0 V. The copy bench at ss_cold (30 samples, sample 19 included) needs no fallback either. The sleep current at ff_hot stays at 0.035 uA and the wake at 526 ns (tt) and 579 ns (ss_hot). The 3-sigma copy error at code 4 and ss_cold is -1.47/+1.77 %, the same as in the make check just before the switch went in (commit 711aea3), where it had already moved from -1.97/+1.94 % with the new devices of the bias cell (Conveyor, Copy figures moved with the device count).
 
 CG at the rail when an open LED reconnects
    On reconnection the pin, DOUT with it, rises by 1.15 V within 1 ns, and M23's gate capacitance passes about 0.8 of that step to CG. At ss with best-case passives, 2.7 V and 125 C, CG goes from its open level of 1.75 V to 2.71 V, the supply plus the junction of the OTA's output device (open_led bench, schematic). We tried three kinds of limit in the core, each at schematic level on the same bench. None is in the core.
@@ -173,3 +173,6 @@ C_DIN negative at ff_hot
 
 Rising edge slow at every corner (open)
    The model's rising edge settles in 64 ns against 41 ns at tt, and 116 and 109 ns against 81 and 61 ns at ss_hot and ff_hot, where it is the slower edge on the transistors too and row g's comparison misses by 43 and 79 % (model bench, ``signoff sim`` at ss_hot and ff_hot, extracted core; row g holds at tt only). The pull-up delivers as much charge as on the transistors but G moves less, so the 40 MHz C_G of 9.9 to 11.6 pF is likely too large for the fast edge. 0.9 times C_G alone gives 47 ns up and 51 ns down at tt, so no single factor fits both edges. Not reworked yet.
+
+Falling edge at the hot corners (open)
+   After the VCN string was changed to keep M20 out of triode when hot (Bias cell and DAC, Mirror headroom when hot), the model's falling edge at ss_hot and ff_hot takes 750 and 657 ns against 58 and 52 ns on the transistors, and row g's comparison misses there by 1191 and 503 % (model bench at commit c04c4b7, ``signoff sim`` at ss_cold, ss_hot and ff_hot, extracted core; row g holds at tt only, where it is 6.8 %). The cause is not found yet. The input cascode now sits deeper in triode at low codes when hot, which is where the model's tabled cascode current and its DIN node come in, so we would look there first. The model's static figures still match at every corner. Not reworked yet.

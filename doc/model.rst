@@ -118,7 +118,7 @@ The DAC switches are taken as ramps over the code pins' 2 ns edges, without thei
 Results
 -------
 
-The figures below come from ``signoff sim signoff/tausink.toml model --corner tt -j 2 --out build/model_run`` at commit 044b0d8. In that run sink_core is the extraction of its layout (capacitance only), and the other three cells are schematics. The model figures are the model's, fitted in the same run, and the transistor figures come from the same run on the same netlists.
+The figures below come from the model bench of the whole ``make check`` at commit c04c4b7 (tt). In that run sink_core is the extraction of its layout (capacitance only), and the other three cells are schematics. The model figures are the model's, fitted in the same run, and the transistor figures come from the same run on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -127,45 +127,45 @@ The figures below come from ``signoff sim signoff/tausink.toml model --corner tt
      - Model
      - Transistors
    * - settling of code 2 to 31 and back, 1 % of the step, slower edge
-     - 75.9 ns
-     - 66.6 ns
+     - 66.3 ns (rising)
+     - 62.1 ns (falling)
    * - row g: ``|model - transistors| / transistors``
-     - 14.0 % (at most 20 %, met)
+     - 6.8 % (at most 20 %, met)
      -
    * - rising edge, falling edge
-     - 64.2 ns, 75.9 ns
-     - 40.8 ns, 66.6 ns
+     - 66.3 ns, 42.5 ns
+     - 36.4 ns, 62.1 ns
    * - settling to 1 % of the final value
-     - 254 ns
-     - 302 ns
+     - 142 ns
+     - 328 ns
    * - overshoot
-     - 0.45 %
-     - 0.46 %
+     - 0.41 %
+     - 0.32 %
    * - conveyor boost (half the rising step, speed 00 over speed 11)
-     - 3.41
-     - 3.45
+     - 3.57
+     - 3.56
    * - INL, endpoint fit over the 32 codes, OUT at 1.0 V, no mismatch
-     - 0.0002 LSB
-     - 0.0065 LSB
+     - 0.0006 LSB
+     - 0.0069 LSB
    * - INL with mismatch, mean + 3 sigma of the worst code, 1000 dies
      - 0.046 LSB
      -
    * - copy error at code 4, OUT at 1.0 V
-     - +0.026 %, sigma 0.58 %
-     - +0.027 %
+     - +0.024 %, sigma 0.58 %
+     - +0.026 %
    * - copy error at code 31, OUT at 1.0 V
-     - +0.024 %, sigma 0.27 %
-     - +0.024 %
+     - +0.019 %, sigma 0.27 %
+     - +0.022 %
    * - output change from 1.0 to 3.0 V at code 31
-     - 0.083 %
-     - 0.083 %
+     - 0.115 %
+     - 0.115 %
    * - time of the model's step and INL record, against the transistors' step bench
-     - 3.1 s
-     - 48.4 s (ratio 0.064)
+     - 5.2 s
+     - 119 s (ratio 0.044)
 
-The INL row of the specification (stretch, at most 0.5 LSB) is the systematic figure, so it holds no mismatch. With mismatch the model's three sigma is 1.75 % at code 4 and 0.80 % at code 31, against -1.82 to +1.79 % and -0.92 to +0.91 % from the 30 seeds on the transistors in the whole make check at commit c3b71ee (extracted core). The transistors' time is the step bench's whole run, which holds the speed 00 transient as well. The whole model bench took about 2.3 minutes on two cores, most of it in the step and loop decks, while other simulations shared the machine.
+The INL row of the specification (stretch, at most 0.5 LSB) is the systematic figure, so it holds no mismatch. With mismatch the model's three sigma is 1.75 % at code 4 and 0.80 % at code 31, against -1.39 to +1.64 % and -0.71 to +0.83 % from the 30 seeds on the transistors in the same make check. The transistors' time is the step bench's whole run, which holds the speed 00 transient as well, and both times were taken while other simulations shared the machine. The model does not hold the falling edge's tail to the final value (142 against 328 ns): on the transistors that tail is set by A collapsing onto DIN with the input cascode in triode at code 2, and the model's DIN node recovers faster.
 
-The fitted loop at the three rest points:
+The fitted loop at the three rest points, from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -184,31 +184,31 @@ The fitted loop at the three rest points:
      - 0.39 pF
      - 0.22 pF
      - 9.9 pF
-     - 2.17 pF
+     - 1.74 pF
      - 81 uS
    * - 8
      - 0.813 V
      - 50.0 kOhm
      - 0.39 pF
-     - 0.24 pF
+     - 0.25 pF
      - 10.9 pF
-     - 1.27 pF
+     - 1.44 pF
      - 196 uS
    * - 31
      - 1.047 V
      - 50.0 kOhm
      - 0.39 pF
-     - 0.30 pF
+     - 0.33 pF
      - 11.6 pF
-     - 1.44 pF
-     - 440 uS
+     - 0.77 pF
+     - 439 uS
 
-The conveyor's window references move by 0.135 (pull-up) and 0.086 (pull-down) of a step of A and recover over 0.61 and 0.65 us, so its drive right after firing is only about half of its DC drive. The cascode gate moves by 0.067 of a step of A and 0.23 of a step of DIN and recovers over 12 ns.
+The conveyor's window references move by 0.136 (pull-up) and 0.087 (pull-down) of a step of A and recover over 0.63 and 0.68 us, so its drive right after firing is only about half of its DC drive. The cascode gate moves by 0.10 of a step of A and 0.36 of a step of DIN and recovers over 19 ns.
 
 Other corners
 ~~~~~~~~~~~~~
 
-The same bench ran at the other three corners with ``signoff sim signoff/tausink.toml model --corner ss_cold,ss_hot,ff_hot -j 1 --out build/model_corners`` at commit 044b0d8, with sink_core extracted and the other cells as schematics. Row g holds at tt only, so these figures gate nothing. The command exits 1 all the same, because it judges row g at the corners that it is asked for.
+The same bench ran at the other three corners with ``signoff sim signoff/tausink.toml model --corner ss_cold,ss_hot,ff_hot -j 2 --out build/model_corners`` at commit c04c4b7, with sink_core extracted and the other cells as schematics. Row g holds at tt only, so these figures gate nothing. The command exits 1 all the same, because it judges row g at the corners that it is asked for.
 
 .. list-table::
    :header-rows: 1
@@ -217,40 +217,44 @@ The same bench ran at the other three corners with ``signoff sim signoff/tausink
      - ss_cold
      - ss_hot
      - ff_hot
-   * - settling, model against transistors (slower edge)
-     - 138.9 against 117.9 ns, falling (17.8 %)
-     - 115.9 against 81.3 ns, rising (42.6 %)
-     - 109.0 against 61.0 ns, rising (78.7 %)
-   * - the other edge
-     - 54.7 against 46.9 ns
-     - 89.3 against 62.0 ns
-     - 60.6 against 56.4 ns
+   * - settling, model against transistors (slower edge of each)
+     - 109.7 against 143.4 ns (23.5 %)
+     - 750 against 58.1 ns (1191 %)
+     - 657 against 108.9 ns (503 %)
+   * - rising edge, model against transistors
+     - 69.1 against 47.2 ns
+     - 47.6 against 57.5 ns
+     - 85.2 against 108.9 ns
+   * - falling edge, model against transistors
+     - 109.7 against 143.4 ns
+     - 750 against 58.1 ns
+     - 657 against 52.1 ns
    * - overshoot
-     - 0.74 against 0.60 %
-     - 0.27 against 0.52 %
-     - 0.06 against 0.43 %
+     - 0.61 against 0.45 %
+     - 2.74 against 0.65 %
+     - 2.55 against 2.77 %
    * - INL, no mismatch
-     - 0.00001 against 0.0027 LSB
-     - 0.0024 against 0.0118 LSB
-     - 0.0071 against 0.0179 LSB
+     - 0.0002 against 0.0030 LSB
+     - 0.0013 against 0.0122 LSB
+     - 0.0017 against 0.0189 LSB
    * - INL with mismatch, mean + 3 sigma
      - 0.049 LSB
      - 0.039 LSB
-     - 0.045 LSB
+     - 0.040 LSB
    * - copy error at code 4 (model sigma)
-     - +0.039 against +0.039 % (0.64 %)
-     - -0.081 against -0.109 % (0.47 %)
-     - -0.046 against -0.029 % (0.50 %)
+     - +0.044 against +0.044 % (0.63 %)
+     - -0.082 against -0.113 % (0.47 %)
+     - -0.051 against -0.030 % (0.50 %)
    * - copy error at code 31 (model sigma)
-     - +0.040 against +0.040 % (0.30 %)
-     - -0.098 against -0.092 % (0.21 %)
-     - -0.098 against -0.063 % (0.22 %)
+     - +0.042 against +0.044 % (0.30 %)
+     - -0.093 against -0.095 % (0.21 %)
+     - -0.068 against -0.073 % (0.23 %)
    * - output change from 1.0 to 3.0 V at code 31
-     - 0.051 against 0.051 %
-     - 0.101 against 0.101 %
-     - 0.157 against 0.157 %
+     - 0.121 against 0.121 %
+     - 0.080 against 0.080 %
+     - 0.097 against 0.097 %
 
-The model's rising edge is slow at every corner (64 against 41 ns at tt), and at the hot corners the rising edge is the slower one on the transistors too, which is where the model misses by 43 and 79 %. Its settling to 1 % of the final value is also slow there (624 against 280 ns at ss_hot, 955 against 370 ns at ff_hot). The static figures hold at every corner.
+The static figures hold at every corner. The step does not hold when hot: since the VCN string was changed to keep M20 out of triode when hot, the input cascode sits deeper in triode at low codes there, and the model's falling edge then takes 657 to 750 ns against 52 to 58 ns on the transistors (Design failures, Model, Falling edge at the hot corners). At the commit before that change (044b0d8) the same bench missed by 43 and 79 % at ss_hot and ff_hot, on the rising edge.
 
 Running it
 ----------
