@@ -338,31 +338,15 @@ let a_v = v(xdut.xcore.a)
 let g_v = v(xdut.g)
 let din_v = v(xdut.xcore.din)
 echo "{code} $&a_v $&g_v $&din_v" >> loop_op.txt
-alter iinja acmag = 1
+""" + "".join(f"""alter iinj{node} acmag = 1
 ac dec 10 10k 100meg
 let va = v(xdut.xcore.a)
 let vg = v(xdut.g)
 let vd = v(xdut.xcore.din)
 let io = i(vout)
-wrdata loop_{code}_a.txt va vg vd io
-alter iinja acmag = 0
-alter iinjg acmag = 1
-ac dec 10 10k 100meg
-let va = v(xdut.xcore.a)
-let vg = v(xdut.g)
-let vd = v(xdut.xcore.din)
-let io = i(vout)
-wrdata loop_{code}_g.txt va vg vd io
-alter iinjg acmag = 0
-alter iinjd acmag = 1
-ac dec 10 10k 100meg
-let va = v(xdut.xcore.a)
-let vg = v(xdut.g)
-let vd = v(xdut.xcore.din)
-let io = i(vout)
-wrdata loop_{code}_d.txt va vg vd io
-alter iinjd acmag = 0
-"""
+wrdata loop_{code}_{node}.txt va vg vd io
+alter iinj{node} acmag = 0
+""" for node in "agd")
     return (prelude("Tausink model: two-port of A and G in the whole sink at rest", env) + f"""
 .include "{ROOT}/benches/led.spice"
 .include "{ROOT}/benches/drive.spice"
