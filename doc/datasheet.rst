@@ -539,4 +539,4 @@ Every row of the specification is met. The items below stay in ``signoff/pending
 - The pull-up lets go with A 292 to 365 mV above G, after three recorded attempts. The overshoot it leaves is 0.32 to 0.65 % at tt, ss_cold and ss_hot and 2.77 % at ff_hot.
 - signoff does not take the kit's NWell junction device, so the junction of the pull-up sense device's well on A is a diode card of our own with the kit's figures (45 to 50 fF at 0.6 V, 0.49 nA at 125 C), held to the kit's device by a test.
 - CG reaches the supply when an open LED reconnects (see Abnormal cases), after three kinds of limit were tried.
-- At ss_cold the operating point at code 1 (the codes bench, and eight analyses of the loop bench, both loops at code 1) converges only through ngspice's transient fallback, which signoff notes. Probes of 1 GOhm on every node of the sink and a nodeset at the solution found no node without a defined level, and Newton fails even when started at the solution. With the core as its schematic the codes bench converges at every code, so the cause lies with the extracted core and is still open (Design failures, Code-1 operating points through the transient fallback at ss_cold). The codes row is met at code 1. The power-down operating points of the wake and powerup benches converge directly since the core's MPD holds DOUT in power-down.
+- At ss_cold the operating point at code 1 (the codes bench, and eight analyses of the loop bench, both loops at code 1) converges only through ngspice's transient fallback, which signoff notes. Probes of 1 GOhm on every node of the sink and a nodeset at the solution found no node without a defined level, and Newton fails even when started at the solution. With the core as its schematic the codes bench converges at every code, and the extracted deck converges directly when only its wiring capacitors, which are open at DC, are left out. We read it as a numerical matter of ngspice's operating-point solver and not of a node's level, and it stays listed (Design failures, Code-1 operating points through the transient fallback at ss_cold). The codes row is met at code 1. The power-down operating points of the wake and powerup benches converge directly since the core's MPD holds DOUT in power-down.
