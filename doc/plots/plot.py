@@ -20,6 +20,15 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
 
+def finish(figure, axes, name, legend=True):
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    if legend:
+        axes[0].legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, f"{name}.png"), dpi=90)
+
+
 def step_plot():
     figure, (rise, fall) = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
     for corner in CORNERS:
@@ -51,10 +60,7 @@ def codes_plot():
     axis.set_xlabel("code")
     axis.set_ylabel("I(OUT) / (code x 64 uA) - 1 / %")
     axis.set_title("Code error through the bench LED, no mismatch (extracted core, other blocks schematic)", fontsize=10)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(HERE, "codes.png"), dpi=90)
+    finish(figure, [axis], "codes")
 
 
 def speeds_plot():
@@ -68,10 +74,7 @@ def speeds_plot():
     axis.set_xlabel("time after the code edge / ns")
     axis.set_ylabel("I(OUT) / mA")
     axis.set_title("Code 2 to 31 at the four speed settings, tt (extracted core)", fontsize=10)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(HERE, "speeds.png"), dpi=90)
+    finish(figure, [axis], "speeds")
 
 
 def copy_plot():
@@ -103,9 +106,7 @@ def iv_plot():
     axis.set_xlabel("V(OUT) / V")
     axis.set_ylabel("I(OUT) / mA")
     axis.set_title("Output characteristic at code 31, tt (extracted core)", fontsize=10)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(HERE, "iv.png"), dpi=90)
+    finish(figure, [axis], "iv", legend=False)
 
 
 def wake_plot():
@@ -118,10 +119,7 @@ def wake_plot():
     axis.set_xlabel("time after EN rises / ns")
     axis.set_ylabel("I(OUT) / mA")
     axis.set_title("Wake at code 31 into the bench LED (extracted core)", fontsize=10)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(HERE, "wake.png"), dpi=90)
+    finish(figure, [axis], "wake")
 
 
 step_plot()
