@@ -418,30 +418,28 @@ def deck_conveyor_tran(env):
     a_steps = step_pwl(g, (g + CONVEYOR_UP, g, g - CONVEYOR_DOWN, g))
     g_steps = step_pwl(g, (g - CONVEYOR_UP, g, g + CONVEYOR_DOWN, g))
     cells = CONVEYOR_CELLS.format(vdd=env["vdd"]).replace("vg g 0 1.0", f"vg g 0 pwl({g_steps})")
+    held = f"[ 0 {g} {CONVEYOR_STOP:.4g} {g} ]"
+
+    def run(name):
+        return f"""tran 0.1n {CONVEYOR_STOP:.4g}
+linearize v(a) v(g) i(vg1) i(vg2) i(va1) i(va2)
+let a_v = v(a)
+let g_v = v(g)
+let drive = i(vg1) - i(vg2)
+let sense = i(va1) - i(va2)
+wrdata conveyor_{name}_steps.txt a_v g_v drive sense
+"""
+
     return (prelude("Tausink model: conveyor drive after steps of A and of G", env) + BIAS.format(root=ROOT)
             + cells + f"va a 0 pwl({a_steps})\nvhold hold 0 {g}\n" + CONTROL_START + f"""save v(a) v(g) i(vg1) i(vg2) i(va1) i(va2)
 * A steps, G held
-alter @vg[pwl] = [ 0 {g} {CONVEYOR_STOP:.4g} {g} ]
-tran 0.1n {CONVEYOR_STOP:.4g}
-linearize v(a) v(g) i(vg1) i(vg2) i(va1) i(va2)
-let a_v = v(a)
-let g_v = v(g)
-let drive = i(vg1) - i(vg2)
-let sense = i(va1) - i(va2)
-wrdata conveyor_a_steps.txt a_v g_v drive sense
-destroy all
+alter @vg[pwl] = {held}
+{run("a")}destroy all
 
 * G steps, A held
-alter @vg[pwl] = [ {g_steps.replace(" ", " ")} ]
-alter @va[pwl] = [ 0 {g} {CONVEYOR_STOP:.4g} {g} ]
-tran 0.1n {CONVEYOR_STOP:.4g}
-linearize v(a) v(g) i(vg1) i(vg2) i(va1) i(va2)
-let a_v = v(a)
-let g_v = v(g)
-let drive = i(vg1) - i(vg2)
-let sense = i(va1) - i(va2)
-wrdata conveyor_g_steps.txt a_v g_v drive sense
-.endc
+alter @vg[pwl] = [ {g_steps} ]
+alter @va[pwl] = {held}
+{run("g")}.endc
 .end
 """)
 
