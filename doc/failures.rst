@@ -49,7 +49,13 @@ Slow code-1 tail
    At code 1 the DAC gives 3.2 uA, and R x 3.2 uA is only 0.16 V, under the pull-up window of 0.24 to 0.34 V. The conveyor never fires, so G is charged through R by the DAC current alone (lowcode at tt, schematic: A - G peaks at 128 mV on the step from code 0 and at 170 mV on the wake). On the step, G climbs 0.21 V from its code-0 level of 0.41 V into about 5.5 pF (the mirror gates, C_F and the conveyor's reference capacitors, from the charge through R), which takes 0.53 us to 90 %, and the diode loop through R then settles A - G with a time constant of 125 to 180 ns, so the output is within 1 % 1.0 us after the edge. On the wake G starts from 0 V, and the conveyor's pull-up reference (gbuf, up_ref_top and up_ref, biased from VBO with about 2 uA) takes 2 to 3.6 us to settle (four corners, extracted core). While up_ref falls, CQU (about 1.2 pF from up_ref to G) draws current out of G, and that alone holds the output 1.4 % low 2 us after EN. A fix needs R x I_DAC above the window (R above 106 kOhm for the 0.34 V window at ss_hot), which the falling-edge tail rules out (Conveyor, Slow falling-edge tail to the final value), or a G that is precharged at code 0 together with a faster reference chain. A keep-alive current into A at code 0 only, tried at bench level (tt, schematic), raised G at code 0 to 0.49 and 0.51 V with 0.16 and 0.32 uA but shortened the step only from 1000 to 880 and 834 ns, and gave 3.3 and 6.5 uA at the output at code 0. None of these is in the design, because no row of the specification holds code 1.
 
 Code-1 operating points through the transient fallback at ss_cold
-   With the sink enabled at code 1 and ss_cold, the operating point still converges only through ngspice's transient fallback, in the codes bench (code 1 alone, codes 0 and 2 to 31 converge after dynamic gmin stepping) and in eight analyses of the loop bench (both loops at code 1, OUT at 1.0 and 3.0 V). These figures come from ``signoff sim`` of the codes and loop benches at ss_cold with the core extracted, at c04c4b7. No node without a defined level was found. On the code-1 deck cut out of the codes run, 1 GOhm to VSS on the conveyor, bias and DAC nodes (x_off, speed_on, the sense, mirror, gate and reference nodes, gbuf, gbuf_top, the keeper midpoints, VM, VT, NB, SB, RZ, IREF, VP, VPCR, X0, X1, Y0, Y1, DIN and A) left the fallback in place, and so did 1 GOhm to VDD on each of the 69 nodes of the sink but dn_seg1 and dn_seg2. Those two are held at VSS by MSD1 and MSD2 at rest, 1 GOhm to VSS or 10 GOhm to VDD on them does nothing, and the same probe leaves the loop bench on the fallback, so we read it as a change in the path of gmin stepping rather than a cause. 100 MOhm from A and 10 MOhm from G to VSS did not help either, and neither did a ``.nodeset`` on every node at the level the fallback reaches (DIN 0.649 V, A and G 0.724 V, 64.0 uA), so Newton does not converge even when started at the solution. On the loop deck (code 1, OUT at 1.0 V, CG loop), 1 GOhm to VSS or to VDD on x_off, speed_on, the sense, mirror, gate and reference nodes, gbuf, gbuf_top, VM and VT did not help. Taking the reference resistor RR1 as an ideal 50 kOhm, starting the junction diode on A without ``off``, and, as probes only, 1000 Newton iterations or a reltol of 1e-3 left the fallback in place too. With the core as its schematic instead of its extraction (``signoff sim signoff/tausink.toml codes --corner ss_cold --schematic`` at commit 93b10e6) every code converges without the fallback, so we looked at the extracted core's netlist next. It has no net that the schematic lacks, and no device with odd junction figures but one VSS dummy. The code-1 deck converges directly when the extraction's 48 wiring capacitors are left out, while leaving out either half of them does not help. Capacitors are open at DC, so the equations of the operating point are the same with and without them, and only the structure of the matrix that ngspice factors changes. We read the fallback as a numerical matter of ngspice's operating-point solver on this matrix and not as a node without a defined level (code-1 deck at ss_cold cut from the codes run at commit c04c4b7, ngspice directly). The codes row is met at code 1 (0.045 %), and no circuit change is made.
+   With the sink enabled at code 1 and ss_cold, the operating point converged only through ngspice's transient fallback, in the codes bench (code 1 alone, codes 0 and 2 to 31 converged after dynamic gmin stepping) and in eight analyses of the loop bench (both loops at code 1, OUT at 1.0 and 3.0 V), with the core extracted (``signoff sim`` of both benches at ss_cold at commit c04c4b7, and again at 387c2d4: 1 and 8 fallbacks). The runs named below are ngspice runs of the code-1 deck cut from that codes run, unless an entry names a bench.
+
+   No node without a defined level was found. 1 GOhm to VSS on the conveyor, bias and DAC nodes (x_off, speed_on, the sense, mirror, gate and reference nodes, gbuf, gbuf_top, the keeper midpoints, VM, VT, NB, SB, RZ, IREF, VP, VPCR, X0, X1, Y0, Y1, DIN and A) left the fallback in place, and so did 1 GOhm to VDD on each of the 69 nodes of the sink but dn_seg1 and dn_seg2, 100 MOhm from A and 10 MOhm from G to VSS, and 1 GOhm from every node to ground at once (ngspice's ``rshunt``, which then converged by source stepping, 1.25 uA low from the load of the shunts). ``.nodeset`` at the fallback's levels or at the direct solution (below) did not help either, nor did an ideal RR1, the junction diode on A without ``off``, or, as probes only, 1000 Newton iterations, reltol 1e-3, abstol 1e-10, gmin at 1e-14 or 1e-10, pivrel at 0.1 or 0.5, pivtol at 1e-20, trapezoidal integration or KLU (which fails outright). The code-1 deck converged after dynamic gmin stepping when the extraction's 48 wiring capacitors were left out. Capacitors are open at DC, so those are the same equations, and they give the direct solution that the fallback is measured against: I_OUT 64.0296 uA, against 64.0290 uA from the fallback (0.0009 %), A and G both at 0.724356 V, and dn_sense at 1.817 V, which the fallback leaves at 2.021 V.
+
+   The capacitors only change the order in which ngspice factors the matrix, and the outcome turned on it: with any one of the 48 left out the deck still fell back 48 times in 48, and with any one of them alone 35 times in 48. The conveyor's pull-down drivers are what it turns on. With MOD1 to MOD3 left out the deck converged in 48 of 48 such runs, and so it did with any one of them left out, or with their gates taken from a fixed 2.44 mV source instead of dn_gate (6 to 8 runs each), while the same drivers with their sources on VSS instead of dn_seg1 and dn_seg2 still fell back. At rest dn_gate sits 2.4 mV above VSS, where MTD in triode takes the 43 nA that MMPD copies from the diode MDPD, which the keeper MKD holds at 33 nA, and each driver carries about 1e-17 A. The loop from G through gbuf, dn_ref, MXD, the mirror and dn_gate back to the drivers is where Newton loses its way, not a node without a level.
+
+   Two sizes in that loop were tried. A wider MTD (5.5, 6 and 8 um against 3 um) converged, but MTD sets where the pull-down stops (Conveyor, Pull-down release point moved by its threshold), and at 6 um c_settle rose to 210 to 219 ns from 58 to 143 ns and c_settle_final to 441 to 575 ns (step bench, four corners, extracted core, against the same bench on 387c2d4), so it is not taken. 3.5 to 5 um still fell back. A longer keeper MKD converged at 10 um but fell back at 15 um, so the outcome is not monotonic in the size and no size is a margin in the circuit's own terms. The keeper now has two 0.3u/10u devices in series instead of 7.5 um ones, which gives 22 nA at ss_cold instead of 33 nA. With it the codes, loop and step benches converge without the fallback at all four corners (``signoff sim`` of each at the four corners, on the circuits of commit ce9c3c6), and their figures hardly move: function 0.046 to 0.374 % (0.045 to 0.374 % before), c_settle 58.3 to 144.0 ns (58.1 to 143.4 ns), c_settle_final 121 to 374 ns (116 to 373 ns), and the smallest phase margins 61.0 deg for the drain loop and 75.8 deg for the gate loop, both at ss_cold (60.8 and 75.8 deg before). Because the outcome turns on the factoring order, a later change of layout or model can bring the fallback back; ``signoff`` notes every analysis that takes it.
 
 Overshoot when an open LED reconnects
    With the LED away from the pin for 1 us at code 31 (open_led bench), OUT and DOUT fall to 0 V and the OTA drives CG to the top of its range, 1.75 to 1.97 V against 1.13 to 1.65 V at work. When the LED returns, its own 30 pF shares its charge with the pin and OUT jumps to about 1.4 V within a few ns. M23 is fully on, so DOUT follows OUT, and the drain step couples G up by 181 to 195 mV through the M21 array. The LED current then peaks 85 to 115 % above the code-31 current and stays more than 10 % above it for the first 20 to 29 ns, undershoots by 11 to 44 % when the pull-down fires, and stays within 1 % of its final value after 111 to 243 ns (four corners, extracted core). At the nine crossings (schematic) the overshoot reaches 131 % (tt at 3.6 V and -40 C), and the kick takes CG to 2.55 to 3.36 V, which is VDD itself for ss with best-case passives at 2.7 V and 125 C. An ideal clamp on CG, tried at bench level at tt, cut the overshoot from 102 % to 70 % (clamp at 1.65 V) and 63 % (1.55 V, 0.21 V above CG at work), with 123 and 104 ns of recovery. Most of the kick on G comes from the DOUT step, not from CG, so the clamp is not in the core.
