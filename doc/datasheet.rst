@@ -50,7 +50,7 @@ The corners of the sign-off are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, worst-c
 Gate stress
 ~~~~~~~~~~~
 
-The kit rates the gate oxide of its 3.3 V devices at 3.3 V, so operation between 3.3 and 3.6 V is a listed stress and not a rated condition. Every device that sees more than 3.0 V there has L of at least 0.6 um (NMOS) or 0.5 um (PMOS). The gate_stress bench (``signoff sim signoff/tausink.toml gate_stress --schematic --corner ff_hot`` at commit c04c4b7) writes every node at codes 0, 1 and 31, in power-down and through a full step, and prints the largest stress of each device. While the sink is enabled, the largest ``|VGS|`` of a signal-path device is 1.50 V (the OTA input device M2, during the step). Five conveyor devices see more than 3.3 V from gate to drain at 3.6 V:
+The kit rates the gate oxide of its 3.3 V devices at 3.3 V, so operation between 3.3 and 3.6 V is a listed stress and not a rated condition. Every device that sees more than 3.0 V there has L of at least 0.6 um (NMOS) or 0.5 um (PMOS). The gate_stress bench (``signoff sim signoff/tausink.toml gate_stress --schematic --corner ff_hot`` at commit ce9c3c6) writes every node at codes 0, 1 and 31, in power-down and through a full step, and prints the largest stress of each device. While the sink is enabled, the largest ``|VGS|`` of a signal-path device is 1.50 V (the OTA input device M2, during the step). Five conveyor devices see more than 3.3 V from gate to drain at 3.6 V:
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The kit rates the gate oxide of its 3.3 V devices at 3.3 V, so operation between
      - during the full step
    * - MMPD (conveyor, pull-down mirror)
      - 0.5 um PMOS
-     - 3.35 V
+     - 3.365 V
      - during the full step
    * - MOU1 to MOU3 (conveyor, pull-up output)
      - 0.5 um PMOS
@@ -77,7 +77,7 @@ In power-down the devices whose gate or drain is pulled to a rail (the bias cell
 Results
 -------
 
-The rows below come from one whole ``make check`` (the test command that ``.ci/run`` calls) at commit c04c4b7, which ran ``signoff run`` on both configurations at tt, ss_cold, ss_hot and ff_hot. In every row of the sink the core is its extracted layout (capacitance only) and the bias cell, the DAC and the conveyor are schematics. Row g compares the model with that circuit, and the INL row is the model's own. A blank tt entry means the specification does not hold the row at tt. Margin is the distance from the worst corner to the limit.
+The rows below come from one whole ``make check`` (the test command that ``.ci/run`` calls) at commit ce9c3c6, which ran ``signoff run`` on both configurations at tt, ss_cold, ss_hot and ff_hot. In every row of the sink the core is its extracted layout (capacitance only) and the bias cell, the DAC and the conveyor are schematics. Row g compares the model with that circuit, and the INL row is the model's own. A blank tt entry means the specification does not hold the row at tt. Margin is the distance from the worst corner to the limit.
 
 .. list-table::
    :header-rows: 1
@@ -121,15 +121,15 @@ The rows below come from one whole ``make check`` (the test command that ``.ci/r
    * - c: settling of code 2 to 31 and back, 1 % of the step
      - at most 500 ns
      - extracted core, other blocks schematic
-     - 62.1 ns
-     - 143.4 ns (ss_cold)
-     - 357 ns
+     - 63.0 ns
+     - 144.0 ns (ss_cold)
+     - 356 ns
    * - c: settling to 1 % of the final value, both edges
      - at most 500 ns
      - extracted core, other blocks schematic
-     - 328.3 ns
-     - 373.1 ns (ss_cold)
-     - 127 ns
+     - 330.4 ns
+     - 373.8 ns (ss_cold)
+     - 126 ns
    * - c: conveyor boost (time to half the rising step, speed 00 over speed 11)
      - at least 2
      - extracted core, other blocks schematic
@@ -145,9 +145,9 @@ The rows below come from one whole ``make check`` (the test command that ``.ci/r
    * - c stretch: the same settling
      - at most 200 ns
      - extracted core, other blocks schematic
-     - 62.1 ns
-     - 143.4 ns (ss_cold)
-     - 56.6 ns
+     - 63.0 ns
+     - 144.0 ns (ss_cold)
+     - 56.0 ns
    * - d: supply current with EN low, less I(IREF)
      - at most 2 uA at ff_hot
      - extracted core, other blocks schematic
@@ -158,8 +158,8 @@ The rows below come from one whole ``make check`` (the test command that ``.ci/r
      - at most 2000 ns
      - extracted core, other blocks schematic
      - 526 ns
-     - 579 ns (ss_hot)
-     - 1,421 ns
+     - 577 ns (ss_hot)
+     - 1,423 ns
    * - f: supply current at code 31, less I(IREF)
      - at most 260 uA at tt
      - extracted core, other blocks schematic
@@ -169,9 +169,9 @@ The rows below come from one whole ``make check`` (the test command that ``.ci/r
    * - g: model settling against the transistors
      - within 20 % at tt
      - model against the extracted core
-     - 6.8 %
+     - 5.3 %
      -
-     - 13.2 %
+     - 14.7 %
    * - INL over the 32 codes, endpoint fit (stretch)
      - at most 0.5 LSB at tt
      - model, systematic only
@@ -182,8 +182,8 @@ The rows below come from one whole ``make check`` (the test command that ``.ci/r
      - at least 45 deg
      - extracted core, other blocks schematic
      - 62.7 deg
-     - 60.8 deg (ss_cold)
-     - 15.8 deg
+     - 61.0 deg (ss_cold)
+     - 16.0 deg
    * - gate-loop phase margin, codes 1, 4 and 31, OUT at 1.0 and 3.0 V
      - at least 45 deg
      - extracted core, other blocks schematic
@@ -212,8 +212,8 @@ The rows below come from one whole ``make check`` (the test command that ``.ci/r
      - at most 2000 ns
      - extracted core, other blocks schematic
      -
-     - 570 to 586 ns (ss_hot)
-     - 1414 ns
+     - 569 to 585 ns (ss_hot)
+     - 1,415 ns
    * - core alone: drain-loop phase margin (core_loop)
      - at least 45 deg
      - extraction of the core alone
@@ -235,7 +235,7 @@ Both configurations ended in SIGNOFF PASS in that run. The core's own configurat
 
 .. figure:: plots/speeds.png
 
-   The rising step at the four speed settings, tt (``signoff sim signoff/tausink.toml step --corner tt --at speed=0,1,2,3`` at commit 711aea3, which differs from c04c4b7 only by the core's power-down switch on DOUT, extracted core). Speed 00 leaves the conveyor off, so the plain diode connection through R moves the gate.
+   The rising step at the four speed settings, tt (``signoff sim signoff/tausink.toml step --corner tt --at speed=0,1,2,3`` at commit ce9c3c6, extracted core). Speed 00 leaves the conveyor off, so the plain diode connection through R moves the gate.
 
 .. figure:: plots/copy.png
 
@@ -243,7 +243,7 @@ Both configurations ended in SIGNOFF PASS in that run. The core's own configurat
 
 .. figure:: plots/iv.png
 
-   I(OUT) against V(OUT) from 0 to 3.3 V at code 31, tt (``signoff sim signoff/tausink.toml iv --corner tt`` at commit 711aea3, the same circuits as the speed runs, extracted core). The output is held from 1.0 to 3.0 V by the specification.
+   I(OUT) against V(OUT) from 0 to 3.3 V at code 31, tt (``signoff sim signoff/tausink.toml iv --corner tt`` at commit ce9c3c6, extracted core). The output is held from 1.0 to 3.0 V by the specification.
 
 .. figure:: plots/wake.png
 
@@ -262,7 +262,7 @@ Settling is measured on the current into OUT (through the bench LED with 20 pF a
 Model
 -----
 
-The model bench runs in every ``make check`` at tt. It fits the model from block simulations of the same netlists (DAC bit currents, mirror ratio and output conductance, OTA offset, the capacitances of A, G and DIN, g_m20 at codes 2, 8 and 31, the conveyor's DC drive and delays), runs the model, and simulates the transistors' full-range step beside it. The figures below come from the model bench of the make check at c04c4b7 (tt, the core extracted).
+The model bench runs in every ``make check`` at tt. It fits the model from block simulations of the same netlists (DAC bit currents, mirror ratio and output conductance, OTA offset, the capacitances of A, G and DIN, g_m20 at codes 2, 8 and 31, the conveyor's DC drive and delays), runs the model, and simulates the transistors' full-range step beside it. The figures below come from the model bench of the make check at ce9c3c6 (tt, the core extracted).
 
 .. list-table::
    :header-rows: 1
@@ -272,16 +272,16 @@ The model bench runs in every ``make check`` at tt. It fits the model from block
      - Transistors
    * - settling of the slower edge, 1 % of the step (row g compares these)
      - 66.3 ns (rising edge)
-     - 62.1 ns (falling edge)
+     - 63.0 ns (falling edge)
    * - rising edge, 1 % of the step
      - 66.3 ns
      - 36.4 ns
    * - falling edge, 1 % of the step
-     - 42.5 ns
-     - 62.1 ns
+     - 42.7 ns
+     - 63.0 ns
    * - settling to 1 % of the final value, both edges
-     - 141.8 ns
-     - 328.3 ns
+     - 149.9 ns
+     - 330.4 ns
    * - overshoot
      - 0.41 %
      - 0.32 %
@@ -307,7 +307,7 @@ The model bench runs in every ``make check`` at tt. It fits the model from block
      - 0.115 %
      - 0.115 %
    * - time for the step and the INL record, over the transistors' time for one step
-     - 5.2 s against 119 s, 0.044 (both timed in the same run, on a machine that was running other simulations)
+     - 3.5 s against 97 s, 0.036 (both timed in the same run, while the make check ran other simulations beside it)
      -
 
 The model holds the slower edge's 1 % settling that row g compares, but it does not hold the falling edge's tail to the final value: the transistors' tail is set by A collapsing onto DIN at code 2 (Design failures, Slow falling-edge tail to the final value), and the model recovers faster from it. At the other corners the model's settling lies further from the transistors': 23.5 % at ss_cold, and at ss_hot and ff_hot its falling edge takes 750 and 657 ns against 58 and 52 ns (``signoff sim signoff/tausink.toml model --corner ss_cold,ss_hot,ff_hot`` at commit c04c4b7, extracted core; Design failures, Model, Falling edge at the hot corners). Row g is held at tt only, as the specification asks, and the model's static figures match the transistors at every corner.
@@ -338,7 +338,7 @@ The DAC fault also moves the model. On a copy of commit f0dab03 with the patch a
 Block figures
 -------------
 
-These come from the block benches at the four corners (``signoff sim signoff/tausink.toml operating bias_op dac_op ccii_dc ccii_tran ota_ac mirror_op --schematic`` at commit 711aea3, which differs from c04c4b7 only by the core's power-down switch on DOUT, schematics, no mismatch). Each bench holds its own cell with stand-ins for its neighbours, except operating, which runs the whole sink.
+These come from the block benches at the four corners (``signoff sim signoff/tausink.toml operating bias_op dac_op ccii_dc ccii_tran ota_ac mirror_op --schematic`` at commit ce9c3c6, schematics, no mismatch). Each bench holds its own cell with stand-ins for its neighbours, except operating, which runs the whole sink.
 
 .. list-table::
    :header-rows: 1
@@ -411,10 +411,10 @@ These come from the block benches at the four corners (``signoff sim signoff/tau
      - 531 uA
    * - sink_ccii (ccii_dc), same
      - least pull-down current 0.3 V beyond the edge
-     - 1069 uA
-     - 724 uA
+     - 1071 uA
+     - 725 uA
      - 532 uA
-     - 757 uA
+     - 759 uA
    * - sink_ccii (ccii_tran)
      - fire delay, pull-up and pull-down
      - 2.9 and 2.5 ns
@@ -466,7 +466,7 @@ Abnormal cases
 Code 1
 ~~~~~~
 
-No row holds code 1, but its settling is slow and recorded here. At code 1 the DAC gives 3.2 uA, and R x 3.2 uA (0.16 V) stays inside the conveyor's window, so the conveyor never fires and the DAC current alone charges the mirror gate through R. The lowcode bench (``signoff sim signoff/tausink.toml lowcode open_led`` at the four corners, commit c04c4b7, extracted core) gives:
+No row holds code 1, but its settling is slow and recorded here. At code 1 the DAC gives 3.2 uA, and R x 3.2 uA (0.16 V) stays inside the conveyor's window, so the conveyor never fires and the DAC current alone charges the mirror gate through R. The lowcode bench (``signoff sim signoff/tausink.toml lowcode open_led`` at the four corners, commit ce9c3c6, extracted core) gives:
 
 .. list-table::
    :header-rows: 1
@@ -477,10 +477,10 @@ No row holds code 1, but its settling is slow and recorded here. At code 1 the D
      - ss_hot
      - ff_hot
    * - EN rising at code 1 to 1 % of 64 uA
+     - 2.56 us
+     - 2.94 us
      - 2.54 us
-     - 2.93 us
-     - 2.51 us
-     - 1.98 us
+     - 1.99 us
    * - code 0 to 1, to 1 % of 64 uA
      - 1.08 us
      - 1.00 us
@@ -492,7 +492,7 @@ On the wake the conveyor's pull-up reference (gbuf, up_ref) settles last, 2.6 to
 Open LED
 ~~~~~~~~
 
-With the LED away from the pin for 1 us at code 31 (open_led bench, ``signoff sim signoff/tausink.toml lowcode open_led`` at the four corners, commit c04c4b7, extracted core), OUT and DOUT fall to 0 V and the OTA drives CG to the top of its range. When the LED returns, its own capacitance shares its charge with the pin, the DOUT step couples into G through the M21 array, and the LED current overshoots before the pull-down catches it:
+With the LED away from the pin for 1 us at code 31 (open_led bench, ``signoff sim signoff/tausink.toml lowcode open_led`` at the four corners, commit ce9c3c6, extracted core), OUT and DOUT fall to 0 V and the OTA drives CG to the top of its range. When the LED returns, its own capacitance shares its charge with the pin, the DOUT step couples into G through the M21 array, and the LED current overshoots before the pull-down catches it:
 
 .. list-table::
    :header-rows: 1
@@ -535,8 +535,9 @@ Unmet and open items
 
 Every row of the specification is met. The items below stay in ``signoff/pending``:
 
-- On the falling edge A still collapses onto DIN, because the input cascode is in triode at low codes. Settling to 1 % of the final value meets 500 ns (at most 373 ns), but the cause stays after three recorded attempts (Design failures, Code-following VCN for the triode input cascode). The VCN that keeps M20 out of triode when hot puts the cascode deeper into triode at low codes when hot.
+- On the falling edge A still collapses onto DIN, because the input cascode is in triode at low codes. Settling to 1 % of the final value meets 500 ns (at most 374 ns), but the cause stays after three recorded attempts (Design failures, Code-following VCN for the triode input cascode). The VCN that keeps M20 out of triode when hot puts the cascode deeper into triode at low codes when hot.
 - The pull-up lets go with A 292 to 365 mV above G, after three recorded attempts. The overshoot it leaves is 0.32 to 0.65 % at tt, ss_cold and ss_hot and 2.77 % at ff_hot.
 - signoff does not take the kit's NWell junction device, so the junction of the pull-up sense device's well on A is a diode card of our own with the kit's figures (45 to 50 fF at 0.6 V, 0.49 nA at 125 C), held to the kit's device by a test.
 - CG reaches the supply when an open LED reconnects (see Abnormal cases), after three kinds of limit were tried.
-- At ss_cold the operating point at code 1 (the codes bench, and eight analyses of the loop bench, both loops at code 1) converges only through ngspice's transient fallback, which signoff notes. Probes of 1 GOhm on every node of the sink and a nodeset at the solution found no node without a defined level, and Newton fails even when started at the solution. With the core as its schematic the codes bench converges at every code, and the extracted deck converges directly when only its wiring capacitors, which are open at DC, are left out. We read it as a numerical matter of ngspice's operating-point solver and not of a node's level, and it stays listed (Design failures, Code-1 operating points through the transient fallback at ss_cold). The codes row is met at code 1. The power-down operating points of the wake and powerup benches converge directly since the core's MPD holds DOUT in power-down.
+
+Operating points: at ss_cold the code-1 operating point (the codes bench, and eight analyses of the loop bench) used to converge only through ngspice's transient fallback. The cause was found in the conveyor's pull-down path, where the loop from G through the drivers' gate dn_gate decides whether Newton converges, and the outcome turned on the order in which ngspice factors the matrix rather than on a node's level. With the keeper MKD lengthened from 7.5 to 10 um (22 nA at ss_cold instead of 33 nA) no operating point of the sink's runs in the make check at ce9c3c6 needs the fallback, and the rows move little: c_settle by at most 0.9 ns, c_settle_final by at most 6.6 ns, the wake by at most 1.2 ns and the phase margins by at most 0.2 deg, against the make check at c04c4b7. Because 15 um fell back again, this is not a margin of the circuit, and a later change of layout or model may bring the fallback back; signoff notes every analysis that takes it (Design failures, Assembly, Code-1 operating points through the transient fallback at ss_cold). The one analysis of that make check that took the fallback is the step bench at ss_cold on the copy with the planted resistor fault.

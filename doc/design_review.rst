@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed twice before any circuit was drawn, by readers who had no part in it. Each finding below is a failing case worked by hand from the plan, with the fix that the design now carries and the bench that shows the fault absent. Cases 15 to 17 come from the second reading. Cases FC1 to FC6 come from a reading of the first circuit, its waveforms and its runs at nine crossings.
 
-The last column says what was run for the case. Figures from the row benches come from the make check run named in the README (commit c04c4b7), where the drawn core (mirror, cascodes and OTA) is simulated from its extracted layout and the bias cell, the DAC and the conveyor from their schematics. The block benches (bias_op, bias_ramp, dac_op, ccii_dc, ccii_tran, ota_ac, mirror_op, operating) run on schematics only, because they probe devices by their schematic names. The crossing figures come from ``make crossings`` (doc/crossings.rst), on schematics.
+The last column says what was run for the case. Figures from the row benches come from the make check run named in the README (commit ce9c3c6), where the drawn core (mirror, cascodes and OTA) is simulated from its extracted layout and the bias cell, the DAC and the conveyor from their schematics. The block benches (bias_op, bias_ramp, dac_op, ccii_dc, ccii_tran, ota_ac, mirror_op, operating) run on schematics only, because they probe devices by their schematic names. The crossing figures come from ``make crossings`` (doc/crossings.rst), on schematics.
 
-The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the reviewed plan (FC1). The cases that rest on R (2, 9 and 12) were run again with the new value, but the change has not had a second reading of its own. Neither have the later changes of the bias cell (the VP buffer for FC4 and the VCN string for FC6) and the core's power-down switch on DOUT, which were checked only by the benches named below.
+The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the reviewed plan (FC1). The cases that rest on R (2, 9 and 12) were run again with the new value, but the change has not had a second reading of its own. Neither have the later changes of the bias cell (the VP buffer for FC4 and the VCN string for FC6) the core's power-down switch on DOUT, and the conveyor's longer keeper MKD (row OP), which were checked only by the benches named below.
 
 .. list-table::
    :header-rows: 1
@@ -35,17 +35,17 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - An unbiased dead-zone stage moves the output gates in 1 to 3.6 us.
      - serious
      - A few uA of bias per side from VBO, cut in power-down, with the output devices off inside the window.
-     - ccii_tran at the four corners (fire delays 2.5 to 3.6 ns, rest current of the cell 6.9 to 7.0 uA, schematic, commit 711aea3)
+     - ccii_tran at the four corners (fire delays 2.5 to 3.6 ns, rest current of the cell 6.8 to 7.0 uA, schematic, commit ce9c3c6)
    * - 5
      - The OTA output cannot reach CG at the slow corners with M23 at an inversion coefficient near 11.
      - serious
      - M23 at an inversion coefficient of 2 to 4 (1.6 mm at L = 0.5 um), a 20 uA OTA tail, 100 mV of output margin.
-     - rout and loop benches at their corners (0.121 % at most, 60.8 degrees at least), mirror_op at the four corners, operating bench at the four corners (OTA output-side margin 127 mV at the least, ss_hot) and in make crossings (202 mV at sf and -40 C, 102 mV at sf and 125 C)
+     - rout and loop benches at their corners (0.121 % at most, 61.0 degrees at least), mirror_op at the four corners, operating bench at the four corners (OTA output-side margin 127 mV at the least, ss_hot) and in make crossings (202 mV at sf and -40 C, 102 mV at sf and 125 C)
    * - 6
      - Copy error mean plus 3 sigma of 2.7 to 3.0 % with a single-unit reference and an I x R cascode bias.
      - serious
      - A four-unit replica reference with its own cascode, the cold gm/I in the budget, a 160 um2 mirror unit.
-     - copy bench with 30 seeds at the four corners (code 4 within -1.47 and +1.77 %, extracted core), codes bench printing the DAC gain against I(IREF) of the same run at the four corners (gain error +0.025 % at tt, +0.046 % at ss_cold, -0.083 % at ss_hot and -0.057 % at ff_hot, make check at c04c4b7)
+     - copy bench with 30 seeds at the four corners (code 4 within -1.47 and +1.77 %, extracted core), codes bench printing the DAC gain against I(IREF) of the same run at the four corners (gain error +0.025 % at tt, +0.046 % at ss_cold, -0.083 % at ss_hot and -0.057 % at ff_hot, make check at ce9c3c6)
    * - 7
      - DIN follows an I x R voltage, and the mirror runs in triode at code 31.
      - serious
@@ -60,7 +60,7 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - Codes 1 and 2 never fire the CCII with R = 30 kOhm.
      - minor
      - R = 150 kOhm in the first circuit, so R x 3.2 uA exceeded V_w. At 50 kOhm (FC1) it no longer does.
-     - With R at 50 kOhm (FC1), R x 3.2 uA is 0.16 V and a step to code 1 no longer fires the conveyor. The slow node is G, charged by the DAC's 3.2 uA alone through R, and on the wake also the conveyor's pull-up reference (Design failures, Slow code-1 tail). lowcode at the four corners (extracted core): EN to 1 % of 64 uA in 1.98 to 2.93 us, code 0 to 1 in 1.00 to 1.32 us, commit c04c4b7. No row holds code 1, so the tail is recorded in the datasheet and not mended
+     - With R at 50 kOhm (FC1), R x 3.2 uA is 0.16 V and a step to code 1 no longer fires the conveyor. The slow node is G, charged by the DAC's 3.2 uA alone through R, and on the wake also the conveyor's pull-up reference (Design failures, Slow code-1 tail). lowcode at the four corners (extracted core): EN to 1 % of 64 uA in 1.99 to 2.94 us, code 0 to 1 in 1.00 to 1.32 us, commit ce9c3c6. No row holds code 1, so the tail is recorded in the datasheet and not mended
    * - 10
      - The sleep bench subtracted a nominal reference current.
      - minor
@@ -70,7 +70,7 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - An open LED that reconnects overshoots by about 15 %.
      - minor
      - Reported in the datasheet. Three kinds of limit on CG in the core were tried and none was kept, because the kick comes from the DOUT step through M23 within 1 ns, and the one clamp that keeps CG off the rail (a PMOS on DIN) costs the drain loop half its gain at ss_hot (Design failures, CG at the rail when an open LED reconnects, listed as pending)
-     - open_led bench at the four corners (overshoot 85 to 108 % of the code-31 current, back within 1 % after 126 to 233 ns, CG up to 2.70 to 3.01 V on reconnection, commit c04c4b7, extracted core), make crossings (CG at the supply for ss with best-case passives at 125 C, schematic)
+     - open_led bench at the four corners (overshoot 85 to 108 % of the code-31 current, back within 1 % after 126 to 233 ns, CG up to 2.70 to 3.01 V on reconnection, commit ce9c3c6, extracted core), make crossings (CG at the supply for ss with best-case passives at 125 C, schematic)
    * - 12
      - The code-2 time constant is 155 to 161 ns when hot, not 100 ns.
      - minor
@@ -80,7 +80,7 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - CCII rest leakage through R costs -0.9 % at code 1.
      - minor
      - The dead-zone stage holds the output gates at their rails.
-     - ccii_dc at the four corners (output devices' rest current under 0.03 nA; the sense devices take 0.9 nA from A at G = 0.65 V and up to 34 nA at G = 1.55 V at ff_hot), operating bench at ff_hot (A - G of -0.04 mV at codes 1 and 4, under 1 nA in R, schematic, commit 711aea3)
+     - ccii_dc at the four corners (output devices' rest current under 0.03 nA; the sense devices take 0.9 nA from A at G = 0.65 V and up to 34 nA at G = 1.55 V at ff_hot), operating bench at ff_hot (A - G of -0.04 mV at codes 1 and 4, under 1 nA in R, schematic, commit ce9c3c6)
    * - 14
      - The falling edge drags DIN down and the output undershoots code 2.
      - minor
@@ -105,7 +105,7 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - On the step from code 31 to 2, A collapses onto DIN and then recovers on the few uA between the DAC and M20, so settling to 1 % of the final value takes 480 to 575 ns (1.07 to 1.14 us with layout loads).
      - serious
      - Partly fixed, and out of reach at its cause with this mirror after three recorded attempts. R is 50 kOhm and the pull-down window 0.2 V, so the linear tail inside the window is three times faster, and the pull-up sense device is half as wide, which takes capacitance off A. The input cascode MC is still in triode at low codes (A - DIN is 10 to 15 mV at code 2). A VCN that follows G through a PMOS follower kept MC saturated and A 80 mV above DIN on the falling edge, but DIN then moves 0.21 V with the code, and the drain loop pays for that swing on every step: c_settle_final rose to 299 to 402 ns and the rising overshoot to 6 % on the schematic, fast or slow (Design failures, Code-following VCN). At ff_hot no fixed DIN keeps MC saturated at code 2 and M20 100 mV above its V_DSsat of 0.42 V at code 31. The follower was not kept (listed as pending, with FC6)
-     - locked row c_settle_final at the four corners on the extracted core (116 to 373 ns, make check), make step-loaded (233 ns at tt, 413 ns at ss_hot with layout loads, schematic), make crossings (410 ns at the slowest, ff with worst-case passives at 3.6 V and 125 C)
+     - locked row c_settle_final at the four corners on the extracted core (121 to 374 ns, make check), make step-loaded (236 ns at tt, 409 ns at ss_hot with layout loads, schematic), make crossings (406 ns at the slowest, ff with worst-case passives at 3.6 V and 125 C)
    * - FC2
      - The pull-up lets go with A 244 to 322 mV above G, and the charge left on A overshoots the rising edge by 3 %.
      - serious
@@ -120,7 +120,7 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - The wake rests on the charge that ten MOS capacitors on VP hand back against the DAC units.
      - serious
      - Fixed. VP is driven by a unity-gain buffer from the reference's cascode drain, which delivers the channel charge of the DAC units on wake, and the ten MOS capacitors are gone. The buffer adds 34 uA to the supply current (Design failures, Wake resting on a capacitor count)
-     - wake bench at the four corners (526 to 579 ns, make check), own row with 30 mismatch seeds at ss_hot (570 to 586 ns), make crossings (498 to 548 ns at the nine crossings, 514 ns at tt and 498 ns at ff at 3.6 V and -40 C, schematic)
+     - wake bench at the four corners (526 to 577 ns, make check), own row with 30 mismatch seeds at ss_hot (569 to 585 ns), make crossings (498 to 548 ns at the nine crossings, 514 ns at tt and 498 ns at ff at 3.6 V and -40 C, schematic)
    * - FC5
      - Devices outside the model's range.
      - minor
@@ -130,4 +130,9 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - M20 and M21 sit 23 mV above V_DSsat at code 31 at ff, 2.7 V and 125 C.
      - serious
      - Fixed. VCN comes from a diode near its zero-TC point and an rppd drop, because V_GS of MC plus V_DSsat of M20 at code 31 hardly moves with temperature. The price is a deeper triode of MC at low codes when hot and a rising overshoot of 2.8 % at ff_hot (Design failures, Mirror headroom when hot)
-     - operating bench at the four corners (M20 at code 31 165, 192, 153 and 128 mV above V_DSsat at tt, ss_cold, ss_hot and ff_hot, commit 711aea3, schematic) and in make crossings (106 to 191 mV at the nine crossings, the least at ss with best-case passives at 125 C)
+     - operating bench at the four corners (M20 at code 31 165, 192, 153 and 128 mV above V_DSsat at tt, ss_cold, ss_hot and ff_hot, commit ce9c3c6, schematic) and in make crossings (106 to 191 mV at the nine crossings, the least at ss with best-case passives at 125 C)
+   * - OP
+     - Operating points that ngspice reaches only through its transient fallback: the wake and powerup benches in power-down at ss_cold, and code 1 at ss_cold in the codes bench and eight loop analyses.
+     - minor
+     - Fixed for every run of the make check. MPD holds DOUT at VSS in power-down (it had no path to either rail). At code 1 no node lacked a level; the loop from G through the pull-down drivers' gate decided whether Newton converged, and the outcome followed the solver's factoring order. The keeper MKD is two 0.3u/10u devices instead of 7.5u ones (22 nA at ss_cold), with which it converges; 15 um fell back again, so this is not a margin, and a wider MTD, which also converged, slowed the falling edge to 210 to 219 ns (Design failures, Code-1 operating points through the transient fallback at ss_cold)
+     - make check at ce9c3c6: no analysis of the sink's runs took the fallback (the one that did is the step bench at ss_cold on the copy with the planted resistor fault); codes, loop and step benches at the four corners on the same circuits (none)

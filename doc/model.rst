@@ -118,7 +118,7 @@ The DAC switches are taken as ramps over the code pins' 2 ns edges, without thei
 Results
 -------
 
-The figures below come from the model bench of the whole ``make check`` at commit c04c4b7 (tt). In that run sink_core is the extraction of its layout (capacitance only), and the other three cells are schematics. The model figures are the model's, fitted in the same run, and the transistor figures come from the same run on the same netlists.
+The figures below come from the model bench of the whole ``make check`` at commit ce9c3c6 (tt). In that run sink_core is the extraction of its layout (capacitance only), and the other three cells are schematics. The model figures are the model's, fitted in the same run, and the transistor figures come from the same run on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -128,16 +128,16 @@ The figures below come from the model bench of the whole ``make check`` at commi
      - Transistors
    * - settling of code 2 to 31 and back, 1 % of the step, slower edge
      - 66.3 ns (rising)
-     - 62.1 ns (falling)
+     - 63.0 ns (falling)
    * - row g: ``|model - transistors| / transistors``
-     - 6.8 % (at most 20 %, met)
+     - 5.3 % (at most 20 %, met)
      -
    * - rising edge, falling edge
-     - 66.3 ns, 42.5 ns
-     - 36.4 ns, 62.1 ns
+     - 66.3 ns, 42.7 ns
+     - 36.4 ns, 63.0 ns
    * - settling to 1 % of the final value
-     - 142 ns
-     - 328 ns
+     - 150 ns
+     - 330 ns
    * - overshoot
      - 0.41 %
      - 0.32 %
@@ -160,8 +160,8 @@ The figures below come from the model bench of the whole ``make check`` at commi
      - 0.115 %
      - 0.115 %
    * - time of the model's step and INL record, against the transistors' step bench
-     - 5.2 s
-     - 119 s (ratio 0.044)
+     - 3.5 s
+     - 97 s (ratio 0.036)
 
 The INL row of the specification (stretch, at most 0.5 LSB) is the systematic figure, so it holds no mismatch. With mismatch the model's three sigma is 1.75 % at code 4 and 0.80 % at code 31, against -1.39 to +1.64 % and -0.71 to +0.83 % from the 30 seeds on the transistors in the same make check. The transistors' time is the step bench's whole run, which holds the speed 00 transient as well, and both times were taken while other simulations shared the machine. The model does not hold the falling edge's tail to the final value (142 against 328 ns): on the transistors that tail is set by A collapsing onto DIN with the input cascode in triode at code 2, and the model's DIN node recovers faster.
 

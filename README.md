@@ -21,7 +21,7 @@ The core (mirror, both cascodes and the OTA) is laid out in Magic. Its layout pa
 
 ## Results
 
-The figures below come from one whole `make check` (the test command that `.ci/run` calls) at commit c04c4b7, which ran `signoff run` on `signoff/tausink.toml` and `signoff/sink_core.toml` at tt, ss_cold, ss_hot and ff_hot. In that run the core is the extraction of its layout (capacitance only) and the other three cells are schematics. Row g compares the Python model with those circuits at tt, and the INL row is the model's own. Margin is the distance from the worst corner to the limit.
+The figures below come from one whole `make check` (the test command that `.ci/run` calls) at commit ce9c3c6, which ran `signoff run` on `signoff/tausink.toml` and `signoff/sink_core.toml` at tt, ss_cold, ss_hot and ff_hot. In that run the core is the extraction of its layout (capacitance only) and the other three cells are schematics. Row g compares the Python model with those circuits at tt, and the INL row is the model's own. Margin is the distance from the worst corner to the limit.
 
 | Row | Specification | Source | Typical (tt) | Worst corner | Margin |
 |---|---|---|---|---|---|
@@ -30,26 +30,26 @@ The figures below come from one whole `make check` (the test command that `.ci/r
 | a: copy error at code 4, mean and 3 sigma, OUT at 1.0 V | within 3 % | extracted core, other blocks schematic, 30 seeds | -1.39 to +1.64 % | -1.47 to +1.77 % (ss_cold) | 1.23 % |
 | a: copy error at code 31, same | within 3 % | extracted core, other blocks schematic, 30 seeds | -0.71 to +0.83 % | -0.76 to +0.93 % (ss_cold) | 2.07 % |
 | b: output change from 1.0 to 3.0 V at code 31 | at most 0.2 % at ss_cold and ss_hot | extracted core, other blocks schematic |  | 0.121 % (ss_cold) | 0.0786 % |
-| c: settling of code 2 to 31 and back, 1 % of the step | at most 500 ns | extracted core, other blocks schematic | 62.1 ns | 143.4 ns (ss_cold) | 357 ns |
-| c: settling to 1 % of the final value, both edges | at most 500 ns | extracted core, other blocks schematic | 328.3 ns | 373.1 ns (ss_cold) | 127 ns |
+| c: settling of code 2 to 31 and back, 1 % of the step | at most 500 ns | extracted core, other blocks schematic | 63.0 ns | 144.0 ns (ss_cold) | 356 ns |
+| c: settling to 1 % of the final value, both edges | at most 500 ns | extracted core, other blocks schematic | 330.4 ns | 373.8 ns (ss_cold) | 126 ns |
 | c: conveyor boost (time to half the rising step, speed 00 over speed 11) | at least 2 | extracted core, other blocks schematic | 3.56 | 3.00 (ff_hot) | 1.00 |
 | c: overshoot, larger of the two edges | reported | extracted core, other blocks schematic | 0.32 % | 2.77 % (ff_hot) |  |
-| c stretch: the same settling | at most 200 ns | extracted core, other blocks schematic | 62.1 ns | 143.4 ns (ss_cold) | 56.6 ns |
+| c stretch: the same settling | at most 200 ns | extracted core, other blocks schematic | 63.0 ns | 144.0 ns (ss_cold) | 56.0 ns |
 | d: supply current with EN low, less I(IREF) | at most 2 uA at ff_hot | extracted core, other blocks schematic |  | 0.035 uA (ff_hot) | 1.97 uA |
-| e: EN rising to 1 % of code 31 | at most 2000 ns | extracted core, other blocks schematic | 526 ns | 579 ns (ss_hot) | 1,421 ns |
+| e: EN rising to 1 % of code 31 | at most 2000 ns | extracted core, other blocks schematic | 526 ns | 577 ns (ss_hot) | 1,423 ns |
 | f: supply current at code 31, less I(IREF) | at most 260 uA at tt | extracted core, other blocks schematic | 168.1 uA |  | 91.9 uA |
-| g: model settling against the transistors | within 20 % at tt | model against the extracted core | 6.8 % |  | 13.2 % |
+| g: model settling against the transistors | within 20 % at tt | model against the extracted core | 5.3 % |  | 14.7 % |
 | INL over the 32 codes, endpoint fit (stretch) | at most 0.5 LSB at tt | model, systematic only | 0.00064 LSB |  | 0.499 LSB |
-| drain-loop phase margin, codes 1 and 31, OUT at 1.0 and 3.0 V | at least 45 deg | extracted core, other blocks schematic | 62.7 deg | 60.8 deg (ss_cold) | 15.8 deg |
+| drain-loop phase margin, codes 1 and 31, OUT at 1.0 and 3.0 V | at least 45 deg | extracted core, other blocks schematic | 62.7 deg | 61.0 deg (ss_cold) | 16.0 deg |
 | gate-loop phase margin, codes 1, 4 and 31, OUT at 1.0 and 3.0 V | at least 45 deg | extracted core, other blocks schematic | 76.5 deg | 75.8 deg (ss_cold) | 30.8 deg |
 | start-up: VDD ramped in 10 us, EN high, end of ramp to 1 % of code 31 | at most 2000 ns | extracted core, other blocks schematic | 124 ns | 160 ns (ss_hot) | 1,840 ns |
 | own: VDD - VP in power-down, reference still biased | 1.0 to 1.6 V | extracted core, other blocks schematic | 1.28 V | 1.21 to 1.34 V | 0.21 V |
 | own: opposite-side conveyor firings on the full step | none | extracted core, other blocks schematic | 0 | 0 |  |
-| own: wake with 30 mismatch seeds at ss_hot, every seed | at most 2000 ns | extracted core, other blocks schematic |  | 570 to 586 ns (ss_hot) | 1414 ns |
+| own: wake with 30 mismatch seeds at ss_hot, every seed | at most 2000 ns | extracted core, other blocks schematic |  | 569 to 585 ns (ss_hot) | 1,415 ns |
 | core alone: drain-loop phase margin (core_loop) | at least 45 deg | extraction of the core alone | 66.7 deg | 63.0 deg (ss_cold) | 18.0 deg |
 | core area | reported | layout | 23,194 um2 |  |  |
 
-Both configurations end in SIGNOFF PASS. The core's passes zero DRC errors in the kit's deck, an LVS match in netgen, its row on the extraction and its planted layout fault. The sink's passes every row above and its two planted circuit faults, one of which (a DAC unit left out) also moves the model's INL from 0.0006 to 0.50 LSB. That `make check` took 12 minutes 9 seconds on 8 cores while other simulations shared the machine, and `.ci/run` on a clean clone of commit f11b92a (the same circuits, with an empty HOME) gave the same verdicts in 9 minutes 46 seconds. `signoff/pending` still lists what stays open: the two conveyor items that three recorded attempts show out of reach (A collapsing onto DIN on the falling edge, and the pull-up letting go with A well above G), CG reaching the supply when an open LED reconnects, one item where signoff cannot take a kit device (the NWell junction, which stands in as a diode card of our own, `models/nwell_junction.lib`), and the operating point at code 1 and ss_cold, which converges only through ngspice's transient fallback and whose cause is not found. The datasheet (`doc/datasheet.rst`) gives every row with its source, the model against the transistors, the block figures and the open items, `doc/design_review.rst` lists each review case with the run that covers it, and `doc/crossings.rst` holds the record of `make crossings`.
+Both configurations end in SIGNOFF PASS. The core's passes zero DRC errors in the kit's deck, an LVS match in netgen, its row on the extraction and its planted layout fault. The sink's passes every row above and its two planted circuit faults, one of which (a DAC unit left out) also moves the model's INL from 0.0006 to 0.50 LSB. That `make check` took 10 minutes 42 seconds on 8 cores, and `.ci/run` on a clean clone of commit CICOMMIT (the same circuits, with an empty HOME) gave the same verdicts in CITIME. No operating point of the sink's runs in it needed ngspice's transient fallback; the one analysis that did is the step bench at ss_cold on the copy with the planted resistor fault. `signoff/pending` still lists what stays open: the two conveyor items that three recorded attempts show out of reach (A collapsing onto DIN on the falling edge, and the pull-up letting go with A well above G), CG reaching the supply when an open LED reconnects, and one item where signoff cannot take a kit device (the NWell junction, which stands in as a diode card of our own, `models/nwell_junction.lib`). The datasheet (`doc/datasheet.rst`) gives every row with its source, the model against the transistors, the block figures and the open items, `doc/design_review.rst` lists each review case with the run that covers it, and `doc/crossings.rst` holds the record of `make crossings`.
 
 ## Using it
 
