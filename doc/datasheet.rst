@@ -310,7 +310,7 @@ The model bench runs in every ``make check`` at tt. It fits the model from block
      - 3.5 s against 97 s, 0.036 (both timed in the same run, while the make check ran other simulations beside it)
      -
 
-The model holds the slower edge's 1 % settling that row g compares, but it does not hold the falling edge's tail to the final value: the transistors' tail is set by A collapsing onto DIN at code 2 (Design failures, Slow falling-edge tail to the final value), and the model recovers faster from it. At the other corners the model's settling lies further from the transistors': 23.5 % at ss_cold, and at ss_hot and ff_hot its falling edge takes 750 and 657 ns against 58 and 52 ns (``signoff sim signoff/tausink.toml model --corner ss_cold,ss_hot,ff_hot`` at commit c04c4b7, extracted core; Design failures, Model, Falling edge at the hot corners). Row g is held at tt only, as the specification asks, and the model's static figures match the transistors at every corner.
+The model holds the slower edge's 1 % settling that row g compares, but it does not hold the falling edge's tail to the final value: the transistors' tail is set by A collapsing onto DIN at code 2 (Design failures, Slow falling-edge tail to the final value), and the model recovers faster from it. At the other corners the model's settling lies further from the transistors': 23.2 % at ss_cold, and at ss_hot and ff_hot its falling edge takes 757 and 657 ns against 58 and 52 ns (``signoff sim signoff/tausink.toml model --corner ss_cold,ss_hot,ff_hot`` at commit ce9c3c6, extracted core; Design failures, Model, Falling edge at the hot corners). Row g is held at tt only, as the specification asks, and the model's static figures match the transistors at every corner.
 
 Planted faults
 --------------

@@ -208,7 +208,7 @@ The conveyor's window references move by 0.136 (pull-up) and 0.087 (pull-down) o
 Other corners
 ~~~~~~~~~~~~~
 
-The same bench ran at the other three corners with ``signoff sim signoff/tausink.toml model --corner ss_cold,ss_hot,ff_hot -j 2 --out build/model_corners`` at commit c04c4b7, with sink_core extracted and the other cells as schematics. Row g holds at tt only, so these figures gate nothing. The command exits 1 all the same, because it judges row g at the corners that it is asked for.
+The same bench ran at the other three corners with ``signoff sim signoff/tausink.toml model --corner ss_cold,ss_hot,ff_hot -j 2 --out build/model_corners`` at commit ce9c3c6, with sink_core extracted and the other cells as schematics. Row g holds at tt only, so these figures gate nothing. The command exits 1 all the same, because it judges row g at the corners that it is asked for.
 
 .. list-table::
    :header-rows: 1
@@ -218,17 +218,17 @@ The same bench ran at the other three corners with ``signoff sim signoff/tausink
      - ss_hot
      - ff_hot
    * - settling, model against transistors (slower edge of each)
-     - 109.7 against 143.4 ns (23.5 %)
-     - 750 against 58.1 ns (1191 %)
-     - 657 against 108.9 ns (503 %)
+     - 110.6 against 144.0 ns (23.2 %)
+     - 757 against 58.3 ns (1197 %)
+     - 657 against 108.9 ns (504 %)
    * - rising edge, model against transistors
      - 69.1 against 47.2 ns
      - 47.6 against 57.5 ns
      - 85.2 against 108.9 ns
    * - falling edge, model against transistors
-     - 109.7 against 143.4 ns
-     - 750 against 58.1 ns
-     - 657 against 52.1 ns
+     - 110.6 against 144.0 ns
+     - 757 against 58.3 ns
+     - 657 against 52.2 ns
    * - overshoot
      - 0.61 against 0.45 %
      - 2.74 against 0.65 %
@@ -254,7 +254,7 @@ The same bench ran at the other three corners with ``signoff sim signoff/tausink
      - 0.080 against 0.080 %
      - 0.097 against 0.097 %
 
-The static figures hold at every corner. The step does not hold when hot: since the VCN string was changed to keep M20 out of triode when hot, the input cascode sits deeper in triode at low codes there, and the model's falling edge then takes 657 to 750 ns against 52 to 58 ns on the transistors (Design failures, Model, Falling edge at the hot corners). At the commit before that change (044b0d8) the same bench missed by 43 and 79 % at ss_hot and ff_hot, on the rising edge.
+The static figures hold at every corner. The step does not hold when hot: since the VCN string was changed to keep M20 out of triode when hot, the input cascode sits deeper in triode at low codes there, and the model's falling edge then takes 657 to 757 ns against 52 to 58 ns on the transistors (Design failures, Model, Falling edge at the hot corners). At the commit before that change (044b0d8) the same bench missed by 43 and 79 % at ss_hot and ff_hot, on the rising edge.
 
 Running it
 ----------
