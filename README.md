@@ -49,7 +49,7 @@ The figures below come from one whole `make check` (the test command that `.ci/r
 | core alone: drain-loop phase margin (core_loop) | at least 45 deg | extraction of the core alone | 66.7 deg | 63.0 deg (ss_cold) | 18.0 deg |
 | core area | reported | layout | 23,194 um2 |  |  |
 
-Both configurations end in SIGNOFF PASS. The core's passes zero DRC errors in the kit's deck, an LVS match in netgen, its row on the extraction and its planted layout fault. The sink's passes every row above and its two planted circuit faults, one of which (a DAC unit left out) also moves the model's INL from 0.0006 to 0.50 LSB. That `make check` took 10 minutes 42 seconds on 8 cores, and `.ci/run` on a clean clone of commit CICOMMIT (the same circuits, with an empty HOME) gave the same verdicts in CITIME. No operating point of the sink's runs in it needed ngspice's transient fallback; the one analysis that did is the step bench at ss_cold on the copy with the planted resistor fault. `signoff/pending` still lists what stays open: the two conveyor items that three recorded attempts show out of reach (A collapsing onto DIN on the falling edge, and the pull-up letting go with A well above G), CG reaching the supply when an open LED reconnects, and one item where signoff cannot take a kit device (the NWell junction, which stands in as a diode card of our own, `models/nwell_junction.lib`). The datasheet (`doc/datasheet.rst`) gives every row with its source, the model against the transistors, the block figures and the open items, `doc/design_review.rst` lists each review case with the run that covers it, and `doc/crossings.rst` holds the record of `make crossings`.
+Both configurations end in SIGNOFF PASS. The core's passes zero DRC errors in the kit's deck, an LVS match in netgen, its row on the extraction and its planted layout fault. The sink's passes every row above and its two planted circuit faults, one of which (a DAC unit left out) also moves the model's INL from 0.0006 to 0.50 LSB. That `make check` took 10 minutes 42 seconds on 8 cores, and `.ci/run` on a clean clone of commit 0ef3775 (the same circuits, with an empty HOME) gave the same verdicts in 8 minutes 20 seconds. In both runs no operating point of the sink's own analyses needed ngspice's transient fallback; the one analysis that did is the step bench at ss_cold on the copy with the planted resistor fault. `signoff/pending` still lists what stays open: the two conveyor items that three recorded attempts show out of reach (A collapsing onto DIN on the falling edge, and the pull-up letting go with A well above G), CG reaching the supply when an open LED reconnects, and one item where signoff cannot take a kit device (the NWell junction, which stands in as a diode card of our own, `models/nwell_junction.lib`). The datasheet (`doc/datasheet.rst`) gives every row with its source, the model against the transistors, the block figures and the open items, `doc/design_review.rst` lists each review case with the run that covers it, and `doc/crossings.rst` holds the record of `make crossings`.
 
 ## Using it
 
