@@ -27,7 +27,7 @@ follows K I_20 through one more first-order lag, the drain loop's.
 
 import math
 
-from model.static import BITS, bits_of, gate_for, output_from_gate
+from model.static import BITS, bits_of, operating_point, output_from_gate
 from model.tables import interpolate, interpolate_rows
 
 LN2 = math.log(2)
@@ -162,11 +162,7 @@ def simulate_step(p, code_from=2, code_to=31, rise_at=0.5e-6, fall_at=2.0e-6, st
     def dac_at(time):
         return dac_source(p, bit_weights(code_from, time, edges, edge_time))
 
-    current = 0.0
-    gate = p["mirror"]["gate_v"][0]
-    for _ in range(4):
-        current = dac_at(0.0)(gate)
-        gate = gate_for(p, max(current, p["mirror"]["m20_a"][0]))
+    current, gate = operating_point(p, code_from)
     din = loop.rest_din(gate, current)
     state = (gate, gate, din, 0.0, 0.0, 0.0, 0.0, 0.0, loop.output_target(gate, din))
 

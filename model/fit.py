@@ -125,6 +125,16 @@ def branch(grid, drive, up):
     return xs, ys
 
 
+def log_line(points):
+    """Least-squares line through (t, log |y|): |y| at t = 0 and the slope of log |y|."""
+    n = len(points)
+    mean_t = sum(time for time, _ in points) / n
+    mean_l = sum(value for _, value in points) / n
+    gradient = (sum((time - mean_t) * (value - mean_l) for time, value in points)
+                / sum((time - mean_t) ** 2 for time, _ in points))
+    return math.exp(mean_l - gradient * mean_t), gradient
+
+
 def reference_shift(t, current, grid, drive, difference, on_at, off_at, skip=8e-9, floor=2e-3):
     """Shift of the window reference after a step, read through the DC drive, and its recovery.
 
@@ -148,12 +158,7 @@ def reference_shift(t, current, grid, drive, difference, on_at, off_at, skip=8e-
     used = [(time, math.log(abs(u))) for time, u in points if abs(u) > floor and u * early > 0]
     if abs(early) <= floor or len(used) < 10:
         return 0.0, 1.0, plateau
-    n = len(used)
-    mean_t = sum(time for time, _ in used) / n
-    mean_l = sum(value for _, value in used) / n
-    spread = sum((time - mean_t) ** 2 for time, _ in used)
-    gradient = sum((time - mean_t) * (value - mean_l) for time, value in used) / spread
-    start = math.exp(mean_l - gradient * mean_t)
+    start, gradient = log_line(used)
     tau = -1 / gradient if gradient < 0 else float("inf")
     if not math.isfinite(tau):
         raise FitError("the window reference drifts away after the step instead of recovering")
@@ -172,14 +177,10 @@ def kick(t, y, at, step, edge, span=30e-9, floor=1e-4):
     used = [(time, math.log(abs(value))) for time, value in points if abs(value) > floor and value * early > 0]
     if len(used) < 10:
         raise FitError(f"the node moves by {early:g} V after the step at {at:g} s, too little to fit")
-    n = len(used)
-    mean_t = sum(time for time, _ in used) / n
-    mean_l = sum(value for _, value in used) / n
-    gradient = (sum((time - mean_t) * (value - mean_l) for time, value in used)
-                / sum((time - mean_t) ** 2 for time, _ in used))
+    start, gradient = log_line(used)
     if gradient >= 0:
         raise FitError(f"the node does not recover after the step at {at:g} s")
-    return math.copysign(math.exp(mean_l - gradient * mean_t), early) / step, -1 / gradient
+    return math.copysign(start, early) / step, -1 / gradient
 
 
 def gm_over_id(gm, ids):
