@@ -11,7 +11,7 @@ bref IREFS 0 i = 3.2u * tanh(max(v(IREFS), 0) / 50m)
 ven ENS 0 pwl(0 {vdd} 30u {vdd} 30.002u 0 60u 0 60.002u {vdd})
 ren ENS EN 1k
 
-x1 VDD 0 IREF EN ENB VP VPC VCN VBO sink_bias
+x1 VDD 0 IREF EN ENB VP VP VPC VCN VBO sink_bias
 
 * MC and M20 stand-ins at codes 1, 4 and 31, fed by sources that stop at VDD
 ba1 VDDS A1 i = 3.2u * tanh(max(v(VDDS) - v(A1), 0) / 50m)

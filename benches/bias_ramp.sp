@@ -7,7 +7,7 @@ ren VDD EN 1k
 vref IREF IREFS 0
 bref IREFS 0 i = 3.2u * tanh(max(v(IREFS), 0) / 50m)
 
-x1 VDD 0 IREF EN ENB VP VPC VCN VBO sink_bias
+x1 VDD 0 IREF EN ENB VP VP VPC VCN VBO sink_bias
 
 * A second copy is held for 1 us at full supply in the state that would latch
 * off (VP at VSS with the copies fully on, the cascode lines at VDD) and then
@@ -16,7 +16,7 @@ vdd2 VDD2 0 {vdd}
 ren2 VDD2 EN2 1k
 vref2 IREF2 IREFS2 0
 bref2 IREFS2 0 i = 3.2u * tanh(max(v(IREFS2), 0) / 50m)
-x2 VDD2 0 IREF2 EN2 ENB2 VP2 VPC2 VCN2 VBO2 sink_bias
+x2 VDD2 0 IREF2 EN2 ENB2 VP2 VP2 VPC2 VCN2 VBO2 sink_bias
 vhold HOLD 0 pwl(0 1 1u 1 1.01u 0)
 shold1 VP2 0 HOLD 0 hold
 shold2 VDD2 VPC2 HOLD 0 hold

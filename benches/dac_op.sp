@@ -26,7 +26,7 @@ rc2 C2S C2 1k
 rc3 C3S C3 1k
 rc4 C4S C4 1k
 
-x1 VDD 0 IREF EN ENB VP VPC VCN VBO sink_bias
+x1 VDD 0 IREF EN ENB VP VP VPC VCN VBO sink_bias
 x2 VDD 0 VP VPC ENB C0 C1 C2 C3 C4 A sink_dac
 
 .control

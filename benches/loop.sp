@@ -4,7 +4,7 @@
 ren VDD EN 1k
 
 .param vout=1.0 probe_v=1 probe_i=0 gate_v=0 gate_i=0
-xdut VDD 0 IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT CGO CG G GM tausink_core
+xdut VDD 0 IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT CGO CG G GM A A tausink_core
 vout OUT 0 {vout}
 
 * Each probe source has its + side at the loop input (CG, GM), so its current

@@ -31,13 +31,13 @@ set wr_vecnames
 foreach mode 1 0
   alterparam wake = $mode
   reset
-  save i(vout) v(EN) v(code0) v(VDD) v(xdut.xcore.a) v(xdut.g) v(xdut.xcore.din) v(xdut.xcore.dout) v(xdut.cg) v(xdut.xcore.vp) v(xdut.xcore.vpc) v(xdut.xcore.vcn) v(xdut.xcore.vbo) v(xdut.xcore.xccii.up_ref) v(xdut.xcore.xccii.dn_ref) v(xdut.xcore.xccii.up_gate) v(xdut.xcore.xccii.dn_gate) v(xdut.xcore.xccii.gbuf) v(xdut.xcore.xccii.up_ref_top) v(xdut.xcore.xccii.nbias)
+  save i(vout) v(EN) v(code0) v(VDD) v(xdut.a) v(xdut.g) v(xdut.xcore.din) v(xdut.xcore.dout) v(xdut.cg) v(xdut.xcore.vp) v(xdut.xcore.vpc) v(xdut.xcore.vcn) v(xdut.xcore.vbo) v(xdut.xcore.xccii.up_ref) v(xdut.xcore.xccii.dn_ref) v(xdut.xcore.xccii.up_gate) v(xdut.xcore.xccii.dn_gate) v(xdut.xcore.xccii.gbuf) v(xdut.xcore.xccii.up_ref_top) v(xdut.xcore.xccii.nbias)
   tran 1n 8u
   let iout = i(vout)
   let en = v(EN)
   let code0 = v(code0)
   let vdd = v(VDD)
-  let a = v(xdut.xcore.a)
+  let a = v(xdut.a)
   let g = v(xdut.g)
   let din = v(xdut.xcore.din)
   let dout = v(xdut.xcore.dout)

@@ -143,7 +143,7 @@ BIAS = """
 vdd VDD 0 {{vdd}}
 .include "{root}/benches/reference.spice"
 ren VDD EN 1k
-xbias VDD 0 IREF EN ENB VP VPC VCN VBO sink_bias
+xbias VDD 0 IREF EN ENB VP VP VPC VCN VBO sink_bias
 """
 
 CONTROL_START = """
@@ -334,13 +334,13 @@ def deck_loop(env):
 alterparam code = {code}
 reset
 op
-let a_v = v(xdut.xcore.a)
+let a_v = v(xdut.a)
 let g_v = v(xdut.g)
 let din_v = v(xdut.xcore.din)
 echo "{code} $&a_v $&g_v $&din_v" >> loop_op.txt
 """ + "".join(f"""alter iinj{node} acmag = 1
 ac dec 10 10k 100meg
-let va = v(xdut.xcore.a)
+let va = v(xdut.a)
 let vg = v(xdut.g)
 let vd = v(xdut.xcore.din)
 let io = i(vout)
@@ -358,7 +358,7 @@ cpad pad 0 20p
 vout pad OUT 0
 
 * unit currents into A, G and DIN, one at a time
-iinja 0 xdut.xcore.a dc 0 ac 0
+iinja 0 xdut.a dc 0 ac 0
 iinjg 0 xdut.g dc 0 ac 0
 iinjd 0 xdut.xcore.din dc 0 ac 0
 """ + CONTROL_START + 'echo "code a g din" > loop_op.txt\n' + runs + ".endc\n.end\n")

@@ -16,7 +16,7 @@ foreach code 1 4 31
   let din = v(xdut.xcore.din)
   let dout = v(xdut.xcore.dout)
   let offset_mv = (din - dout)*1e3
-  let a_minus_g_mv = (v(xdut.xcore.a) - v(xdut.g))*1e3
+  let a_minus_g_mv = (v(xdut.a) - v(xdut.g))*1e3
   let m20 = @n.xdut.xcore.xcore.xm20.nsg13_hv_nmos[vds] - @n.xdut.xcore.xcore.xm20.nsg13_hv_nmos[vdss]
   let m21 = @n.xdut.xcore.xcore.xm21_1.nsg13_hv_nmos[vds] - @n.xdut.xcore.xcore.xm21_1.nsg13_hv_nmos[vdss]
   let m23 = @n.xdut.xcore.xcore.xm23_1.nsg13_hv_nmos[vds] - @n.xdut.xcore.xcore.xm23_1.nsg13_hv_nmos[vdss]

@@ -35,7 +35,7 @@ vout pad OUT 0
 * A load on a net name that the assembly lacks makes a new floating node
 * without an error, only a singular-matrix warning in the log, so check the
 * log of step_loaded after the top level changes.
-xload_a xdut.xcore.a 0 cparasitic C={0.3p*layout_load}
+xload_a xdut.a 0 cparasitic C={0.3p*layout_load}
 xload_g xdut.g 0 cparasitic C={0.3p*layout_load}
 xload_cg xdut.cg 0 cparasitic C={0.3p*layout_load}
 xload_dout xdut.xcore.dout 0 cparasitic C={0.3p*layout_load}
@@ -45,14 +45,14 @@ xload_din xdut.xcore.din 0 cparasitic C={0.1p*layout_load}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vout) v(code4) v(VDD) v(xdut.xcore.din) v(xdut.g) v(xdut.xcore.a) @n.xdut.xcore.xccii.xmou1.nsg13_hv_pmos[ids] @n.xdut.xcore.xccii.xmou2.nsg13_hv_pmos[ids] @n.xdut.xcore.xccii.xmou3.nsg13_hv_pmos[ids] @n.xdut.xcore.xccii.xmod1.nsg13_hv_nmos[ids] @n.xdut.xcore.xccii.xmod2.nsg13_hv_nmos[ids] @n.xdut.xcore.xccii.xmod3.nsg13_hv_nmos[ids]
+save i(vout) v(code4) v(VDD) v(xdut.xcore.din) v(xdut.g) v(xdut.a) @n.xdut.xcore.xccii.xmou1.nsg13_hv_pmos[ids] @n.xdut.xcore.xccii.xmou2.nsg13_hv_pmos[ids] @n.xdut.xcore.xccii.xmou3.nsg13_hv_pmos[ids] @n.xdut.xcore.xccii.xmod1.nsg13_hv_nmos[ids] @n.xdut.xcore.xccii.xmod2.nsg13_hv_nmos[ids] @n.xdut.xcore.xccii.xmod3.nsg13_hv_nmos[ids]
 tran 0.5n 3.5u
 let iout = i(vout)
 let code4 = v(code4)
 let vdd = v(VDD)
 let din = v(xdut.xcore.din)
 let g = v(xdut.g)
-let a = v(xdut.xcore.a)
+let a = v(xdut.a)
 * output segment currents of the conveyor, pull-up and pull-down
 let iccii_up = abs(@n.xdut.xcore.xccii.xmou1.nsg13_hv_pmos[ids])+abs(@n.xdut.xcore.xccii.xmou2.nsg13_hv_pmos[ids])+abs(@n.xdut.xcore.xccii.xmou3.nsg13_hv_pmos[ids])
 let iccii_down = abs(@n.xdut.xcore.xccii.xmod1.nsg13_hv_nmos[ids])+abs(@n.xdut.xcore.xccii.xmod2.nsg13_hv_nmos[ids])+abs(@n.xdut.xcore.xccii.xmod3.nsg13_hv_nmos[ids])
@@ -60,13 +60,13 @@ wrdata step11.txt iout code4 vdd din g a iccii_up iccii_down
 
 alterparam speed = 0
 reset
-save i(vout) v(code4) v(VDD) v(xdut.xcore.din) v(xdut.g) v(xdut.xcore.a)
+save i(vout) v(code4) v(VDD) v(xdut.xcore.din) v(xdut.g) v(xdut.a)
 tran 0.5n 2.0u
 let iout = i(vout)
 let code4 = v(code4)
 let vdd = v(VDD)
 let din = v(xdut.xcore.din)
 let g = v(xdut.g)
-let a = v(xdut.xcore.a)
+let a = v(xdut.a)
 wrdata step00.txt iout code4 vdd din g a
 .endc

@@ -1,13 +1,13 @@
 * Tausink top assembly
 
 * The OTA output (CGO) and the cascode gate (CG) are separate ports, and so are
-* the conveyor side of the gate (G) and the mirror gates (GM), so that the loop
-* bench can break the drain loop and the gate loop. tausink joins each pair.
-.subckt tausink_core VDD VSS IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT CGO CG G GM
-xbias VDD VSS IREF EN ENB VP VPC VCN VBO sink_bias
+* the conveyor side of the gate (G) and the mirror gates (GM), and the DAC's
+* output (ADAC) and node A, so that a bench can break the drain loop and the
+* gate loop or read the DAC's current. tausink joins each pair. The VP
+* buffer's output VPO is joined to VP here.
+.subckt tausink_core VDD VSS IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT CGO CG G GM ADAC A
+xbias VDD VSS IREF EN ENB VP VP VPC VCN VBO sink_bias
 xdac VDD VSS VP VPC ENB code0 code1 code2 code3 code4 ADAC sink_dac
-* DAC output current probe, read by the codes bench
-vdac ADAC A 0
 xccii VDD VSS VBO ENB A G speed0 speed1 sink_ccii
 xcore VDD VSS VBO ENB A VCN GM DIN DOUT CGO CG OUT sink_core
 
@@ -22,5 +22,5 @@ xwire_enb ENB VSS cparasitic C=40f
 .ends tausink_core
 
 .subckt tausink VDD VSS IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT
-xcore VDD VSS IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT CG CG G G tausink_core
+xcore VDD VSS IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT CG CG G G A A tausink_core
 .ends tausink

@@ -22,9 +22,9 @@ rows = [
  ('MV3', N, 'NB NB VSS VSS', 'w=4u l=2u', 'tail reference'),
  ('MV4', N, 'NB ENB VSS VSS', 'w=1u l=0.6u', 'NB to VSS'),
  ('MV8', P, 'VM VM VDD VDD', 'w=4u l=1u', 'small gates, fast on wake'),
- ('MV9', P, 'VP VM VDD VDD', 'w=4u l=1u', None),
+ ('MV9', P, 'VPO VM VDD VDD', 'w=4u l=1u', 'output, VPO joins VP in the assembly'),
  ('MV6', N, 'VM IREF VT VSS', 'w=20u l=1u ng=2', '+ input, sense node'),
- ('MV7', N, 'VP VP VT VSS', 'w=20u l=1u ng=2', '- input, unity gain'),
+ ('MV7', N, 'VPO VP VT VSS', 'w=20u l=1u ng=2', '- input on VP, unity gain once joined'),
  ('MV5', N, 'VT NB VSS VSS', 'w=20u l=2u ng=2', '32 uA tail'),
  ('# string', 'VCN string'),
  ('MS1', P, 'S1 VP VDD VDD', 'w=5u l=8u', 'unit copy, 3.2 uA'),
@@ -62,7 +62,7 @@ rows = [
 
 def draw():
     """The sheet, drawn group by group from IREF outwards."""
-    board = Drawing('gen_bias.py', 'VDD VSS IREF EN ENB VP VPC VCN VBO'.split(), rows)
+    board = Drawing('gen_bias.py', 'VDD VSS IREF EN ENB VPO VP VPC VCN VBO'.split(), rows)
     heading, put, stack, join, diode = board.heading, board.put, board.stack, board.join, board.diode
     note = board.sheet.note
     step = board.STEP
@@ -100,7 +100,6 @@ def draw():
     stack(1320, 0, ['MV9', 'MV7'])
     board.wire('MV8.G', 'MV9.G')
     join('MV7.S', 'MV6.S')
-    diode('MV7')
     note(860, 600, 'The buffer holds VP at the sense node IREF of the reference, and delivers the channel charge\n'
                    'that the 31 DAC units hand back on wake. The reference then only has to correct IREF.\n'
                    'In power-down MR6 makes the reference a diode again, and the buffer draws nothing.')
