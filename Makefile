@@ -88,9 +88,18 @@ layout-rules: layout
 
 # every configuration in signoff/ is run whole, and the pending list is printed whatever the verdict
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+CORES := $(shell nproc)
+SINK_CORES := $(shell n=$$(nproc); [ $$n -gt 3 ] && echo $$((n - 2)) || echo $$n)
 
+# The block configurations are short, so they run one after another on two
+# cores beside the sink's run, whose log is printed once it ends.
 check: netlists layout test device-range layout-rules
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/check
+	status=0; \
+	signoff run -j $(SINK_CORES) $(CONFIG) > build/check/tausink.log 2>&1 & sink=$$!; \
+	for config in $(BLOCK_CONFIGS); do signoff run -j 2 $$config || status=1; done; \
+	wait $$sink || status=1; cat build/check/tausink.log; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
