@@ -311,8 +311,14 @@ def bench_step(folder, rise_at, fall_at, stop):
     start = mean_over(t, current, rise_at - 50e-9, rise_at - 5e-9)
     high, rise_settle, rise_final = edge_figures(t, current, rise_edge, fall_at, step_size)
     low, fall_settle, fall_final = edge_figures(t, current, fall_edge, stop, step_size)
-    if high - start < 0.8 * step_size:
-        raise MeasureError(f"the rising step is {(high - start) * 1e6:.1f} uA, not near {step_size * 1e6:.1f} uA")
+
+    # settle_time reads 0 when nothing leaves the band, so each level must be its code's
+    band = SETTLE_FRACTION * step_size
+    for where, level, code in (("before the rising edge", start, STEP_LOW), ("after the rising edge", high, STEP_HIGH),
+                               ("after the falling edge", low, STEP_LOW)):
+        if abs(level - code * LSB_OUT) > band:
+            raise MeasureError(f"{where} the output ends at {level * 1e6:.1f} uA, "
+                               f"not within {band * 1e6:.2f} uA of code {code}")
 
     overshoot = (extreme(t, current, rise_edge, fall_at, True) - high) / step_size * 100
     undershoot = (low - extreme(t, current, fall_edge, stop, False)) / step_size * 100
@@ -358,12 +364,21 @@ def bench_step(folder, rise_at, fall_at, stop):
     return figures
 
 
+# The sleep figure is the difference of two nearly equal currents. ngspice holds
+# the supply node's current sum to abstol (1 pA), and the cold corners read a few
+# pA, so a difference below -1 nA is a bench fault and not a leakage.
+DIFFERENCE_TOLERANCE = 1e-9
+
+
 def bench_average(folder, name, start, stop):
     """Supply current less the reference current measured in the same run, averaged."""
     table = read_table(os.path.join(folder, f"{name}.txt"))
     t = column(table, "time")
     supply = mean_over(t, column(table, "idd"), start, stop)
     reference = mean_over(t, column(table, "iref"), start, stop)
+    if supply - reference < -DIFFERENCE_TOLERANCE:
+        raise MeasureError(f"the supply current ({supply * 1e6:.4f} uA) is below the reference current "
+                           f"({reference * 1e6:.4f} uA) by more than {DIFFERENCE_TOLERANCE * 1e9:g} nA")
     vp = column(table, "vp")
     vp_start = mean_over(t, vp, start, start + 0.1 * (stop - start))
     vp_stop = mean_over(t, vp, stop - 0.1 * (stop - start), stop)

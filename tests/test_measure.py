@@ -195,7 +195,6 @@ def run_step(tmp_path, fast, slow):
 
 
 def test_step_settling_takes_the_slower_edge_in_either_order(tmp_path):
-    step = 29 * 64e-6
     fast, slow = step_waveform(40e-9, 100e-9, 160e-9)
     figures = run_step(tmp_path, fast, slow)
     assert figures["settle_fall_ns"] == pytest.approx(100 * math.log(100), rel=0.02)
@@ -208,7 +207,6 @@ def test_step_settling_takes_the_slower_edge_in_either_order(tmp_path):
     # time to half the step at speed 00 over speed 11 is the ratio of time constants
     assert figures["ccii_boost"] == pytest.approx(1.6, rel=0.02)
     assert figures["overshoot_pct"] == pytest.approx(0, abs=0.01)
-    assert step > 0
 
 
 def test_step_reports_overshoot(tmp_path):
@@ -229,6 +227,45 @@ def test_step_rejects_a_missing_step(tmp_path):
     (tmp_path / "step00.txt").unlink()
     with pytest.raises(measure.MeasureError):
         measure.bench_step(str(tmp_path), rise_at=0.5e-6, fall_at=2.0e-6, stop=3.5e-6)
+
+
+# settling to 1 % of the final value: 19.84 uA at code 31, 1.28 uA at code 2
+@pytest.mark.parametrize("tau_rise, tau_fall, edge", [(40e-9, 100e-9, "fall"), (100e-9, 20e-9, "rise")])
+def test_step_settle_final_takes_each_edge_with_its_own_band(tmp_path, tau_rise, tau_fall, edge):
+    fast, slow = step_waveform(tau_rise, tau_fall, 160e-9)
+    figures = run_step(tmp_path, fast, slow)
+    step = 29 * 64e-6
+    rise = tau_rise * math.log(step / (0.01 * 31 * 64e-6))
+    fall = tau_fall * math.log(step / (0.01 * 2 * 64e-6))
+    # the half-sample delay of the code edge on the 1 ns grid
+    expected = (fall if edge == "fall" else rise) + 0.5e-9
+    assert figures["settle_final_ns"] == pytest.approx(expected * 1e9, rel=0.005)
+    # 1 % of the step on both edges is a different figure
+    assert figures["settle_ns"] == pytest.approx(max(tau_rise, tau_fall) * math.log(100) * 1e9 + 0.5, rel=0.005)
+
+
+def test_step_fails_when_the_output_stays_at_code_31(tmp_path):
+    fast, slow = step_waveform(40e-9, 40e-9, 200e-9)
+    held = [(row[0], 31 * 64e-6 if row[0] > 0.5e-6 + 40e-9 * 10 else row[1]) + row[2:] for row in fast]
+    with pytest.raises(measure.MeasureError, match="after the falling edge"):
+        run_step(tmp_path, held, slow)
+
+
+@pytest.mark.parametrize("code_high, code_low, where", [(30, 2, "after the rising edge"),
+                                                        (31, 1, "after the falling edge"),
+                                                        (31, 3, "after the falling edge")])
+def test_step_fails_when_a_level_is_off_by_one_code(tmp_path, code_high, code_low, where):
+    fast, slow = step_waveform(40e-9, 40e-9, 200e-9)
+    moved = []
+    for row in fast:
+        value = row[1]
+        if 0.9e-6 < row[0] <= 2.0e-6 + 1e-9:
+            value = code_high * 64e-6
+        elif row[0] > 2.5e-6:
+            value = code_low * 64e-6
+        moved.append((row[0], value) + row[2:])
+    with pytest.raises(measure.MeasureError, match=where):
+        run_step(tmp_path, moved, slow)
 
 
 def test_firings_counts_each_pulse_once():
@@ -337,6 +374,109 @@ def test_supply_subtracts_the_reference(tmp_path):
     assert figures["iref_ua"] == pytest.approx(3.2)
 
 
+def sleep_table(folder, idd, iref=3.2e-6, vdd=3.6, vp=2.3):
+    t = [k * 0.1e-6 for k in range(201)]
+    write_table(os.path.join(folder, "sleep.txt"), ["time", "idd", "iref", "vp", "vdd"],
+                [(x, idd + iref, iref, vp, vdd) for x in t])
+    return measure.bench_average(folder, "sleep", 10e-6, 20e-6)
+
+
+def test_sleep_reads_leakage_and_vdd_minus_vp(tmp_path):
+    figures = sleep_table(str(tmp_path), 35e-9, vdd=3.6, vp=2.3)
+    assert figures["idd_ua"] == pytest.approx(0.035)
+    assert figures["vdd_minus_vp_v"] == pytest.approx(1.3)
+    # VP above VDD reads negative, and a VP at half its distance reads half
+    assert sleep_table(str(tmp_path), 35e-9, vdd=2.7, vp=2.9)["vdd_minus_vp_v"] == pytest.approx(-0.2)
+    assert sleep_table(str(tmp_path), 35e-9, vdd=2.7, vp=2.05)["vdd_minus_vp_v"] == pytest.approx(0.65)
+
+
+def test_sleep_vdd_minus_vp_is_read_at_the_end_of_the_run(tmp_path):
+    t = [k * 0.1e-6 for k in range(201)]
+    # VP sags from 2.3 V to 2.0 V over the first half and then stays
+    write_table(tmp_path / "sleep.txt", ["time", "idd", "iref", "vp", "vdd"],
+                [(x, 3.235e-6, 3.2e-6, 2.3 - 0.3 * min(x, 10e-6) / 10e-6, 3.3) for x in t])
+    figures = measure.bench_average(str(tmp_path), "sleep", 10e-6, 20e-6)
+    assert figures["vdd_minus_vp_v"] == pytest.approx(1.3)
+    assert figures["vp_drift_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_sleep_refuses_a_supply_current_below_the_reference(tmp_path):
+    # a few pA either way is the simulator's sum at the supply node
+    assert sleep_table(str(tmp_path), -5e-12)["idd_ua"] == pytest.approx(-5e-6)
+    with pytest.raises(measure.MeasureError):
+        sleep_table(str(tmp_path), -2e-9)
+    with pytest.raises(measure.MeasureError):
+        sleep_table(str(tmp_path), -3.2e-6)
+
+
+def test_sleep_needs_its_columns(tmp_path):
+    t = [k * 0.1e-6 for k in range(201)]
+    write_table(tmp_path / "sleep.txt", ["time", "idd", "vp", "vdd"], [(x, 3.2e-6, 2.3, 3.6) for x in t])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_average(str(tmp_path), "sleep", 10e-6, 20e-6)
+    (tmp_path / "sleep.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_average(str(tmp_path), "sleep", 10e-6, 20e-6)
+
+
+# Copy bench
+
+def test_copy_errors_at_both_codes(tmp_path):
+    write_table(tmp_path / "copy.txt", ["code", "iout"], [(4, 4 * 64e-6 * 1.012), (31, 31 * 64e-6 * 0.995)])
+    figures = measure.bench_copy(str(tmp_path))
+    assert figures["error4_pct"] == pytest.approx(1.2)
+    assert figures["error31_pct"] == pytest.approx(-0.5)
+    # the codes the other way round, and a factor of 2
+    write_table(tmp_path / "copy.txt", ["code", "iout"], [(31, 31 * 64e-6 * 2), (4, 4 * 64e-6 * 0.99)])
+    figures = measure.bench_copy(str(tmp_path))
+    assert figures["error31_pct"] == pytest.approx(100)
+    assert figures["error4_pct"] == pytest.approx(-1.0)
+
+
+def test_copy_needs_both_codes(tmp_path):
+    write_table(tmp_path / "copy.txt", ["code", "iout"], [(4, 256e-6), (30, 30 * 64e-6)])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_copy(str(tmp_path))
+    (tmp_path / "copy.txt").write_text("code iout\n4 256e-6\n31 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_copy(str(tmp_path))
+
+
+# Wake bench
+
+def wake_table(folder, tau=100e-9, final=31 * 64e-6, enable_at=5e-6, tau_cg=20e-9, edge=True):
+    t = [k * 1e-9 for k in range(9001)]
+    rows = []
+    for x in t:
+        enable = 3.3 if x >= enable_at and edge else 0.0
+        age = x - enable_at
+        current = final * (1 - math.exp(-age / tau)) if age > 0 else 0.0
+        cg = 1.4 - 1.0 * math.exp(-age / tau_cg) if age > 0 else 0.4
+        rows.append((x, current, enable, 3.3, 2.1, cg, 1.0 if age > 0 else 0.0))
+    write_table(os.path.join(folder, "wake.txt"), ["time", "iout", "en", "vdd", "vp", "cg", "g"], rows)
+    return measure.bench_wake(folder, wake_at=5e-6, stop=9e-6)
+
+
+def test_wake_time_from_the_enable_edge(tmp_path):
+    figures = wake_table(str(tmp_path), tau=100e-9)
+    assert figures["time_ns"] == pytest.approx(100 * math.log(100), rel=0.01)
+    assert figures["iout_final_ua"] == pytest.approx(1984, rel=1e-4)
+    # CG from 1 V below its 1.4 V level to 14 mV: 20 ns x ln(1 / 0.014)
+    assert figures["cg_settle_ns"] == pytest.approx(20 * math.log(1 / 0.014), rel=0.01)
+    assert figures["vp_settle_ns"] == pytest.approx(0, abs=1e-9)
+    assert wake_table(str(tmp_path), tau=200e-9)["time_ns"] == pytest.approx(200 * math.log(100), rel=0.01)
+
+
+def test_wake_fails_without_an_edge_or_code_31(tmp_path):
+    with pytest.raises(measure.MeasureError, match="crossing"):
+        wake_table(str(tmp_path), edge=False)
+    with pytest.raises(measure.MeasureError):
+        wake_table(str(tmp_path), final=4 * 64e-6)
+    (tmp_path / "wake.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_wake(str(tmp_path), wake_at=5e-6, stop=9e-6)
+
+
 # Loop gain from the Tian probe
 
 def two_pole(frequency, dc, first, second):
@@ -365,8 +505,9 @@ def test_tian_combination_on_an_ideal_unilateral_loop():
     assert margin == pytest.approx(analytic_margin(1000, 1e3, 5e6), abs=0.5)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed for this case")
 def test_tian_probe_in_ngspice_with_loading(tmp_path):
+    # the only check of the probe's combination on a loaded node, so a missing simulator fails it
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
     shutil.copy(os.path.join(CASES, "tian_loop.sp"), tmp_path)
     run = subprocess.run(["ngspice", "-b", "tian_loop.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
