@@ -115,14 +115,42 @@ def wide_space_violations(layout, cell, name):
     return found
 
 
+def drawn_layers(layout, cell):
+    """(layer, datatype) of every layer with shapes under the cell."""
+    found = set()
+    for index in layout.layer_indexes():
+        if not cell.begin_shapes_rec(index).at_end():
+            info = layout.get_info(index)
+            found.add((info.layer, info.datatype))
+    return found
+
+
 def check(path, cell_name=None):
     layout, cell = load(path, cell_name)
     dbu = layout.dbu
     lines = []
     failures = 0
 
+    # An empty region measures clean, so a layout with nothing to measure fails
+    drawn = drawn_layers(layout, cell)
+    known = {ACTIV, PSD, NWELL} | set(METALS.values())
+    missing = []
+    if ACTIV not in drawn:
+        missing.append("no Activ")
+    if not any(layer in drawn for layer in METALS.values()):
+        missing.append("no metal")
+    for reason in missing:
+        lines.append(f"empty layout: {reason} in {cell.name}")
+        failures += 1
+    other = sorted(drawn - known)
+    if other:
+        lines.append("layers not measured: " + ", ".join(f"{layer}/{datatype}" for layer, datatype in other))
+
     far, nplus, ties = tie_violations(layout, cell)
     lines.append(f"LU.b: {nplus.count()} N+ areas outside wells, {ties.count()} substrate ties")
+    if ties.is_empty():
+        lines.append(f"LU.b miss: no substrate tie in {cell.name}")
+        failures += 1
     for polygon in far.each():
         box = polygon.bbox()
         lines.append(f"LU.b miss: N+ farther than {TIE_DISTANCE_UM:g} um from a tie in "

@@ -13,7 +13,12 @@ LAYERS = dict(layout_rules.METALS, Activ=layout_rules.ACTIV, pSD=layout_rules.PS
 
 
 def build(case, folder):
-    """GDS of a case file: a line per rectangle, layer name and corners in um."""
+    """GDS of a case file: a line per rectangle, layer name and corners in um.
+
+    A layer may carry its own datatype (Activ/5). A case that checks one rule
+    still draws a tie and a piece of metal away from it, which the check asks of
+    every layout.
+    """
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("case")
@@ -26,7 +31,9 @@ def build(case, folder):
             if words[0] == "#":
                 expect = words[2].rstrip(":")
                 continue
-            layer = layout.layer(*LAYERS[words[0]])
+            name, _, datatype = words[0].partition("/")
+            number, default = LAYERS[name]
+            layer = layout.layer(number, int(datatype) if datatype else default)
             x1, y1, x2, y2 = (round(float(value) / layout.dbu) for value in words[1:])
             cell.shapes(layer).insert(db.Box(x1, y1, x2, y2))
     path = os.path.join(folder, os.path.basename(case).replace(".txt", ".gds"))
@@ -68,3 +75,26 @@ def test_two_top_cells_need_a_name(tmp_path):
     path = str(tmp_path / "two.gds")
     layout.write(path)
     assert layout_rules.main([path]) == 2
+
+
+@pytest.mark.parametrize("case, reason", [("empty.txt", "no Activ"), ("empty.txt", "no metal"),
+                                          ("wrong_datatype.txt", "no Activ"), ("no_metal.txt", "no metal"),
+                                          ("no_activ.txt", "no Activ")])
+def test_nothing_to_measure_fails(tmp_path, case, reason):
+    _, path = build(os.path.join(CASES, case), str(tmp_path))
+    failures, lines = layout_rules.check(path)
+    assert failures and any(line == f"empty layout: {reason} in case" for line in lines), lines
+    assert layout_rules.main([path]) == 1
+
+
+def test_wrong_datatype_is_named(tmp_path):
+    _, path = build(os.path.join(CASES, "wrong_datatype.txt"), str(tmp_path))
+    _, lines = layout_rules.check(path)
+    assert "layers not measured: 1/5, 8/5, 14/5" in lines
+
+
+def test_no_substrate_tie_fails(tmp_path):
+    _, path = build(os.path.join(CASES, "no_tie.txt"), str(tmp_path))
+    failures, lines = layout_rules.check(path)
+    assert failures == 1
+    assert "LU.b miss: no substrate tie in case" in lines
