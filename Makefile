@@ -18,22 +18,30 @@ CORNER ?= tt
 # make crossings runs these at the corners of benches/crossings.toml
 CROSSING_BENCHES := $(BLOCK_BENCHES) codes copy rout loop sleep wake supply step powerup open_led
 
-.PHONY: all schematics netlists layout layout-rules sim blocks test check signoff pending clean crossings step-loaded device-range
+.PHONY: all schematics netlists layout layout-plot layout-rules sim blocks test check signoff pending clean crossings step-loaded device-range
 
 all: netlists
 
 netlists: $(NETLISTS)
 
 # the drawn core: Magic runs its script in build/layout, KLayout plots it
-layout: build/layout/sink_core.gds
+layout: build/layout/sink_core.gds build/layout/sink_core_layout.png
 
 # Magic exits 0 even when the script stops, so an old GDS is removed first
-build/layout/sink_core.gds: layout/sink_core.tcl doc/plots/sink_core_layout.py
+build/layout/sink_core.gds: layout/sink_core.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sink_core.tcl > magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON_EXE) doc/plots/sink_core_layout.py $@
+
+build/layout/sink_core_layout.png: build/layout/sink_core.gds doc/plots/sink_core_layout.py
+	rm -f $@
+	$(PYTHON_EXE) doc/plots/sink_core_layout.py $< $@
+	@test -s $@ || { echo "no plot written to $@"; exit 1; }
+
+# the datasheet's copy of the plot is committed, so only this target rewrites it
+layout-plot: build/layout/sink_core_layout.png
+	cp $< doc/plots/sink_core_layout.png
 
 # the schematics are typed out by scripts, which are committed beside them
 schematics:

@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-"""Draws the sink_core layout as a PNG for the datasheet (make layout)."""
+"""Draws the sink_core layout as a PNG (make layout; make layout-plot copies it for the datasheet)."""
 
 import os
 import sys
 
 import klayout.lay as lay
 
-GDS = sys.argv[1] if len(sys.argv) > 1 else "build/layout/sink_core.gds"
-HERE = os.path.dirname(os.path.abspath(__file__))
+if len(sys.argv) != 3:
+    sys.exit("usage: sink_core_layout.py LAYOUT.gds PLOT.png")
+GDS, PNG = sys.argv[1:]
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech",
                           "sg13g2.lyp")
 
@@ -24,4 +25,4 @@ for layer in view.each_layer():
     layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
 view.max_hier()
 view.zoom_fit()
-view.save_image(os.path.join(HERE, "sink_core_layout.png"), 1100, 700)
+view.save_image(PNG, 1100, 700)
