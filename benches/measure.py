@@ -545,13 +545,18 @@ def sweep_side(table, gate, upward):
     return offset, drive
 
 
-def bench_ccii_dc(folder):
-    figures, least_up, least_down, widest_off = {}, None, None, 0.0
+def conveyor_drive(folder, prefix):
+    """Window edges and the drive 0.3 V beyond them at each G, from the sweeps PREFIX_G_up and PREFIX_G_down.
+
+    Returns the figures, the least drive of each side in A and the sweeps read.
+    """
+    figures, least_up, least_down, sweeps = {}, None, None, {}
     for gate_text in CCII_GATES:
         gate = float(gate_text)
         tag = "g" + gate_text.replace(".", "")
-        up = read_table(os.path.join(folder, f"ccii_dc_{gate_text}_up.txt"))
-        down = read_table(os.path.join(folder, f"ccii_dc_{gate_text}_down.txt"))
+        up = read_table(os.path.join(folder, f"{prefix}_{gate_text}_up.txt"))
+        down = read_table(os.path.join(folder, f"{prefix}_{gate_text}_down.txt"))
+        sweeps[gate_text] = (up, down)
         sides = {}
         for name, table, upward in (("up", up, True), ("dn", down, False)):
             offset, drive = sweep_side(table, gate, upward)
@@ -560,9 +565,9 @@ def bench_ccii_dc(folder):
             distance = [abs(x) for x in offset]
             if distance[-1] < target:
                 raise MeasureError(f"the sweep at G = {gate} V ends {distance[-1]:g} V from A = G, short of {target:g} V")
-            sides[name] = (edge, value_at(distance, drive, target), table)
-        edge_up, drive_up, _ = sides["up"]
-        edge_down, drive_down, _ = sides["dn"]
+            sides[name] = (edge, value_at(distance, drive, target))
+        edge_up, drive_up = sides["up"]
+        edge_down, drive_down = sides["dn"]
         figures[f"win_hi_{tag}_v"] = edge_up
         figures[f"win_lo_{tag}_v"] = edge_down
         figures[f"iup_{tag}_ua"] = drive_up * 1e6
@@ -571,6 +576,25 @@ def bench_ccii_dc(folder):
         figures[f"dvdn_{tag}_v"] = edge_down - DRIVE_BEYOND
         least_up = drive_up if least_up is None else min(least_up, drive_up)
         least_down = drive_down if least_down is None else min(least_down, drive_down)
+    return figures, least_up, least_down, sweeps
+
+
+def bench_ccii_block(folder):
+    """The smaller of the pull-up and pull-down drives 0.3 V beyond the window, over G."""
+    figures, least_up, least_down, _ = conveyor_drive(folder, "ccii_block")
+    figures["iup_least_ua"] = least_up * 1e6
+    figures["idn_least_ua"] = least_down * 1e6
+    figures["drive_min_ua"] = min(least_up, least_down) * 1e6
+    return figures
+
+
+def bench_ccii_dc(folder):
+    figures, least_up, least_down, sweeps = conveyor_drive(folder, "ccii_dc")
+    widest_off = 0.0
+    for gate_text in CCII_GATES:
+        gate = float(gate_text)
+        tag = "g" + gate_text.replace(".", "")
+        up, down = sweeps[gate_text]
 
         # R from the powered-down copy within 0.1 V above A = G
         a, current = column(up, "av"), column(up, "ig3")
@@ -681,6 +705,38 @@ def bench_ccii_tran(folder, rise_at=1e-6, fall_at=3e-6, stop=5e-6):
         figures[f"settle_{side}_ns"] = settle_time(t, mirror, start, end, final, SETTLE_FRACTION * step) * 1e9
         figures[f"fires_up_{edge_name}"] = firings(t, drive, start, end)
         figures[f"fires_dn_{edge_name}"] = firings(t, [-i for i in drive], start, end)
+    return figures
+
+
+# DAC block
+
+DAC_UNIT = 3.2e-6
+DAC_A_RANGE = (0.65, 1.55)
+
+
+def bench_dac_block(folder):
+    """Worst I_A / (31 x 3.2 uA) - 1 at code 31 over A's working range, in %."""
+    table = read_table(os.path.join(folder, "dac_block.txt"))
+    a, current, reference = column(table, "av"), column(table, "ia"), column(table, "iref")
+    low, high = DAC_A_RANGE
+    if min(a) > low + 1e-3 or max(a) < high - 1e-3:
+        raise MeasureError(f"A runs from {min(a):g} to {max(a):g} V, not across {low:g} to {high:g} V")
+    ideal = STEP_HIGH * DAC_UNIT
+    errors = [(value / ideal - 1) * 100 for value in current]
+    worst = max(range(len(errors)), key=lambda k: abs(errors[k]))
+    figures = {
+        "full_scale_error_pct": errors[worst],
+        "full_scale_error_a_v": a[worst],
+        "full_scale_error_low_a_pct": errors[a.index(min(a))],
+        "full_scale_error_high_a_pct": errors[a.index(max(a))],
+        "ia_spread_pct": (max(current) - min(current)) / ideal * 100,
+    }
+    # against the reference current that the same run drew from IREF
+    measured = sum(reference) / len(reference)
+    if not measured > 0:
+        raise MeasureError(f"reference current {measured:g} is not positive")
+    figures["iref_ua"] = measured * 1e6
+    figures["full_scale_vs_iref_pct"] = max(((value / (STEP_HIGH * measured) - 1) * 100 for value in current), key=abs)
     return figures
 
 
@@ -979,6 +1035,8 @@ BENCHES = {
     "powerup": lambda folder: bench_powerup(folder, ramp_end=10e-6, stop=20e-6),
     "lowcode": lambda folder: with_notes(lambda notes: bench_lowcode(folder, edge=2e-6, stop=8e-6, notes=notes)),
     "ccii_dc": lambda folder: bench_ccii_dc(folder),
+    "ccii_block": lambda folder: bench_ccii_block(folder),
+    "dac_block": lambda folder: bench_dac_block(folder),
     "ccii_tran": lambda folder: bench_ccii_tran(folder),
     "gate_stress": lambda folder: bench_gate_stress(folder),
     "open_led": lambda folder: bench_open_led(folder),

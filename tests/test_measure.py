@@ -1061,3 +1061,110 @@ def test_lowcode_times_the_output_and_names_the_slowest_node(tmp_path, slow):
 def test_lowcode_needs_every_node(tmp_path):
     with pytest.raises(measure.MeasureError):
         write_lowcode(str(tmp_path), drop="dn_ref")
+
+
+# DAC block: code 31 across A's working range
+
+def write_dac_block(folder, error_at, reference=3.2e-6, start=0.65, stop=1.55):
+    """I(A) = 31 x 3.2 uA x (1 + error_at(A) / 100) along a sweep of A."""
+    count = round((stop - start) / 0.01)
+    rows = []
+    for k in range(count + 1):
+        a = start + k * 0.01
+        rows.append((a, 31 * 3.2e-6 * (1 + error_at(a) / 100), reference))
+    write_table(os.path.join(folder, "dac_block.txt"), ["av", "ia", "iref"], rows)
+    return measure.bench_dac_block(folder)
+
+
+def test_dac_block_reads_a_flat_gain_error(tmp_path):
+    figures = write_dac_block(str(tmp_path), lambda a: 0.2)
+    assert figures["full_scale_error_pct"] == pytest.approx(0.2)
+    assert figures["ia_spread_pct"] == pytest.approx(0, abs=1e-9)
+    # half the units read -50 %, and the measured reference is reported beside the nominal one
+    figures = write_dac_block(str(tmp_path), lambda a: -50.0, reference=3.0e-6)
+    assert figures["full_scale_error_pct"] == pytest.approx(-50)
+    assert figures["full_scale_vs_iref_pct"] == pytest.approx((0.5 * 3.2 / 3.0 - 1) * 100)
+    assert figures["iref_ua"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_dac_block_takes_the_worst_end_of_a_in_either_order(tmp_path, sign):
+    # +0.4 % at one end and -0.6 % at the other: the worst keeps its sign
+    figures = write_dac_block(str(tmp_path), lambda a: 0.4 - 1.0 * (a - 0.65) / 0.9 if sign > 0
+                              else -0.6 + 1.0 * (a - 0.65) / 0.9)
+    assert figures["full_scale_error_pct"] == pytest.approx(-0.6)
+    assert figures["full_scale_error_a_v"] == pytest.approx(1.55 if sign > 0 else 0.65)
+    assert figures["full_scale_error_low_a_pct"] == pytest.approx(0.4 if sign > 0 else -0.6)
+    assert figures["ia_spread_pct"] == pytest.approx(1.0)
+
+
+def test_dac_block_catches_a_collapse_inside_the_range(tmp_path):
+    # the DAC leaves compliance above 1.4 V
+    figures = write_dac_block(str(tmp_path), lambda a: 0.05 if a < 1.4 else -5.0 * (a - 1.4) / 0.15)
+    assert figures["full_scale_error_pct"] == pytest.approx(-5.0, abs=0.01)
+
+
+def test_dac_block_needs_the_whole_range_and_its_columns(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        write_dac_block(str(tmp_path), lambda a: 0.0, stop=1.2)
+    with pytest.raises(measure.MeasureError):
+        write_dac_block(str(tmp_path), lambda a: 0.0, start=0.9)
+    write_table(tmp_path / "dac_block.txt", ["av", "ia"], [(0.65, 99.2e-6), (1.55, 99.2e-6)])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_dac_block(str(tmp_path))
+    (tmp_path / "dac_block.txt").write_text("av ia iref\n0.65 99.2e-6 3.2e-6\n1.55 nan 3.2e-6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_dac_block(str(tmp_path))
+    (tmp_path / "dac_block.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_dac_block(str(tmp_path))
+
+
+# Conveyor block: the drive figure of ccii_dc, alone
+
+def write_ccii_block(folder, edges=None, slopes=None, resistor=50e3):
+    """Sweeps of ccii_block with known window edges (V) and drive slopes (A/V), keyed by G and side."""
+    edges = edges or {}
+    slopes = slopes or {}
+    for gate_text in GATES:
+        gate = float(gate_text)
+        for side, sign in (("up", 1), ("down", -1)):
+            edge = edges.get((gate_text, side), 0.25)
+            slope = slopes.get((gate_text, side), 2e-3)
+            rows = []
+            for k in range(400):
+                a = gate + sign * k * 0.002
+                through_r = (a - gate) / resistor
+                rows.append((a, a, through_r + sign * conveyor_drive(a - gate, edge, slope), through_r))
+            write_table(os.path.join(folder, f"ccii_block_{gate_text}_{side}.txt"), ["v-sweep", "av", "ig1", "ig2"], rows)
+    return measure.bench_ccii_block(folder)
+
+
+def test_ccii_block_drive_beyond_the_edge(tmp_path):
+    figures = write_ccii_block(str(tmp_path), edges={("1.00", "up"): 0.28})
+    # 0.3 V beyond the 1 uA edge on a 2 mA/V slope
+    assert figures["drive_min_ua"] == pytest.approx(601, abs=0.1)
+    assert figures["win_hi_g100_v"] == pytest.approx(0.2805, abs=1e-5)
+    # the current in R, the same in both copies, is not drive
+    assert write_ccii_block(str(tmp_path), resistor=5e3)["drive_min_ua"] == pytest.approx(601, abs=0.1)
+
+
+@pytest.mark.parametrize("weak", [("0.65", "up"), ("1.55", "up"), ("0.65", "down"), ("1.55", "down")])
+def test_ccii_block_takes_the_weaker_side_in_either_order(tmp_path, weak):
+    figures = write_ccii_block(str(tmp_path), slopes={weak: 0.9e-3})
+    assert figures["drive_min_ua"] == pytest.approx(0.9e-3 * (0.3 + 1e-6 / 0.9e-3) * 1e6, abs=0.1)
+    side = "iup_least_ua" if weak[1] == "up" else "idn_least_ua"
+    other = "idn_least_ua" if weak[1] == "up" else "iup_least_ua"
+    assert figures[side] == pytest.approx(figures["drive_min_ua"])
+    assert figures[other] == pytest.approx(601, abs=0.1)
+
+
+def test_ccii_block_refuses_a_wrong_sign_a_short_sweep_or_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        write_ccii_block(str(tmp_path), slopes={("1.00", "down"): -2e-3})
+    with pytest.raises(measure.MeasureError):
+        write_ccii_block(str(tmp_path), edges={("0.65", "down"): 0.6})
+    write_ccii_block(str(tmp_path))
+    (tmp_path / "ccii_block_1.30_down.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_ccii_block(str(tmp_path))
