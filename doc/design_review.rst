@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit was drawn, by readers who had no part in it. Each finding below is a failing case worked by hand from the plan, with the fix that the design now carries and the bench that shows the fault absent. Cases 15 to 17 come from the second reading. Cases FC1 to FC6 come from a reading of the first circuit, its waveforms and its runs at nine crossings.
+The plan was reviewed twice before any circuit was drawn, by readers who had no part in it. Each finding below is a failing case worked by hand from the plan, with the fix that the design now carries and the bench that shows the fault absent. Cases 15 to 17 come from the second reading. Cases FC1 to FC6 come from a reading of the first circuit, its waveforms and its runs at nine crossings. Cases MR1 to MR13 come from a reading of the drawn core, its extraction, the model and the measurement code, which fed the measurements with made-up waveforms.
 
 The last column says what was run for the case. Figures from the row benches come from the make check run named in the README (commit ce9c3c6), where the drawn core (mirror, cascodes and OTA) is simulated from its extracted layout and the bias cell, the DAC and the conveyor from their schematics. The block benches (bias_op, bias_ramp, dac_op, ccii_dc, ccii_tran, ota_ac, mirror_op, operating) run on schematics only, because they probe devices by their schematic names. The crossing figures come from ``make crossings`` (doc/crossings.rst), on schematics.
 
@@ -136,3 +136,68 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - minor
      - Fixed for every run of the make check. MPD holds DOUT at VSS in power-down (it had no path to either rail). At code 1 no node lacked a level; the loop from G through the pull-down drivers' gate decided whether Newton converged, and the outcome followed the solver's factoring order. The keeper MKD is two 0.3u/10u devices instead of 7.5u ones (22 nA at ss_cold), with which it converges; 15 um fell back again, so this is not a margin, and a wider MTD, which also converged, slowed the falling edge to 210 to 219 ns (Design failures, Code-1 operating points through the transient fallback at ss_cold)
      - make check at ce9c3c6: no analysis of the sink's runs took the fallback (the one that did is the step bench at ss_cold on the copy with the planted resistor fault); codes, loop and step benches at the four corners on the same circuits (none)
+   * - MR1
+     - Row g compares the slower edge of each side, the model's rise with the transistors' fall, so it reads 5.3 % while the model misses by +82 % on the rise, -32 % on the fall and -55 % on settling to the final value (tt).
+     - serious
+     - settle_error_pct is the worst of three errors taken edge by edge: rise with rise, fall with fall, final value with final value.
+     - model bench (row g), tests/test_model.py with unequal edges in both orders
+   * - MR2
+     - The model's DIN capacitance takes the input cascode's g_m from Re(Y_DD), which is almost all g_ds where the cascode is in triode, so C_DIN comes out 6.95 pF at ss_hot and 9.47 pF at ff_hot against 0.4 pF measured, and the falling edge takes 757 and 657 ns against 58 and 52 ns.
+     - serious
+     - g_m from the cascode's own table or an AC injection at VCN, and k_DIN at each code's operating point.
+     - model bench at the four corners, tests/test_model.py with g_ds at DIN
+   * - MR3
+     - One linear C_DIN cannot hold both step sizes. On a one-code step the model gives 1617 and 1998 ns against 434 and 507 ns (ss_hot), and the C_DIN that fits it makes the full-range fall 186 ns against 58 ns.
+     - serious
+     - DIN from the table of the input cascode's current against A and DIN, not a capacitance.
+     - ``make model-unseen``: steps the fit never saw (2 to 16 and 8 to 31) at the four corners, against the transistors
+   * - MR4
+     - The model's INL leaves out the current at code 0 (0.49 uA at tt on the transistors) and the mismatch.
+     - minor
+     - Code 0 from the equations, and inl_lsb as mean plus 3 sigma over the model's mismatch samples.
+     - model bench against the codes bench's 32 codes at the same corner, tests/test_model.py
+   * - MR5
+     - Nobody else can call the model. Its only entry needs the sign-off environment and nine decks before anything runs.
+     - minor
+     - Parameter files per corner from the model bench, and a short command line and Python call with units.
+     - tests/test_model.py on the parameter files and the call
+   * - MR6
+     - The step measurement passes a falling edge that never comes. A waveform held at code 31 after the falling code edge reads settle_fall_ns 0 and passes c_settle and c_settle_final, and settle_final, the copy, wake and VDD - VP figures had no known-answer test.
+     - serious
+     - The step measurement fails unless the output ends within 1 % of the step of code 2 before the rising edge and after the falling edge, and of code 31 after the rising edge. Each figure behind a locked row has a known-answer test.
+     - tests/test_measure.py: settle_final with the slow edge swapped, a waveform held at code 31, levels one code off, and the copy, wake, sleep and VDD - VP figures with known answers, factors of 2 and missing input
+   * - MR7
+     - The layout-rule check passes an empty layout, because a missing layer is an empty region and no N+ counts as clean.
+     - serious
+     - A layout with no Activ, no substrate tie or no metal fails, and layers on datatypes the check does not read are named.
+     - tests/cases/layout_rules (an empty cell, every shape on datatype 5, and a case for each missing layer), tests/test_layout_rules.py, ``make layout-rules`` on the built core
+   * - MR8
+     - Smaller slips: the sleep figure was printed with as_printed, a 0 V probe sat inside the assembly, ``make layout`` rewrote the committed plot, a test skipped without ngspice, and two keeper comments gave wrong sizes.
+     - minor
+     - The sleep row is judged as printed, and the measurement refuses a supply current more than 1 nA under the reference. The probe vdac sits in the codes bench between ADAC and A. ``make layout`` plots into build/layout and ``make layout-plot`` copies the plot into doc/plots. The Tian-probe test fails without ngspice. The keeper comments give each device's size and the stack's total.
+     - sleep bench (row d without as_printed), codes bench with its own probe, tests/test_measure.py (sleep refusal, Tian probe in ngspice), ``make layout`` leaving the work tree clean
+   * - MR9
+     - Three attempts were claimed where the failure log recorded one (fc2_pullup_release), and fc1_a_collapse did not try the review's first direction, a catch that holds A near G.
+     - minor
+     - Each attempt is recorded with its figures, run and corners, and a row with fewer than three recorded attempts stays open.
+     - Design failures, Conveyor: a catch from G to A tried at the four corners (step bench, extracted core) and the narrower pull-up window run again, with signoff/pending to match
+   * - MR10
+     - The VP buffer is a feedback amplifier, and no bench opens its loop.
+     - serious
+     - A loop bench on the bias cell alone, opened between the pins VPO and VP.
+     - bias_loop bench, locked row bias_loop_phase_margin of the bias cell's own configuration (signoff/sink_bias.toml)
+   * - MR11
+     - The tool row on the NWell junction says less than is true. signoff refuses a cell that calls ddnwpsub, but the kit's diode library is loaded in every run, and the card is also kept because the kit's junction stopped cold operating points.
+     - minor
+     - The pending row says exactly what signoff refuses, and the failure log gives the design reason for the card.
+     - signoff/pending (sink_ccii_ddnwpsub), Design failures, Kit junction parts stopped the cold operating points, tests/test_nwell_junction.py
+   * - MR12
+     - The inputs have no defined levels. With every input at 2.7 V and VDD at 3.6 V the sink runs partly powered down (I_OUT 11.6 % low at ss and 125 C), although 0.75 VDD passes as a CMOS high.
+     - serious
+     - Input stages that give full-swing internal levels from inputs at 0.7 VDD and 0.3 VDD at every corner, with V_IH and V_IL in the datasheet.
+     - levels bench with own rows own_input_levels and own_sleep_input_low
+   * - MR13
+     - VP does not follow VDD. A supply step of 0.9 V in 1 us at code 31 moves I_OUT by 16 % at tt, and in 100 ns takes it to 5.0 mA.
+     - serious
+     - VP referred to VDD at high frequency, and the same look at VPC, VCN and CG.
+     - line bench (VDD ramped 2.7 to 3.6 V in 1 us and back at code 31) with own row own_line_ramp
