@@ -80,6 +80,20 @@ Kit junction parts stopped the cold operating points
 Code-following VCN for the triode input cascode
    MC sits in triode at low codes because VCN is fixed for M20's headroom at code 31. A PMOS follower from G (100u/0.5u on 3.2 uA, VCN = G + 0.35 to 0.55 V) made VCN follow the code: at rest A - DIN became 139 to 194 mV at code 1, M20 kept 0.12 to 0.45 V above V_DSsat at code 31, and on the falling edge A stayed 80 mV above DIN at ss_hot. But DIN then moves 0.21 V between codes 2 and 31, DOUT and CG have to follow it through the drain loop, and G overshoots: on the schematic (step bench, four corners, with the junction on A still a fixed 60 fF) c_settle became 128 to 175 ns, c_settle_final 299 to 402 ns and the rising overshoot 1.8 to 6.0 %, against 55 to 106 ns, 188 to 320 ns and 0.50 to 0.68 % with the fixed VCN. A 0.5 pF capacitor from G to VCN changed none of these, and 2 pF from VCN to VSS, which lets VCN follow slowly, made them worse (291 to 438 ns, overshoot up to 4.8 %). At ff_hot, MC saturated at code 2 needs DIN at or under 0.40 V and M20 100 mV above V_DSsat at code 31 needs DIN at or over 0.52 V, so DIN has to move with the code, and the drain loop pays for that swing on every step. M20's V_DSsat of 0.42 V at code 31 (W/L 10) closes the window. The follower was not kept.
 
+Catch from G to A on the falling edge
+   The review's first direction for the falling-edge tail was a catch that holds A near G. We tried it as an NMOS from G to A (drain G, source A, 20u/0.6u in two fingers, a copy of MXD), which carries nothing at rest because A equals G there, and pours G's charge into A once A falls below G. Its gate went on two levels of the pull-down reference: dn_ref_top, one VGS of MR2D at 1 uA above G, and dn_ref, 0.2 V lower. Each was a line added to a copy of the conveyor's netlist and run through the step bench (``signoff sim`` at the four corners with the core extracted, on the circuits of commit 8ad3ceb). The catch made the falling edge slower at every corner:
+
+   =======  ==========================  ==========================  ==========================
+   Corner   No catch                    Gate on dn_ref_top          Gate on dn_ref
+   =======  ==========================  ==========================  ==========================
+   tt       63.0 / 330.4 ns, 394 uA     320.2 / 592.6 ns, 37 uA     200.2 / 455.5 ns, 242 uA
+   ss_cold  144.0 / 373.8 ns, 353 uA    293.5 / 542.1 ns, none      220.4 / 443.2 ns, 192 uA
+   ss_hot   58.3 / 120.9 ns, 352 uA     379.3 / 711.5 ns, 41 uA     224.7 / 527.7 ns, 222 uA
+   ff_hot   108.9 / 208.8 ns, 365 uA    372.7 / 718.6 ns, 95 uA     163.6 / 543.2 ns, 247 uA
+   =======  ==========================  ==========================  ==========================
+
+   Each entry gives c_settle, c_settle_final and the peak pull-down current on the falling edge. With its gate on dn_ref_top the pull-down did not fire at ss_cold at all, so the step measurement stopped on the missing release, and the figures there were read from the same waveform by the same functions. The catch keeps A close to G, so A - G reaches the pull-down's window late or not at all, and G then comes down through A, MC and M20, which is the diode connection again. Once the pull-down has let go, the charge that G still holds above its target leaves only as M20's excess over the DAC current, whichever path it takes from G to A, so the tail keeps the time constant C_G / gm20 of the plain diode and no element between A and G can shorten it. The rising edge hardly moved (settle_rise within 1.5 ns, overshoot within 0.06 %), but with the gate on dn_ref_top ccii_boost fell by 0.13 to 0.31 (3.56 to 3.30 at tt), which we take to be the catch conducting from A to G at speed 00 as well. Neither catch was kept.
+
 Pull-up released near A = G
    With the pull-up window at 0.12 V (RWU 120 kOhm) and 3 uA on MTU, the pull-up let go 79 to 121 mV above G instead of 308 to 376 mV, but the rising edge overshot by 3.5 to 5.5 % (4.7 to 7.2 % with layout loads) and c_settle_final reached 577 ns at ff_hot, over the 500 ns row (schematic, step and step_loaded benches, with the junction on A still a fixed 60 fF). A only falls once M20 carries more than the DAC, that is once G has passed its target, so a pull-up held until A nears G drives G past its target first. The charge that A holds at the 0.3 V release is what completes the edge through R. The window stays at 0.24 V with 6 uA on MTU.
 
