@@ -104,7 +104,7 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
    * - FC1
      - On the step from code 31 to 2, A collapses onto DIN and then recovers on the few uA between the DAC and M20, so settling to 1 % of the final value takes 480 to 575 ns (1.07 to 1.14 us with layout loads).
      - serious
-     - Partly fixed, and out of reach at its cause with this mirror after three recorded attempts. R is 50 kOhm and the pull-down window 0.2 V, so the linear tail inside the window is three times faster, and the pull-up sense device is half as wide, which takes capacitance off A. The input cascode MC is still in triode at low codes (A - DIN is 10 to 15 mV at code 2). A VCN that follows G through a PMOS follower kept MC saturated and A 80 mV above DIN on the falling edge, but DIN then moves 0.21 V with the code, and the drain loop pays for that swing on every step: c_settle_final rose to 299 to 402 ns and the rising overshoot to 6 % on the schematic, fast or slow (Design failures, Code-following VCN). At ff_hot no fixed DIN keeps MC saturated at code 2 and M20 100 mV above its V_DSsat of 0.42 V at code 31. The follower was not kept (listed as pending, with FC6)
+     - Partly fixed, and out of reach at its cause with this mirror after three recorded attempts. R is 50 kOhm and the pull-down window 0.2 V, so the linear tail inside the window is three times faster, and the pull-up sense device is half as wide, which takes capacitance off A. The input cascode MC is still in triode at low codes (A - DIN is 10 to 15 mV at code 2). A VCN that follows G through a PMOS follower kept MC saturated and A 80 mV above DIN on the falling edge, but DIN then moves 0.21 V with the code, and the drain loop pays for that swing on every step: c_settle_final rose to 299 to 402 ns and the rising overshoot to 6 % on the schematic, fast or slow (Design failures, Code-following VCN). At ff_hot no fixed DIN keeps MC saturated at code 2 and M20 100 mV above its V_DSsat of 0.42 V at code 31. The follower was not kept. A catch from G to A, the review's first direction, held A near G but kept the pull-down from firing, and c_settle_final rose to 443 to 719 ns at the four corners, because the charge left on G after the pull-down lets go leaves only as M20's excess over the DAC current, whatever joins A and G (Design failures, Catch from G to A on the falling edge). Listed as pending, with FC6
      - locked row c_settle_final at the four corners on the extracted core (121 to 374 ns, make check), make step-loaded (236 ns at tt, 409 ns at ss_hot with layout loads, schematic), make crossings (406 ns at the slowest, ff with worst-case passives at 3.6 V and 125 C)
    * - FC2
      - The pull-up lets go with A 244 to 322 mV above G, and the charge left on A overshoots the rising edge by 3 %.
