@@ -62,3 +62,12 @@ def test_reader_keeps_signs_and_refuses_garbled_lines():
     with pytest.raises(ValueError):
         read_figures(text)
     assert read_figures("leak_cards_-40 = -1e-18")["leak", "cards", -40] == -1e-18
+
+
+def test_every_run_loads_the_kits_junction():
+    # the pending tool row rests on this: the diode corner library that every run's header loads defines ddnwpsub
+    text = open(KIT_DIO).read()
+    included = set(re.findall(r'^\s*\.include\s+"?([^"\s]+)"?', text, re.MULTILINE | re.IGNORECASE))
+    assert "diodes.lib" in included
+    library = open(os.path.join(os.path.dirname(KIT_DIO), "diodes.lib")).read()
+    assert re.search(r"^\s*\.subckt\s+ddnwpsub\b", library, re.MULTILINE | re.IGNORECASE)
