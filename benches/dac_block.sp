@@ -22,8 +22,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(A) i(va) i(vref)
-* A = G at rest, from code 1 at the fast corner to code 31 at the slow ones
-dc va 0.65 1.55 0.01
+* A covers 0.47 to 1.52 V on the full step at the four corners, and rests between
+dc va 0.45 1.55 0.01
 let av = v(A)
 let ia = i(va)
 let iref = i(vref)

@@ -711,7 +711,7 @@ def bench_ccii_tran(folder, rise_at=1e-6, fall_at=3e-6, stop=5e-6):
 # DAC block
 
 DAC_UNIT = 3.2e-6
-DAC_A_RANGE = (0.65, 1.55)
+DAC_A_RANGE = (0.45, 1.55)
 
 
 def bench_dac_block(folder):

@@ -1065,7 +1065,7 @@ def test_lowcode_needs_every_node(tmp_path):
 
 # DAC block: code 31 across A's working range
 
-def write_dac_block(folder, error_at, reference=3.2e-6, start=0.65, stop=1.55):
+def write_dac_block(folder, error_at, reference=3.2e-6, start=0.45, stop=1.55):
     """I(A) = 31 x 3.2 uA x (1 + error_at(A) / 100) along a sweep of A."""
     count = round((stop - start) / 0.01)
     rows = []
@@ -1090,10 +1090,10 @@ def test_dac_block_reads_a_flat_gain_error(tmp_path):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_dac_block_takes_the_worst_end_of_a_in_either_order(tmp_path, sign):
     # +0.4 % at one end and -0.6 % at the other: the worst keeps its sign
-    figures = write_dac_block(str(tmp_path), lambda a: 0.4 - 1.0 * (a - 0.65) / 0.9 if sign > 0
-                              else -0.6 + 1.0 * (a - 0.65) / 0.9)
+    figures = write_dac_block(str(tmp_path), lambda a: 0.4 - 1.0 * (a - 0.45) / 1.1 if sign > 0
+                              else -0.6 + 1.0 * (a - 0.45) / 1.1)
     assert figures["full_scale_error_pct"] == pytest.approx(-0.6)
-    assert figures["full_scale_error_a_v"] == pytest.approx(1.55 if sign > 0 else 0.65)
+    assert figures["full_scale_error_a_v"] == pytest.approx(1.55 if sign > 0 else 0.45)
     assert figures["full_scale_error_low_a_pct"] == pytest.approx(0.4 if sign > 0 else -0.6)
     assert figures["ia_spread_pct"] == pytest.approx(1.0)
 
@@ -1108,11 +1108,11 @@ def test_dac_block_needs_the_whole_range_and_its_columns(tmp_path):
     with pytest.raises(measure.MeasureError):
         write_dac_block(str(tmp_path), lambda a: 0.0, stop=1.2)
     with pytest.raises(measure.MeasureError):
-        write_dac_block(str(tmp_path), lambda a: 0.0, start=0.9)
-    write_table(tmp_path / "dac_block.txt", ["av", "ia"], [(0.65, 99.2e-6), (1.55, 99.2e-6)])
+        write_dac_block(str(tmp_path), lambda a: 0.0, start=0.65)
+    write_table(tmp_path / "dac_block.txt", ["av", "ia"], [(0.45, 99.2e-6), (1.55, 99.2e-6)])
     with pytest.raises(measure.MeasureError):
         measure.bench_dac_block(str(tmp_path))
-    (tmp_path / "dac_block.txt").write_text("av ia iref\n0.65 99.2e-6 3.2e-6\n1.55 nan 3.2e-6\n")
+    (tmp_path / "dac_block.txt").write_text("av ia iref\n0.45 99.2e-6 3.2e-6\n1.55 nan 3.2e-6\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_dac_block(str(tmp_path))
     (tmp_path / "dac_block.txt").unlink()
