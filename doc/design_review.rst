@@ -109,7 +109,7 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
    * - FC2
      - The pull-up lets go with A 244 to 322 mV above G, and the charge left on A overshoots the rising edge by 3 %.
      - serious
-     - Partly fixed, and out of reach without a new drive after three recorded attempts. A carries less capacitance, so the overshoot is 0.32 to 0.65 % (2.77 % at ff_hot, where the VCN of FC6 raises it), but the release still comes 292 to 365 mV above G. A narrower window made the overshoot with layout loads 2.3 to 4.8 %, and a 0.12 V window with 3 uA on MTU let go 79 to 121 mV above G but overshot by 3.5 to 5.5 % and took c_settle_final to 577 ns at ff_hot (Design failures, Pull-up released near A = G). A falls only once M20 carries more than the DAC, that is once G has passed its target, so a drive held until A nears G overshoots, while the charge that A holds at the 0.3 V release completes the edge through R (listed as pending)
+     - Partly fixed, and out of reach without a new drive after three recorded attempts. A carries less capacitance, so the overshoot is 0.32 to 0.65 % (2.77 % at ff_hot, where the VCN of FC6 raises it), but the release still comes 292 to 365 mV above G. A window narrowed to 180 kOhm on RWU let go 235 to 300 mV above G and raised the overshoot at ff_hot to 3.01 % (4.12 % with layout loads), MTU at 3 uA overshot by 2.53 to 6.30 %, and a 0.12 V window with 3 uA on MTU let go 79 to 121 mV above G but overshot by 3.5 to 5.5 % and took c_settle_final to 577 ns at ff_hot (Design failures, Narrower pull-up window and a weaker pull-up threshold, and Pull-up released near A = G). A falls only once M20 carries more than the DAC, that is once G has passed its target, so a drive held until A nears G overshoots, while the charge that A holds at the 0.3 V release completes the edge through R (listed as pending)
      - step bench prints A - G at each release (292 to 365 mV rising, -76 to -151 mV falling, four corners, extracted core, make check), make step-loaded (overshoot 1.92 % at tt and 2.04 % at ss_hot with layout loads, schematic)
    * - FC3
      - The well of the pull-up sense device sits on A and is in no netlist.

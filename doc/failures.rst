@@ -97,6 +97,20 @@ Catch from G to A on the falling edge
 Pull-up released near A = G
    With the pull-up window at 0.12 V (RWU 120 kOhm) and 3 uA on MTU, the pull-up let go 79 to 121 mV above G instead of 308 to 376 mV, but the rising edge overshot by 3.5 to 5.5 % (4.7 to 7.2 % with layout loads) and c_settle_final reached 577 ns at ff_hot, over the 500 ns row (schematic, step and step_loaded benches, with the junction on A still a fixed 60 fF). A only falls once M20 carries more than the DAC, that is once G has passed its target, so a pull-up held until A nears G drives G past its target first. The charge that A holds at the 0.3 V release is what completes the edge through R. The window stays at 0.24 V with 6 uA on MTU.
 
+Narrower pull-up window and a weaker pull-up threshold
+   Two more ways of letting the pull-up go nearer A = G were run on copies of the conveyor's netlist, through the step bench with and without the layout loads of the first-circuit review (``signoff sim`` of step and step_loaded at the four corners with the core extracted, on the circuits of commit 8ad3ceb). A narrower window had RWU at 43.3 um instead of 57.7 um (180 instead of 240 kOhm at 1 uA), which moved the pull-up's 1 uA edge from 0.24 to 0.28 V to 0.19 to 0.22 V at tt (ccii_block). A weaker threshold had MTU at 6u/4u in one finger, 3 uA instead of 6 uA, which keeps the drive on longer at the same window.
+
+   =======  =========================  =========================  =========================
+   Corner   As drawn                   Window at 180 kOhm         MTU at 3 uA
+   =======  =========================  =========================  =========================
+   tt       293 mV, 0.32 / 1.55 %      235 mV, 0.27 / 1.43 %      255 mV, 3.44 / 5.36 %
+   ss_cold  311 mV, 0.45 / 1.55 %      248 mV, 0.34 / 1.04 %      282 mV, 2.53 / 4.12 %
+   ss_hot   365 mV, 0.65 / 1.88 %      298 mV, 0.41 / 1.46 %      321 mV, 3.72 / 5.09 %
+   ff_hot   292 mV, 2.77 / 3.93 %      236 mV, 3.01 / 4.12 %      240 mV, 6.30 / 7.89 %
+   =======  =========================  =========================  =========================
+
+   Each entry gives A - G where the pull-up lets go, and the rising overshoot without and with the layout loads. The narrower window lets go about 60 mV nearer G and trims the overshoot at three corners, but raises it at ff_hot, and the release stays 235 to 300 mV above G. c_settle_final moved to 342, 375, 164 and 166 ns (330, 374, 121 and 209 ns as drawn). The weaker threshold lets go only 30 to 50 mV nearer G and overshoots two to eleven times as much, because the pull-up then keeps driving G after it has passed its target. Neither was kept. An earlier pass had put the narrower window's overshoot with layout loads at 2.3 to 4.8 %, but that run was not recorded, and the figures above replace it.
+
 Copy figures moved with the device count
    Two unconnected dummy devices in the conveyor moved the code-4 copy error at tt from -1.81 to -1.99 %. The mismatch draws follow the order of the devices in the netlist, so a change in one cell reshuffles the mirror's draws. Cells are compared with the conveyor expanded last, and the 40 nA once blamed on a faster conveyor variant was in fact this reshuffle (its current into A at G = 0.65 V is 0.2 nA).
 
