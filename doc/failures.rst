@@ -75,7 +75,7 @@ Pull-down release point moved by its threshold
 Kit junction parts stopped the cold operating points
    Putting the sense device's well junction in as a kit device failed three ways: isolbox stopped the power-down operating point of lowcode at ss_cold, dantenna stopped copy sample 29 at ss_cold, and signoff refuses a cell that calls ddnwpsub ("has no .subckt ddnwpsub", also with the kit's diodes.lib in the configuration's include). The kit's ddnwpsub cards, netlisted as plain diodes, stopped the same lowcode operating point: its two capacitance cards carry no current (is 1e-25), and either one alone was enough. With the capacitance carried on the current cards, two diodes on A then stopped the sf_cold operating points of the codes, sleep and wake benches (make crossings), and so did a single diode, even a plain is = 1e-15 one, while a resistor or a capacitor on A did not: ngspice starts a junction at its forward critical voltage, and a junction with its cathode on A or G started that way kept the power-down operating point from converging. The junction is now one diode card with the kit's figures (models/nwell_junction.lib), started off, and it converges at the four corners and the nine crossings. tests/test_nwell_junction.py shows the same capacitance as the kit's ddnwpsub (46, 50 and 45 fF at -40, 27 and 125 C) and the same leakage at 125 C (0.485 nA).
 
-   The card is kept for two reasons. signoff's schematic reader refuses a cell that calls ddnwpsub, although every run already loads the kit's diode library that defines it (the header of each run deck loads cornerDIO.lib, which includes diodes.lib). That part is the tool's and stands in the pending list. The other part is a design matter. The kit's junction, as a device and as its own diode cards, stopped cold operating points (above), and that would keep the card even if signoff took the kit's device.
+   The card is kept for two reasons. signoff's schematic reader refuses a cell that calls ddnwpsub, although every run already loads the kit's diode library that defines it (the header of each run deck loads cornerDIO.lib, which includes diodes.lib). That part is the tool's and stands in the pending list. A subcircuit named ddnwpsub in the cell's own netlist is no way round it: signoff then accepted the cell, but ngspice reached the kit's cards of that name and stopped on them ("Undefined parameter [xds]", ``signoff sim`` at tt of a one-line bench on a copy of the conveyor's netlist). The other part is a design matter. The kit's junction, as a device and as its own diode cards, stopped cold operating points (above), and that would keep the card even if signoff took the kit's device.
 
 Code-following VCN for the triode input cascode
    MC sits in triode at low codes because VCN is fixed for M20's headroom at code 31. A PMOS follower from G (100u/0.5u on 3.2 uA, VCN = G + 0.35 to 0.55 V) made VCN follow the code: at rest A - DIN became 139 to 194 mV at code 1, M20 kept 0.12 to 0.45 V above V_DSsat at code 31, and on the falling edge A stayed 80 mV above DIN at ss_hot. But DIN then moves 0.21 V between codes 2 and 31, DOUT and CG have to follow it through the drain loop, and G overshoots: on the schematic (step bench, four corners, with the junction on A still a fixed 60 fF) c_settle became 128 to 175 ns, c_settle_final 299 to 402 ns and the rising overshoot 1.8 to 6.0 %, against 55 to 106 ns, 188 to 320 ns and 0.50 to 0.68 % with the fixed VCN. A 0.5 pF capacitor from G to VCN changed none of these, and 2 pF from VCN to VSS, which lets VCN follow slowly, made them worse (291 to 438 ns, overshoot up to 4.8 %). At ff_hot, MC saturated at code 2 needs DIN at or under 0.40 V and M20 100 mV above V_DSsat at code 31 needs DIN at or over 0.52 V, so DIN has to move with the code, and the drain loop pays for that swing on every step. M20's V_DSsat of 0.42 V at code 31 (W/L 10) closes the window. The follower was not kept.
