@@ -180,7 +180,7 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - Three attempts were claimed where the failure log recorded one (fc2_pullup_release), and fc1_a_collapse did not try the review's first direction, a catch that holds A near G.
      - minor
      - Each attempt is recorded with its figures, run and corners, and a row with fewer than three recorded attempts stays open.
-     - Design failures, Conveyor: a catch from G to A tried at the four corners (step bench, extracted core) and the narrower pull-up window run again, with signoff/pending to match
+     - Design failures, Conveyor: a catch from G to A, the narrower pull-up window run again and a 3 uA pull-up threshold, each at the four corners (step bench, extracted core, and step_loaded for the pull-up), with signoff/pending to match
    * - MR10
      - The VP buffer is a feedback amplifier, and no bench opens its loop.
      - serious
