@@ -81,7 +81,7 @@ Code-following VCN for the triode input cascode
    MC sits in triode at low codes because VCN is fixed for M20's headroom at code 31. A PMOS follower from G (100u/0.5u on 3.2 uA, VCN = G + 0.35 to 0.55 V) made VCN follow the code: at rest A - DIN became 139 to 194 mV at code 1, M20 kept 0.12 to 0.45 V above V_DSsat at code 31, and on the falling edge A stayed 80 mV above DIN at ss_hot. But DIN then moves 0.21 V between codes 2 and 31, DOUT and CG have to follow it through the drain loop, and G overshoots: on the schematic (step bench, four corners, with the junction on A still a fixed 60 fF) c_settle became 128 to 175 ns, c_settle_final 299 to 402 ns and the rising overshoot 1.8 to 6.0 %, against 55 to 106 ns, 188 to 320 ns and 0.50 to 0.68 % with the fixed VCN. A 0.5 pF capacitor from G to VCN changed none of these, and 2 pF from VCN to VSS, which lets VCN follow slowly, made them worse (291 to 438 ns, overshoot up to 4.8 %). At ff_hot, MC saturated at code 2 needs DIN at or under 0.40 V and M20 100 mV above V_DSsat at code 31 needs DIN at or over 0.52 V, so DIN has to move with the code, and the drain loop pays for that swing on every step. M20's V_DSsat of 0.42 V at code 31 (W/L 10) closes the window. The follower was not kept.
 
 Catch from G to A on the falling edge
-   The review's first direction for the falling-edge tail was a catch that holds A near G. We tried it as an NMOS from G to A (drain G, source A, 20u/0.6u in two fingers, a copy of MXD), which carries nothing at rest because A equals G there, and pours G's charge into A once A falls below G. Its gate went on two levels of the pull-down reference: dn_ref_top, one VGS of MR2D at 1 uA above G, and dn_ref, 0.2 V lower. Each was a line added to a copy of the conveyor's netlist and run through the step bench (``signoff sim`` at the four corners with the core extracted, on the circuits of commit 8ad3ceb). The catch made the falling edge slower at every corner:
+   The first fix direction of the design review for the falling-edge tail (FC1) was a catch that holds A near G. We tried it as an NMOS from G to A (drain G, source A, 20u/0.6u in two fingers, a copy of MXD), which carries nothing at rest because A equals G there, and pours G's charge into A once A falls below G. Its gate went on two levels of the pull-down reference: dn_ref_top, one VGS of MR2D at 1 uA above G, and dn_ref, 0.2 V lower. Each was a line added to a copy of the conveyor's netlist and run through the step bench (``signoff sim`` at the four corners with the core extracted, on the circuits of commit 8ad3ceb). The catch made the falling edge slower at every corner:
 
    =======  ==========================  ==========================  ==========================
    Corner   No catch                    Gate on dn_ref_top          Gate on dn_ref
@@ -98,7 +98,7 @@ Pull-up released near A = G
    With the pull-up window at 0.12 V (RWU 120 kOhm) and 3 uA on MTU, the pull-up let go 79 to 121 mV above G instead of 308 to 376 mV, but the rising edge overshot by 3.5 to 5.5 % (4.7 to 7.2 % with layout loads) and c_settle_final reached 577 ns at ff_hot, over the 500 ns row (schematic, step and step_loaded benches, with the junction on A still a fixed 60 fF). A only falls once M20 carries more than the DAC, that is once G has passed its target, so a pull-up held until A nears G drives G past its target first. The charge that A holds at the 0.3 V release is what completes the edge through R. The window stays at 0.24 V with 6 uA on MTU.
 
 Narrower pull-up window and a weaker pull-up threshold
-   Two more ways of letting the pull-up go nearer A = G were run on copies of the conveyor's netlist, through the step bench with and without the layout loads of the first-circuit review (``signoff sim`` of step and step_loaded at the four corners with the core extracted, on the circuits of commit 8ad3ceb). A narrower window had RWU at 43.3 um instead of 57.7 um (180 instead of 240 kOhm at 1 uA), which moved the pull-up's 1 uA edge from 0.24 to 0.28 V to 0.19 to 0.22 V at tt (ccii_block). A weaker threshold had MTU at 6u/4u in one finger, 3 uA instead of 6 uA, which keeps the drive on longer at the same window.
+   Two more ways of letting the pull-up go nearer A = G were run on copies of the conveyor's netlist, through the step bench with and without the layout loads of the design review (FC1, ``signoff sim`` of step and step_loaded at the four corners with the core extracted, on the circuits of commit 8ad3ceb). A narrower window had RWU at 43.3 um instead of 57.7 um (180 instead of 240 kOhm at 1 uA), which moved the pull-up's 1 uA edge from 0.24 to 0.28 V to 0.19 to 0.22 V at tt (ccii_block). A weaker threshold had MTU at 6u/4u in one finger, 3 uA instead of 6 uA, which keeps the drive on longer at the same window.
 
    =======  =========================  =========================  =========================
    Corner   As drawn                   Window at 180 kOhm         MTU at 3 uA
