@@ -98,7 +98,7 @@ Pull-up released near A = G
    With the pull-up window at 0.12 V (RWU 120 kOhm) and 3 uA on MTU, the pull-up let go 79 to 121 mV above G instead of 308 to 376 mV, but the rising edge overshot by 3.5 to 5.5 % (4.7 to 7.2 % with layout loads) and c_settle_final reached 577 ns at ff_hot, over the 500 ns row (schematic, step and step_loaded benches, with the junction on A still a fixed 60 fF). A only falls once M20 carries more than the DAC, that is once G has passed its target, so a pull-up held until A nears G drives G past its target first. The charge that A holds at the 0.3 V release is what completes the edge through R. The window stays at 0.24 V with 6 uA on MTU.
 
 Narrower pull-up window and a weaker pull-up threshold
-   Two more ways of letting the pull-up go nearer A = G were run on copies of the conveyor's netlist, through the step bench with and without the layout loads of the design review (FC1, ``signoff sim`` of step and step_loaded at the four corners with the core extracted, on the circuits of commit 8ad3ceb). A narrower window had RWU at 43.3 um instead of 57.7 um (180 instead of 240 kOhm at 1 uA), which moved the pull-up's 1 uA edge from 0.24 to 0.28 V to 0.19 to 0.22 V at tt (ccii_block). A weaker threshold had MTU at 6u/4u in one finger, 3 uA instead of 6 uA, which keeps the drive on longer at the same window.
+   Two more ways of letting the pull-up go nearer A = G were run on copies of the conveyor's netlist, through the step bench with and without the layout loads of design review case FC1 (``signoff sim`` of step and step_loaded at the four corners with the core extracted, on the circuits of commit 8ad3ceb). A narrower window had RWU at 43.3 um instead of 57.7 um (180 instead of 240 kOhm at 1 uA), which moved the pull-up's 1 uA edge from 0.24 to 0.28 V to 0.19 to 0.22 V at tt (ccii_block). A weaker threshold had MTU at 6u/4u in one finger, 3 uA instead of 6 uA, which keeps the drive on longer at the same window.
 
    =======  =========================  =========================  =========================
    Corner   As drawn                   Window at 180 kOhm         MTU at 3 uA
