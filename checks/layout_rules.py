@@ -142,9 +142,10 @@ def check(path, cell_name=None):
     for reason in missing:
         lines.append(f"empty layout: {reason} in {cell.name}")
         failures += 1
-    other = sorted(drawn - known)
+    numbers = {layer for layer, _ in known}
+    other = sorted(item for item in drawn - known if item[0] in numbers)
     if other:
-        lines.append("layers not measured: " + ", ".join(f"{layer}/{datatype}" for layer, datatype in other))
+        lines.append("other datatypes of measured layers: " + ", ".join(f"{layer}/{datatype}" for layer, datatype in other))
 
     far, nplus, ties = tie_violations(layout, cell)
     lines.append(f"LU.b: {nplus.count()} N+ areas outside wells, {ties.count()} substrate ties")

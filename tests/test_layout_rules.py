@@ -90,7 +90,7 @@ def test_nothing_to_measure_fails(tmp_path, case, reason):
 def test_wrong_datatype_is_named(tmp_path):
     _, path = build(os.path.join(CASES, "wrong_datatype.txt"), str(tmp_path))
     _, lines = layout_rules.check(path)
-    assert "layers not measured: 1/5, 8/5, 14/5" in lines
+    assert "other datatypes of measured layers: 1/5, 8/5, 14/5" in lines
 
 
 def test_no_substrate_tie_fails(tmp_path):
