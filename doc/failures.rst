@@ -75,11 +75,41 @@ Pull-down release point moved by its threshold
 Kit junction parts stopped the cold operating points
    Putting the sense device's well junction in as a kit device failed three ways: isolbox stopped the power-down operating point of lowcode at ss_cold, dantenna stopped copy sample 29 at ss_cold, and signoff refuses a cell that calls ddnwpsub ("has no .subckt ddnwpsub", also with the kit's diodes.lib in the configuration's include). The kit's ddnwpsub cards, netlisted as plain diodes, stopped the same lowcode operating point: its two capacitance cards carry no current (is 1e-25), and either one alone was enough. With the capacitance carried on the current cards, two diodes on A then stopped the sf_cold operating points of the codes, sleep and wake benches (make crossings), and so did a single diode, even a plain is = 1e-15 one, while a resistor or a capacitor on A did not: ngspice starts a junction at its forward critical voltage, and a junction with its cathode on A or G started that way kept the power-down operating point from converging. The junction is now one diode card with the kit's figures (models/nwell_junction.lib), started off, and it converges at the four corners and the nine crossings. tests/test_nwell_junction.py shows the same capacitance as the kit's ddnwpsub (46, 50 and 45 fF at -40, 27 and 125 C) and the same leakage at 125 C (0.485 nA).
 
+   The card is kept for two reasons. signoff's schematic reader refuses a cell that calls ddnwpsub, although every run already loads the kit's diode library that defines it (the header of each run deck loads cornerDIO.lib, which includes diodes.lib). That part is the tool's and stands in the pending list. A subcircuit named ddnwpsub in the cell's own netlist is no way round it: signoff then accepted the cell, but ngspice reached the kit's cards of that name and stopped on them ("Undefined parameter [xds]", ``signoff sim`` at tt of a one-line bench on a copy of the conveyor's netlist). The other part is a design matter. The kit's junction, as a device and as its own diode cards, stopped cold operating points (above), and that would keep the card even if signoff took the kit's device.
+
 Code-following VCN for the triode input cascode
    MC sits in triode at low codes because VCN is fixed for M20's headroom at code 31. A PMOS follower from G (100u/0.5u on 3.2 uA, VCN = G + 0.35 to 0.55 V) made VCN follow the code: at rest A - DIN became 139 to 194 mV at code 1, M20 kept 0.12 to 0.45 V above V_DSsat at code 31, and on the falling edge A stayed 80 mV above DIN at ss_hot. But DIN then moves 0.21 V between codes 2 and 31, DOUT and CG have to follow it through the drain loop, and G overshoots: on the schematic (step bench, four corners, with the junction on A still a fixed 60 fF) c_settle became 128 to 175 ns, c_settle_final 299 to 402 ns and the rising overshoot 1.8 to 6.0 %, against 55 to 106 ns, 188 to 320 ns and 0.50 to 0.68 % with the fixed VCN. A 0.5 pF capacitor from G to VCN changed none of these, and 2 pF from VCN to VSS, which lets VCN follow slowly, made them worse (291 to 438 ns, overshoot up to 4.8 %). At ff_hot, MC saturated at code 2 needs DIN at or under 0.40 V and M20 100 mV above V_DSsat at code 31 needs DIN at or over 0.52 V, so DIN has to move with the code, and the drain loop pays for that swing on every step. M20's V_DSsat of 0.42 V at code 31 (W/L 10) closes the window. The follower was not kept.
 
+Catch from G to A on the falling edge
+   The first fix direction of the design review for the falling-edge tail (FC1) was a catch that holds A near G. We tried it as an NMOS from G to A (drain G, source A, 20u/0.6u in two fingers, a copy of MXD), which carries nothing at rest because A equals G there, and pours G's charge into A once A falls below G. Its gate went on two levels of the pull-down reference: dn_ref_top, one VGS of MR2D at 1 uA above G, and dn_ref, 0.2 V lower. Each was a line added to a copy of the conveyor's netlist and run through the step bench (``signoff sim`` at the four corners with the core extracted, on the circuits of commit 8ad3ceb). The catch made the falling edge slower at every corner:
+
+   =======  ==========================  ==========================  ==========================
+   Corner   No catch                    Gate on dn_ref_top          Gate on dn_ref
+   =======  ==========================  ==========================  ==========================
+   tt       63.0 / 330.4 ns, 394 uA     320.2 / 592.6 ns, 37 uA     200.2 / 455.5 ns, 242 uA
+   ss_cold  144.0 / 373.8 ns, 353 uA    293.5 / 542.1 ns, none      220.4 / 443.2 ns, 192 uA
+   ss_hot   58.3 / 120.9 ns, 352 uA     379.3 / 711.5 ns, 41 uA     224.7 / 527.7 ns, 222 uA
+   ff_hot   108.9 / 208.8 ns, 365 uA    372.7 / 718.6 ns, 95 uA     163.6 / 543.2 ns, 247 uA
+   =======  ==========================  ==========================  ==========================
+
+   Each entry gives c_settle, c_settle_final and the peak pull-down current on the falling edge. With its gate on dn_ref_top the pull-down did not fire at ss_cold at all, so the step measurement stopped on the missing release, and the figures there were read from the same waveform by the same functions. The catch keeps A close to G, so A - G reaches the pull-down's window late or not at all, and G then comes down through A, MC and M20, which is the diode connection again. Once the pull-down has let go, the charge that G still holds above its target leaves only as M20's excess over the DAC current, whichever path it takes from G to A, so the tail keeps the time constant C_G / gm20 of the plain diode and no element between A and G can shorten it. The rising edge hardly moved (settle_rise within 1.5 ns, overshoot within 0.06 %), but with the gate on dn_ref_top ccii_boost fell by 0.13 to 0.31 (3.56 to 3.30 at tt), which we take to be the catch conducting from A to G at speed 00 as well. Neither catch was kept.
+
 Pull-up released near A = G
    With the pull-up window at 0.12 V (RWU 120 kOhm) and 3 uA on MTU, the pull-up let go 79 to 121 mV above G instead of 308 to 376 mV, but the rising edge overshot by 3.5 to 5.5 % (4.7 to 7.2 % with layout loads) and c_settle_final reached 577 ns at ff_hot, over the 500 ns row (schematic, step and step_loaded benches, with the junction on A still a fixed 60 fF). A only falls once M20 carries more than the DAC, that is once G has passed its target, so a pull-up held until A nears G drives G past its target first. The charge that A holds at the 0.3 V release is what completes the edge through R. The window stays at 0.24 V with 6 uA on MTU.
+
+Narrower pull-up window and a weaker pull-up threshold
+   Two more ways of letting the pull-up go nearer A = G were run on copies of the conveyor's netlist, through the step bench with and without the layout loads of design review case FC1 (``signoff sim`` of step and step_loaded at the four corners with the core extracted, on the circuits of commit 8ad3ceb). A narrower window had RWU at 43.3 um instead of 57.7 um (180 instead of 240 kOhm at 1 uA), which moved the pull-up's 1 uA edge from 0.24 to 0.28 V to 0.19 to 0.22 V at tt (ccii_block). A weaker threshold had MTU at 6u/4u in one finger, 3 uA instead of 6 uA, which keeps the drive on longer at the same window.
+
+   =======  =========================  =========================  =========================
+   Corner   As drawn                   Window at 180 kOhm         MTU at 3 uA
+   =======  =========================  =========================  =========================
+   tt       293 mV, 0.32 / 1.55 %      235 mV, 0.27 / 1.43 %      255 mV, 3.44 / 5.36 %
+   ss_cold  311 mV, 0.45 / 1.55 %      248 mV, 0.34 / 1.04 %      282 mV, 2.53 / 4.12 %
+   ss_hot   365 mV, 0.65 / 1.88 %      298 mV, 0.41 / 1.46 %      321 mV, 3.72 / 5.09 %
+   ff_hot   292 mV, 2.77 / 3.93 %      236 mV, 3.01 / 4.12 %      240 mV, 6.30 / 7.89 %
+   =======  =========================  =========================  =========================
+
+   Each entry gives A - G where the pull-up lets go, and the rising overshoot without and with the layout loads. The narrower window lets go about 60 mV nearer G and trims the overshoot at three corners, but raises it at ff_hot, and the release stays 235 to 300 mV above G. c_settle_final moved to 342, 375, 164 and 166 ns (330, 374, 121 and 209 ns as drawn). The weaker threshold lets go only 30 to 50 mV nearer G and overshoots two to eleven times as much, because the pull-up then keeps driving G after it has passed its target. Neither was kept. An earlier pass had put the narrower window's overshoot with layout loads at 2.3 to 4.8 %, but that run was not recorded, and the figures above replace it.
 
 Copy figures moved with the device count
    Two unconnected dummy devices in the conveyor moved the code-4 copy error at tt from -1.81 to -1.99 %. The mismatch draws follow the order of the devices in the netlist, so a change in one cell reshuffles the mirror's draws. Cells are compared with the conveyor expanded last, and the 40 nA once blamed on a faster conveyor variant was in fact this reshuffle (its current into A at G = 0.65 V is 0.2 nA).
