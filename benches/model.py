@@ -4,6 +4,7 @@ full-range step against the transistors' and prints its static figures."""
 
 import argparse
 import concurrent.futures
+import json
 import math
 import os
 import random
@@ -11,6 +12,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 
 # This file shares its name with the model package, so the package's folder goes first
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -18,14 +20,13 @@ BENCHES = os.path.join(ROOT, "benches")
 sys.path[:] = [ROOT] + [entry for entry in sys.path if os.path.abspath(entry or ".") != BENCHES] + [BENCHES]
 
 import measure  # noqa: E402
-from model import dynamic, fit, parameters, static  # noqa: E402
+from model import dynamic, fit, parameters, settling, static  # noqa: E402
 from model.tables import interpolate, interpolate_rows  # noqa: E402
 
 RISE_AT, FALL_AT, STOP = 0.5e-6, 2.0e-6, 3.5e-6
 LOOP_CODES = (2, 8, 31)
 LOOP_FIT_HZ = 40e6
 DIN_FIT_HZ = 1e6
-CONVEYOR_GATE_V = 1.0
 SAMPLES, SEED = 1000, 1
 KIT_MISMATCH = "sg13g2_moshv_mismatch.lib"
 
@@ -132,62 +133,31 @@ def kit_mismatch(header):
 
 # Decks
 
-def prelude(title, env, top=True):
-    lines = [f"* {title}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
-    if top:
-        lines.append(f'.include "{ROOT}/top/tausink.spice"')
-    return "\n".join(lines) + "\n"
+DECKS = os.path.join(BENCHES, "model")
+CONVEYOR_GATE_V, CONVEYOR_UP, CONVEYOR_DOWN = 1.0, 0.45, 0.35
+CONVEYOR_EDGES = (100e-9, 400e-9, 700e-9, 1000e-9)
+CONVEYOR_EDGE = 2e-9
+UNSEEN_STEPS = ((2, 16), (8, 31))
 
 
-BIAS = """
-vdd VDD 0 {{vdd}}
-.include "{root}/benches/reference.spice"
-ren VDD EN 1k
-xbias VDD 0 IREF EN ENB VP VP VPC VCN VBO sink_bias
-"""
-
-CONTROL_START = """
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-"""
-
-
-def deck_dac(env):
-    vdd = env["vdd"]
-    code_sources = "".join(f"vc{k} c{k}s 0 0\nrc{k} c{k}s c{k} 1k\n" for k in range(5))
-    all_bits = "".join(f"alter vc{k} dc = {vdd}\n" for k in range(5))
-    bits = "".join(f"""alter vc{k} dc = {vdd}
-dc va 0.2 {vdd - 0.2:.3f} 0.01
-let current = i(va)
-let va_v = v(a)
-wrdata dac_bit{k}.txt va_v current
-alter vc{k} dc = 0
-""" for k in range(5))
-    return (prelude("Tausink model: DAC bit currents into A held at a voltage", env)
-            + BIAS.format(root=ROOT) + code_sources
-            + "xdac VDD 0 VP VPC ENB c0 c1 c2 c3 c4 A sink_dac\nva A 0 1.0\n"
-            + CONTROL_START + f"""save i(va) v(a)
-dc va 0.2 {vdd - 0.2:.3f} 0.01
-let current = i(va)
-let va_v = v(a)
-wrdata dac_leak.txt va_v current
-{bits}
-save all @n.xdac.xmu0.nsg13_hv_pmos[gm] @n.xdac.xmu0.nsg13_hv_pmos[ids] @n.xbias.xmr1.nsg13_hv_pmos[gm] @n.xbias.xmr1.nsg13_hv_pmos[ids]
-{all_bits}alter va dc = 1.1
-op
-let unit_gm = @n.xdac.xmu0.nsg13_hv_pmos[gm]
-let unit_id = @n.xdac.xmu0.nsg13_hv_pmos[ids]
-let ref_gm = @n.xbias.xmr1.nsg13_hv_pmos[gm]
-let ref_id = @n.xbias.xmr1.nsg13_hv_pmos[ids]
-let iref = i(vref)
-echo "unit_gm unit_id ref_gm ref_id iref" > dac_op.txt
-echo "$&unit_gm $&unit_id $&ref_gm $&ref_id $&iref" >> dac_op.txt
-echo "$&unit_gm $&unit_id $&ref_gm $&ref_id $&iref" >> dac_op.txt
-.endc
-.end
-""")
+def plain_deck(path, env, extra=()):
+    """A deck as written, with the corner's header and netlists after its title line and its
+    relative includes made absolute, so that it runs from the run folder."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}")
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError(f"{path}: no title line")
+    folder = os.path.dirname(path)
+    text = [lines[0], f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', *extra]
+    for line in lines[1:]:
+        match = re.fullmatch(r'\.include\s+"?([^"\s]+)"?\s*', line.strip(), re.I)
+        if match and not os.path.isabs(match.group(1)) and os.path.isfile(os.path.join(folder, match.group(1))):
+            line = f'.include "{os.path.normpath(os.path.join(folder, match.group(1)))}"'
+        text.append(line)
+    return "\n".join(text) + "\n"
 
 
 def schematic_core(env):
@@ -205,270 +175,10 @@ def schematic_core(env):
     return target
 
 
-DIN_LOW, DIN_HIGH = 0.3, 0.9
-
-
-def deck_mirror(env):
-    sweep = f"""dc vg 0.5 1.8 0.005
-let gate_v = v(g)
-let m20 = i(vda)
-let iout = -i(vout1)
-let din = v(din1)
-let offset = v(din1) - v(dout1)
-let m21 = i(vmd)
-let m20_open = i(vam2)
-"""
-    return (prelude("Tausink model: mirror, cascode input and drain-regulation OTA of the core", env)
-            + f'.include "{env["schematic_core"]}"\n' + BIAS.format(root=ROOT) + f"""
-vg G 0 1.0
-
-* closed drain loop, A at G plus vda
-ea1 as1 0 G 0 1
-vda as1 A1 0
-xc VDD 0 VBO ENB A1 VCN G DIN1 DOUT1 CG1 CG1 OUT1 sink_core
-vout1 OUT1 0 1.0
-
-* open drain loop: M23 off and DOUT held at DIN plus voff
-vam2 G A2 0
-xo VDD 0 VBO ENB A2 VCN G DIN2 DOUT2 CGO2 0 OUT2 sink_core
-edout ds x DIN2 0 1
-voff x 0 0
-vmd ds DOUT2 0
-vout2 OUT2 0 1.0
-
-* schematic core at one current, for the OTA devices
-vam3 G A3 0
-xs VDD 0 VBO ENB A3 VCN G DIN3 DOUT3 CG3 CG3 OUT3 sink_core_schematic
-vout3 OUT3 0 1.0
-""" + CONTROL_START + f"""save v(g) v(a1) i(vda) i(vout1) v(din1) v(dout1) i(vmd) i(vam2)
-alter voff dc = 0.02
-alter vout1 dc = 3.0
-{sweep}wrdata mirror_plus.txt gate_v m20 iout din offset m21 m20_open
-alter voff dc = -0.02
-alter vout1 dc = 1.0
-{sweep}wrdata mirror_minus.txt gate_v m20 iout din offset m21 m20_open
-
-save all @n.xs.xm1.nsg13_hv_pmos[gm] @n.xs.xm1.nsg13_hv_pmos[ids] @n.xs.xm3.nsg13_hv_nmos[gm] @n.xs.xm3.nsg13_hv_nmos[ids]
-alter vg dc = 1.1
-op
-let pair_gm = @n.xs.xm1.nsg13_hv_pmos[gm]
-let pair_id = @n.xs.xm1.nsg13_hv_pmos[ids]
-let load_gm = @n.xs.xm3.nsg13_hv_nmos[gm]
-let load_id = @n.xs.xm3.nsg13_hv_nmos[ids]
-echo "pair_gm pair_id load_gm load_id" > mirror_op.txt
-echo "$&pair_gm $&pair_id $&load_gm $&load_id" >> mirror_op.txt
-echo "$&pair_gm $&pair_id $&load_gm $&load_id" >> mirror_op.txt
-.endc
-.end
-""")
-
-
-CASCODE_EDGES = (100e-9, 400e-9, 700e-9, 1000e-9)
-CASCODE_STOP = 1300e-9
-CASCODE_A, CASCODE_STEP_A, CASCODE_DIN, CASCODE_STEP_DIN = 1.05, -0.45, 0.59, -0.05
-
-
-def deck_cascode_gate(env):
-    """The input cascode's gate VCN after steps of A and of DIN, with the bias cell's own drive and wire load."""
-    def pwl(rest, levels):
-        points = [(0, rest)]
-        for start, level in zip(CASCODE_EDGES, levels):
-            points.append((start, points[-1][1]))
-            points.append((start + 2e-9, level))
-        points.append((CASCODE_STOP, rest))
-        return " ".join(f"{t:.4g} {v:.4f}" for t, v in points)
-
-    # A steps at the first two edges, DIN at the last two
-    a_points = pwl(CASCODE_A, (CASCODE_A + CASCODE_STEP_A, CASCODE_A))
-    din_pwl = pwl(CASCODE_DIN, (CASCODE_DIN, CASCODE_DIN, CASCODE_DIN + CASCODE_STEP_DIN, CASCODE_DIN))
-    return (prelude("Tausink model: the input cascode's gate after steps of A and DIN", env) + BIAS.format(root=ROOT)
-            + f"""xwire_vcn VCN 0 cparasitic C=15f
-vgate G 0 1.05
-va A 0 pwl({a_points})
-vdin DIN 0 pwl({din_pwl})
-xd VDD 0 VBO ENB A VCN G DIN DOUT CG CG OUT sink_core
-vout OUT 0 1.0
-""" + CONTROL_START + f"""save v(vcn) v(a) v(din) i(va)
-tran 0.1n {CASCODE_STOP:.4g}
-linearize v(vcn) v(a) v(din) i(va)
-let vcn_v = v(vcn)
-let a_v = v(a)
-let din_v = v(din)
-let current = -i(va)
-wrdata cascode_gate.txt vcn_v a_v din_v current
-.endc
-.end
-""")
-
-
-def deck_cascode(env):
-    """A, DIN and G all held: the input cascode's current against A and DIN, and M20's against G and DIN."""
-    return (prelude("Tausink model: input cascode and M20 with A, DIN and G held", env) + BIAS.format(root=ROOT)
-            + """xwire_vcn VCN 0 cparasitic C=15f
-vg G 0 1.0
-vad AD 0 1.5
-vdinf DIND 0 0.6
-xd VDD 0 VBO ENB AD VCN G DIND DOUTD CGD CGD OUTD sink_core
-voutd OUTD 0 1.0
-""" + CONTROL_START + f"""save v(g) v(ad) v(dind) i(vad) i(vdinf)
-dc vad {DIN_LOW} 2.0 0.02 vdinf {DIN_LOW} {DIN_HIGH} 0.01
-let din_v = v(dind)
-let a_v = v(ad)
-let current = -i(vad)
-wrdata mirror_cascode.txt din_v a_v current
-alter vad dc = 1.5
-dc vdinf {DIN_LOW} {DIN_HIGH} 0.01 vg 0.5 1.8 0.05
-let gate_v = v(g)
-let din_v = v(dind)
-let current = -i(vad) - i(vdinf)
-wrdata mirror_m20.txt gate_v din_v current
-.endc
-.end
-""")
-
-
-def deck_loop(env):
-    runs = ""
-    for code in LOOP_CODES:
-        runs += f"""
-alterparam code = {code}
-reset
-op
-let a_v = v(xdut.a)
-let g_v = v(xdut.g)
-let din_v = v(xdut.xcore.din)
-echo "{code} $&a_v $&g_v $&din_v" >> loop_op.txt
-""" + "".join(f"""alter iinj{node} acmag = 1
-ac dec 10 10k 100meg
-let va = v(xdut.a)
-let vg = v(xdut.g)
-let vd = v(xdut.xcore.din)
-let io = i(vout)
-wrdata loop_{code}_{node}.txt va vg vd io
-alter iinj{node} acmag = 0
-""" for node in "agd")
-    return (prelude("Tausink model: two-port of A and G in the whole sink at rest", env) + f"""
-.include "{ROOT}/benches/led.spice"
-.include "{ROOT}/benches/drive.spice"
-ren VDD EN 1k
-xdut VDD 0 IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT tausink
-vanode anode 0 3.3
-xled anode pad bench_led
-cpad pad 0 20p
-vout pad OUT 0
-
-* unit currents into A, G and DIN, one at a time
-iinja 0 xdut.a dc 0 ac 0
-iinjg 0 xdut.g dc 0 ac 0
-iinjd 0 xdut.xcore.din dc 0 ac 0
-""" + CONTROL_START + 'echo "code a g din" > loop_op.txt\n' + runs + ".endc\n.end\n")
-
-
-CONVEYOR_CELLS = """
-* x1 at speed 11 and x2 at speed 00 on the same A and G: the difference of their
-* G currents is the conveyor's own drive, with R and C_F taken out
-vs11 s11 0 {vdd}
-rs0 s11 s0 1k
-rs1 s11 s1 1k
-rz0 z0 0 1k
-rz1 z1 0 1k
-x1 VDD 0 VBO ENB a1 g1 s0 s1 sink_ccii
-x2 VDD 0 VBO ENB a2 g2 z0 z1 sink_ccii
-va1 a a1 0
-va2 a a2 0
-vg1 g1 g 0
-vg2 g2 g 0
-vg g 0 1.0
-"""
-
-
-def deck_conveyor_dc(env):
-    vdd = env["vdd"]
-    return (prelude("Tausink model: conveyor DC drive against A - G", env) + BIAS.format(root=ROOT)
-            + CONVEYOR_CELLS.format(vdd=vdd) + "va a 0 1.0\n" + CONTROL_START + f"""save v(a) v(g) i(vg1) i(vg2) i(va1) i(va2)
-dc va 0.05 {vdd - 0.2:.3f} 0.01 vg 0.5 1.7 0.1
-let a_v = v(a)
-let g_v = v(g)
-let drive = i(vg1) - i(vg2)
-let sense = i(va1) - i(va2)
-wrdata conveyor_dc.txt g_v a_v drive sense
-.endc
-.end
-""")
-
-
-CONVEYOR_UP, CONVEYOR_DOWN = 0.45, 0.35
-CONVEYOR_EDGES = (100e-9, 400e-9, 700e-9, 1000e-9)
-CONVEYOR_STOP = 1300e-9
-CONVEYOR_EDGE = 2e-9
-
-
-def step_pwl(rest, levels):
-    points = [(0, rest)]
-    for start, level in zip(CONVEYOR_EDGES, levels):
-        points.append((start, points[-1][1]))
-        points.append((start + CONVEYOR_EDGE, level))
-    points.append((CONVEYOR_STOP, rest))
-    return " ".join(f"{t:.4g} {v:.4f}" for t, v in points)
-
-
-def deck_conveyor_tran(env):
-    """A stepped out of the window and back on either side with G held, then G stepped with A held."""
-    g = CONVEYOR_GATE_V
-    a_steps = step_pwl(g, (g + CONVEYOR_UP, g, g - CONVEYOR_DOWN, g))
-    g_steps = step_pwl(g, (g - CONVEYOR_UP, g, g + CONVEYOR_DOWN, g))
-    cells = CONVEYOR_CELLS.format(vdd=env["vdd"]).replace("vg g 0 1.0", f"vg g 0 pwl({g_steps})")
-    held = f"[ 0 {g} {CONVEYOR_STOP:.4g} {g} ]"
-
-    def run(name):
-        return f"""tran 0.1n {CONVEYOR_STOP:.4g}
-linearize v(a) v(g) i(vg1) i(vg2) i(va1) i(va2)
-let a_v = v(a)
-let g_v = v(g)
-let drive = i(vg1) - i(vg2)
-let sense = i(va1) - i(va2)
-wrdata conveyor_{name}_steps.txt a_v g_v drive sense
-"""
-
-    return (prelude("Tausink model: conveyor drive after steps of A and of G", env) + BIAS.format(root=ROOT)
-            + cells + f"va a 0 pwl({a_steps})\nvhold hold 0 {g}\n" + CONTROL_START + f"""save v(a) v(g) i(vg1) i(vg2) i(va1) i(va2)
-* A steps, G held
-alter @vg[pwl] = {held}
-{run("a")}destroy all
-
-* G steps, A held
-alter @vg[pwl] = [ {g_steps} ]
-alter @va[pwl] = {held}
-{run("g")}.endc
-.end
-""")
-
-
-def deck_static(env):
-    points = "".join(f"""alterparam code = {code}
-reset
-op
-let iout = -i(vout)
-echo "{code} 1.0 $&iout" >> static.txt
-""" for code in range(32))
-    return (prelude("Tausink model: the transistors' output at every code, OUT at 1.0 V", env) + f"""
-.include "{ROOT}/benches/drive.spice"
-ren VDD EN 1k
-xdut VDD 0 IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT tausink
-vout OUT 0 1.0
-""" + CONTROL_START + 'echo "code vout iout" > static.txt\n' + points + """alter vout dc = 3.0
-op
-let iout = -i(vout)
-echo "31 3.0 $&iout" >> static.txt
-.endc
-.end
-""")
-
-
 def deck_step(env):
     return (f"* Tausink model bench: the transistors' step, the step bench's own circuit\n"
             f'.include "{env["header"]}"\n.include "{env["netlist"]}"\n'
-            f'.param layout_load=0\n.include "{ROOT}/benches/step.spice"\n.end\n')
+            f'.param layout_load=0\n.include "{BENCHES}/step.spice"\n.end\n')
 
 
 # Runs
@@ -526,29 +236,43 @@ def run_deck(folder, name, text, outputs):
     return elapsed
 
 
-def run_all(env, only=None):
+def workers():
+    """Parallel ngspice runs inside the bench: TAUSINK_MODEL_JOBS, 2 unless set."""
+    text = os.environ.get("TAUSINK_MODEL_JOBS", "2")
+    if not text.isdigit() or int(text) < 1:
+        raise BenchError(f"TAUSINK_MODEL_JOBS={text!r} is not a count of one or more")
+    return int(text)
+
+
+def jobs(env):
+    """Name, folder, deck text and the files that it must write, for every deck of the bench."""
     folder = env["dir"]
     transistors = os.path.join(folder, "transistors")
-    jobs = [
+
+    def deck(name, extra=()):
+        return plain_deck(os.path.join(DECKS, f"{name}.sp"), env, extra)
+
+    return [
         ("step", transistors, deck_step(env), ["step11.txt", "step00.txt"]),
-        ("mirror", folder, deck_mirror(env), ["mirror_plus.txt", "mirror_minus.txt", "mirror_op.txt"]),
-        ("cascode", folder, deck_cascode(env), ["mirror_cascode.txt", "mirror_m20.txt"]),
-        ("loop", folder, deck_loop(env), [f"loop_{c}_{n}.txt" for c in LOOP_CODES for n in "agd"]),
-        ("conveyor_dc", folder, deck_conveyor_dc(env), ["conveyor_dc.txt"]),
-        ("dac", folder, deck_dac(env), ["dac_leak.txt", "dac_op.txt"] + [f"dac_bit{k}.txt" for k in range(5)]),
-        ("conveyor_tran", folder, deck_conveyor_tran(env), ["conveyor_a_steps.txt", "conveyor_g_steps.txt"]),
-        ("static", folder, deck_static(env), ["static.txt"]),
-        ("cascode_gate", folder, deck_cascode_gate(env), ["cascode_gate.txt"]),
+        ("cascode", folder, deck("cascode"), ["mirror_cascode.txt", "mirror_m20.txt"]),
+        ("mirror", folder, deck("mirror"), ["mirror_plus.txt", "mirror_minus.txt", "mirror_op.txt"]),
+        ("loop", folder, deck("loop"), [f"loop_{c}_{n}.txt" for c in LOOP_CODES for n in "agd"]),
+        ("conveyor_tran", folder, deck("conveyor_tran"), ["conveyor_a_steps.txt", "conveyor_g_steps.txt"]),
+        ("codes", folder, plain_deck(os.path.join(BENCHES, "codes.sp"), env), ["codes.txt"]),
+        ("conveyor_dc", folder, deck("conveyor_dc"), ["conveyor_dc.txt", "conveyor_rest.txt"]),
+        ("dac", folder, deck("dac"), ["dac_leak.txt", "dac_op.txt"] + [f"dac_bit{k}.txt" for k in range(5)]),
+        ("static", folder, deck("static"), ["static.txt"]),
     ]
-    if only:
-        jobs = [job for job in jobs if job[0] in only]
-    os.makedirs(transistors, exist_ok=True)
-    spiceinit(folder, env["models"])
-    spiceinit(transistors, env["models"])
-    times = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {pool.submit(run_deck, f, name, text, outputs): name for name, f, text, outputs in jobs}
-        failures = []
+
+
+def run_jobs(env, selected):
+    for _, folder, _, _ in selected:
+        if not os.path.isfile(os.path.join(folder, ".spiceinit")):
+            os.makedirs(folder, exist_ok=True)
+            spiceinit(folder, env["models"])
+    times, failures = {}, []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
+        futures = {pool.submit(run_deck, f, name, text, outputs): name for name, f, text, outputs in selected}
         for future in concurrent.futures.as_completed(futures):
             try:
                 times[futures[future]] = future.result()
@@ -556,9 +280,21 @@ def run_all(env, only=None):
                 failures.append(str(error))
     if failures:
         raise BenchError(" | ".join(failures))
+    return times
+
+
+def run_all(env, only=None):
+    selected = [job for job in jobs(env) if not only or job[0] in only]
+    unknown = set(only or ()) - {job[0] for job in jobs(env)}
+    if unknown:
+        raise BenchError(f"no deck {', '.join(sorted(unknown))}")
+    times = run_jobs(env, selected)
     if "step" in times:
-        with open(os.path.join(transistors, "elapsed_s.txt"), "w") as handle:
+        with open(os.path.join(env["dir"], "transistors", "elapsed_s.txt"), "w") as handle:
             handle.write(f"{times['step']:.6g}\n")
+    with open(os.path.join(env["dir"], "deck_times.txt"), "a") as handle:
+        for name, elapsed in sorted(times.items()):
+            handle.write(f"{name} {elapsed:.1f}\n")
     return times
 
 
@@ -613,10 +349,10 @@ def fit_mirror(folder):
     m20_open = [(a + b) / 2 for a, b in zip(measure.column(plus, "m20_open"), measure.column(minus, "m20_open"))]
     m20 = measure.column(minus, "m20")
 
-    # keep the part of the sweep where M20 carries from a tenth of code 1 to twice code 31
-    keep = [k for k in range(len(gate)) if 0.32e-6 < m20[k] < 200e-6 and m20_open[k] > 0]
+    # keep the part of the sweep from below code 0's current to twice code 31's
+    keep = [k for k in range(len(gate)) if 1e-10 < m20[k] < 200e-6 and m20_open[k] > 0]
     if len(keep) < 20:
-        raise BenchError("the mirror sweep holds too few points between 0.32 uA and 200 uA")
+        raise BenchError("the mirror sweep holds too few points between 0.1 nA and 200 uA")
     pick = lambda values: [values[k] for k in keep]  # noqa: E731
     ratio = [(p + m) / 2 / i for p, m, i in zip(m21_plus, m21_minus, m20_open)]
     gds = [(p - m) / 0.04 for p, m in zip(m21_plus, m21_minus)]
@@ -648,9 +384,19 @@ def fit_mirror(folder):
     return mirror, closed, cascode, m20_rows
 
 
+def cascode_gm(cascode, a, din, step=0.01):
+    """g_m + g_mb of the input cascode from its own table: raising VCN by v is A and DIN both lowered by v."""
+    rows = [(cascode["a_v"], row) for row in cascode["current_a"]]
+
+    def current(x, y):
+        return interpolate_rows(cascode["din_v"], rows, y, x)
+    return -(current(a + step, din + step) - current(a - step, din - step)) / (2 * step)
+
+
 def fit_loop(folder, cascode):
     op = table(folder, "loop_op.txt")
-    loop = {"gate_v": [], "c_a_f": [], "c_g_f": [], "c_f_f": [], "c_din_f": [], "r_ohm": [], "tau_out_s": []}
+    names = ("c_a_f", "c_g_f", "c_f_f", "c_din_f", "r_ohm", "tau_out_s", "couple_a", "couple_din", "recover_s")
+    loop = {"gate_v": [], **{name: [] for name in names}}
     report = {}
     order = sorted(range(len(op["code"])), key=lambda k: op["g"][k])
     for k in order:
@@ -661,7 +407,7 @@ def fit_loop(folder, cascode):
         frequency = [f.real for f in frequency]
         index = min(range(len(frequency)), key=lambda n: abs(math.log(frequency[n] / LOOP_FIT_HZ)))
         din_index = min(range(len(frequency)), key=lambda n: abs(math.log(frequency[n] / DIN_FIT_HZ)))
-        gain, admittances = [], []
+        gain, admittances, gate_a, gate_din = [], [], [], []
         for n in range(len(frequency)):
             # column j of Z holds the node voltages under 1 A into port j
             z = [[runs[port][node][n] for port in "agd"] for node in ("va", "vg", "vd")]
@@ -669,16 +415,24 @@ def fit_loop(folder, cascode):
             admittances.append(y)
             # output current against V_G with A and DIN held: the G entry of (i_out row) Z^-1
             gain.append(sum(runs[port]["io"][n] * y[j][1] for j, port in enumerate("agd")))
+            # VCN against V_A and against V_DIN with the other two ports held
+            gate_a.append(sum(runs[port]["vn"][n] * y[j][0] for j, port in enumerate("agd")))
+            gate_din.append(sum(runs[port]["vn"][n] * y[j][2] for j, port in enumerate("agd")))
+        couple_a, tau_a = fit.high_pass(frequency, gate_a)
+        couple_din, tau_din = fit.high_pass(frequency, gate_din)
+        gate = {"couple_a": couple_a, "couple_din": couple_din, "recover_s": 0.5 * (tau_a + tau_din),
+                "gm_s": cascode_gm(cascode, op["a"][k], op["din"][k])}
         elements = fit.loop_elements(frequency[0], admittances[0], frequency[index], admittances[index],
-                                     frequency[din_index], admittances[din_index],
-                                     cascode["couple_din"], cascode["recover_s"])
+                                     frequency[din_index], admittances[din_index], gate)
         tau = fit.output_lag(frequency, gain)
         loop["gate_v"].append(op["g"][k])
         for name in ("c_a_f", "c_g_f", "c_f_f", "c_din_f", "r_ohm"):
             loop[name].append(elements[name])
         loop["tau_out_s"].append(tau)
+        for name in ("couple_a", "couple_din", "recover_s"):
+            loop[name].append(gate[name])
         report[code] = dict(elements, tau_out_s=tau, gate_v=op["g"][k], a_v=op["a"][k],
-                            output_gm_s=abs(gain[0]))
+                            output_gm_s=abs(gain[0]), cascode_gm_s=gate["gm_s"], **gate)
     return loop, report
 
 
@@ -695,7 +449,9 @@ def fit_conveyor(folder):
         drive_rows.append(fit.regrid(differences, drive, 0.0, grid))
         sense_rows.append(fit.regrid(differences, sense, 0.0, grid))
         levels.append(level)
-    conveyor = {"gate_v": levels, "a_minus_g_v": grid, "current_a": drive_rows, "sense_a": sense_rows}
+    rest = table(folder, "conveyor_rest.txt")
+    conveyor = {"rest_gate_v": measure.column(rest, "gate_v"), "rest_a": measure.column(rest, "current"),
+                "gate_v": levels, "a_minus_g_v": grid, "current_a": drive_rows, "sense_a": sense_rows}
     dc_row = [interpolate_rows(levels, [(grid, row) for row in drive_rows], CONVEYOR_GATE_V, d) for d in grid]
 
     edges = [edge + CONVEYOR_EDGE / 2 for edge in CONVEYOR_EDGES]
@@ -723,19 +479,10 @@ def fit_conveyor(folder):
     return conveyor, report
 
 
-def fit_cascode_gate(folder):
-    rows = table(folder, "cascode_gate.txt")
-    t, vcn = measure.column(rows, "time"), measure.column(rows, "vcn_v")
-    couple_a, tau_a = fit.kick(t, vcn, CASCODE_EDGES[0], CASCODE_STEP_A, 2e-9)
-    couple_din, tau_din = fit.kick(t, vcn, CASCODE_EDGES[2], CASCODE_STEP_DIN, 2e-9)
-    return {"couple_a": couple_a, "couple_din": couple_din, "recover_s": 0.5 * (tau_a + tau_din)}
-
-
 def fit_all(env):
     folder = env["dir"]
     dac, reference_a = fit_dac(folder)
     mirror, closed, cascode, m20_rows = fit_mirror(folder)
-    cascode.update(fit_cascode_gate(folder))
     loop, loop_report = fit_loop(folder, cascode)
     conveyor, conveyor_report = fit_conveyor(folder)
     mismatch, _ = kit_mismatch(env["header"])
@@ -754,12 +501,134 @@ def fit_all(env):
 # Figures
 
 def transistor_static(folder):
+    """Codes 4 and 31 with OUT at 1.0 V and code 31 at 3.0 V, from the static deck."""
     rows = table(folder, "static.txt")
-    at_1v0 = {int(c): i for c, v, i in zip(rows["code"], rows["vout"], rows["iout"]) if v == 1.0}
-    at_3v0 = [i for c, v, i in zip(rows["code"], rows["vout"], rows["iout"]) if v == 3.0 and c == 31]
-    if sorted(at_1v0) != list(range(32)) or len(at_3v0) != 1:
-        raise BenchError("static.txt does not hold codes 0 to 31 at 1.0 V and code 31 at 3.0 V")
-    return [at_1v0[c] for c in range(32)], at_3v0[0]
+    points = {(int(c), v): i for c, v, i in zip(rows["code"], rows["vout"], rows["iout"])}
+    if sorted(points) != [(4, 1.0), (31, 1.0), (31, 3.0)]:
+        raise BenchError(f"static.txt holds {sorted(points)}, not codes 4 and 31 at 1.0 V and 31 at 3.0 V")
+    return points
+
+
+def transistor_codes(folder):
+    """The codes bench's 32 codes through the bench LED: output current and voltage."""
+    rows = table(folder, "codes.txt")
+    codes = [int(c) for c in rows["code"]]
+    if codes != list(range(32)):
+        raise BenchError(f"codes.txt holds codes {codes}, not 0 to 31 in order")
+    return rows["iout"], rows["vout"]
+
+
+def provenance(corner):
+    """Which command and commit made the parameter file. TAUSINK_MODEL_COMMAND names a make target
+    that runs the bench; a working tree that differs from its commit is said so."""
+    command = os.environ.get("TAUSINK_MODEL_COMMAND") or f"signoff sim signoff/tausink.toml model --corner {corner}"
+
+    def git(*args):
+        result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+        return result.stdout.strip() if result.returncode == 0 else None
+
+    commit = git("rev-parse", "HEAD") or "unknown (no git)"
+    changed = git("status", "--porcelain", "--untracked-files=no")
+    if changed:
+        commit += " with uncommitted changes"
+    return {"command": command, "commit": commit, "corner": corner, "netlists": netlist_sources()}
+
+
+def netlist_sources(config=os.path.join(ROOT, "signoff", "tausink.toml")):
+    """Which cells the sink's configuration simulates as extracted from a layout, and which as schematics."""
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    cells = data["library"]["cells"]
+    drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    return ", ".join(f"{cell} {'extracted from its layout' if cell in drawn else 'from its schematic'}"
+                     for cell in cells)
+
+
+def run_env(folder):
+    """The run of a model bench, from what it left in its folder."""
+    folder = os.path.abspath(folder)
+    files = [name for name in os.listdir(folder) if re.fullmatch(r"parameters_\w+\.json", name)] \
+        if os.path.isdir(folder) else []
+    if len(files) != 1:
+        raise BenchError(f"{folder}: not the run folder of a model bench (no single parameters_CORNER.json)")
+    p = parameters.load(os.path.join(folder, files[0]))
+    env = {"dir": folder, "header": os.path.join(folder, "header.spice"),
+           "netlist": os.path.join(folder, "cells.spice"), "corner": p["corner"], "vdd": p["vdd_v"]}
+    for name in ("header", "netlist"):
+        if not os.path.isfile(env[name]):
+            raise BenchError(f"{env[name]}: missing")
+    _, env["models"] = kit_mismatch(env["header"])
+    return env, p
+
+
+def unseen(folder):
+    """Steps that the fit never saw, on the transistors and the model, each edge against the same edge."""
+    env, p = run_env(folder)
+    deck = plain_deck(os.path.join(DECKS, "unseen.sp"), env)
+    outputs = [f"unseen_{low}_{high}.txt" for low, high in UNSEEN_STEPS]
+    run_jobs(env, [("unseen", os.path.join(env["dir"], "transistors"), deck, outputs)])
+    record = {"corner": env["corner"], "generated_by": p["generated_by"], "steps": {}}
+    for low, high in UNSEEN_STEPS:
+        name = f"unseen_{low}_{high}.txt"
+        columns = dynamic.simulate_step(p, code_from=low, code_to=high, rise_at=RISE_AT, fall_at=FALL_AT, stop=STOP)
+        dynamic.write_table(columns, os.path.join(env["dir"], "model_step", name))
+        model = settling.table_settling(os.path.join(env["dir"], "model_step", name), RISE_AT, FALL_AT, STOP, low, high)
+        transistors = settling.table_settling(os.path.join(env["dir"], "transistors", name),
+                                              RISE_AT, FALL_AT, STOP, low, high)
+        record["steps"][f"{low}_{high}"] = {"model_s": model, "transistors_s": transistors,
+                                            "error_pct": settling.errors(model, transistors)}
+    with open(os.path.join(env["dir"], "unseen.json"), "w") as handle:
+        json.dump(record, handle, indent=1)
+    return record
+
+
+EDGE_NAMES = {"rise": "rise, 1 % of the step", "fall": "fall, 1 % of the step",
+              "final_rise": "rise, 1 % of the final value", "final_fall": "fall, 1 % of the final value"}
+
+
+def record_unseen(folder, corners=("tt", "ss_cold", "ss_hot", "ff_hot")):
+    """The record of make model-unseen as a reStructuredText page. A corner whose run left no
+    result is listed as missing, and the record then fails after it is written."""
+    rows, missing, made = [], [], set()
+    for corner in corners:
+        run = os.path.join(folder, corner, "spec", "model", corner)
+        try:
+            with open(os.path.join(run, "figures.json")) as handle:
+                figures = json.load(handle)
+            with open(os.path.join(run, "unseen.json")) as handle:
+                record = json.load(handle)
+        except (OSError, ValueError) as error:
+            missing.append(f"{corner} ({error.__class__.__name__}: {getattr(error, 'filename', '') or error})")
+            continue
+        made.add(f"{record['generated_by']['command']} at commit {record['generated_by']['commit']}")
+        steps = {"2_31": {"model_s": {edge: figures[f"model_settle_{edge}_ns"] * 1e-9 for edge in EDGE_NAMES},
+                          "transistors_s": {edge: figures[f"transistor_settle_{edge}_ns"] * 1e-9 for edge in EDGE_NAMES},
+                          "error_pct": {edge: figures[f"settle_error_{edge}_pct"] for edge in EDGE_NAMES}}}
+        steps.update(record["steps"])
+        for step in ("2_31", "2_16", "8_31"):
+            result = steps[step]
+            for edge, words in EDGE_NAMES.items():
+                rows.append((corner, step.replace("_", " to "), words, result["model_s"][edge] * 1e9,
+                             result["transistors_s"][edge] * 1e9, result["error_pct"][edge]))
+    lines = ["Model on steps the fit never saw", "================================", "",
+             "The model is fitted at each corner from the block decks of the model bench, which see only the "
+             "step from code 2 to 31. This record holds that step beside two that the fit never saw, code 2 to 16 "
+             "and 8 to 31 and back, each simulated on the transistors (sink_core extracted from its layout, the "
+             "other cells from their schematics) and on the model, and measured edge by edge with the step bench's "
+             "own functions. The error is abs(model - transistors) / transistors.", "",
+             "Made by " + ("; ".join(sorted(made)) if made else "no run") + ".", ""]
+    if missing:
+        lines += ["Corners with no result: " + ", ".join(missing) + ".", ""]
+    lines += [".. list-table::", "   :header-rows: 1", "",
+              "   * - Corner", "     - Step", "     - Edge", "     - Model (ns)", "     - Transistors (ns)",
+              "     - Error (%)"]
+    for corner, step, edge, model, transistors, error in rows:
+        lines += [f"   * - {corner}", f"     - {step}", f"     - {edge}", f"     - {model:.1f}",
+                  f"     - {transistors:.1f}", f"     - {error:.1f}"]
+    with open(os.path.join(folder, "model_unseen.rst"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    if missing:
+        raise BenchError(f"no result at {', '.join(missing)}")
 
 
 def main(argv):
@@ -768,7 +637,23 @@ def main(argv):
                         help="fit and run the model on the outputs already in $SIGNOFF_DIR, simulating nothing")
     parser.add_argument("--only", nargs="+", metavar="DECK",
                         help="simulate these decks again, then fit on everything in $SIGNOFF_DIR")
+    parser.add_argument("--unseen", metavar="RUN",
+                        help="run the steps that the fit never saw in the run folder of a model bench, and compare")
+    parser.add_argument("--record", metavar="FOLDER",
+                        help="write FOLDER/model_unseen.rst from the runs of make model-unseen in FOLDER")
     args = parser.parse_args(argv)
+    if args.unseen or args.record:
+        try:
+            if args.unseen:
+                for step, result in unseen(args.unseen)["steps"].items():
+                    print(f"{step}: " + ", ".join(f"{edge} {value:.1f} %" for edge, value in result["error_pct"].items()))
+            else:
+                record_unseen(args.record)
+        except (BenchError, parameters.ParameterError, measure.MeasureError, ArithmeticError, OSError) as error:
+            print(f"model bench: {error}", file=sys.stderr)
+            return 1
+        return 0
+
     env = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("dir", "header", "netlist", "corner", "vdd")}
     missing = [f"SIGNOFF_{name.upper()}" for name, value in env.items() if not value]
     if missing:
@@ -782,7 +667,8 @@ def main(argv):
         if "step" not in times:
             times["step"] = read_step_time(env["dir"])
         p, closed, loop_report = fit_all(env)
-        path = os.path.join(env["dir"], "model_parameters.json")
+        p["generated_by"] = provenance(env["corner"])
+        path = os.path.join(env["dir"], f"parameters_{env['corner']}.json")
         parameters.save(p, path)
         p = parameters.load(path)
         figures = evaluate(p, env, closed, loop_report, times)
@@ -790,9 +676,24 @@ def main(argv):
             ArithmeticError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
+    with open(os.path.join(env["dir"], "figures.json"), "w") as handle:
+        json.dump(figures, handle, indent=1)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def inl_with_mismatch(p, vouts, samples=SAMPLES, seed=SEED):
+    """Mean + 3 sigma, and the mean, of the largest INL magnitude over drawn dies."""
+    rng = random.Random(seed)
+    worst = []
+    for _ in range(samples):
+        sample = static.draw(p, rng)
+        currents = [static.output_current(p, code, vout, sample) for code, vout in zip(static.CODES, vouts)]
+        worst.append(max(abs(value) for value in static.inl_endpoint(currents)))
+    mean = sum(worst) / samples
+    deviation = math.sqrt(sum((value - mean) ** 2 for value in worst) / (samples - 1))
+    return mean + 3 * deviation, mean
 
 
 def evaluate(p, env, closed, loop_report, times):
@@ -804,8 +705,6 @@ def evaluate(p, env, closed, loop_report, times):
     os.makedirs(model_folder, exist_ok=True)
     start = time.perf_counter()
     fast = dynamic.simulate_step(p, rise_at=RISE_AT, fall_at=FALL_AT, stop=STOP)
-    currents = static.transfer(p)
-    model_time = time.perf_counter() - start
     slow = dynamic.simulate_step(p, rise_at=RISE_AT, fall_at=FALL_AT, stop=FALL_AT, speed_on=False)
     dynamic.write_table(fast, os.path.join(model_folder, "step11.txt"))
     dynamic.write_table({k: slow[k] for k in ("time", "iout", "code4", "vdd", "din", "g", "a")},
@@ -813,30 +712,49 @@ def evaluate(p, env, closed, loop_report, times):
     model_step = measure.bench_step(model_folder, rise_at=RISE_AT, fall_at=FALL_AT, stop=STOP)
     transistor_step = measure.bench_step(os.path.join(folder, "transistors"), rise_at=RISE_AT,
                                          fall_at=FALL_AT, stop=STOP)
-    figures["settle_error_pct"] = (abs(model_step["settle_ns"] - transistor_step["settle_ns"])
-                                   / transistor_step["settle_ns"] * 100)
-    for name in ("settle_ns", "settle_rise_ns", "settle_fall_ns", "settle_final_ns", "overshoot_pct",
-                 "half_rise_speed11_ns", "ccii_boost"):
+
+    # row g: each edge against the same edge
+    model_edges = settling.table_settling(os.path.join(model_folder, "step11.txt"), RISE_AT, FALL_AT, STOP, 2, 31)
+    transistor_edges = settling.table_settling(os.path.join(folder, "transistors", "step11.txt"),
+                                               RISE_AT, FALL_AT, STOP, 2, 31)
+    errors = settling.errors(model_edges, transistor_edges)
+    figures["settle_error_pct"] = errors["worst"]
+    for edge in settling.EDGES:
+        figures[f"settle_error_{edge}_pct"] = errors[edge]
+        figures[f"model_settle_{edge}_ns"] = model_edges[edge] * 1e9
+        figures[f"transistor_settle_{edge}_ns"] = transistor_edges[edge] * 1e9
+    for name in ("settle_ns", "settle_final_ns", "overshoot_pct", "half_rise_speed11_ns", "ccii_boost"):
         figures[f"model_{name}"] = model_step[name]
         figures[f"transistor_{name}"] = transistor_step[name]
 
-    # static record
+    # static record: the 32 codes at the codes bench's own output voltages
+    transistor_currents, vouts = transistor_codes(folder)
+    currents = [static.output_current(p, code, vout) for code, vout in zip(static.CODES, vouts)]
+    model_time = time.perf_counter() - start
     inl = static.inl_endpoint(currents)
-    figures["inl_lsb"] = max(abs(value) for value in inl)
-    transistor_currents, transistor_31_3v0 = transistor_static(folder)
-    figures["transistor_inl_lsb"] = max(abs(value) for value in static.inl_endpoint(transistor_currents))
+    transistor_inl = static.inl_endpoint(transistor_currents)
+    figures["inl_systematic_lsb"] = max(abs(value) for value in inl)
+    figures["transistor_inl_lsb"] = max(abs(value) for value in transistor_inl)
+    figures["inl_difference_lsb"] = max(abs(m - t) for m, t in zip(inl, transistor_inl))
     lsb = static.lsb_out(p)
+    figures["code0_ua"] = currents[0] * 1e6
+    figures["transistor_code0_ua"] = transistor_currents[0] * 1e6
+    figures["code_error_pct"] = max(abs(m / t - 1) for m, t in zip(currents[1:], transistor_currents[1:])) * 100
+    points = transistor_static(folder)
     for code in (4, 31):
         figures[f"error{code}_pct"] = static.copy_error(p, code) * 100
         figures[f"sigma{code}_pct"] = static.copy_sigma(p, code) * 100
-        figures[f"transistor_error{code}_pct"] = (transistor_currents[code] / (code * lsb) - 1) * 100
+        figures[f"transistor_error{code}_pct"] = (points[(code, 1.0)] / (code * lsb) - 1) * 100
     figures["change_pct"] = static.output_change(p) * 100
     _, gate31 = static.operating_point(p, 31)
     current31 = static.output_current(p, 31)
     figures["change_offset_route_pct"] = (interpolate(p["mirror"]["gate_v"], p["mirror"]["gds21_s"], gate31)
                                           * abs(static.offset_at(p, gate31, 3.0) - static.offset_at(p, gate31, 1.0))
                                           / current31 * 100)
-    figures["transistor_change_pct"] = abs(transistor_31_3v0 / transistor_currents[31] - 1) * 100
+    figures["transistor_change_pct"] = abs(points[(31, 3.0)] / points[(31, 1.0)] - 1) * 100
+
+    # INL with mismatch: the worst code of each drawn die, at the same output voltages
+    figures["inl_lsb"], figures["inl_mismatch_mean_lsb"] = inl_with_mismatch(p, vouts)
 
     # the closed drain loop of the mirror bench against the model built from its open-loop parts
     worst = 0.0
@@ -845,17 +763,6 @@ def evaluate(p, env, closed, loop_report, times):
             predicted = static.output_from_gate(p, gate, interpolate(p["mirror"]["gate_v"], p["mirror"]["m20_a"], gate), 1.0)
             worst = max(worst, abs(predicted / measured - 1))
     figures["mirror_closed_loop_residual_pct"] = worst * 100
-
-    # mismatch: the worst INL of each drawn die
-    rng = random.Random(SEED)
-    worst_inl = []
-    for _ in range(SAMPLES):
-        sample = static.draw(p, rng)
-        worst_inl.append(max(abs(v) for v in static.inl_endpoint(static.transfer(p, sample=sample))))
-    mean = sum(worst_inl) / SAMPLES
-    deviation = math.sqrt(sum((v - mean) ** 2 for v in worst_inl) / (SAMPLES - 1))
-    figures["inl_mismatch_mean_lsb"] = mean
-    figures["inl_mismatch_3sigma_lsb"] = mean + 3 * deviation
 
     # fitted parameters worth a look
     for name, value in loop_report.pop("conveyor").items():
@@ -868,13 +775,14 @@ def evaluate(p, env, closed, loop_report, times):
         figures[f"r_code{code}_kohm"] = report["r_ohm"] * 1e-3
         figures[f"gm20_code{code}_us"] = report["gm20_s"] * 1e6
         figures[f"tau_out_code{code}_ns"] = report["tau_out_s"] * 1e9
+        figures[f"cascode_gm_code{code}_us"] = report["cascode_gm_s"] * 1e6
+        figures[f"vcn_couple_a_code{code}"] = report["couple_a"]
+        figures[f"vcn_couple_din_code{code}"] = report["couple_din"]
+        figures[f"vcn_recover_code{code}_ns"] = report["recover_s"] * 1e9
     for name in ("couple_a_up", "couple_a_down", "couple_g_up", "couple_g_down"):
         figures[f"conveyor_{name}"] = p["conveyor"][name]
     for name in ("recover_up_s", "recover_down_s"):
         figures[f"conveyor_{name[:-2]}_ns"] = p["conveyor"][name] * 1e9
-    for name in ("couple_a", "couple_din"):
-        figures[f"vcn_{name}"] = p["cascode"][name]
-    figures["vcn_recover_ns"] = p["cascode"]["recover_s"] * 1e9
     for name in ("fire_up_s", "release_up_s", "fire_down_s", "release_down_s"):
         figures[f"conveyor_{name[:-2]}_ns"] = p["conveyor"][name] * 1e9
 

@@ -27,7 +27,7 @@ follows K I_20 through one more first-order lag, the drain loop's.
 
 import math
 
-from model.static import BITS, bits_of, operating_point, output_from_gate
+from model.static import BITS, bits_of, conveyor_rest, operating_point, output_from_gate
 from model.tables import interpolate, interpolate_rows
 
 LN2 = math.log(2)
@@ -105,13 +105,13 @@ class GateLoop:
         c_din, r = self.loop_value("c_din_f", g), self.loop_value("r_ohm", g)
         cascode = self.cascode(a - gate_shift, din - gate_shift)
         node_a = dac(a) - cascode - (a - g) / r - sense
-        node_g = (a - g) / r + conveyor
+        node_g = (a - g) / r + conveyor + conveyor_rest(self.p, g)
         det = (c_a + c_f) * (c_g + c_f) - c_f * c_f
         da = ((c_g + c_f) * node_a + c_f * node_g) / det
         dg = (c_f * node_a + (c_a + c_f) * node_g) / det
         ddin = (cascode - self.m20(g, din)) / c_din
-        k = self.p["cascode"]
-        dgate_shift = k["couple_a"] * da + k["couple_din"] * ddin - gate_shift / k["recover_s"]
+        dgate_shift = (self.loop_value("couple_a", g) * da + self.loop_value("couple_din", g) * ddin
+                       - gate_shift / self.loop_value("recover_s", g))
         target, sense_target = self.conveyor_target(a, g, shift_up, shift_down)
         tau = self.conveyor_tau(target, conveyor)
         dconveyor = (target - conveyor) / tau

@@ -28,31 +28,53 @@ def invert(matrix):
     return [row[size:] for row in work]
 
 
-def loop_elements(low_frequency, y_low, high_frequency, y_high, din_frequency, y_din, gate_coupling, gate_tau):
+def loop_elements(low_frequency, y_low, high_frequency, y_high, din_frequency, y_din, gate):
     """R, g_m20, C_F, C_A, C_G and C_DIN from the admittance matrix of A, G and DIN (in that order).
 
-    Y_GA = -1/R - jw C_F, Y_AA = 1/R + jw (C_A + C_F) + g_MC, Y_GG = 1/R + jw (C_G + C_F),
-    Y_DD = jw C_DIN + g_MC (1 - k_DIN jw tau_n / (1 + jw tau_n)) and Y_DG = g_m20.
-    R and g_m20 are read at the low frequency, C_F, C_A and C_G at the high one, above
-    the slow bias nodes behind the input cascode. C_DIN is read at din_frequency, where
-    the DIN tail lives, with the share of the cascode gate's own deviation (k_DIN and
-    tau_n, which the model carries on its own) taken out. That share is one pole's worth
-    and does not hold for every corner, so C_DIN is never taken below its value at the
-    high frequency, where the slow nodes have dropped out."""
+    Y_GA = -1/R - jw C_F, Y_GG = 1/R + jw (C_G + C_F), Y_DG = g_m20,
+    Y_AA = 1/R + jw (C_A + C_F) + dI_MC/dV_A + g_MC k_A jw tau_n / (1 + jw tau_n),
+    Y_DD = jw C_DIN + dI_20/dV_DIN - dI_MC/dV_DIN - g_MC k_DIN jw tau_n / (1 + jw tau_n).
+    g_MC is the cascode's own g_m (gate["gm_s"]), not the real part of Y_DD, which holds
+    its g_ds as well and is mostly g_ds where the cascode is in triode. The model carries
+    the cascode gate's deviation on its own, so its share is taken out of C_A and C_DIN.
+    R and g_m20 are read at the low frequency, C_F, C_A and C_G at the high one, above the
+    slow bias nodes, and C_DIN at din_frequency, where the falling edge's tail lives."""
     omega = 2 * math.pi * high_frequency
     c_f = -y_high[1][0].imag / omega
+    gm, tau = gate["gm_s"], gate["recover_s"]
 
-    def din_capacitance(frequency, y):
+    def gate_share(frequency, couple):
         w = 2 * math.pi * frequency
-        return y[2][2].imag / w + y[2][2].real * gate_coupling * gate_tau / (1 + (w * gate_tau) ** 2)
+        return gm * couple * tau / (1 + (w * tau) ** 2)
 
     elements = {"r_ohm": -1 / y_low[1][0].real, "gm20_s": y_low[2][1].real, "c_f_f": c_f,
-                "c_a_f": y_high[0][0].imag / omega - c_f, "c_g_f": y_high[1][1].imag / omega - c_f,
-                "c_din_f": max(din_capacitance(din_frequency, y_din), din_capacitance(high_frequency, y_high))}
+                "c_a_f": y_high[0][0].imag / omega - c_f - gate_share(high_frequency, gate["couple_a"]),
+                "c_g_f": y_high[1][1].imag / omega - c_f,
+                "c_din_f": (y_din[2][2].imag / (2 * math.pi * din_frequency)
+                            + gate_share(din_frequency, gate["couple_din"]))}
     for name in ("r_ohm", "c_a_f", "c_g_f", "c_din_f"):
         if not elements[name] > 0:
             raise FitError(f"{name} = {elements[name]:g} is not positive")
     return elements
+
+
+def high_pass(frequencies, response, low=0.15, high=1.4):
+    """k and tau of k jw tau / (1 + jw tau) fitted to a complex response.
+
+    tau comes from the phase, atan(1 / (w tau)), at each frequency where it lies between
+    `low` and `high` rad, and k from the magnitude there; the medians are taken."""
+    taus, gains = [], []
+    for frequency, value in zip(frequencies, response):
+        phase = cmath.phase(value)
+        if low < phase < high:
+            w = 2 * math.pi * frequency
+            tau = 1 / (w * math.tan(phase))
+            taus.append(tau)
+            gains.append(abs(value) * math.hypot(1, w * tau) / (w * tau))
+    if len(taus) < 3:
+        raise FitError("the cascode gate shows no first-order high-pass in the loop run")
+    middle = len(taus) // 2
+    return sorted(gains)[middle], sorted(taus)[middle]
 
 
 def output_lag(frequencies, gain):
@@ -163,24 +185,6 @@ def reference_shift(t, current, grid, drive, difference, on_at, off_at, skip=8e-
     if not math.isfinite(tau):
         raise FitError("the window reference drifts away after the step instead of recovering")
     return sign * math.copysign(start, early), tau, plateau
-
-
-def kick(t, y, at, step, edge, span=30e-9, floor=1e-4):
-    """A node's jump per volt of a step that starts at `at`, and its recovery time constant.
-
-    A line through log |y - y(before)| from the end of the edge over `span` gives
-    the deviation at the middle of the edge and the time constant."""
-    rest = mean_between(t, y, at - 20e-9, at - 1e-9)
-    points = [(time - at - edge / 2, value - rest) for time, value in zip(t, y)
-              if at + edge + 0.5e-9 <= time <= at + edge + span]
-    early = points[0][1] if points else 0.0
-    used = [(time, math.log(abs(value))) for time, value in points if abs(value) > floor and value * early > 0]
-    if len(used) < 10:
-        raise FitError(f"the node moves by {early:g} V after the step at {at:g} s, too little to fit")
-    start, gradient = log_line(used)
-    if gradient >= 0:
-        raise FitError(f"the node does not recover after the step at {at:g} s")
-    return math.copysign(start, early) / step, -1 / gradient
 
 
 def gm_over_id(gm, ids):

@@ -3,7 +3,7 @@
 import json
 import math
 
-FORMAT = "tausink-model-1"
+FORMAT = "tausink-model-2"
 
 
 class ParameterError(Exception):
@@ -46,9 +46,6 @@ SCHEMA = {
         "din_v": [float],
         "a_v": [float],
         "current_a": [[float]],
-        "couple_a": float,
-        "couple_din": float,
-        "recover_s": float,
     },
     "m20": {
         "gate_v": [float],
@@ -63,8 +60,13 @@ SCHEMA = {
         "c_f_f": [float],
         "r_ohm": [float],
         "tau_out_s": [float],
+        "couple_a": [float],
+        "couple_din": [float],
+        "recover_s": [float],
     },
     "conveyor": {
+        "rest_gate_v": [float],
+        "rest_a": [float],
         "gate_v": [float],
         "a_minus_g_v": [float],
         "current_a": [[float]],
@@ -95,7 +97,7 @@ POSITIVE = {
     "fire_up_s", "release_up_s", "fire_down_s", "release_down_s", "recover_up_s", "recover_down_s", "recover_s",
     "nmos_avt_v_um", "nmos_abeta_um", "pmos_avt_v_um", "pmos_abeta_um",
 }
-RISING = {"a_v", "gate_v", "a_minus_g_v", "din_v"}
+RISING = {"a_v", "gate_v", "a_minus_g_v", "din_v", "rest_gate_v"}
 
 
 def _number(value, where):
@@ -157,7 +159,9 @@ def _lengths(data):
     same("mirror", "gate_v", ["m20_a", "ratio", "gds21_s", "out_s", "rest_din_v", "offset_1v0_v", "offset_3v0_v"])
     if not all(b > a for a, b in zip(data["mirror"]["m20_a"], data["mirror"]["m20_a"][1:])):
         raise ParameterError("mirror.m20_a: does not rise with the gate voltage")
-    same("loop", "gate_v", ["c_a_f", "c_g_f", "c_f_f", "c_din_f", "r_ohm", "tau_out_s"])
+    same("loop", "gate_v", ["c_a_f", "c_g_f", "c_f_f", "c_din_f", "r_ohm", "tau_out_s", "couple_a", "couple_din",
+                            "recover_s"])
+    same("conveyor", "rest_gate_v", ["rest_a"])
     for section, name, rows_axis, axis in (("conveyor", "current_a", "gate_v", "a_minus_g_v"),
                                            ("conveyor", "sense_a", "gate_v", "a_minus_g_v"),
                                            ("cascode", "current_a", "din_v", "a_v"),

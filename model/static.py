@@ -1,9 +1,10 @@
 """Static transfer of the sink: DAC into A, the 1:20 mirror, the OTA offset and the output conductance.
 
-    I_A   = sum of b_k I_k(V_A) + I_leak(V_A)        DAC bits into A held at V_A
+    I_A   = sum of b_k I_k(V_A) + I_leak(V_A) + I_CC,rest(V_A)    DAC bits into A held at V_A
     V_G   = the gate voltage at which M20 carries I_A (V_A = V_G at rest)
     I_OUT = K(V_G) I_A - g_ds21(V_G) (V_DIN - V_DOUT)(V_G, V_OUT) + g_out(V_G) (V_OUT - 1.0 V)
 
+I_CC,rest is the conveyor's own current into A and G at rest, which sets code 0.
 K is the ratio of M21 to M20 with DOUT at DIN, g_ds21 the output conductance of
 the M21 array, and V_DIN - V_DOUT the drain-regulation OTA's offset, which moves
 with V_OUT through the OTA's finite gain. g_out is the rest of the output
@@ -94,22 +95,41 @@ def output_from_gate(p, gate, current, vout, sample=NOMINAL):
     return ratio * current - gds * offset_at(p, gate, vout, sample) + direct * (vout - 1.0)
 
 
+def conveyor_rest(p, gate):
+    """The conveyor's own current into A and G at rest (A = G), which M20 carries too."""
+    conveyor = p["conveyor"]
+    return interpolate(conveyor["rest_gate_v"], conveyor["rest_a"], gate)
+
+
+def node_current(p, code, gate, sample=NOMINAL):
+    return dac_current(p, code, gate, sample) + conveyor_rest(p, gate)
+
+
 def operating_point(p, code, sample=NOMINAL):
-    """DAC current and gate voltage at rest: A sits at G, and the DAC current depends weakly on A."""
+    """M20's current and the gate voltage at rest, where A sits at G and M20 carries what the DAC
+    and the conveyor put into A and G. Bisection, because at code 0 the conveyor's share sets G."""
     mirror = p["mirror"]
-    floor = mirror["m20_a"][0]
-    gate = mirror["gate_v"][0]
-    current = 0.0
-    for _ in range(4):
-        current = dac_current(p, code, gate, sample)
-        gate = gate_for(p, max(current, floor))
-    return current, gate
+    gates = mirror["gate_v"]
+
+    def excess(gate):
+        return interpolate(gates, mirror["m20_a"], gate) - node_current(p, code, gate, sample)
+
+    low, high = gates[0], gates[-1]
+    if excess(low) > 0 or excess(high) < 0:
+        raise ArithmeticError(f"code {code}: M20's table from {gates[0]:g} to {gates[-1]:g} V does not hold "
+                              "the operating point")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if excess(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    gate = 0.5 * (low + high)
+    return node_current(p, code, gate, sample), gate
 
 
 def output_current(p, code, vout=1.0, sample=NOMINAL):
     current, gate = operating_point(p, code, sample)
-    if code == 0:
-        return 0.0
     return output_from_gate(p, gate, current, vout, sample)
 
 

@@ -144,6 +144,9 @@ def test_mismatch_spread_follows_area(synthetic):
 
 # Fit
 
+NO_GATE = {"gm_s": 0.0, "couple_a": 0.0, "couple_din": 0.0, "recover_s": 1e-8}
+
+
 def test_loop_elements_from_a_known_admittance():
     r, c_f, c_a, c_g, c_din, gm20, g_mc = 50e3, 0.4e-12, 0.2e-12, 10e-12, 1.5e-12, 100e-6, 500e-6
 
@@ -153,7 +156,7 @@ def test_loop_elements_from_a_known_admittance():
                 [-1 / r - s * c_f, 1 / r + s * (c_g + c_f), 0],
                 [-g_mc, gm20, s * c_din + g_mc]]
     low, high, middle = 1e4, 4e7, 1e6
-    elements = fit.loop_elements(low, admittance(low), high, admittance(high), middle, admittance(middle), 0.0, 1e-8)
+    elements = fit.loop_elements(low, admittance(low), high, admittance(high), middle, admittance(middle), NO_GATE)
     assert elements["r_ohm"] == pytest.approx(r, rel=1e-9)
     assert elements["c_f_f"] == pytest.approx(c_f, rel=1e-9)
     assert elements["c_a_f"] == pytest.approx(c_a, rel=1e-9)
@@ -162,24 +165,71 @@ def test_loop_elements_from_a_known_admittance():
     assert elements["gm20_s"] == pytest.approx(gm20, rel=1e-9)
 
 
-def test_din_capacitance_takes_out_the_cascode_gate_share():
-    c_din, g_mc, k, tau, frequency = 1.5e-12, 500e-6, 0.2, 12e-9, 1e6
+def din_admittance(frequency, c_din, g_ds, g_m, k, tau):
+    """DIN with the cascode in triode: mostly g_ds, and the gate's deviation through g_m only."""
     s = 2j * math.pi * frequency
-    y_dd = s * c_din + g_mc * (1 - k * s * tau / (1 + s * tau))
-    y = [[1 / 5e4 + s * 0.6e-12, -1 / 5e4 - s * 0.4e-12, 0], [-1 / 5e4 - s * 0.4e-12, 1 / 5e4 + s * 10e-12, 0],
-         [0, 1e-4, y_dd]]
-    elements = fit.loop_elements(1e4, y, 4e7, y, frequency, y, k, tau)
-    assert elements["c_din_f"] == pytest.approx(c_din, rel=0.01)
-    y_high = copy.deepcopy(y)
-    y_high[2][2] = 2j * math.pi * 4e7 * 0.4e-12 + g_mc
-    unfixed = fit.loop_elements(1e4, y, 4e7, y_high, frequency, y, 0.0, tau)
-    assert unfixed["c_din_f"] < 0.5 * c_din
+    return s * c_din + g_ds + g_m - g_m * k * s * tau / (1 + s * tau)
 
-    # never below what the node shows at the high frequency
-    negative = copy.deepcopy(y)
-    negative[2][2] = s * -1e-12 + g_mc
-    floor = fit.loop_elements(1e4, y, 4e7, y_high, frequency, negative, 0.0, tau)
-    assert floor["c_din_f"] == pytest.approx(0.4e-12, rel=1e-9)
+
+def test_din_capacitance_takes_out_the_cascode_gate_share_with_its_own_gm():
+    # code 2 at ss_hot: g_ds 731 uS beside a g_m of 62 uS
+    c_din, g_ds, g_m, k, tau, frequency = 1.0e-12, 731e-6, 62e-6, 0.36, 19e-9, 1e6
+    s = 2j * math.pi * frequency
+    y = [[1 / 5e4 + s * 0.6e-12, -1 / 5e4 - s * 0.4e-12, 0], [-1 / 5e4 - s * 0.4e-12, 1 / 5e4 + s * 10.4e-12, 0],
+         [0, 1e-4, din_admittance(frequency, c_din, g_ds, g_m, k, tau)]]
+    gate = {"gm_s": g_m, "couple_a": 0.0, "couple_din": k, "recover_s": tau}
+    elements = fit.loop_elements(1e4, y, 4e7, y, frequency, y, gate)
+    assert elements["c_din_f"] == pytest.approx(c_din, rel=1e-6)
+
+    # the real part of Y_DD in place of g_m takes twelve times the share out, far too much
+    wrong = dict(gate, gm_s=y[2][2].real)
+    share = g_m * k * tau / (1 + (2 * math.pi * frequency * tau) ** 2)
+    assert fit.loop_elements(1e4, y, 4e7, y, frequency, y, wrong)["c_din_f"] > c_din + 5 * share
+
+    # and leaving it in reads the node low
+    unfixed = dict(gate, couple_din=0.0)
+    assert fit.loop_elements(1e4, y, 4e7, y, frequency, y, unfixed)["c_din_f"] == pytest.approx(c_din - share, rel=1e-6)
+
+
+def test_a_capacitance_takes_out_the_cascode_gate_share():
+    c_a, c_f, g_m, k, tau, frequency = 0.3e-12, 0.4e-12, 200e-6, 0.1, 19e-9, 4e7
+    s = 2j * math.pi * frequency
+    y_aa = 1 / 5e4 + s * (c_a + c_f) + 20e-6 + g_m * k * s * tau / (1 + s * tau)
+    y = [[y_aa, -1 / 5e4 - s * c_f, 0], [-1 / 5e4 - s * c_f, 1 / 5e4 + s * 10e-12, 0], [0, 1e-4, s * 1e-12]]
+    gate = {"gm_s": g_m, "couple_a": k, "couple_din": 0.0, "recover_s": tau}
+    assert fit.loop_elements(1e4, y, frequency, y, 1e6, y, gate)["c_a_f"] == pytest.approx(c_a, rel=1e-6)
+
+
+@pytest.mark.parametrize("k, tau", [(0.36, 19e-9), (0.1, 5e-9), (-0.2, 40e-9)])
+def test_high_pass_of_a_known_gate_deviation(k, tau):
+    frequencies = [10 ** (4 + 0.1 * n) for n in range(41)]
+    response = [k * 2j * math.pi * f * tau / (1 + 2j * math.pi * f * tau) for f in frequencies]
+    if k < 0:
+        # a negative coupling is the same high-pass turned over, which the phase window does not take
+        with pytest.raises(fit.FitError):
+            fit.high_pass(frequencies, response)
+        return
+    gain, fitted = fit.high_pass(frequencies, response)
+    assert gain == pytest.approx(k, rel=1e-6)
+    assert fitted == pytest.approx(tau, rel=1e-6)
+    with pytest.raises(fit.FitError):
+        fit.high_pass(frequencies, [k / (1 + 2j * math.pi * f * tau) for f in frequencies])
+
+
+def test_cascode_gm_from_its_own_table():
+    # I = beta ((VCN - DIN - V_T) (A - DIN) - (A - DIN)^2 / 2) in triode, VCN 1.4 V, V_T 0.5 V
+    beta = 1e-3
+    din = [round(0.3 + 0.01 * n, 2) for n in range(61)]
+    a = [round(0.3 + 0.01 * n, 2) for n in range(171)]
+
+    def current(x, y):
+        vds = min(max(x - y, 0.0), 1.4 - y - 0.5)
+        return beta * ((1.4 - y - 0.5) * vds - vds * vds / 2)
+    cascode = {"din_v": din, "a_v": a, "current_a": [[current(x, y) for x in a] for y in din]}
+    bench = load_bench()
+    # g_m = beta V_DS in triode, so 20 uS at a V_DS of 20 mV, while g_ds is about 0.3 mS there
+    assert bench.cascode_gm(cascode, 0.62, 0.60) == pytest.approx(beta * 0.02, rel=0.02)
+    assert bench.cascode_gm(cascode, 1.5, 0.60) == pytest.approx(beta * 0.3, rel=0.02)
 
 
 def test_invert_gives_the_inverse():
@@ -225,17 +275,6 @@ def test_reference_shift_recovers_jump_and_time_constant(difference, shift, tau)
     assert jump == pytest.approx(shift, rel=0.02)
     assert fitted_tau == pytest.approx(tau, rel=0.02)
     assert (plateau > 0) == (difference > 0)
-
-
-def test_kick_of_a_known_exponential():
-    at, edge, step, k, tau = 100e-9, 2e-9, -0.45, 0.09, 8e-9
-    t = [n * 0.1e-9 for n in range(3000)]
-    y = [1.5 + (step * k * math.exp(-(time - at - edge / 2) / tau) if time >= at + edge else 0.0) for time in t]
-    coupling, fitted = fit.kick(t, y, at, step, edge)
-    assert coupling == pytest.approx(k, rel=1e-6)
-    assert fitted == pytest.approx(tau, rel=1e-6)
-    coupling, _ = fit.kick(t, [3.0 - value for value in y], at, step, edge)
-    assert coupling == pytest.approx(-k, rel=1e-6)
 
 
 def test_conveyor_delays_of_known_lags():
@@ -296,7 +335,8 @@ def test_truncated_file_is_refused():
     (lambda p: p["conveyor"]["current_a"][0].append(0.0), "conveyor.current_a"),
     (lambda p: p.update(format="tausink-model-0"), "format"),
     (lambda p: p["conveyor"].update(fire_up_s=True), "fire_up_s"),
-    (lambda p: p["cascode"].update(recover_s=float("nan")), "recover_s"),
+    (lambda p: p["loop"].update(recover_s=[1e-8, float("nan")]), "recover_s"),
+    (lambda p: p["conveyor"].update(rest_a=[0.0]), "rest_a"),
 ])
 def test_garbled_parameter_is_refused(tmp_path, synthetic, edit, message):
     garbled = copy.deepcopy(synthetic)
