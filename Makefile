@@ -18,7 +18,8 @@ CORNER ?= tt
 # make crossings runs these at the corners of benches/crossings.toml
 CROSSING_BENCHES := $(BLOCK_BENCHES) codes copy rout loop sleep wake supply step powerup open_led
 
-.PHONY: all schematics netlists layout layout-rules sim blocks test check signoff pending clean crossings step-loaded device-range
+.PHONY: all schematics netlists layout layout-rules sim blocks test check signoff pending clean crossings step-loaded device-range \
+	model-unseen model-files
 
 all: netlists
 
@@ -67,6 +68,28 @@ step-loaded: netlists
 	python3 benches/crossings.py run --name 'make step-loaded' --config $(CONFIG) \
 	  --out build/step_loaded --jobs 2 --corners tt,ss_hot --schematic step step_loaded; status=$$?; \
 	python3 benches/crossings.py record || exit 1; exit $$status
+
+# Outside CI. The model bench at each corner, then the steps that its fit never saw (2 to 16 and
+# 8 to 31) on the transistors and the model. A failed corner is recorded, and makes the target
+# fail after the record is written.
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+MODEL_RUNS := build/model_unseen
+
+model-unseen: netlists layout
+	@rm -rf $(MODEL_RUNS)
+	status=0; for corner in $(MODEL_CORNERS); do \
+	  TAUSINK_MODEL_COMMAND='make model-unseen' signoff sim $(CONFIG) model --corner $$corner -j 2 \
+	    --out $(MODEL_RUNS)/$$corner > $(MODEL_RUNS)-$$corner.log 2>&1 || status=1; \
+	  python3 benches/model.py --unseen $(MODEL_RUNS)/$$corner/spec/model/$$corner || status=1; \
+	done; \
+	python3 benches/model.py --record $(MODEL_RUNS) || exit 1; exit $$status
+
+# committing what make model-unseen wrote is a step of its own
+model-files:
+	for corner in $(MODEL_CORNERS); do \
+	  cp $(MODEL_RUNS)/$$corner/spec/model/$$corner/parameters_$$corner.json model/ || exit 1; \
+	done
+	cp $(MODEL_RUNS)/model_unseen.rst doc/model_unseen.rst
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -26,7 +26,7 @@ from model.tables import interpolate, interpolate_rows  # noqa: E402
 RISE_AT, FALL_AT, STOP = 0.5e-6, 2.0e-6, 3.5e-6
 LOOP_CODES = (2, 8, 31)
 LOOP_FIT_HZ = 40e6
-DIN_FIT_HZ = 1e6
+DIN_FIT_HZ = 40e6
 SAMPLES, SEED = 1000, 1
 KIT_MISMATCH = "sg13g2_moshv_mismatch.lib"
 
@@ -396,7 +396,7 @@ def cascode_gm(cascode, a, din, step=0.01):
 def fit_loop(folder, cascode):
     op = table(folder, "loop_op.txt")
     names = ("c_a_f", "c_g_f", "c_f_f", "c_din_f", "r_ohm", "tau_out_s", "couple_a", "couple_din", "recover_s")
-    loop = {"gate_v": [], **{name: [] for name in names}}
+    loop = {"gate_v": [], "a_minus_din_v": [], **{name: [] for name in names}}
     report = {}
     order = sorted(range(len(op["code"])), key=lambda k: op["g"][k])
     for k in order:
@@ -426,6 +426,7 @@ def fit_loop(folder, cascode):
                                      frequency[din_index], admittances[din_index], gate)
         tau = fit.output_lag(frequency, gain)
         loop["gate_v"].append(op["g"][k])
+        loop["a_minus_din_v"].append(op["a"][k] - op["din"][k])
         for name in ("c_a_f", "c_g_f", "c_f_f", "c_din_f", "r_ohm"):
             loop[name].append(elements[name])
         loop["tau_out_s"].append(tau)

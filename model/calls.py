@@ -22,7 +22,8 @@ def parameter_file(corner):
 
 def load_corner(corner, path=None):
     """The corner's parameters, from model/parameters_CORNER.json unless a path is given."""
-    path = path or parameter_file(corner)
+    default = parameter_file(corner)
+    path = path or default
     p = parameters.load(path)
     made = p.get("generated_by")
     if not isinstance(made, dict) or not made.get("command") or not made.get("commit"):

@@ -43,9 +43,15 @@ class GateLoop:
         self.sense_rows = [(conveyor["a_minus_g_v"], row) for row in conveyor["sense_a"]]
         self.cascode_rows = [(p["cascode"]["a_v"], row) for row in p["cascode"]["current_a"]]
         self.m20_rows = [(p["m20"]["din_v"], row) for row in p["m20"]["current_a"]]
-        # a first-order lag reaches half its step after tau ln 2
-        self.tau = {("up", True): conveyor["fire_up_s"] / LN2, ("up", False): conveyor["release_up_s"] / LN2,
-                    ("down", True): conveyor["fire_down_s"] / LN2, ("down", False): conveyor["release_down_s"] / LN2}
+        # the drive grows only once its target has held for the fire delay, and follows it
+        # through a first-order lag that reaches half its step after the release delay
+        self.fire = {"up": conveyor["fire_up_s"], "down": conveyor["fire_down_s"]}
+        self.tau = {"up": conveyor["release_up_s"] / LN2, "down": conveyor["release_down_s"] / LN2}
+        # the cascode's drain capacitance, and so A's pull on VCN, follows its V_DS rather than the code
+        pairs = sorted(zip(p["loop"]["a_minus_din_v"], p["loop"]["couple_a"]))
+        self.couple_a = ([x for x, _ in pairs], [k for _, k in pairs])
+        self.history = []
+        self.step = None
 
     def loop_value(self, name, gate):
         loop = self.p["loop"]
@@ -91,15 +97,31 @@ class GateLoop:
                  + (interpolate_rows(levels, self.sense_rows, g, down) if down < 0 else 0.0))
         return drive, sense
 
-    def conveyor_tau(self, target, present):
-        side = "up" if (target if target != 0 else present) > 0 else "down"
-        growing = abs(target) > abs(present) and target * present >= 0
-        return self.tau[(side, growing)]
+    def remember(self, state, dt):
+        """The conveyor's target at the accepted point, for the fire delay."""
+        a, g, _, _, _, _, shift_up, shift_down, _ = state
+        self.step = dt
+        self.history.append(self.conveyor_target(a, g, shift_up, shift_down))
+
+    def delayed_target(self, time, a, g, shift_up, shift_down):
+        """The target now where it is smaller than its value a fire delay ago, else that value,
+        and nothing where the two have opposite signs."""
+        target, sense = self.conveyor_target(a, g, shift_up, shift_down)
+        if target == 0:
+            return 0.0, sense
+        earlier = time - self.fire["up" if target > 0 else "down"]
+        index = int(earlier / self.step) if self.step and earlier >= 0 else -1
+        old, old_sense = self.history[min(index, len(self.history) - 1)] if index >= 0 else (0.0, 0.0)
+        if target * old <= 0:
+            return 0.0, 0.0
+        if abs(target) < abs(old):
+            return target, sense
+        return old, old_sense
 
     def output_target(self, g, din):
         return output_from_gate(self.p, g, self.m20(g, din), self.vout)
 
-    def derivatives(self, state, dac):
+    def derivatives(self, state, dac, time):
         a, g, din, gate_shift, conveyor, sense, shift_up, shift_down, out = state
         c_a, c_g, c_f = self.loop_value("c_a_f", g), self.loop_value("c_g_f", g), self.loop_value("c_f_f", g)
         c_din, r = self.loop_value("c_din_f", g), self.loop_value("r_ohm", g)
@@ -110,10 +132,10 @@ class GateLoop:
         da = ((c_g + c_f) * node_a + c_f * node_g) / det
         dg = (c_f * node_a + (c_a + c_f) * node_g) / det
         ddin = (cascode - self.m20(g, din)) / c_din
-        dgate_shift = (self.loop_value("couple_a", g) * da + self.loop_value("couple_din", g) * ddin
+        dgate_shift = (interpolate(*self.couple_a, a - din) * da + self.loop_value("couple_din", g) * ddin
                        - gate_shift / self.loop_value("recover_s", g))
-        target, sense_target = self.conveyor_target(a, g, shift_up, shift_down)
-        tau = self.conveyor_tau(target, conveyor)
+        target, sense_target = self.delayed_target(time, a, g, shift_up, shift_down)
+        tau = self.tau["up" if (target or conveyor) > 0 else "down"]
         dconveyor = (target - conveyor) / tau
         dsense = (sense_target - sense) / tau
         c = self.p["conveyor"]
@@ -185,9 +207,10 @@ def simulate_step(p, code_from=2, code_to=31, rise_at=0.5e-6, fall_at=2.0e-6, st
             columns["iccii_down"].append(max(-conveyor, 0.0))
         if k == steps:
             break
-        first = loop.derivatives(state, dac_at(time))
+        loop.remember(state, dt)
+        first = loop.derivatives(state, dac_at(time), time)
         guess = tuple(s + dt * d for s, d in zip(state, first))
-        second = loop.derivatives(guess, dac_at(time + dt))
+        second = loop.derivatives(guess, dac_at(time + dt), time + dt)
         state = tuple(s + 0.5 * dt * (d1 + d2) for s, d1, d2 in zip(state, first, second))
         if not all(math.isfinite(s) for s in state):
             raise ArithmeticError(f"the gate loop diverged at {time:g} s")

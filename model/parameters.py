@@ -60,6 +60,7 @@ SCHEMA = {
         "c_f_f": [float],
         "r_ohm": [float],
         "tau_out_s": [float],
+        "a_minus_din_v": [float],
         "couple_a": [float],
         "couple_din": [float],
         "recover_s": [float],
@@ -159,8 +160,8 @@ def _lengths(data):
     same("mirror", "gate_v", ["m20_a", "ratio", "gds21_s", "out_s", "rest_din_v", "offset_1v0_v", "offset_3v0_v"])
     if not all(b > a for a, b in zip(data["mirror"]["m20_a"], data["mirror"]["m20_a"][1:])):
         raise ParameterError("mirror.m20_a: does not rise with the gate voltage")
-    same("loop", "gate_v", ["c_a_f", "c_g_f", "c_f_f", "c_din_f", "r_ohm", "tau_out_s", "couple_a", "couple_din",
-                            "recover_s"])
+    same("loop", "gate_v", ["c_a_f", "c_g_f", "c_f_f", "c_din_f", "r_ohm", "tau_out_s", "a_minus_din_v", "couple_a",
+                            "couple_din", "recover_s"])
     same("conveyor", "rest_gate_v", ["rest_a"])
     for section, name, rows_axis, axis in (("conveyor", "current_a", "gate_v", "a_minus_g_v"),
                                            ("conveyor", "sense_a", "gate_v", "a_minus_g_v"),
