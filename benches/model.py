@@ -519,6 +519,10 @@ def transistor_codes(folder):
     return rows["iout"], rows["vout"]
 
 
+# what the fit and the model depend on: a change elsewhere (a document) does not mark the file
+MODEL_SOURCES = ("model", "benches", "cells", "top", "layout", "models", "signoff", "Makefile")
+
+
 def provenance(corner):
     """Which command and commit made the parameter file. TAUSINK_MODEL_COMMAND names a make target
     that runs the bench; a working tree that differs from its commit is said so."""
@@ -529,7 +533,7 @@ def provenance(corner):
         return result.stdout.strip() if result.returncode == 0 else None
 
     commit = git("rev-parse", "HEAD") or "unknown (no git)"
-    changed = git("status", "--porcelain", "--untracked-files=no")
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", *MODEL_SOURCES)
     if changed:
         commit += " with uncommitted changes"
     return {"command": command, "commit": commit, "corner": corner, "netlists": netlist_sources()}

@@ -199,8 +199,27 @@ def load(path):
         raise ParameterError(f"{path}: {error}")
 
 
+def rounded(value):
+    """Seven significant digits, far below what the fit resolves, which halves the file."""
+    if isinstance(value, float):
+        return float(f"{value:.7g}")
+    if isinstance(value, list):
+        return [rounded(item) for item in value]
+    if isinstance(value, dict):
+        return {key: rounded(item) for key, item in value.items()}
+    return value
+
+
 def save(data, path):
+    """One line a section, numbers to seven digits."""
     validate(data)
+    data = rounded(data)
+    lines = []
+    for key, value in data.items():
+        if isinstance(value, dict):
+            inner = [f"  {json.dumps(name)}: {json.dumps(item, separators=(',', ':'))}" for name, item in value.items()]
+            lines.append(f"{json.dumps(key)}: {{\n" + ",\n".join(inner) + "\n }")
+        else:
+            lines.append(f"{json.dumps(key)}: {json.dumps(value)}")
     with open(path, "w") as handle:
-        json.dump(data, handle, indent=1)
-        handle.write("\n")
+        handle.write("{\n " + ",\n ".join(lines) + "\n}\n")

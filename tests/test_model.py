@@ -312,7 +312,7 @@ def write(tmp_path, data, name="parameters.json"):
 def test_synthetic_file_round_trips(tmp_path, synthetic):
     path = str(tmp_path / "again.json")
     parameters.save(synthetic, path)
-    assert parameters.load(path) == synthetic
+    assert parameters.load(path) == parameters.rounded(synthetic)
 
 
 def test_missing_file_is_refused(tmp_path):
