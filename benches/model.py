@@ -594,7 +594,7 @@ EDGE_NAMES = {"rise": "rise, 1 % of the step", "fall": "fall, 1 % of the step",
 def record_unseen(folder, corners=("tt", "ss_cold", "ss_hot", "ff_hot")):
     """The record of make model-unseen as a reStructuredText page. A corner whose run left no
     result is listed as missing, and the record then fails after it is written."""
-    rows, missing, made = [], [], set()
+    rows, missing, made, netlists = [], [], set(), set()
     for corner in corners:
         run = os.path.join(folder, corner, "spec", "model", corner)
         try:
@@ -606,6 +606,7 @@ def record_unseen(folder, corners=("tt", "ss_cold", "ss_hot", "ff_hot")):
             missing.append(f"{corner} ({error.__class__.__name__}: {getattr(error, 'filename', '') or error})")
             continue
         made.add(f"{record['generated_by']['command']} at commit {record['generated_by']['commit']}")
+        netlists.add(record["generated_by"].get("netlists", "netlists not named"))
         steps = {"2_31": {"model_s": {edge: figures[f"model_settle_{edge}_ns"] * 1e-9 for edge in EDGE_NAMES},
                           "transistors_s": {edge: figures[f"transistor_settle_{edge}_ns"] * 1e-9 for edge in EDGE_NAMES},
                           "error_pct": {edge: figures[f"settle_error_{edge}_pct"] for edge in EDGE_NAMES}}}
@@ -618,10 +619,10 @@ def record_unseen(folder, corners=("tt", "ss_cold", "ss_hot", "ff_hot")):
     lines = ["Model on steps the fit never saw", "================================", "",
              "The model is fitted at each corner from the block decks of the model bench, which see only the "
              "step from code 2 to 31. This record holds that step beside two that the fit never saw, code 2 to 16 "
-             "and 8 to 31 and back, each simulated on the transistors (sink_core extracted from its layout, the "
-             "other cells from their schematics) and on the model, and measured edge by edge with the step bench's "
-             "own functions. The error is abs(model - transistors) / transistors.", "",
-             "Made by " + ("; ".join(sorted(made)) if made else "no run") + ".", ""]
+             "and 8 to 31 and back, each simulated on the transistors and on the model, and measured edge by edge "
+             "with the step bench's own functions. The error is abs(model - transistors) / transistors.", "",
+             "Made by " + ("; ".join(sorted(made)) if made else "no run") + ", with "
+             + ("; ".join(sorted(netlists)) if netlists else "no netlists") + ".", ""]
     if missing:
         lines += ["Corners with no result: " + ", ".join(missing) + ".", ""]
     lines += [".. list-table::", "   :header-rows: 1", "",

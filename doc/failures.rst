@@ -163,7 +163,7 @@ Cascode gate probe in the assembly
 Model
 -----
 
-The figures in this section come from the model bench run on its own, with the header and netlists of a ``signoff sim`` run at tt (extracted core), while the model was built. The transistors' settling time in each of them is 66.6 ns.
+Unless an entry names its run, the figures in this section come from the model bench run on its own, with the header and netlists of a ``signoff sim`` run at tt (extracted core), while the model was built. The transistors' settling time in each of those is 66.6 ns.
 
 Conveyor drive from its DC sweep alone
    The first model read the conveyor's drive straight from its DC sweep. Its step settled in 756 ns, with 106 % overshoot. Right after firing the conveyor gives only about half of its DC drive (553 against 969 uA, 0.6 V beyond the window at G = 1.0 V), because the sense device's gate capacitance drags the window reference along with A, and the reference then recovers over about 0.6 us. The sense devices also take current from A, which the first model left out. A table from fast ramps of A - G in place of the DC sweep gave 516 ns (674 %). The conveyor fires late on the way out and lets go late on the way back, so one table cannot hold both. The model now reads the DC sweep through a shift of each side's reference, with its own coupling to A and G and its own recovery, and carries the sense current (209 ns, 214 %).
@@ -178,10 +178,21 @@ Output change from the offset route only
    The first static model carried the whole output conductance through the OTA offset and g_ds21, which gives 0.0002 % from 1.0 to 3.0 V at code 31 against 0.083 % on the transistors. The core's closed drain loop shows the same 0.083 %, so the rest is current from OUT that passes the mirror by. It is in the model as g_out, from the core's closed loop.
 
 C_DIN negative at ff_hot
-   With the cascode gate's share taken out at 1 MHz, C_DIN still came out at -0.25 pF at code 31 in a signoff sim run of the model bench at ff_hot (extracted core), and the fit stopped the bench. The share is one pole's worth and does not describe the DIN admittance there. C_DIN is now never taken below its value at 40 MHz (0.92 pF at that point), which leaves tt unchanged.
+   With the cascode gate's share taken out at 1 MHz, C_DIN still came out at -0.25 pF at code 31 in a signoff sim run of the model bench at ff_hot (extracted core), and the fit stopped the bench. The share is one pole's worth and does not describe the DIN admittance there. C_DIN was then never taken below its value at 40 MHz (0.92 pF at that point). The floor went when the share came to be taken with the cascode's own g_m and C_DIN came to be read at 40 MHz (below, attempt 2).
 
-Rising edge slow at every corner (open)
-   The model's rising edge settles in 64 ns against 41 ns at tt, and 116 and 109 ns against 81 and 61 ns at ss_hot and ff_hot, where it is the slower edge on the transistors too and row g's comparison misses by 43 and 79 % (model bench, ``signoff sim`` at ss_hot and ff_hot, extracted core; row g holds at tt only). The pull-up delivers as much charge as on the transistors but G moves less, so the 40 MHz C_G of 9.9 to 11.6 pF is likely too large for the fast edge. 0.9 times C_G alone gives 47 ns up and 51 ns down at tt, so no single factor fits both edges. Not reworked yet.
+Row g compared different edges
+   Row g used to compare the slower edge of each side, which at tt paired the model's rising edge (66.3 ns) with the transistors' falling edge (63.0 ns) and gave 5.3 %. Edge by edge the same run missed by 82 % on the rising edge, 32 % on the falling edge and 55 % on the falling edge's settling to 1 % of its final value (model bench at tt, ``signoff sim`` on the code of 8ad3ceb with the edge-by-edge figure added, extracted core). The figure is now the worst of the four edge-by-edge errors, and the attempts below are held to it.
 
-Falling edge at the hot corners (open)
-   After the VCN string was changed to keep M20 out of triode when hot (Bias cell and DAC, Mirror headroom when hot), the model's falling edge at ss_hot and ff_hot takes 750 and 657 ns against 58 and 52 ns on the transistors, and row g's comparison misses there by 1191 and 503 % (model bench at commit c04c4b7, ``signoff sim`` at ss_cold, ss_hot and ff_hot, extracted core; row g holds at tt only, where it is 6.8 %). The cause is not found yet. The input cascode now sits deeper in triode at low codes when hot, which is where the model's tabled cascode current and its DIN node come in, so we would look there first. The model's static figures still match at every corner. Not reworked yet.
+Cascode g_m read from the real part of Y_DD
+   C_DIN was read at 1 MHz with the cascode gate's share g_MC k_DIN tau_n / (1 + (w tau_n)^2) taken out, and g_MC was the real part of Y_DD. Where the input cascode is in triode that is mostly its g_ds: at code 2 and ss_hot Re(Y_DD) is 796 uS against a g_m of 65 uS from the cascode's own table (model bench, ``signoff sim`` at ss_hot, extracted core). The share came out twelve times too large, and the model's falling edge at ss_hot took 757 ns against 58 ns, a 1197 % miss, and 1346 ns against 121 ns to 1 % of the final value (the same bench on the code of 8ad3ceb). k_DIN and tau_n also came from one typed-in point (A at 1.05 V, DIN at 0.59 V) for every code. The fit now takes g_m from the table and reads VCN's response to A and DIN at each code's own rest point in the loop deck.
+
+Row g and the own row at the other corners
+   Five attempts were made on the per-edge figure. Attempts 1 to 4 were fitted and run again (``benches/model.py --refit``) on the block decks and transistor steps of ``make model-unseen`` at 23e8688, the same simulations for each, at tt, ss_cold, ss_hot and ff_hot with the core extracted and the other cells as schematics. The figures are the worst per-edge errors, with the rising edge, the falling edge and the falling edge to 1 % of its final value in brackets.
+
+   1. The cascode's g_m from its own table, k_A, k_DIN and tau_n at each code from the loop deck, C_DIN at 1 MHz with that share out, and the conveyor's fire delay as a first-order lag (commit 3087330): 174 % at tt (80, 174, 68), 43.7 % at ss_cold (43, 34, 23), 279 % at ss_hot (102, 215, 279) and 384 % at ff_hot (20, 234, 384). C_DIN at code 2 and tt was 0.66 pF.
+   2. C_DIN read at 40 MHz, because with the right g_m the node's capacitance is flat within 10 % from 10 to 80 MHz and the single-pole share fits VCN worst at 1 MHz: 88.1 % at tt (88, 59, 48), 58.5 % at ss_cold (57, 20, 16), 160 % at ss_hot (67, 119, 160) and 378 % at ff_hot (43, 28, 378). C_DIN at code 2 and tt was 1.19 pF.
+   3. The fire delay as a delay: the drive grows only after its table value has held for the fire delay. Replayed along the transistors' own A and G (step at tt), the lag gave 6 % less pull-up charge over the first 100 ns and the delay 0.8 % less: 88.2 % at tt (88, 39, 46), 59.2 % at ss_cold (58, 16, 15), 139 % at ss_hot (58, 92, 139) and 377 % at ff_hot (45, 25, 377).
+   4. k_A against the cascode's V_DS instead of V_G, kept. Replayed along the transistors' A and DIN at tt (a step with VCN saved), VCN's deviation had been 15 mV too high for the first 15 ns of the rising edge, and with k_A against V_DS it follows VCN within 3 mV on both edges: 105 % at tt (105, 28, 45), 61.6 % at ss_cold (60, 13, 14), 134 % at ss_hot (93, 86, 134) and 377 % at ff_hot (19, 21, 377).
+   5. c_G fitted with G moving 0.2 V toward A while the conveyor drives, as it does in a step, in place of G moving away from A (conveyor_tran deck changed, not kept). c_G came out at 0.78 for the pull-up (0.80 before) and 0.65 for the pull-down (0.59): 106 % at tt (106, 95, 28) and 62.4 % at ss_cold (61, 15, 12), model bench run with ``--only conveyor_tran`` on the block decks of a ``signoff sim`` of the model bench at each corner (decks of 3087330).
+
+   Each sub-model holds the transistors when it is replayed along the transistors' own waveforms (a step at tt with VCN and the currents into the cascode, the conveyor and the DAC saved, extracted core): the cascode current from its table, with VCN as measured, lies within 2 uA of the cascode's current, and the pull-up charge over the first 100 ns within 1 %. The effective C_G from the charge into G over the step is 10.8 pF on both the model and the transistors (ss_cold). The step's settling is steep in all of them, though. The 1 % band of the full-range step is 2 mV of G at code 31. In the model at tt the conveyor lets go 35 ns after the rising code edge with G 11 mV short of its final value, against 3 mV on the transistors, which is about 2 % less charge from the conveyor over the edge. In a sensitivity run on the block decks of a ``signoff sim`` of the model bench at tt (model of attempt 4), 0.8 times the sense current moved the model's rising edge from 75 to 34 ns (36 ns on the transistors) and its falling edge from 81 to 27 ns (63 ns), and 0.97 times C_G moved the falling edge from 81 to 59 ns. At ff_hot the falling edge to 1 % of the final value takes 995 ns against 209 ns (attempt 4). There, 80 to 100 ns after the falling code edge, when the conveyor has let go, G sits 10 mV above its final value in the model and 0.4 to 2.4 mV below it on the transistors. From above, M20 takes more than the DAC gives, A stays collapsed onto DIN, and G creeps down through R at 0.007 mV/ns. From below, A and DIN recover at once. The tail's length thus turns on the sign of a few mV at the release. Best figures: at tt 88.1 % (attempt 2), at ss_cold 43.7 % (attempt 1), at ss_hot 134 % (attempt 4) and at ff_hot 377 % (attempt 4). Row g stays missed at tt, and the own row is listed in ``signoff/pending``.

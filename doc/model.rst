@@ -1,7 +1,7 @@
 Behavioural model
 =================
 
-The Python model in ``model/`` describes the sink with a handful of equations and tables that the model bench fits from block simulations at the corner being run. It gives the static transfer at every code with its mismatch spread, and the full-range step of the gate loop. The bench then simulates the same step on the transistors and compares the two settling times, which is row g of the specification. The INL record over the 32 codes comes from the model alone.
+The Python model in ``model/`` describes the sink with a handful of equations and tables that the model bench fits from block simulations at the corner being run. It gives the static transfer at every code with its mismatch spread, and a code step of the gate loop. The bench then simulates the full-range step on the transistors and compares the two edge by edge, which is row g of the specification at tt and our own row at the other three corners. The INL record over the 32 codes comes from the model, beside the codes bench's 32 codes at the same corner.
 
 Static transfer
 ---------------
@@ -10,16 +10,16 @@ The DAC drives node A, and at rest A sits at G, the mirror gate. We write the ou
 
 .. code-block:: text
 
-   I_A   = sum over the set bits k of I_k(V_A)  +  I_leak(V_A)
+   I_A   = sum over the set bits k of I_k(V_A)  +  I_leak(V_A)  +  I_CC,rest(V_A)
    V_G   = the gate voltage at which M20 carries I_A
    I_OUT = K(V_G) I_A  -  g_ds21(V_G) (V_DIN - V_DOUT)(V_G, V_OUT)  +  g_out(V_G) (V_OUT - 1.0 V)
 
-K is the ratio of M21 to M20 with DOUT held at DIN, g_ds21 the output conductance of the M21 array, and V_DIN - V_DOUT the drain-regulation OTA's offset, which moves a little with V_OUT through the OTA's finite gain. The offset route alone gives only 0.0002 % from 1.0 to 3.0 V at code 31. The rest of the output change is current from OUT that passes the mirror by, into the body of the output cascode, and g_out carries it. The copy error at a code is I_OUT / (code x 64 uA) - 1.
+K is the ratio of M21 to M20 with DOUT held at DIN, g_ds21 the output conductance of the M21 array, and V_DIN - V_DOUT the drain-regulation OTA's offset, which moves a little with V_OUT through the OTA's finite gain. The rest of the output change is current from OUT that passes the mirror by, into the body of the output cascode, and g_out carries it. I_CC,rest is the conveyor's own current into A and G at rest, measured with the two joined. It is a few tens of nA, negligible at code 1 and up, but at code 0 the DAC gives only pA and this current alone sets G, so the output at code 0 (0.49 uA at tt) comes out of the same equations as every other code. V_G is found by bisection in M20's table, which reaches down to 0.05 V for that reason. The copy error at a code is I_OUT / (code x 64 uA) - 1.
 
 Mismatch
 ~~~~~~~~
 
-The spread comes from the kit's hv MOS mismatch parameters in its ngspice model library (``sg13g2_moshv_mismatch.lib``, the ``delvto`` and ``factuo`` figures that the device models divide by sqrt(W L)): A_VT of 7 mV um and A_beta of 0.5 % um for the hv NMOS, and 4.5 mV um and 0.4 % um for the hv PMOS. The bench reads them from the kit at run time. The gate areas are read from the netlist that the bench simulates, and gm/I comes from the simulation. Nothing is fitted from mismatch samples.
+The spread comes from the kit's hv MOS mismatch parameters in its ngspice model library (``sg13g2_moshv_mismatch.lib``, the ``delvto`` and ``factuo`` figures that the device models divide by sqrt(W L)): A_VT of 7 mV um and A_beta of 0.5 % um for the hv NMOS, and 4.5 mV um and 0.4 % um for the hv PMOS. The bench reads them from the kit at run time, and the gate areas from the netlist that it simulates. Nothing is fitted from mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The spread comes from the kit's hv MOS mismatch parameters in its ngspice model 
      - pair and load of the OTA
      - sqrt(2) (sigma_VT,pair, gm_load/gm_pair sigma_VT,load, beta parts / (gm/I)_pair), seen through g_ds21
 
-The OTA's gm/I is taken from the core's schematic, because the extraction renumbers its devices. Everything else is simulated on the extracted core. The INL figure with mismatch draws 1000 dies with a fixed seed and gives the mean plus three sigma of the largest INL magnitude of each die.
+The gm/I of the DAC unit, the reference cell and the OTA devices come from operating points of named devices, which the bench reads on the schematics, because an extraction renumbers its devices. The INL figure ``model.inl_lsb`` draws 1000 dies with a fixed seed, takes the largest INL magnitude of each over the 32 codes (endpoint fit, each code at the output voltage that the codes bench found for it through the bench LED), and gives the mean plus three sigma. The systematic INL without mismatch is printed beside it as ``inl_systematic_lsb``, with the codes bench's own INL and the largest difference between the two, code by code.
 
 Gate loop
 ---------
@@ -50,14 +50,16 @@ The step is integrated on three nodes, A, G and DIN:
 .. code-block:: text
 
    (C_A + C_F) dV_A/dt - C_F dV_G/dt = I_DAC(t, V_A) - I_MC(V_A - v_n, V_DIN - v_n) - (V_A - V_G)/R - I_SA
-   (C_G + C_F) dV_G/dt - C_F dV_A/dt = (V_A - V_G)/R + I_CC
+   (C_G + C_F) dV_G/dt - C_F dV_A/dt = (V_A - V_G)/R + I_CC + I_CC,rest
    C_DIN dV_DIN/dt                   = I_MC(V_A - v_n, V_DIN - v_n) - I_20(V_G, V_DIN)
 
-I_MC is the input cascode's current from A into DIN, and I_20 M20's current, both tabled on the core. DIN is a node of its own because on the falling edge A collapses onto it, and A then rises only as fast as DIN recovers. The cascode's gate VCN is a weak bias line, which A and DIN drag through the cascode's capacitances, so the cascode current is read at the gate's deviation v_n:
+I_MC is the input cascode's current from A into DIN and I_20 M20's current, both tabled on the core against both of their node voltages. DIN is a node of its own because on the falling edge A collapses onto it with the cascode in triode, and A then rises only as fast as DIN recovers. That is a large-signal event: the cascode's current against A and DIN comes from its table at every step, and C_DIN is only the node's own capacitance. The cascode's gate VCN is a weak bias line, which A and DIN drag through the cascode's capacitances, so the cascode current is read at the gate's deviation v_n:
 
 .. code-block:: text
 
-   dv_n/dt = k_A dV_A/dt + k_DIN dV_DIN/dt - v_n / tau_n
+   dv_n/dt = k_A(V_A - V_DIN) dV_A/dt + k_DIN dV_DIN/dt - v_n / tau_n
+
+k_A follows the cascode's V_DS rather than the code. Where the cascode is in triode (A - DIN of 38 mV at code 2 and tt) its drain capacitance is large and k_A is 0.15, and in saturation (0.52 V at code 31) it is 0.08. On the rising edge A leaves triode within a few ns, and reading k_A against V_G instead had VCN 15 mV too high for the first 15 ns, with 10 uA too much cascode current (the model's VCN equation replayed along a transistor step at tt with VCN saved, extracted core).
 
 The conveyor's drive I_CC into G and the current I_SA that its sense devices take from A come from its DC sweep against V_G and V_A - V_G. They are read on each side at V_A - V_G - u, where u is how far that side's window reference has left its DC place. The sense device's gate capacitance drags the reference with A, and the coupling capacitor drags it with G:
 
@@ -65,12 +67,17 @@ The conveyor's drive I_CC into G and the current I_SA that its sense devices tak
 
    du/dt = c_A dV_A/dt - (1 - c_G) dV_G/dt - u / tau_ref
 
-The drive follows its table value through a first-order lag, with the fire delay as time constant while it grows and the release delay while it falls. The output follows K I_20 plus the static terms through one more lag, the drain loop's. Each capacitance and conductance is tabled against V_G at the rest points of codes 2, 8 and 31. The model's step is written in the step bench's format and measured by the step bench's own function, so that both settling times have exactly the same definition.
+The drive grows only once its table value has held for the fire delay, and it follows a falling table value at once (through a lag of the release delay). The output follows K I_20 plus the static terms through one more first-order lag, the drain loop's. Each capacitance, conductance and coupling is tabled against V_G at the rest points of codes 2, 8 and 31.
+
+Step measurement
+~~~~~~~~~~~~~~~~
+
+The model's step is written in the step bench's format and measured by the step bench's own functions (``measure.edge_figures`` and ``measure.settle_time``), so that both sides have exactly the same definition. Each edge gives two times: settling to 1 % of the step, and settling to 1 % of the final value. ``model.settle_error_pct`` is the worst of four errors, each abs(model - transistors) / transistors on the same edge: the rising edge, the falling edge, and each edge to 1 % of its final value. The measurement fails when the output does not rise by the driven step within 20 %, or does not come back to where it started.
 
 Where the parameters come from
 ------------------------------
 
-Every deck includes the corner's header and the netlists that signoff hands the bench: sink_core as extracted from its layout, sink_bias, sink_dac and sink_ccii as schematics.
+The block decks are plain ngspice decks in ``benches/model/``. The bench puts the corner's header and the netlists that signoff hands it after each deck's title line, so the corner reaches a deck as its parameters (vdd, temperature and the kit's corner). The transistors' step is the step bench's own circuit (``benches/step.spice``) and the 32 codes are the codes bench's own deck (``benches/codes.sp``). ``TAUSINK_MODEL_JOBS`` sets how many decks run at once (2 unless set).
 
 .. list-table::
    :header-rows: 1
@@ -86,177 +93,194 @@ Every deck includes the corner's header and the netlists that signoff hands the 
      - I_20(V_G), K, g_ds21, V_DIN - V_DOUT at 1.0 and 3.0 V, g_out, gm/I of the OTA pair and load
    * - cascode
      - bias cell and the core with A, DIN and G held
-     - I_MC(V_A, V_DIN), I_20(V_G, V_DIN)
-   * - cascode_gate
-     - the same with A, then DIN, stepped
-     - k_A, k_DIN, tau_n
+     - I_MC(V_A, V_DIN) on a 10 mV grid, I_20(V_G, V_DIN)
    * - loop
-     - the whole sink at codes 2, 8 and 31 with the bench LED and 20 pF, unit AC currents into A, G and DIN
-     - R and g_m20 at 10 kHz, C_F, C_A and C_G at 40 MHz, C_DIN at 1 MHz, the output lag
+     - the whole sink at codes 2, 8 and 31 with the bench LED and 20 pF, unit AC currents into A, G and DIN, VCN observed
+     - R and g_m20 at 10 kHz, C_F, C_A, C_G and C_DIN at 40 MHz, k_A, k_DIN and tau_n, the output lag
    * - conveyor_dc
-     - bias cell and two conveyors on the same A and G, at speed 11 and 00
-     - I_CC and I_SA against V_G and V_A - V_G
+     - bias cell and two conveyors on the same A and G, at speed 11 and 00, and a third with A and G joined
+     - I_CC and I_SA against V_G and V_A - V_G, I_CC,rest
    * - conveyor_tran
-     - the same with A stepped 0.45 V above and 0.35 V below G, then G stepped
+     - the same two with A stepped 0.45 V above and 0.35 V below G, then G stepped
      - c_A, c_G, tau_ref, the fire and release delays
    * - static
-     - the whole sink at every code, OUT at 1.0 V, and code 31 at 3.0 V
-     - the transistors' figures beside the model's
-   * - step
-     - the step bench's own circuit (``benches/step.spice``)
-     - the transistors' settling time
+     - the whole sink at codes 4 and 31, OUT at 1.0 V, and code 31 at 3.0 V
+     - the transistors' copy errors and output change
+   * - codes (the codes bench's deck)
+     - the whole sink at every code through the bench LED
+     - the transistors' 32 codes and their output voltages
+   * - step (the step bench's circuit)
+     - code 2 to 31 and back
+     - the transistors' settling
 
-C_DIN is read at 1 MHz, where the falling-edge tail lives. At that frequency the cascode gate's deviation shows in the DIN admittance as a negative capacitance of g_MC k_DIN tau_n / (1 + (w tau_n)^2). The model carries v_n on its own, so that share is taken out before C_DIN is read. The share is one pole's worth, and at ff_hot it leaves C_DIN negative at code 31, so C_DIN is never taken below what the node shows at 40 MHz, where the slow nodes have dropped out. The steps of the conveyor are the sizes that the full-range step produces (A - G peaks near 0.5 V on the rising edge and -0.4 V on the falling edge). The fire delays depend on the overdrive, so they are only right at about that size.
+VCN's response to A and to DIN comes from the loop deck at each code's own rest point: with the three-port admittance Y of A, G and DIN, VCN against V_A with G and DIN held is sum_j Z_VCN,j Y_j,A, and a high-pass k j w tau / (1 + j w tau) is fitted to it (tau from the phase, k from the magnitude, medians over the points between 9 and 80 degrees). The cascode's g_m at that point is taken from its own table, as -(dI_MC/dV_A + dI_MC/dV_DIN), because raising VCN by v is A and DIN both lowered by v. The real part of Y_DD would hold the cascode's g_ds as well, which in triode is most of it (796 uS against a g_m of 65 uS at code 2 and ss_hot, in the run of ``make model-unseen`` below). The cascode gate's share, g_m k tau / (1 + (w tau)^2), is then taken out of C_A and C_DIN. With the right g_m, C_DIN at tt and code 2 reads 0.66 pF at 1 MHz and 1.19 pF at 40 MHz, and it stays within 10 % of the latter from 10 to 80 MHz. The single pole fits VCN's response worst at the low end, so we read C_DIN at 40 MHz.
 
-The fit writes ``model_parameters.json`` into the run folder, and the model reads it back from there. A missing file, text that is not JSON, a missing or non-numeric entry, a table whose axis does not rise, or rows of the wrong length are refused with the name of the entry.
+The bench writes ``parameters_CORNER.json`` into its run folder, with a ``generated_by`` entry that names the command, the commit (and whether the working tree differed from it), the corner and which cells were extractions. The model reads the file back from there before it runs. A missing file, text that is not JSON, a missing or non-numeric entry, a table whose axis does not rise, or rows of the wrong length are refused with the name of the entry.
+
+Using the model
+---------------
+
+The four corners' parameter files are committed as ``model/parameters_tt.json`` and so on. They are generated files: ``make model-unseen`` writes them under ``build/`` and ``make model-files`` copies them into ``model/`` (with ``doc/model_unseen.rst``), so that a build never rewrites a committed file. The command line gives the output current and a step, with units:
+
+.. code-block:: text
+
+   $ python3 -m model current --corner tt --code 31 --vout 1.0
+   $ python3 -m model step --corner ss_hot --from 2 --to 31 --out step.txt
+
+``current`` prints I_OUT in uA and the copy error, and ``step`` prints the four settling times of code FROM to TO and back in ns, and writes the waveform in the step bench's format with ``--out``. ``--parameters FILE`` takes another parameter file. An unknown corner, a code outside 0 to 31, V_OUT outside 1.0 to 3.0 V, a step that does not go up first, a missing or garbled parameter file, or one that does not say how it was made, gives a one-line error and exit 1. From Python, ``model.load_corner("tt")``, ``model.output_current_a(p, code, vout_v)`` and ``model.step(p, code_from, code_to)`` do the same.
 
 What the model leaves out
 -------------------------
 
-The DAC switches are taken as ramps over the code pins' 2 ns edges, without their charge injection. The conveyor's drive depends on the overdrive's history only through u and the lag, so steps of other sizes, codes far from the full range, and the conveyor's speed 01 and 10 are not covered. The output lag is first order, and the current into the pad's capacitance is left out. The static model takes the conveyor's rest current out of A as zero, and the mismatch leaves out the cascodes, the switches and the conveyor. The model is fitted and checked at one corner at a time and does not extrapolate in supply or temperature. Its settling agrees with the transistors at tt and ss_cold but not at the hot corners (see below), where the falling-edge tail depends on C_DIN and on the cascode gate more than the fit can follow.
+The DAC switches are taken as ramps over the code pins' 2 ns edges, without their charge injection (the DAC gives 152 uA for about 2 ns on the rising code edge at tt, against 99 uA at rest). The conveyor's drive depends on the overdrive's history only through u and the fire delay, which are fitted on one step size on each side, and the speeds 01 and 10 are not covered. k_A, k_DIN and tau_n come from a single pole, which VCN follows only roughly above 20 MHz. The output lag is first order, and the current into the pad's capacitance is left out. The mismatch leaves out the cascodes, the switches and the conveyor. The model is fitted and checked at one corner at a time and does not extrapolate in supply or temperature.
 
 Results
 -------
 
-The figures below come from the model bench of the whole ``make check`` at commit ce9c3c6 (tt). In that run sink_core is the extraction of its layout (capacitance only), and the other three cells are schematics. The model figures are the model's, fitted in the same run, and the transistor figures come from the same run on the same netlists.
+The figures below come from ``make model-unseen`` at commit 23e8688, which ran the model bench (``signoff sim signoff/tausink.toml model``) at each of the four corners. In every run sink_core is the extraction of its layout (capacitance only) and the other three cells are schematics. The model figures are the model's, fitted in the same run, and the transistor figures come from the same run on the same netlists. The committed parameter files are the ones that these runs wrote.
 
-.. list-table::
+.. list-table:: Code 2 to 31 and back, model against transistors (ns), and the error of each edge
+   :header-rows: 1
+
+   * - Edge
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - rise, 1 % of the step
+     - 74.8 / 36.4 (105 %)
+     - 75.6 / 47.2 (60 %)
+     - 111.0 / 57.5 (93 %)
+     - 88.6 / 108.9 (19 %)
+   * - fall, 1 % of the step
+     - 80.7 / 63.0 (28 %)
+     - 163.4 / 144.0 (13 %)
+     - 108.4 / 58.3 (86 %)
+     - 63.4 / 52.2 (21 %)
+   * - rise, 1 % of the final value
+     - 73.6 / 35.9 (105 %)
+     - 74.6 / 46.2 (62 %)
+     - 109.6 / 56.9 (93 %)
+     - 86.9 / 106.7 (19 %)
+   * - fall, 1 % of the final value
+     - 480 / 330 (45 %)
+     - 426 / 374 (14 %)
+     - 283 / 121 (134 %)
+     - 995 / 209 (377 %)
+   * - ``settle_error_pct``, at most 20 %
+     - 105 % (row g, missed)
+     - 61.6 % (own row, missed)
+     - 134 % (own row, missed)
+     - 377 % (own row, missed)
+
+The model misses the per-edge comparison at every corner. Its sub-models hold the transistors when they are replayed along the transistors' own waveforms, but the full-range step's 1 % band is 2 mV of G at code 31, and the settling turns on about 2 % of the conveyor's charge. At ff_hot the falling edge's tail to the final value turns on whether G is above or below its final value when the conveyor lets go (Design failures, Model, Row g and the own row at the other corners). The overshoot is 0.20 against 0.32 % at tt and 0.01 against 2.77 % at ff_hot, and the conveyor boost 3.65 against 3.57 at tt.
+
+On the steps that the fit never saw (``doc/model_unseen.rst``), the worst per-edge error of code 2 to 16 is 9.6 % at tt, 6.5 % at ss_cold, 85 % at ss_hot and 239 % at ff_hot, and of code 8 to 31 it is 129 %, 74 %, 30 % and 109 %.
+
+.. list-table:: Static figures, model against transistors
    :header-rows: 1
 
    * - Figure
-     - Model
-     - Transistors
-   * - settling of code 2 to 31 and back, 1 % of the step, slower edge
-     - 66.3 ns (rising)
-     - 63.0 ns (falling)
-   * - row g: ``|model - transistors| / transistors``
-     - 5.3 % (at most 20 %, met)
-     -
-   * - rising edge, falling edge
-     - 66.3 ns, 42.7 ns
-     - 36.4 ns, 63.0 ns
-   * - settling to 1 % of the final value
-     - 150 ns
-     - 330 ns
-   * - overshoot
-     - 0.41 %
-     - 0.32 %
-   * - conveyor boost (half the rising step, speed 00 over speed 11)
-     - 3.57
-     - 3.56
-   * - INL, endpoint fit over the 32 codes, OUT at 1.0 V, no mismatch
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - output at code 0, OUT through the bench LED
+     - 0.494 / 0.493 uA
+     - 0.200 / 0.199 uA
+     - 0.810 / 0.809 uA
+     - 1.498 / 1.496 uA
+   * - largest error over codes 1 to 31 against the codes bench
+     - 0.030 %
+     - 0.035 %
+     - 0.028 %
+     - 0.041 %
+   * - INL, endpoint fit, no mismatch
+     - 0.0069 / 0.0069 LSB
+     - 0.0030 / 0.0030 LSB
+     - 0.0119 / 0.0122 LSB
+     - 0.0184 / 0.0189 LSB
+   * - largest INL difference, code by code
      - 0.0006 LSB
-     - 0.0069 LSB
-   * - INL with mismatch, mean + 3 sigma of the worst code, 1000 dies
-     - 0.046 LSB
-     -
-   * - copy error at code 4, OUT at 1.0 V
-     - +0.024 %, sigma 0.58 %
-     - +0.026 %
-   * - copy error at code 31, OUT at 1.0 V
-     - +0.019 %, sigma 0.27 %
-     - +0.022 %
+     - 0.0002 LSB
+     - 0.0012 LSB
+     - 0.0017 LSB
+   * - INL with mismatch, mean + 3 sigma of 1000 dies (``inl_lsb``)
+     - 0.047 LSB
+     - 0.049 LSB
+     - 0.044 LSB
+     - 0.052 LSB
+   * - copy error at code 4, OUT at 1.0 V (model sigma)
+     - +0.025 / +0.026 % (0.58 %)
+     - +0.043 / +0.044 % (0.63 %)
+     - -0.113 / -0.113 % (0.47 %)
+     - -0.031 / -0.030 % (0.50 %)
+   * - copy error at code 31, OUT at 1.0 V (model sigma)
+     - +0.016 / +0.022 % (0.27 %)
+     - +0.042 / +0.044 % (0.30 %)
+     - -0.104 / -0.095 % (0.21 %)
+     - -0.084 / -0.073 % (0.23 %)
    * - output change from 1.0 to 3.0 V at code 31
-     - 0.115 %
-     - 0.115 %
-   * - time of the model's step and INL record, against the transistors' step bench
-     - 3.5 s
-     - 97 s (ratio 0.036)
+     - 0.115 / 0.115 %
+     - 0.121 / 0.121 %
+     - 0.080 / 0.080 %
+     - 0.097 / 0.097 %
 
-The INL row of the specification (stretch, at most 0.5 LSB) is the systematic figure, so it holds no mismatch. With mismatch the model's three sigma is 1.75 % at code 4 and 0.80 % at code 31, against -1.39 to +1.64 % and -0.71 to +0.83 % from the 30 seeds on the transistors in the same make check. The transistors' time is the step bench's whole run, which holds the speed 00 transient as well, and both times were taken while other simulations shared the machine. The model does not hold the falling edge's tail to the final value (142 against 328 ns): on the transistors that tail is set by A collapsing onto DIN with the input cascode in triode at code 2, and the model's DIN node recovers faster.
+The INL row of the specification (stretch, at most 0.5 LSB) holds mean + 3 sigma with mismatch. The model's step and its 32 codes took 4.7 to 6.6 s, against 61 to 70 s for the transistors' step in the same runs (a ratio of 0.08 to 0.10), with other simulations sharing the machine.
 
-The fitted loop at the three rest points, from the same run:
+The fitted loop at the three rest points at tt, from the same run:
 
 .. list-table::
    :header-rows: 1
 
    * - Code
      - V_G
-     - R
-     - C_F
+     - A - DIN
      - C_A
      - C_G
      - C_DIN
      - g_m20
+     - g_MC
+     - k_A
+     - k_DIN
+     - tau_n
    * - 2
      - 0.671 V
-     - 50.0 kOhm
-     - 0.39 pF
-     - 0.22 pF
+     - 38 mV
+     - 0.20 pF
      - 9.9 pF
-     - 1.74 pF
+     - 1.19 pF
      - 81 uS
+     - 164 uS
+     - 0.149
+     - 0.250
+     - 15.4 ns
    * - 8
      - 0.813 V
-     - 50.0 kOhm
-     - 0.39 pF
-     - 0.25 pF
+     - 217 mV
+     - 0.21 pF
      - 10.9 pF
-     - 1.44 pF
+     - 1.12 pF
      - 196 uS
+     - 560 uS
+     - 0.090
+     - 0.334
+     - 17.5 ns
    * - 31
-     - 1.047 V
-     - 50.0 kOhm
-     - 0.39 pF
-     - 0.33 pF
+     - 1.048 V
+     - 522 mV
+     - 0.24 pF
      - 11.6 pF
-     - 0.77 pF
+     - 0.95 pF
      - 439 uS
+     - 1412 uS
+     - 0.080
+     - 0.394
+     - 18.6 ns
 
-The conveyor's window references move by 0.136 (pull-up) and 0.087 (pull-down) of a step of A and recover over 0.63 and 0.68 us, so its drive right after firing is only about half of its DC drive. The cascode gate moves by 0.10 of a step of A and 0.36 of a step of DIN and recovers over 19 ns.
-
-Other corners
-~~~~~~~~~~~~~
-
-The same bench ran at the other three corners with ``signoff sim signoff/tausink.toml model --corner ss_cold,ss_hot,ff_hot -j 2 --out build/model_corners`` at commit ce9c3c6, with sink_core extracted and the other cells as schematics. Row g holds at tt only, so these figures gate nothing. The command exits 1 all the same, because it judges row g at the corners that it is asked for.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - settling, model against transistors (slower edge of each)
-     - 110.6 against 144.0 ns (23.2 %)
-     - 757 against 58.3 ns (1197 %)
-     - 657 against 108.9 ns (504 %)
-   * - rising edge, model against transistors
-     - 69.1 against 47.2 ns
-     - 47.6 against 57.5 ns
-     - 85.2 against 108.9 ns
-   * - falling edge, model against transistors
-     - 110.6 against 144.0 ns
-     - 757 against 58.3 ns
-     - 657 against 52.2 ns
-   * - overshoot
-     - 0.61 against 0.45 %
-     - 2.74 against 0.65 %
-     - 2.55 against 2.77 %
-   * - INL, no mismatch
-     - 0.0002 against 0.0030 LSB
-     - 0.0013 against 0.0122 LSB
-     - 0.0017 against 0.0189 LSB
-   * - INL with mismatch, mean + 3 sigma
-     - 0.049 LSB
-     - 0.039 LSB
-     - 0.040 LSB
-   * - copy error at code 4 (model sigma)
-     - +0.044 against +0.044 % (0.63 %)
-     - -0.082 against -0.113 % (0.47 %)
-     - -0.051 against -0.030 % (0.50 %)
-   * - copy error at code 31 (model sigma)
-     - +0.042 against +0.044 % (0.30 %)
-     - -0.093 against -0.095 % (0.21 %)
-     - -0.068 against -0.073 % (0.23 %)
-   * - output change from 1.0 to 3.0 V at code 31
-     - 0.121 against 0.121 %
-     - 0.080 against 0.080 %
-     - 0.097 against 0.097 %
-
-The static figures hold at every corner. The step does not hold when hot: since the VCN string was changed to keep M20 out of triode when hot, the input cascode sits deeper in triode at low codes there, and the model's falling edge then takes 657 to 757 ns against 52 to 58 ns on the transistors (Design failures, Model, Falling edge at the hot corners). At the commit before that change (044b0d8) the same bench missed by 43 and 79 % at ss_hot and ff_hot, on the rising edge.
+R is 50.0 kOhm and C_F 0.39 pF at every code. In the same runs the model bench took 2 min 49 s to 3 min 9 s a corner from its first deck to its figures, with two decks at a time, and its nine decks took 4 min 41 s to 5 min 12 s of CPU time, with other simulations sharing the machine. ``make model-unseen`` took 17 min 52 s for the four corners, of which the unseen steps took 1 min 20 s to 1 min 48 s a corner.
 
 Running it
 ----------
 
-The bench runs as one command of the sink's configuration (``signoff sim signoff/tausink.toml model --corner tt``), and ``python3 benches/model.py --refit`` with the same SIGNOFF variables fits and runs the model again on the outputs already in the run folder. ``--only DECK`` simulates named decks again first. The bench exits non-zero when a simulation fails, prints an error line, writes no output, or when a fit or the parameter file is refused.
+The bench runs as one command of the sink's configuration (``signoff sim signoff/tausink.toml model --corner tt``), and ``python3 benches/model.py --refit`` with the same SIGNOFF variables fits and runs the model again on the outputs already in the run folder. ``--only DECK`` simulates named decks again first. ``python3 benches/model.py --unseen RUN`` runs the unseen steps in the run folder of a model bench, and ``--record FOLDER`` writes the record of ``make model-unseen``. The bench exits non-zero when a simulation fails, prints an error line or writes no output, or when a fit, a measurement or the parameter file is refused.

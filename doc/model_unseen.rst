@@ -1,9 +1,9 @@
 Model on steps the fit never saw
 ================================
 
-The model is fitted at each corner from the block decks of the model bench, which see only the step from code 2 to 31. This record holds that step beside two that the fit never saw, code 2 to 16 and 8 to 31 and back, each simulated on the transistors (sink_core extracted from its layout, the other cells from their schematics) and on the model, and measured edge by edge with the step bench's own functions. The error is abs(model - transistors) / transistors.
+The model is fitted at each corner from the block decks of the model bench, which see only the step from code 2 to 31. This record holds that step beside two that the fit never saw, code 2 to 16 and 8 to 31 and back, each simulated on the transistors and on the model, and measured edge by edge with the step bench's own functions. The error is abs(model - transistors) / transistors.
 
-Made by make model-unseen at commit 23e86882c7867e2e446531ace32f981b3cbe52d8.
+Made by make model-unseen at commit 23e86882c7867e2e446531ace32f981b3cbe52d8, with sink_bias from its schematic, sink_dac from its schematic, sink_ccii from its schematic, sink_core extracted from its layout.
 
 .. list-table::
    :header-rows: 1

@@ -15,7 +15,7 @@ cascode's body), which the offset route does not carry.
 import math
 from dataclasses import dataclass, field
 
-from model.tables import interpolate, inverse, slope
+from model.tables import interpolate, slope
 
 BITS = 5
 CODES = range(32)
@@ -59,12 +59,6 @@ def dac_current(p, code, va, sample=NOMINAL):
         if on:
             total += bit_current(p, bit, va, sample)
     return total
-
-
-def gate_for(p, current):
-    """V_G at which M20 carries the current, with A = G."""
-    mirror = p["mirror"]
-    return inverse(mirror["gate_v"], mirror["m20_a"], current)
 
 
 def offset_at(p, gate, vout, sample=NOMINAL):
@@ -155,10 +149,6 @@ def inl_endpoint(currents):
     if step <= 0:
         raise ValueError("the transfer does not rise from the first to the last code")
     return [(current - currents[0] - code * step) / step for code, current in enumerate(currents)]
-
-
-def transfer(p, vout=1.0, sample=NOMINAL):
-    return [output_current(p, code, vout, sample) for code in CODES]
 
 
 # Mismatch from the kit's Pelgrom figures

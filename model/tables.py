@@ -22,13 +22,6 @@ def slope(xs, ys, x):
     return (ys[k] - ys[k - 1]) / (xs[k] - xs[k - 1])
 
 
-def inverse(xs, ys, y):
-    """x at which a rising table reaches y."""
-    if not all(b > a for a, b in zip(ys, ys[1:])):
-        raise ValueError("inverse of a table that does not rise")
-    return interpolate(ys, xs, y)
-
-
 def interpolate_rows(levels, rows, level, x):
     """Two-way interpolation: rows[i] = (xs, ys) taken at levels[i], blended linearly in level."""
     if level <= levels[0]:
