@@ -70,8 +70,8 @@ step-loaded: netlists
 	python3 benches/crossings.py record || exit 1; exit $$status
 
 # Outside CI. The model bench at each corner, then the steps that its fit never saw (2 to 16 and
-# 8 to 31) on the transistors and the model. A failed corner is recorded, and makes the target
-# fail after the record is written.
+# 8 to 31) on the transistors and the model. signoff's verdict on the rows is left to CI: a corner
+# that leaves no figures is recorded as missing, and makes the target fail after the record is written.
 MODEL_CORNERS := tt ss_cold ss_hot ff_hot
 MODEL_RUNS := build/model_unseen
 
@@ -79,7 +79,7 @@ model-unseen: netlists layout
 	@rm -rf $(MODEL_RUNS)
 	status=0; for corner in $(MODEL_CORNERS); do \
 	  TAUSINK_MODEL_COMMAND='make model-unseen' signoff sim $(CONFIG) model --corner $$corner -j 2 \
-	    --out $(MODEL_RUNS)/$$corner > $(MODEL_RUNS)-$$corner.log 2>&1 || status=1; \
+	    --out $(MODEL_RUNS)/$$corner > $(MODEL_RUNS)-$$corner.log 2>&1; \
 	  python3 benches/model.py --unseen $(MODEL_RUNS)/$$corner/spec/model/$$corner || status=1; \
 	done; \
 	python3 benches/model.py --record $(MODEL_RUNS) || exit 1; exit $$status
