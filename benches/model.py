@@ -255,6 +255,7 @@ def jobs(env):
     return [
         ("step", transistors, deck_step(env), ["step11.txt", "step00.txt"]),
         ("cascode", folder, deck("cascode"), ["mirror_cascode.txt", "mirror_m20.txt"]),
+        ("cascode_gate", folder, deck("cascode_gate"), ["cascode_vcn.txt"]),
         ("mirror", folder, deck("mirror"), ["mirror_plus.txt", "mirror_minus.txt", "mirror_op.txt"]),
         ("loop", folder, deck("loop"), [f"loop_{c}_{n}.txt" for c in LOOP_CODES for n in "agd"]),
         ("conveyor_tran", folder, deck("conveyor_tran"), ["conveyor_a_steps.txt", "conveyor_g_steps.txt"]),
@@ -393,6 +394,27 @@ def cascode_gm(cascode, a, din, step=0.01):
     return -(current(a + step, din + step) - current(a - step, din - step)) / (2 * step)
 
 
+def fit_gate_share(folder, cascode, a_v=1.5):
+    """g_m over g_m + g_mb of the input cascode: its current against VCN, over the same against A and
+    DIN moved together, which the table gives and which holds the body effect as well."""
+    rows = table(folder, "cascode_vcn.txt")
+    sweeps = {}
+    for din, gate, current in zip(rows["din_v"], rows["gate_v"], rows["current"]):
+        sweeps.setdefault(round(din, 4), []).append((gate, current))
+    shares = []
+    for din, points in sweeps.items():
+        points.sort()
+        if len(points) < 2 or points[-1][0] - points[0][0] < 1e-3:
+            raise BenchError(f"cascode_vcn.txt: no VCN sweep at DIN = {din:g} V")
+        gm = (points[-1][1] - points[0][1]) / (points[-1][0] - points[0][0])
+        both = cascode_gm(cascode, a_v, din)
+        if both > 10e-6:
+            shares.append(gm / both)
+    if len(shares) < 5:
+        raise BenchError("cascode_vcn.txt: too few points where the cascode conducts")
+    return sorted(shares)[len(shares) // 2]
+
+
 def fit_loop(folder, cascode):
     op = table(folder, "loop_op.txt")
     names = ("c_a_f", "c_g_f", "c_f_f", "c_din_f", "r_ohm", "tau_out_s", "couple_a", "couple_din", "recover_s")
@@ -421,7 +443,7 @@ def fit_loop(folder, cascode):
         couple_a, tau_a = fit.high_pass(frequency, gate_a)
         couple_din, tau_din = fit.high_pass(frequency, gate_din)
         gate = {"couple_a": couple_a, "couple_din": couple_din, "recover_s": 0.5 * (tau_a + tau_din),
-                "gm_s": cascode_gm(cascode, op["a"][k], op["din"][k])}
+                "gm_s": cascode["gate_share"] * cascode_gm(cascode, op["a"][k], op["din"][k])}
         elements = fit.loop_elements(frequency[0], admittances[0], frequency[index], admittances[index],
                                      frequency[din_index], admittances[din_index], gate)
         tau = fit.output_lag(frequency, gain)
@@ -484,6 +506,7 @@ def fit_all(env):
     folder = env["dir"]
     dac, reference_a = fit_dac(folder)
     mirror, closed, cascode, m20_rows = fit_mirror(folder)
+    cascode["gate_share"] = fit_gate_share(folder, cascode)
     loop, loop_report = fit_loop(folder, cascode)
     conveyor, conveyor_report = fit_conveyor(folder)
     mismatch, _ = kit_mismatch(env["header"])
@@ -785,6 +808,7 @@ def evaluate(p, env, closed, loop_report, times):
         figures[f"vcn_couple_a_code{code}"] = report["couple_a"]
         figures[f"vcn_couple_din_code{code}"] = report["couple_din"]
         figures[f"vcn_recover_code{code}_ns"] = report["recover_s"] * 1e9
+    figures["cascode_gate_share"] = p["cascode"]["gate_share"]
     for name in ("couple_a_up", "couple_a_down", "couple_g_up", "couple_g_down"):
         figures[f"conveyor_{name}"] = p["conveyor"][name]
     for name in ("recover_up_s", "recover_down_s"):

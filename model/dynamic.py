@@ -125,7 +125,9 @@ class GateLoop:
         a, g, din, gate_shift, conveyor, sense, shift_up, shift_down, out = state
         c_a, c_g, c_f = self.loop_value("c_a_f", g), self.loop_value("c_g_f", g), self.loop_value("c_f_f", g)
         c_din, r = self.loop_value("c_din_f", g), self.loop_value("r_ohm", g)
-        cascode = self.cascode(a - gate_shift, din - gate_shift)
+        # VCN moves the cascode's gate only, while the table moves its source and body as well
+        shift = self.p["cascode"]["gate_share"] * gate_shift
+        cascode = self.cascode(a - shift, din - shift)
         node_a = dac(a) - cascode - (a - g) / r - sense
         node_g = (a - g) / r + conveyor + conveyor_rest(self.p, g)
         det = (c_a + c_f) * (c_g + c_f) - c_f * c_f

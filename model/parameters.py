@@ -46,6 +46,7 @@ SCHEMA = {
         "din_v": [float],
         "a_v": [float],
         "current_a": [[float]],
+        "gate_share": float,
     },
     "m20": {
         "gate_v": [float],
@@ -93,7 +94,7 @@ SCHEMA = {
 }
 
 POSITIVE = {
-    "vdd_v", "reference_a", "c_din_f", "unit_area_um2", "reference_area_um2", "m20_area_um2", "m21_area_um2",
+    "vdd_v", "reference_a", "gate_share", "c_din_f", "unit_area_um2", "reference_area_um2", "m20_area_um2", "m21_area_um2",
     "ota_pair_area_um2", "ota_load_area_um2", "c_a_f", "c_g_f", "r_ohm", "tau_out_s",
     "fire_up_s", "release_up_s", "fire_down_s", "release_down_s", "recover_up_s", "recover_down_s", "recover_s",
     "nmos_avt_v_um", "nmos_abeta_um", "pmos_avt_v_um", "pmos_abeta_um",

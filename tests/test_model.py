@@ -386,3 +386,23 @@ def test_singular_matrix_warnings():
     assert bench.singular_failures("Warning: singular matrix:  check node vp\nNo. of Data Rows : 3\n")
     floating = "Warning: singular matrix:  check node xdut.xcore.a\nNote: Dynamic gmin stepping completed\n"
     assert bench.singular_failures(floating)
+
+
+def test_gate_share_of_a_cascode_with_body_effect(tmp_path):
+    # I = beta (VCN - DIN - V_T(DIN))^2 / 2 in saturation, V_T rising 0.2 V per V of DIN,
+    # so raising VCN moves the current by 1 / 1.2 of moving A and DIN down together
+    beta, vcn = 1e-3, 1.4
+
+    def current(gate, din):
+        return beta * max(gate - din - (0.5 + 0.2 * din), 0.0) ** 2 / 2
+    din = [round(0.3 + 0.01 * n, 2) for n in range(61)]
+    a = [round(0.3 + 0.01 * n, 2) for n in range(171)]
+    # in saturation the current does not depend on A, and A - DIN moves the gate's reference only
+    cascode = {"din_v": din, "a_v": a, "current_a": [[current(vcn, y) for _ in a] for y in din]}
+    with open(tmp_path / "cascode_vcn.txt", "w") as handle:
+        handle.write("v-sweep din_v gate_v current\n")
+        for y in din:
+            for dv in (-0.01, 0.0, 0.01):
+                handle.write(f"{dv} {y} {vcn + dv} {current(vcn + dv, y)}\n")
+    bench = load_bench()
+    assert bench.fit_gate_share(str(tmp_path), cascode) == pytest.approx(1 / 1.2, rel=0.01)
