@@ -3,7 +3,7 @@ Model on steps the fit never saw
 
 The model is fitted at each corner from the block decks of the model bench, which see only the step from code 2 to 31. This record holds that step beside two that the fit never saw, code 2 to 16 and 8 to 31 and back, each simulated on the transistors and on the model, and measured edge by edge with the step bench's own functions. The error is abs(model - transistors) / transistors.
 
-Made by make model-unseen at commit 23e86882c7867e2e446531ace32f981b3cbe52d8, with sink_bias from its schematic, sink_dac from its schematic, sink_ccii from its schematic, sink_core extracted from its layout.
+Made by make model-unseen at commit 81240716f9cdc3c1a3dd17bfe21371ce67c250fd, with sink_bias from its schematic, sink_dac from its schematic, sink_ccii from its schematic, sink_core extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -17,213 +17,213 @@ Made by make model-unseen at commit 23e86882c7867e2e446531ace32f981b3cbe52d8, wi
    * - tt
      - 2 to 31
      - rise, 1 % of the step
-     - 74.8
+     - 76.1
      - 36.4
-     - 105.4
+     - 109.0
    * - tt
      - 2 to 31
      - fall, 1 % of the step
-     - 80.7
+     - 95.2
      - 63.0
-     - 28.0
+     - 51.1
    * - tt
      - 2 to 31
      - rise, 1 % of the final value
-     - 73.6
+     - 75.0
      - 35.9
-     - 105.3
+     - 109.1
    * - tt
      - 2 to 31
      - fall, 1 % of the final value
-     - 479.9
+     - 486.6
      - 330.4
-     - 45.2
+     - 47.3
    * - tt
      - 2 to 16
      - rise, 1 % of the step
-     - 124.5
+     - 126.6
      - 121.0
-     - 2.9
+     - 4.6
    * - tt
      - 2 to 16
      - fall, 1 % of the step
-     - 207.2
+     - 211.7
      - 189.1
-     - 9.6
+     - 12.0
    * - tt
      - 2 to 16
      - rise, 1 % of the final value
-     - 121.7
+     - 123.9
      - 118.3
-     - 2.9
+     - 4.7
    * - tt
      - 2 to 16
      - fall, 1 % of the final value
-     - 374.3
+     - 378.5
      - 374.1
-     - 0.1
+     - 1.2
    * - tt
      - 8 to 31
      - rise, 1 % of the step
-     - 68.9
+     - 71.9
      - 30.1
-     - 129.0
+     - 139.1
    * - tt
      - 8 to 31
      - fall, 1 % of the step
-     - 94.3
+     - 79.8
      - 105.1
-     - 10.2
+     - 24.1
    * - tt
      - 8 to 31
      - rise, 1 % of the final value
-     - 64.2
+     - 67.4
      - 28.8
-     - 123.1
+     - 134.3
    * - tt
      - 8 to 31
      - fall, 1 % of the final value
-     - 137.9
+     - 127.9
      - 157.3
-     - 12.4
+     - 18.7
    * - ss_cold
      - 2 to 31
      - rise, 1 % of the step
-     - 75.6
-     - 47.2
-     - 60.2
-   * - ss_cold
-     - 2 to 31
-     - fall, 1 % of the step
-     - 163.4
-     - 144.0
-     - 13.4
-   * - ss_cold
-     - 2 to 31
-     - rise, 1 % of the final value
-     - 74.6
-     - 46.2
-     - 61.6
-   * - ss_cold
-     - 2 to 31
-     - fall, 1 % of the final value
-     - 426.2
-     - 373.8
-     - 14.0
-   * - ss_cold
-     - 2 to 16
-     - rise, 1 % of the step
-     - 120.9
-     - 119.3
-     - 1.4
-   * - ss_cold
-     - 2 to 16
-     - fall, 1 % of the step
-     - 231.2
-     - 227.0
-     - 1.9
-   * - ss_cold
-     - 2 to 16
-     - rise, 1 % of the final value
-     - 118.8
-     - 117.2
-     - 1.4
-   * - ss_cold
-     - 2 to 16
-     - fall, 1 % of the final value
-     - 409.8
-     - 384.9
-     - 6.5
-   * - ss_cold
-     - 8 to 31
-     - rise, 1 % of the step
-     - 69.1
-     - 40.5
-     - 70.8
-   * - ss_cold
-     - 8 to 31
-     - fall, 1 % of the step
-     - 23.5
-     - 26.1
-     - 10.1
-   * - ss_cold
-     - 8 to 31
-     - rise, 1 % of the final value
-     - 65.5
-     - 37.6
-     - 74.4
-   * - ss_cold
-     - 8 to 31
-     - fall, 1 % of the final value
-     - 29.7
-     - 66.9
-     - 55.7
-   * - ss_hot
-     - 2 to 31
-     - rise, 1 % of the step
-     - 111.0
-     - 57.5
-     - 93.3
-   * - ss_hot
-     - 2 to 31
-     - fall, 1 % of the step
-     - 108.4
-     - 58.3
-     - 85.9
-   * - ss_hot
-     - 2 to 31
-     - rise, 1 % of the final value
-     - 109.6
-     - 56.9
-     - 92.6
-   * - ss_hot
-     - 2 to 31
-     - fall, 1 % of the final value
-     - 282.5
-     - 120.9
-     - 133.6
-   * - ss_hot
-     - 2 to 16
-     - rise, 1 % of the step
-     - 170.8
-     - 159.4
-     - 7.2
-   * - ss_hot
-     - 2 to 16
-     - fall, 1 % of the step
-     - 214.8
-     - 116.3
-     - 84.7
-   * - ss_hot
-     - 2 to 16
-     - rise, 1 % of the final value
-     - 167.3
-     - 156.0
-     - 7.3
-   * - ss_hot
-     - 2 to 16
-     - fall, 1 % of the final value
-     - 526.2
-     - 330.9
-     - 59.0
-   * - ss_hot
-     - 8 to 31
-     - rise, 1 % of the step
-     - 105.3
-     - 83.2
-     - 26.5
-   * - ss_hot
-     - 8 to 31
-     - fall, 1 % of the step
-     - 167.3
-     - 147.9
-     - 13.1
-   * - ss_hot
-     - 8 to 31
-     - rise, 1 % of the final value
-     - 99.2
      - 76.3
-     - 29.9
+     - 47.2
+     - 61.8
+   * - ss_cold
+     - 2 to 31
+     - fall, 1 % of the step
+     - 172.0
+     - 144.0
+     - 19.4
+   * - ss_cold
+     - 2 to 31
+     - rise, 1 % of the final value
+     - 75.4
+     - 46.2
+     - 63.2
+   * - ss_cold
+     - 2 to 31
+     - fall, 1 % of the final value
+     - 433.1
+     - 373.8
+     - 15.8
+   * - ss_cold
+     - 2 to 16
+     - rise, 1 % of the step
+     - 122.3
+     - 119.3
+     - 2.6
+   * - ss_cold
+     - 2 to 16
+     - fall, 1 % of the step
+     - 235.8
+     - 227.0
+     - 3.9
+   * - ss_cold
+     - 2 to 16
+     - rise, 1 % of the final value
+     - 120.2
+     - 117.2
+     - 2.6
+   * - ss_cold
+     - 2 to 16
+     - fall, 1 % of the final value
+     - 413.3
+     - 384.9
+     - 7.4
+   * - ss_cold
+     - 8 to 31
+     - rise, 1 % of the step
+     - 71.4
+     - 40.5
+     - 76.5
+   * - ss_cold
+     - 8 to 31
+     - fall, 1 % of the step
+     - 40.2
+     - 26.1
+     - 53.9
+   * - ss_cold
+     - 8 to 31
+     - rise, 1 % of the final value
+     - 67.9
+     - 37.6
+     - 80.7
+   * - ss_cold
+     - 8 to 31
+     - fall, 1 % of the final value
+     - 78.1
+     - 66.9
+     - 16.6
+   * - ss_hot
+     - 2 to 31
+     - rise, 1 % of the step
+     - 112.9
+     - 57.5
+     - 96.6
+   * - ss_hot
+     - 2 to 31
+     - fall, 1 % of the step
+     - 111.6
+     - 58.3
+     - 91.4
+   * - ss_hot
+     - 2 to 31
+     - rise, 1 % of the final value
+     - 111.5
+     - 56.9
+     - 96.0
+   * - ss_hot
+     - 2 to 31
+     - fall, 1 % of the final value
+     - 288.3
+     - 120.9
+     - 138.4
+   * - ss_hot
+     - 2 to 16
+     - rise, 1 % of the step
+     - 174.6
+     - 159.4
+     - 9.5
+   * - ss_hot
+     - 2 to 16
+     - fall, 1 % of the step
+     - 216.3
+     - 116.3
+     - 86.1
+   * - ss_hot
+     - 2 to 16
+     - rise, 1 % of the final value
+     - 171.1
+     - 156.0
+     - 9.7
+   * - ss_hot
+     - 2 to 16
+     - fall, 1 % of the final value
+     - 525.9
+     - 330.9
+     - 58.9
+   * - ss_hot
+     - 8 to 31
+     - rise, 1 % of the step
+     - 108.1
+     - 83.2
+     - 29.8
+   * - ss_hot
+     - 8 to 31
+     - fall, 1 % of the step
+     - 166.4
+     - 147.9
+     - 12.5
+   * - ss_hot
+     - 8 to 31
+     - rise, 1 % of the final value
+     - 102.1
+     - 76.3
+     - 33.7
    * - ss_hot
      - 8 to 31
      - fall, 1 % of the final value
@@ -233,72 +233,72 @@ Made by make model-unseen at commit 23e86882c7867e2e446531ace32f981b3cbe52d8, wi
    * - ff_hot
      - 2 to 31
      - rise, 1 % of the step
-     - 88.6
+     - 93.3
      - 108.9
-     - 18.6
+     - 14.3
    * - ff_hot
      - 2 to 31
      - fall, 1 % of the step
-     - 63.4
+     - 64.9
      - 52.2
-     - 21.4
+     - 24.3
    * - ff_hot
      - 2 to 31
      - rise, 1 % of the final value
-     - 86.9
+     - 91.6
      - 106.7
-     - 18.6
+     - 14.1
    * - ff_hot
      - 2 to 31
      - fall, 1 % of the final value
-     - 995.4
+     - 995.6
      - 208.8
-     - 376.8
+     - 376.9
    * - ff_hot
      - 2 to 16
      - rise, 1 % of the step
-     - 149.3
+     - 155.9
      - 110.6
-     - 35.0
+     - 41.0
    * - ff_hot
      - 2 to 16
      - fall, 1 % of the step
-     - 266.9
+     - 269.1
      - 78.7
-     - 239.1
+     - 241.8
    * - ff_hot
      - 2 to 16
      - rise, 1 % of the final value
-     - 144.9
+     - 151.6
      - 104.5
-     - 38.7
+     - 45.1
    * - ff_hot
      - 2 to 16
      - fall, 1 % of the final value
-     - 700.2
+     - 700.4
      - 356.6
      - 96.4
    * - ff_hot
      - 8 to 31
      - rise, 1 % of the step
-     - 89.9
+     - 93.4
      - 43.0
-     - 109.1
+     - 117.2
    * - ff_hot
      - 8 to 31
      - fall, 1 % of the step
-     - 147.5
+     - 144.8
      - 143.1
-     - 3.1
+     - 1.2
    * - ff_hot
      - 8 to 31
      - rise, 1 % of the final value
-     - 82.8
+     - 86.5
      - 39.7
-     - 108.8
+     - 118.1
    * - ff_hot
      - 8 to 31
      - fall, 1 % of the final value
-     - 196.1
+     - 194.2
      - 201.3
-     - 2.6
+     - 3.5
