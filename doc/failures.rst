@@ -184,17 +184,19 @@ Row g compared different edges
    Row g used to compare the slower edge of each side, which at tt paired the model's rising edge (66.3 ns) with the transistors' falling edge (63.0 ns) and gave 5.3 %. Edge by edge the same run missed by 82 % on the rising edge, 32 % on the falling edge and 55 % on the falling edge's settling to 1 % of its final value (model bench at tt, ``signoff sim`` on the code of 8ad3ceb with the edge-by-edge figure added, extracted core). The figure is now the worst of the four edge-by-edge errors, and the attempts below are held to it.
 
 Cascode g_m read from the real part of Y_DD
-   C_DIN was read at 1 MHz with the cascode gate's share g_MC k_DIN tau_n / (1 + (w tau_n)^2) taken out, and g_MC was the real part of Y_DD. Where the input cascode is in triode that is mostly its g_ds: at code 2 and ss_hot Re(Y_DD) is 796 uS against a g_m of 65 uS from the cascode's own table (model bench, ``signoff sim`` at ss_hot, extracted core). The share came out twelve times too large, and the model's falling edge at ss_hot took 757 ns against 58 ns, a 1197 % miss, and 1346 ns against 121 ns to 1 % of the final value (the same bench on the code of 8ad3ceb). k_DIN and tau_n also came from one typed-in point (A at 1.05 V, DIN at 0.59 V) for every code. The fit now takes g_m from the table and reads VCN's response to A and DIN at each code's own rest point in the loop deck.
+   C_DIN was read at 1 MHz with the cascode gate's share g_MC k_DIN tau_n / (1 + (w tau_n)^2) taken out, and g_MC was the real part of Y_DD. Where the input cascode is in triode that is mostly its g_ds: at code 2 and ss_hot Re(Y_DD) is 796 uS against a g_m of 54 uS from the cascode's own table and a VCN sweep (model bench in ``make model-unseen`` at 8124071, ss_hot, extracted core). The share came out about fifteen times too large, and the model's falling edge at ss_hot took 757 ns against 58 ns, a 1197 % miss, and 1346 ns against 121 ns to 1 % of the final value (the same bench on the code of 8ad3ceb). k_DIN and tau_n also came from one typed-in point (A at 1.05 V, DIN at 0.59 V) for every code. The fit now takes g_m from the table and reads VCN's response to A and DIN at each code's own rest point in the loop deck.
 
 Row g and the own row at the other corners
-   Six attempts were made on the per-edge figure. Attempts 1 to 4 were fitted and run again (``benches/model.py --refit``) on the block decks and transistor steps of ``make model-unseen`` at 23e8688, the same simulations for each, at tt, ss_cold, ss_hot and ff_hot with the core extracted and the other cells as schematics. The figures are the worst per-edge errors, with the rising edge, the falling edge and the falling edge to 1 % of its final value in brackets.
+   Seven attempts were made on the per-edge figure. Attempts 1 to 4 were fitted and run again (``benches/model.py --refit``) on the block decks and transistor steps of ``make model-unseen`` at 23e8688, the same simulations for each, at tt, ss_cold, ss_hot and ff_hot with the core extracted and the other cells as schematics. The figures are the worst per-edge errors, with the rising edge, the falling edge and the falling edge to 1 % of its final value in brackets.
 
    1. The cascode's g_m from its own table, k_A, k_DIN and tau_n at each code from the loop deck, C_DIN at 1 MHz with that share out, and the conveyor's fire delay as a first-order lag (commit 3087330): 174 % at tt (80, 174, 68), 43.7 % at ss_cold (43, 34, 23), 279 % at ss_hot (102, 215, 279) and 384 % at ff_hot (20, 234, 384). C_DIN at code 2 and tt was 0.66 pF.
    2. C_DIN read at 40 MHz, because with the right g_m the node's capacitance is flat within 10 % from 10 to 80 MHz and the single-pole share fits VCN worst at 1 MHz: 88.1 % at tt (88, 59, 48), 58.5 % at ss_cold (57, 20, 16), 160 % at ss_hot (67, 119, 160) and 378 % at ff_hot (43, 28, 378). C_DIN at code 2 and tt was 1.19 pF.
    3. The fire delay as a delay: the drive grows only after its table value has held for the fire delay. Replayed along the transistors' own A and G (step at tt), the lag gave 6 % less pull-up charge over the first 100 ns and the delay 0.8 % less: 88.2 % at tt (88, 39, 46), 59.2 % at ss_cold (58, 16, 15), 139 % at ss_hot (58, 92, 139) and 377 % at ff_hot (45, 25, 377).
-   4. k_A against the cascode's V_DS instead of V_G, kept. Replayed along the transistors' A and DIN at tt (a step with VCN saved), VCN's deviation had been 15 mV too high for the first 15 ns of the rising edge, and with k_A against V_DS it follows VCN within 3 mV on both edges: 105 % at tt (105, 28, 45), 61.6 % at ss_cold (60, 13, 14), 134 % at ss_hot (93, 86, 134) and 377 % at ff_hot (19, 21, 377).
+   4. k_A against the cascode's V_DS instead of V_G, kept in 7. Replayed along the transistors' A and DIN at tt (a step with VCN saved), VCN's deviation had been 15 mV too high for the first 15 ns of the rising edge, and with k_A against V_DS it follows VCN within 3 mV on both edges: 105 % at tt (105, 28, 45), 61.6 % at ss_cold (60, 13, 14), 134 % at ss_hot (93, 86, 134) and 377 % at ff_hot (19, 21, 377).
    5. c_G fitted with G moving 0.2 V toward A while the conveyor drives, as it does in a step, in place of G moving away from A (conveyor_tran deck changed, not kept). c_G came out at 0.78 for the pull-up (0.80 before) and 0.65 for the pull-down (0.59): 106 % at tt (106, 95, 28) and 62.4 % at ss_cold (61, 15, 12), model bench run with ``--only conveyor_tran`` on the block decks of a ``signoff sim`` of the model bench at each corner (decks of 3087330).
 
    6. c_A and the fire delays fitted on the A steps of a full-range step, 0.7 V up from G at 0.7 V and 0.5 V down from G at 1.0 V, in place of 0.45 V up and 0.35 V down from 1.0 V (conveyor_tran deck changed, not kept). Replayed along the transistors' step at tt, the pull-up's charge after its first 12 ns had called for c_A of 0.145 against the fitted 0.136, so a larger coupling at the larger step was suspected. The fit gave 0.075 for the pull-up and 0.089 for the pull-down (0.136 and 0.087 before) and fire delays of 1.2 ns (2.6 and 2.1 ns): 109 % at tt (109, 72, 38) and 67.7 % at ss_cold (67, 20, 14), model bench run with ``--only conveyor_tran`` on the block decks of ``make model-unseen`` at 23e8688.
 
-   Each sub-model holds the transistors when it is replayed along the transistors' own waveforms (a step at tt with VCN and the currents into the cascode, the conveyor and the DAC saved, extracted core): the cascode current from its table, with VCN as measured, lies within 2 uA of the cascode's current, and the pull-up charge over the first 100 ns within 1 %. The effective C_G from the charge into G over the step is 10.8 pF on both the model and the transistors (ss_cold). The step's settling is steep in all of them, though. The 1 % band of the full-range step is 2 mV of G at code 31. In the model at tt the conveyor lets go 35 ns after the rising code edge with G 11 mV short of its final value, against 3 mV on the transistors, which is about 2 % less charge from the conveyor over the edge. In a sensitivity run on the block decks of a ``signoff sim`` of the model bench at tt (model of attempt 4), 0.8 times the sense current moved the model's rising edge from 75 to 34 ns (36 ns on the transistors) and its falling edge from 81 to 27 ns (63 ns), and 0.97 times C_G moved the falling edge from 81 to 59 ns. At ff_hot the falling edge to 1 % of the final value takes 995 ns against 209 ns (attempt 4). There, 80 to 100 ns after the falling code edge, when the conveyor has let go, G sits 10 mV above its final value in the model and 0.4 to 2.4 mV below it on the transistors. From above, M20 takes more than the DAC gives, A stays collapsed onto DIN, and G creeps down through R at 0.007 mV/ns. From below, A and DIN recover at once. The tail's length thus turns on the sign of a few mV at the release. Best figures: at tt 88.1 % (attempt 2), at ss_cold 43.7 % (attempt 1), at ss_hot 134 % (attempt 4) and at ff_hot 377 % (attempt 4). Row g stays missed at tt, and the own row is listed in ``signoff/pending``.
+   7. The deviation of VCN scaled by s = g_m / (g_m + g_mb) before the cascode's table is read, kept. Replayed along the transistors' step at tt, the table read at the measured deviation gave 2 uA less than the cascode carried from 30 to 60 ns after the rising code edge, with VCN 10 mV low. Moving A and DIN down together in the table also moves the cascode's body against its source, and a small sweep of VCN alone (the cascode_gate deck) gives s of 0.83 to 0.84 at the four corners. The cascode's g_m in the C_A and C_DIN fit is s times the table's as well: 109 % at tt (109, 51, 47), 63.2 % at ss_cold (62, 19, 16), 138 % at ss_hot (97, 91, 138) and 377 % at ff_hot (14, 24, 377), on the decks of ``make model-unseen`` at 23e8688 with the cascode_gate deck run as well (``--only cascode_gate``). The figures of ``make model-unseen`` at 8124071 are the same.
+
+   Each sub-model holds the transistors when it is replayed along the transistors' own waveforms (a step at tt with VCN and the currents into the cascode, the conveyor and the DAC saved, extracted core): the cascode current from its table, with VCN as measured, lies within 2 uA of the cascode's current, and the pull-up charge over the first 100 ns within 1 %. The effective C_G from the charge into G over the step is 10.8 pF on both the model and the transistors (ss_cold). The step's settling is steep in all of them, though. The 1 % band of the full-range step is 2 mV of G at code 31. In the model at tt the conveyor lets go 35 ns after the rising code edge with G 11 mV short of its final value, against 3 mV on the transistors, which is about 2 % less charge from the conveyor over the edge. In a sensitivity run on the block decks of a ``signoff sim`` of the model bench at tt (model of attempt 4), 0.8 times the sense current moved the model's rising edge from 75 to 34 ns (36 ns on the transistors) and its falling edge from 81 to 27 ns (63 ns), and 0.97 times C_G moved the falling edge from 81 to 59 ns. At ff_hot the falling edge to 1 % of the final value takes 995 ns against 209 ns (attempts 4 and 7). There, 80 to 100 ns after the falling code edge, when the conveyor has let go, G sits 10 mV above its final value in the model and 0.4 to 2.4 mV below it on the transistors. From above, M20 takes more than the DAC gives, A stays collapsed onto DIN, and G creeps down through R at 0.007 mV/ns. From below, A and DIN recover at once. The tail's length thus turns on the sign of a few mV at the release. Best figures: at tt 88.1 % (attempt 2), at ss_cold 43.7 % (attempt 1), at ss_hot 134 % (attempt 4) and at ff_hot 377 % (attempts 4 and 7). Row g stays missed at tt, and the own row is listed in ``signoff/pending``.

@@ -49,11 +49,11 @@ The step is integrated on three nodes, A, G and DIN:
 
 .. code-block:: text
 
-   (C_A + C_F) dV_A/dt - C_F dV_G/dt = I_DAC(t, V_A) - I_MC(V_A - v_n, V_DIN - v_n) - (V_A - V_G)/R - I_SA
+   (C_A + C_F) dV_A/dt - C_F dV_G/dt = I_DAC(t, V_A) - I_MC(V_A - s v_n, V_DIN - s v_n) - (V_A - V_G)/R - I_SA
    (C_G + C_F) dV_G/dt - C_F dV_A/dt = (V_A - V_G)/R + I_CC + I_CC,rest
-   C_DIN dV_DIN/dt                   = I_MC(V_A - v_n, V_DIN - v_n) - I_20(V_G, V_DIN)
+   C_DIN dV_DIN/dt                   = I_MC(V_A - s v_n, V_DIN - s v_n) - I_20(V_G, V_DIN)
 
-I_MC is the input cascode's current from A into DIN and I_20 M20's current, both tabled on the core against both of their node voltages. DIN is a node of its own because on the falling edge A collapses onto it with the cascode in triode, and A then rises only as fast as DIN recovers. That is a large-signal event: the cascode's current against A and DIN comes from its table at every step, and C_DIN is only the node's own capacitance. The cascode's gate VCN is a weak bias line, which A and DIN drag through the cascode's capacitances, so the cascode current is read at the gate's deviation v_n:
+I_MC is the input cascode's current from A into DIN and I_20 M20's current, both tabled on the core against both of their node voltages. DIN is a node of its own because on the falling edge A collapses onto it with the cascode in triode, and A then rises only as fast as DIN recovers. That is a large-signal event: the cascode's current against A and DIN comes from its table at every step, and C_DIN is only the node's own capacitance. The cascode's gate VCN is a weak bias line, which A and DIN drag through the cascode's capacitances, so the cascode current is read at the gate's deviation v_n. Moving A and DIN down together in the table moves the cascode's body against its source as well, which a move of its gate does not, so v_n is scaled by s = g_m / (g_m + g_mb), 0.83 to 0.84 at the four corners:
 
 .. code-block:: text
 
@@ -94,6 +94,9 @@ The block decks are plain ngspice decks in ``benches/model/``. The bench puts th
    * - cascode
      - bias cell and the core with A, DIN and G held
      - I_MC(V_A, V_DIN) on a 10 mV grid, I_20(V_G, V_DIN)
+   * - cascode_gate
+     - the same with the core's VCN 10 mV either side of the bias cell's, A at 1.5 V
+     - s
    * - loop
      - the whole sink at codes 2, 8 and 31 with the bench LED and 20 pF, unit AC currents into A, G and DIN, VCN observed
      - R and g_m20 at 10 kHz, C_F, C_A, C_G and C_DIN at 40 MHz, k_A, k_DIN and tau_n, the output lag
@@ -113,7 +116,7 @@ The block decks are plain ngspice decks in ``benches/model/``. The bench puts th
      - code 2 to 31 and back
      - the transistors' settling
 
-VCN's response to A and to DIN comes from the loop deck at each code's own rest point: with the three-port admittance Y of A, G and DIN, VCN against V_A with G and DIN held is sum_j Z_VCN,j Y_j,A, and a high-pass k j w tau / (1 + j w tau) is fitted to it (tau from the phase, k from the magnitude, medians over the points between 9 and 80 degrees). The cascode's g_m at that point is taken from its own table, as -(dI_MC/dV_A + dI_MC/dV_DIN), because raising VCN by v is A and DIN both lowered by v. The real part of Y_DD would hold the cascode's g_ds as well, which in triode is most of it (796 uS against a g_m of 65 uS at code 2 and ss_hot, in the run of ``make model-unseen`` below). The cascode gate's share, g_m k tau / (1 + (w tau)^2), is then taken out of C_A and C_DIN. With the right g_m, C_DIN at tt and code 2 reads 0.66 pF at 1 MHz and 1.19 pF at 40 MHz, and it stays within 10 % of the latter from 10 to 80 MHz. The single pole fits VCN's response worst at the low end, so we read C_DIN at 40 MHz.
+VCN's response to A and to DIN comes from the loop deck at each code's own rest point: with the three-port admittance Y of A, G and DIN, VCN against V_A with G and DIN held is sum_j Z_VCN,j Y_j,A, and a high-pass k j w tau / (1 + j w tau) is fitted to it (tau from the phase, k from the magnitude, medians over the points between 9 and 80 degrees). The cascode's g_m at that point is s times -(dI_MC/dV_A + dI_MC/dV_DIN) from its own table. The real part of Y_DD would hold the cascode's g_ds as well, which in triode is most of it (796 uS against a g_m of 54 uS at code 2 and ss_hot, in the run of ``make model-unseen`` below). The cascode gate's share, g_m k tau / (1 + (w tau)^2), is then taken out of C_A and C_DIN. With the right g_m, C_DIN at tt and code 2 reads 0.57 pF at 1 MHz and 1.19 pF at 40 MHz, and it stays within 10 % of the latter from 10 to 80 MHz. The single pole fits VCN's response worst at the low end, so we read C_DIN at 40 MHz.
 
 The bench writes ``parameters_CORNER.json`` into its run folder, with a ``generated_by`` entry that names the command, the commit (and whether the working tree differed from it), the corner and which cells were extractions. The model reads the file back from there before it runs. A missing file, text that is not JSON, a missing or non-numeric entry, a table whose axis does not rise, or rows of the wrong length are refused with the name of the entry.
 
@@ -137,7 +140,7 @@ The DAC switches are taken as ramps over the code pins' 2 ns edges, without thei
 Results
 -------
 
-The figures below come from ``make model-unseen`` at commit 23e8688, which ran the model bench (``signoff sim signoff/tausink.toml model``) at each of the four corners. In every run sink_core is the extraction of its layout (capacitance only) and the other three cells are schematics. The model figures are the model's, fitted in the same run, and the transistor figures come from the same run on the same netlists. The committed parameter files are the ones that these runs wrote.
+The figures below come from ``make model-unseen`` at commit 8124071, which ran the model bench (``signoff sim signoff/tausink.toml model``) at each of the four corners. In every run sink_core is the extraction of its layout (capacitance only) and the other three cells are schematics. The model figures are the model's, fitted in the same run, and the transistor figures come from the same run on the same netlists. The committed parameter files are the ones that these runs wrote.
 
 .. list-table:: Code 2 to 31 and back, model against transistors (ns), and the error of each edge
    :header-rows: 1
@@ -148,34 +151,34 @@ The figures below come from ``make model-unseen`` at commit 23e8688, which ran t
      - ss_hot
      - ff_hot
    * - rise, 1 % of the step
-     - 74.8 / 36.4 (105 %)
-     - 75.6 / 47.2 (60 %)
-     - 111.0 / 57.5 (93 %)
-     - 88.6 / 108.9 (19 %)
+     - 76.1 / 36.4 (109 %)
+     - 76.3 / 47.2 (62 %)
+     - 112.9 / 57.5 (97 %)
+     - 93.3 / 108.9 (14 %)
    * - fall, 1 % of the step
-     - 80.7 / 63.0 (28 %)
-     - 163.4 / 144.0 (13 %)
-     - 108.4 / 58.3 (86 %)
-     - 63.4 / 52.2 (21 %)
+     - 95.2 / 63.0 (51 %)
+     - 172.0 / 144.0 (19 %)
+     - 111.6 / 58.3 (91 %)
+     - 64.9 / 52.2 (24 %)
    * - rise, 1 % of the final value
-     - 73.6 / 35.9 (105 %)
-     - 74.6 / 46.2 (62 %)
-     - 109.6 / 56.9 (93 %)
-     - 86.9 / 106.7 (19 %)
+     - 75.0 / 35.9 (109 %)
+     - 75.4 / 46.2 (63 %)
+     - 111.5 / 56.9 (96 %)
+     - 91.7 / 106.7 (14 %)
    * - fall, 1 % of the final value
-     - 480 / 330 (45 %)
-     - 426 / 374 (14 %)
-     - 283 / 121 (134 %)
-     - 995 / 209 (377 %)
+     - 487 / 330 (47 %)
+     - 433 / 374 (16 %)
+     - 288 / 121 (138 %)
+     - 996 / 209 (377 %)
    * - ``settle_error_pct``, at most 20 %
-     - 105 % (row g, missed)
-     - 61.6 % (own row, missed)
-     - 134 % (own row, missed)
+     - 109 % (row g, missed)
+     - 63.2 % (own row, missed)
+     - 138 % (own row, missed)
      - 377 % (own row, missed)
 
-The model misses the per-edge comparison at every corner. Its sub-models hold the transistors when they are replayed along the transistors' own waveforms, but the full-range step's 1 % band is 2 mV of G at code 31, and the settling turns on about 2 % of the conveyor's charge. At ff_hot the falling edge's tail to the final value turns on whether G is above or below its final value when the conveyor lets go (Design failures, Model, Row g and the own row at the other corners). The overshoot is 0.20 against 0.32 % at tt and 0.01 against 2.77 % at ff_hot, and the conveyor boost 3.65 against 3.57 at tt.
+The model misses the per-edge comparison at every corner. Its sub-models hold the transistors when they are replayed along the transistors' own waveforms, but the full-range step's 1 % band is 2 mV of G at code 31, and the settling turns on about 2 % of the conveyor's charge. At ff_hot the falling edge's tail to the final value turns on whether G is above or below its final value when the conveyor lets go (Design failures, Model, Row g and the own row at the other corners). The overshoot is 0.24 against 0.32 % at tt and 0.03 against 2.77 % at ff_hot, and the conveyor boost 3.65 against 3.57 at tt.
 
-On the steps that the fit never saw (``doc/model_unseen.rst``), the worst per-edge error of code 2 to 16 is 9.6 % at tt, 6.5 % at ss_cold, 85 % at ss_hot and 239 % at ff_hot, and of code 8 to 31 it is 129 %, 74 %, 30 % and 109 %.
+On the steps that the fit never saw (``doc/model_unseen.rst``), the worst per-edge error of code 2 to 16 is 12.0 % at tt, 7.4 % at ss_cold, 86 % at ss_hot and 242 % at ff_hot, and of code 8 to 31 it is 139 %, 81 %, 34 % and 118 %.
 
 .. list-table:: Static figures, model against transistors
    :header-rows: 1
@@ -226,7 +229,7 @@ On the steps that the fit never saw (``doc/model_unseen.rst``), the worst per-ed
      - 0.080 / 0.080 %
      - 0.097 / 0.097 %
 
-The INL row of the specification (stretch, at most 0.5 LSB) holds mean + 3 sigma with mismatch. The model's step and its 32 codes took 4.7 to 6.6 s, against 61 to 70 s for the transistors' step in the same runs (a ratio of 0.08 to 0.10), with other simulations sharing the machine.
+The INL row of the specification (stretch, at most 0.5 LSB) holds mean + 3 sigma with mismatch. The model's step and its 32 codes took 4.4 to 6.4 s, against 56 to 82 s for the transistors' step in the same runs (a ratio of 0.06 to 0.11), with other simulations sharing the machine.
 
 The fitted loop at the three rest points at tt, from the same run:
 
@@ -251,7 +254,7 @@ The fitted loop at the three rest points at tt, from the same run:
      - 9.9 pF
      - 1.19 pF
      - 81 uS
-     - 164 uS
+     - 137 uS
      - 0.149
      - 0.250
      - 15.4 ns
@@ -260,25 +263,25 @@ The fitted loop at the three rest points at tt, from the same run:
      - 217 mV
      - 0.21 pF
      - 10.9 pF
-     - 1.12 pF
+     - 1.09 pF
      - 196 uS
-     - 560 uS
+     - 469 uS
      - 0.090
      - 0.334
      - 17.5 ns
    * - 31
      - 1.048 V
      - 522 mV
-     - 0.24 pF
+     - 0.25 pF
      - 11.6 pF
-     - 0.95 pF
+     - 0.88 pF
      - 439 uS
-     - 1412 uS
+     - 1182 uS
      - 0.080
      - 0.394
      - 18.6 ns
 
-R is 50.0 kOhm and C_F 0.39 pF at every code. In the same runs the model bench took 2 min 49 s to 3 min 9 s a corner from its first deck to its figures, with two decks at a time, and its nine decks took 4 min 41 s to 5 min 12 s of CPU time, with other simulations sharing the machine. ``make model-unseen`` took 17 min 52 s for the four corners, of which the unseen steps took 1 min 20 s to 1 min 48 s a corner.
+R is 50.0 kOhm and C_F 0.39 pF at every code, and s is 0.837. In the same runs the model bench took 2 min 49 s to 3 min 26 s a corner from its first deck to its figures, with two decks at a time, and its ten decks took 5 min 0 s to 5 min 51 s of CPU time, with other simulations sharing the machine. ``make model-unseen`` took 19 min 11 s for the four corners, of which the unseen steps took 1 min 21 s to 1 min 51 s a corner.
 
 Running it
 ----------
