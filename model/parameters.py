@@ -3,7 +3,7 @@
 import json
 import math
 
-FORMAT = "tausink-model-1"
+FORMAT = "tausink-model-2"
 
 
 class ParameterError(Exception):
@@ -46,9 +46,7 @@ SCHEMA = {
         "din_v": [float],
         "a_v": [float],
         "current_a": [[float]],
-        "couple_a": float,
-        "couple_din": float,
-        "recover_s": float,
+        "gate_share": float,
     },
     "m20": {
         "gate_v": [float],
@@ -63,8 +61,14 @@ SCHEMA = {
         "c_f_f": [float],
         "r_ohm": [float],
         "tau_out_s": [float],
+        "a_minus_din_v": [float],
+        "couple_a": [float],
+        "couple_din": [float],
+        "recover_s": [float],
     },
     "conveyor": {
+        "rest_gate_v": [float],
+        "rest_a": [float],
         "gate_v": [float],
         "a_minus_g_v": [float],
         "current_a": [[float]],
@@ -90,12 +94,12 @@ SCHEMA = {
 }
 
 POSITIVE = {
-    "vdd_v", "reference_a", "c_din_f", "unit_area_um2", "reference_area_um2", "m20_area_um2", "m21_area_um2",
+    "vdd_v", "reference_a", "gate_share", "c_din_f", "unit_area_um2", "reference_area_um2", "m20_area_um2", "m21_area_um2",
     "ota_pair_area_um2", "ota_load_area_um2", "c_a_f", "c_g_f", "r_ohm", "tau_out_s",
     "fire_up_s", "release_up_s", "fire_down_s", "release_down_s", "recover_up_s", "recover_down_s", "recover_s",
     "nmos_avt_v_um", "nmos_abeta_um", "pmos_avt_v_um", "pmos_abeta_um",
 }
-RISING = {"a_v", "gate_v", "a_minus_g_v", "din_v"}
+RISING = {"a_v", "gate_v", "a_minus_g_v", "din_v", "rest_gate_v"}
 
 
 def _number(value, where):
@@ -157,7 +161,9 @@ def _lengths(data):
     same("mirror", "gate_v", ["m20_a", "ratio", "gds21_s", "out_s", "rest_din_v", "offset_1v0_v", "offset_3v0_v"])
     if not all(b > a for a, b in zip(data["mirror"]["m20_a"], data["mirror"]["m20_a"][1:])):
         raise ParameterError("mirror.m20_a: does not rise with the gate voltage")
-    same("loop", "gate_v", ["c_a_f", "c_g_f", "c_f_f", "c_din_f", "r_ohm", "tau_out_s"])
+    same("loop", "gate_v", ["c_a_f", "c_g_f", "c_f_f", "c_din_f", "r_ohm", "tau_out_s", "a_minus_din_v", "couple_a",
+                            "couple_din", "recover_s"])
+    same("conveyor", "rest_gate_v", ["rest_a"])
     for section, name, rows_axis, axis in (("conveyor", "current_a", "gate_v", "a_minus_g_v"),
                                            ("conveyor", "sense_a", "gate_v", "a_minus_g_v"),
                                            ("cascode", "current_a", "din_v", "a_v"),
@@ -194,8 +200,27 @@ def load(path):
         raise ParameterError(f"{path}: {error}")
 
 
+def rounded(value):
+    """Seven significant digits, far below what the fit resolves, which halves the file."""
+    if isinstance(value, float):
+        return float(f"{value:.7g}")
+    if isinstance(value, list):
+        return [rounded(item) for item in value]
+    if isinstance(value, dict):
+        return {key: rounded(item) for key, item in value.items()}
+    return value
+
+
 def save(data, path):
+    """One line a section, numbers to seven digits."""
     validate(data)
+    data = rounded(data)
+    lines = []
+    for key, value in data.items():
+        if isinstance(value, dict):
+            inner = [f"  {json.dumps(name)}: {json.dumps(item, separators=(',', ':'))}" for name, item in value.items()]
+            lines.append(f"{json.dumps(key)}: {{\n" + ",\n".join(inner) + "\n }")
+        else:
+            lines.append(f"{json.dumps(key)}: {json.dumps(value)}")
     with open(path, "w") as handle:
-        json.dump(data, handle, indent=1)
-        handle.write("\n")
+        handle.write("{\n " + ",\n ".join(lines) + "\n}\n")
