@@ -3,19 +3,24 @@ from grid import Drawing, N, P, R, C, CP
 
 # (name, kind, pins, params, note); mos pins d g s b, rppd p m, caps c0 c1
 rows = [
- ('# enable', 'Enable inverter'),
- ('MP1', P, 'ENB EN VDD VDD', 'w=8u l=0.5u', 'ENB runs to every block'),
- ('MN1', N, 'ENB EN VSS VSS', 'w=4u l=0.6u', 'L 0.6u, sees 3.6 V'),
+ ('# enable', 'EN input stage and inverters'),
+ ('ME1', P, 'ENS EN VDD VDD', 'w=0.3u l=10u', 'weak, so 0.3 VDD on EN draws 0.2 uA at ff_hot'),
+ ('ME2', N, 'ENS EN EM VSS', 'w=0.3u l=10u', 'two in series, threshold near 0.45 VDD'),
+ ('ME3', N, 'EM EN VSS VSS', 'w=0.3u l=10u', None),
+ ('ME4', P, 'ENI ENS VDD VDD', 'w=2u l=0.5u', 'full-swing EN'),
+ ('ME5', N, 'ENI ENS VSS VSS', 'w=1u l=0.6u', 'L 0.6u, sees 3.6 V'),
+ ('MP1', P, 'ENB ENI VDD VDD', 'w=8u l=0.5u', 'ENB runs to every block'),
+ ('MN1', N, 'ENB ENI VSS VSS', 'w=4u l=0.6u', 'L 0.6u, sees 3.6 V'),
  ('# reference', 'Reference cell, sensed at the cascode drain'),
  ('MR1', P, 'R1 VP VDD VDD', 'w=4.955u l=8u', 'W 0.9 % under the unit, see the note'),
  ('MR2', P, 'RX VP R1 VDD', 'w=4.955u l=8u', '2 series by 2 parallel'),
  ('MR3', P, 'R3 VP VDD VDD', 'w=4.955u l=8u', None),
  ('MR4', P, 'RX VP R3 VDD', 'w=4.955u l=8u', None),
  ('MR5', P, 'IREF VPCR RX VDD', 'w=10u l=0.5u', 'unit cascode, same V_SD as the DAC'),
- ('MR6', P, 'IREF EN VP VDD', 'w=1u l=0.5u', 'diode connection in power-down'),
+ ('MR6', P, 'IREF ENI VP VDD', 'w=1u l=0.5u', 'diode connection in power-down'),
  ('MR7', P, 'IREF IREF VP VDD', 'w=1u l=2u', 'start-up, off once VP is near IREF'),
  ('RR1', R, 'IREF RZ', 'w=0.5e-6 l=96e-6', '50 kOhm, zero of the reference loop'),
- ('CR1', C, 'RZ VSS', 'w=18.3e-6 l=18.3e-6', '0.5 pF, sets the reference loop'),
+ ('CR1', C, 'RZ VDD', 'w=18.3e-6 l=18.3e-6', '0.5 pF, sets the reference loop'),
  ('# buffer', 'VP buffer'),
  ('MV2', P, 'SB ENB VDD VDD', 'w=2u l=0.5u', 'cuts the copy'),
  ('MV1', P, 'NB VP SB VDD', 'w=10u l=8u', 'two unit copies, 6.4 uA'),
@@ -42,15 +47,15 @@ rows = [
  ('MQ1', N, 'VPCR N2 Q3 VSS', 'w=2u l=8u', 'MS4 at 2.05 times its length, sets 1.6 uA'),
  ('MQ8', N, 'Q3 N2 VSS VSS', 'w=2u l=8.4u', None),
  ('MQ5', N, 'VPCR ENB VSS VSS', 'w=1u l=0.6u', 'VPCR to VSS'),
- ('CV1', C, 'VPCR VSS', 'w=11.5e-6 l=11.5e-6', '0.2 pF'),
+ ('CV1', C, 'VPCR VDD', 'w=11.5e-6 l=11.5e-6', '0.2 pF'),
  ('# vpc', 'VPC, transmission gate from VPCR, VDD in power-down'),
- ('MG3', P, 'VPC EN VDD VDD', 'w=2u l=0.5u', 'cuts the DAC cascodes'),
- ('MG1', N, 'VPC EN VPCR VSS', 'w=2u l=0.6u', 'transmission gate'),
+ ('MG3', P, 'VPC ENI VDD VDD', 'w=2u l=0.5u', 'cuts the DAC cascodes'),
+ ('MG1', N, 'VPC ENI VPCR VSS', 'w=2u l=0.6u', 'transmission gate'),
  ('MG2', P, 'VPC ENB VPCR VDD', 'w=2u l=0.5u', None),
  ('# vbo', 'VBO'),
  ('MB2', P, 'VBO VBO VDD VDD', 'w=2u l=2u', 'same size as its loads'),
  ('MB1', N, 'VBO N2 VSS VSS', 'w=1.25u l=8u', '2.0 uA copy of MS4'),
- ('MB3', P, 'VBO EN VDD VDD', 'w=1u l=0.5u', 'VBO to VDD'),
+ ('MB3', P, 'VBO ENI VDD VDD', 'w=1u l=0.5u', 'VBO to VDD'),
  ('# loads', 'Wire loads, 0.1 fF/um'),
  ('CW1', CP, 'VP VSS', 'C=20f', None),
  ('CW5', CP, 'IREF VSS', 'C=10f', None),
@@ -68,7 +73,12 @@ def draw():
     step = board.STEP
 
     heading('enable', -40, -160)
-    stack(0, 0, ['MP1', 'MN1'])
+    stack(0, 0, ['ME1', 'ME2', 'ME3'])
+    board.wire('ME1.G', 'ME2.G')
+    board.wire('ME2.G', 'ME3.G')
+    stack(0, 400, ['ME4', 'ME5'])
+    board.wire('ME4.G', 'ME5.G')
+    stack(0, 640, ['MP1', 'MN1'])
     board.wire('MP1.G', 'MN1.G')
 
     # reference: two series pairs in parallel under the unit cascode, sensed at IREF
