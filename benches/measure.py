@@ -992,5 +992,114 @@ def main(argv=None):
     return 0
 
 
+
+# Bias loop, input levels and supply line
+
+LEVEL_SUPPLIES = (2.7, 3.6)
+LEVEL_CODES = (1, 31)
+LINE_LOW, LINE_HIGH = 2.7, 3.6
+LINE_UP, LINE_HOLD, LINE_DOWN, LINE_STOP = 4e-6, 9e-6, 10e-6, 14e-6
+LINE_RAMP = 1e-6
+LINE_SETTLE = 0.5e-6
+
+
+def bench_bias_loop(folder):
+    """Phase margin of the VP buffer's loop, opened between VPO and VP."""
+    worst, figures = probe_margins(folder, "bias_loop", ["code31"])
+    figures["phase_margin_deg"] = worst
+    return figures
+
+
+def level_rows(table):
+    """The rows of levels.txt keyed by (supply, code, enable, high level)."""
+    names = ("supply", "code", "enable", "high", "iout", "idd", "iref")
+    columns = [column(table, name) for name in names]
+    rows = {}
+    for supply, code, enable, high, iout, idd, iref in zip(*columns):
+        key = (round(supply, 2), int(round(code)), int(round(enable)), round(high, 2))
+        if key in rows:
+            raise MeasureError(f"levels.txt repeats the case {key}")
+        rows[key] = (iout, idd, iref)
+    return rows
+
+
+def bench_levels(folder):
+    """I_OUT with inputs at 0.7 and 0.3 VDD against full-swing inputs, and the power-down
+    supply current with EN at 0.3 VDD, less the reference current of the same run."""
+    rows = level_rows(read_table(os.path.join(folder, "levels.txt")))
+    figures = {}
+    change = None
+    for supply in LEVEL_SUPPLIES:
+        for code in LEVEL_CODES:
+            full, levels = rows.get((supply, code, 1, 1.0)), rows.get((supply, code, 1, 0.7))
+            if full is None or levels is None:
+                raise MeasureError(f"levels.txt lacks code {code} at {supply} V with full-swing or 0.7 VDD inputs")
+            ideal = code * LSB_OUT
+            if abs(full[0] / ideal - 1) > 0.1:
+                raise MeasureError(f"full-swing inputs gave {full[0] * 1e6:.2f} uA at code {code} and {supply} V")
+            percent = (levels[0] / full[0] - 1) * 100
+            tag = f"{supply:.1f}".replace(".", "v")
+            figures[f"change_{tag}_code{code}_pct"] = percent
+            change = abs(percent) if change is None else max(change, abs(percent))
+    figures["change_pct"] = change
+
+    sleep = None
+    for supply in LEVEL_SUPPLIES:
+        case = rows.get((supply, 21, 0, 0.7))
+        if case is None:
+            raise MeasureError(f"levels.txt lacks the power-down case at {supply} V")
+        iout, idd, iref = case
+        if abs(iout) > 1e-6:
+            raise MeasureError(f"{iout * 1e6:.2f} uA at the output in power-down at {supply} V")
+        if not 2e-6 < iref < 4e-6:
+            raise MeasureError(f"reference current of {iref * 1e6:.2f} uA in power-down at {supply} V")
+        current = (idd - iref) * 1e6
+        figures[f"sleep_idd_{supply:.1f}_ua".replace(".", "v", 1)] = current
+        sleep = current if sleep is None else max(sleep, current)
+    figures["sleep_idd_ua"] = sleep
+    return figures
+
+
+def bench_line(folder):
+    """Worst deviation of I_OUT from its static line while VDD ramps 2.7 to 3.6 V in 1 us and back.
+
+    The static line runs between the settled currents before each ramp, against the supply
+    at each time point, so only the lag of the sink behind the supply counts."""
+    table = read_table(os.path.join(folder, "line.txt"))
+    t, current, supply = column(table, "time"), column(table, "iout"), column(table, "vdd")
+    if t[-1] < LINE_STOP:
+        raise MeasureError(f"the run stops at {t[-1]:g} s, before {LINE_STOP:g} s")
+    levels = [mean_over(t, supply, end - LINE_SETTLE, end) for end in (LINE_UP, LINE_HOLD, LINE_STOP)]
+    for level, want, end in zip(levels, (LINE_LOW, LINE_HIGH, LINE_LOW), (LINE_UP, LINE_HOLD, LINE_STOP)):
+        if abs(level - want) > 0.02:
+            raise MeasureError(f"VDD is {level:.3f} V before {end * 1e6:g} us, not {want} V")
+    low, high, back = (mean_over(t, current, end - LINE_SETTLE, end) for end in (LINE_UP, LINE_HOLD, LINE_STOP))
+    if low < 0.8 * STEP_HIGH * LSB_OUT:
+        raise MeasureError(f"the output is {low * 1e6:.1f} uA before the ramp, not code 31")
+
+    def worst(start, stop):
+        deviation = None
+        for x, i, v in zip(t, current, supply):
+            if start <= x <= stop:
+                line = low + (high - low) * (v - levels[0]) / (levels[1] - levels[0])
+                error = abs(i / line - 1) * 100
+                deviation = error if deviation is None else max(deviation, error)
+        if deviation is None:
+            raise MeasureError(f"no points from {start:g} to {stop:g} s")
+        return deviation
+
+    rise = worst(LINE_UP, LINE_HOLD)
+    fall = worst(LINE_HOLD, LINE_STOP - LINE_SETTLE)
+    return {"deviation_pct": max(rise, fall), "deviation_rise_pct": rise, "deviation_fall_pct": fall,
+            "static_change_pct": (high / low - 1) * 100, "return_pct": (back / low - 1) * 100,
+            "iout_ma": low * 1e3}
+
+
+BENCHES.update({
+    "bias_loop": bench_bias_loop,
+    "levels": bench_levels,
+    "line": bench_line,
+})
+
 if __name__ == "__main__":
     sys.exit(main())

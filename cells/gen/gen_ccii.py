@@ -7,17 +7,32 @@ from grid import Drawing, N, P, R, C, CP, D
 # 125 C (tests/test_nwell_junction.py), 0.015 % of the 3.2 uA of code 1.
 # (name, kind, pins, params, note); mos pins d g s b, rppd p m, caps c0 c1, diode p m
 rows = [
+ ('# inputs', 'Speed inputs: a weak NOR with ENB, then a full-swing inverter'),
+ ('MJ0E', P, 'speed0_top ENB VDD VDD', 'w=1u l=0.5u', 'no crowbar in power-down'),
+ ('MJ0P', P, 'speed0_sense speed0 speed0_top VDD', 'w=0.3u l=10u', 'weak, 0.2 uA at 0.3 or 0.7 VDD'),
+ ('MJ0N', N, 'speed0_sense speed0 speed0_mid VSS', 'w=0.3u l=10u', 'two in series'),
+ ('MJ0S', N, 'speed0_mid speed0 VSS VSS', 'w=0.3u l=10u', None),
+ ('MJ0H', N, 'speed0_sense ENB VSS VSS', 'w=0.5u l=0.6u', 'speed 11 in power-down'),
+ ('MJ0R', P, 'speed0_int speed0_sense VDD VDD', 'w=2u l=0.5u', 'full-swing speed bit'),
+ ('MJ0Q', N, 'speed0_int speed0_sense VSS VSS', 'w=1u l=0.6u', 'L 0.6 for 3.6 V'),
+ ('MJ1E', P, 'speed1_top ENB VDD VDD', 'w=1u l=0.5u', None),
+ ('MJ1P', P, 'speed1_sense speed1 speed1_top VDD', 'w=0.3u l=10u', None),
+ ('MJ1N', N, 'speed1_sense speed1 speed1_mid VSS', 'w=0.3u l=10u', None),
+ ('MJ1S', N, 'speed1_mid speed1 VSS VSS', 'w=0.3u l=10u', None),
+ ('MJ1H', N, 'speed1_sense ENB VSS VSS', 'w=0.5u l=0.6u', None),
+ ('MJ1R', P, 'speed1_int speed1_sense VDD VDD', 'w=2u l=0.5u', None),
+ ('MJ1Q', N, 'speed1_int speed1_sense VSS VSS', 'w=1u l=0.6u', None),
  ('# complements', 'Complements of EN and the speed bits'),
  ('MIEP', P, 'en ENB VDD VDD', 'w=1u l=0.5u', 'ENB inverter, L 0.5 for 3.6 V'),
  ('MIEN', N, 'en ENB VSS VSS', 'w=0.5u l=0.6u', 'L 0.6 for 3.6 V'),
- ('MI0P', P, 'speed0_b speed0 VDD VDD', 'w=1u l=0.5u', 'speed0 complement'),
- ('MI0N', N, 'speed0_b speed0 VSS VSS', 'w=0.5u l=0.6u', 'L 0.6 for 3.6 V'),
- ('MI1P', P, 'speed1_b speed1 VDD VDD', 'w=1u l=0.5u', 'speed1 complement'),
- ('MI1N', N, 'speed1_b speed1 VSS VSS', 'w=0.5u l=0.6u', 'L 0.6 for 3.6 V'),
- ('MNORP1', P, 'nor_mid speed0 VDD VDD', 'w=2u l=0.5u', 'speed_off high only at speed 00'),
- ('MNORP2', P, 'speed_off speed1 nor_mid VDD', 'w=2u l=0.5u', 'series pair, 2u'),
- ('MNORN1', N, 'speed_off speed0 VSS VSS', 'w=0.5u l=0.6u', 'L 0.6 for 3.6 V'),
- ('MNORN2', N, 'speed_off speed1 VSS VSS', 'w=0.5u l=0.6u', 'L 0.6 for 3.6 V'),
+ ('MI0P', P, 'speed0_b speed0_int VDD VDD', 'w=1u l=0.5u', 'speed0 complement'),
+ ('MI0N', N, 'speed0_b speed0_int VSS VSS', 'w=0.5u l=0.6u', 'L 0.6 for 3.6 V'),
+ ('MI1P', P, 'speed1_b speed1_int VDD VDD', 'w=1u l=0.5u', 'speed1 complement'),
+ ('MI1N', N, 'speed1_b speed1_int VSS VSS', 'w=0.5u l=0.6u', 'L 0.6 for 3.6 V'),
+ ('MNORP1', P, 'nor_mid speed0_int VDD VDD', 'w=2u l=0.5u', 'speed_off high only at speed 00'),
+ ('MNORP2', P, 'speed_off speed1_int nor_mid VDD', 'w=2u l=0.5u', 'series pair, 2u'),
+ ('MNORN1', N, 'speed_off speed0_int VSS VSS', 'w=0.5u l=0.6u', 'L 0.6 for 3.6 V'),
+ ('MNORN2', N, 'speed_off speed1_int VSS VSS', 'w=0.5u l=0.6u', 'L 0.6 for 3.6 V'),
  ('MONP1', P, 'on_mid ENB VDD VDD', 'w=2u l=0.5u', 'speed_on also low in power-down'),
  ('MONP2', P, 'speed_on speed_off on_mid VDD', 'w=2u l=0.5u', 'series pair, 2u'),
  ('MONN1', N, 'speed_on speed_off VSS VSS', 'w=0.5u l=0.6u', 'L 0.6 for 3.6 V'),
@@ -61,8 +76,8 @@ rows = [
  ('MOD1', N, 'G dn_gate dn_seg1 VSS', 'w=5.33u l=0.5u', '2.67x of MDND, weight 1'),
  ('MOD2', N, 'G dn_gate dn_seg2 VSS', 'w=5.33u l=0.5u', 'weight 2, first half'),
  ('MOD3', N, 'G dn_gate dn_seg2 VSS', 'w=5.33u l=0.5u', 'weight 2, second half'),
- ('MSD1', N, 'dn_seg1 speed0 VSS VSS', 'w=10u l=0.6u ng=2', 'segment switch, 0.1 V at 0.3 mA'),
- ('MSD2', N, 'dn_seg2 speed1 VSS VSS', 'w=20u l=0.6u ng=4', 'twice MSD1'),
+ ('MSD1', N, 'dn_seg1 speed0_int VSS VSS', 'w=10u l=0.6u ng=2', 'segment switch, 0.1 V at 0.3 mA'),
+ ('MSD2', N, 'dn_seg2 speed1_int VSS VSS', 'w=20u l=0.6u ng=4', 'twice MSD1'),
  ('MPS1D', N, 'dn_seg1 speed0_b VSS VSS', 'w=0.5u l=0.6u', 'parks an idle segment on VSS'),
  ('MPS2D', N, 'dn_seg2 speed1_b VSS VSS', 'w=0.5u l=0.6u', 'parks an idle segment on VSS'),
  ('# up reference', 'Pull-up reference (up_ref sits 0.24 V above G less the VSG of MXU)'),
@@ -91,8 +106,8 @@ rows = [
  ('MOU3', P, 'G up_gate up_seg2 VDD', 'w=4.5u l=0.5u', 'weight 2, second half'),
  ('MSU1', P, 'up_seg1 speed0_b VDD VDD', 'w=20u l=0.5u ng=2', 'segment switch, 0.1 V at 0.2 mA'),
  ('MSU2', P, 'up_seg2 speed1_b VDD VDD', 'w=40u l=0.5u ng=4', 'twice MSU1'),
- ('MPS1U', P, 'up_seg1 speed0 VDD VDD', 'w=1u l=0.5u', 'parks an idle segment on VDD'),
- ('MPS2U', P, 'up_seg2 speed1 VDD VDD', 'w=1u l=0.5u', 'parks an idle segment on VDD'),
+ ('MPS1U', P, 'up_seg1 speed0_int VDD VDD', 'w=1u l=0.5u', 'parks an idle segment on VDD'),
+ ('MPS2U', P, 'up_seg2 speed1_int VDD VDD', 'w=1u l=0.5u', 'parks an idle segment on VDD'),
  ('# series', 'Series resistor and damping capacitor'),
  ('R1', R, 'A G', 'w=0.5e-6 l=24e-6 b=3', '50k sets the tail inside the window, speed 00 stays 3x slower'),
  ('CF', C, 'A G', 'w=12.9e-6 l=12.9e-6', '0.25 pF, damping at code 31'),
@@ -112,6 +127,18 @@ def draw():
     board = Drawing('gen_ccii.py', 'VDD VSS VBO ENB A G speed0 speed1'.split(), rows)
     heading, put, stack, join, diode = board.heading, board.put, board.stack, board.join, board.diode
     STEP = board.STEP
+
+    # inputs: the NOR as a column with its hold beside it, then the inverter
+    heading('inputs', -1240, -160)
+    for k in (0, 1):
+        x = -1200 + 440 * k
+        stack(x, 0, [f'MJ{k}E', f'MJ{k}P', f'MJ{k}N', f'MJ{k}S'])
+        board.wire(f'MJ{k}P.G', f'MJ{k}N.G')
+        board.wire(f'MJ{k}N.G', f'MJ{k}S.G')
+        put(f'MJ{k}H', x + 140, 2 * STEP)
+        join(f'MJ{k}H.D', f'MJ{k}N.D')
+        stack(x + 280, 0, [f'MJ{k}R', f'MJ{k}Q'])
+        board.wire(f'MJ{k}R.G', f'MJ{k}Q.G')
 
     # complements: inverters as columns, the two gates as series pairs over parallel pairs
     heading('complements', -40, -160)

@@ -15,10 +15,20 @@ for bit, size in enumerate(groups):
            note='cascode, 10u a unit')
     s.pmos(f'MA{bit}', 'A', f'CB{bit}', f'Y{bit}', f'{2 * size}u', '0.5u', ng=switch_fingers,
            note='to A, 2u a unit')
-    s.pmos(f'MD{bit}', 'VSS', f'code{bit}', f'Y{bit}', f'{2 * size}u', '0.5u', ng=switch_fingers,
+    s.pmos(f'MD{bit}', 'VSS', f'CT{bit}', f'Y{bit}', f'{2 * size}u', '0.5u', ng=switch_fingers,
            note='to VSS')
-    s.nmos(f'MN{bit}', f'CB{bit}', f'code{bit}', 'VSS', '1u', '0.6u', note='L 0.6u, sees 3.6 V')
-    s.pmos(f'MP{bit}', f'CB{bit}', f'code{bit}', 'VDD', '2u', '0.5u')
+    s.nmos(f'MN{bit}', f'CB{bit}', f'CT{bit}', 'VSS', '1u', '0.6u', note='L 0.6u, sees 3.6 V')
+    s.pmos(f'MP{bit}', f'CB{bit}', f'CT{bit}', 'VDD', '2u', '0.5u')
+
+    # input stage: a weak NOR with ENB, then a full-swing inverter
+    s.pmos(f'MIE{bit}', f'KP{bit}', 'ENB', 'VDD', '1u', '0.5u', note='no crowbar in power-down')
+    s.pmos(f'MIP{bit}', f'KB{bit}', f'code{bit}', f'KP{bit}', '0.3u', '10u',
+           note='weak, 0.2 uA at 0.3 or 0.7 VDD')
+    s.nmos(f'MIN{bit}', f'KB{bit}', f'code{bit}', f'KN{bit}', '0.3u', '10u', note='two in series')
+    s.nmos(f'MIS{bit}', f'KN{bit}', f'code{bit}', 'VSS', '0.3u', '10u')
+    s.nmos(f'MIH{bit}', f'KB{bit}', 'ENB', 'VSS', '0.5u', '0.6u', note='holds KB low in power-down')
+    s.pmos(f'MRP{bit}', f'CT{bit}', f'KB{bit}', 'VDD', '2u', '0.5u', note='full-swing code, high in power-down')
+    s.nmos(f'MRN{bit}', f'CT{bit}', f'KB{bit}', 'VSS', '1u', '0.6u', note='L 0.6u, sees 3.6 V')
 
 s.section('Wire loads, 0.1 fF/um')
 s.cpara('CW1', 'VP', '30f', note='across 31 units')
