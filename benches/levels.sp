@@ -8,22 +8,26 @@
 .param s0={speed-2*floor(speed/2)} s1={floor(speed/2)}
 
 vdd VDD 0 {supply}
+
 .include reference.spice
-ven en_source 0 {supply*(enable*high+(1-enable)*low)}
+
+* The inputs start at full swing and move to their levels at 0.5 us, because an
+* operating point taken at 0.7 and 0.3 VDD did not converge at tt and 2.7 V
+ven en_source 0 pwl(0 {supply*enable} 0.5u {supply*enable} 0.502u {supply*(enable*high+(1-enable)*low)})
 ren en_source EN 1k
-vcode0 code0_source 0 {supply*(b0*high+(1-b0)*low)}
+vcode0 code0_source 0 pwl(0 {supply*b0} 0.5u {supply*b0} 0.502u {supply*(b0*high+(1-b0)*low)})
 rcode0 code0_source code0 1k
-vcode1 code1_source 0 {supply*(b1*high+(1-b1)*low)}
+vcode1 code1_source 0 pwl(0 {supply*b1} 0.5u {supply*b1} 0.502u {supply*(b1*high+(1-b1)*low)})
 rcode1 code1_source code1 1k
-vcode2 code2_source 0 {supply*(b2*high+(1-b2)*low)}
+vcode2 code2_source 0 pwl(0 {supply*b2} 0.5u {supply*b2} 0.502u {supply*(b2*high+(1-b2)*low)})
 rcode2 code2_source code2 1k
-vcode3 code3_source 0 {supply*(b3*high+(1-b3)*low)}
+vcode3 code3_source 0 pwl(0 {supply*b3} 0.5u {supply*b3} 0.502u {supply*(b3*high+(1-b3)*low)})
 rcode3 code3_source code3 1k
-vcode4 code4_source 0 {supply*(b4*high+(1-b4)*low)}
+vcode4 code4_source 0 pwl(0 {supply*b4} 0.5u {supply*b4} 0.502u {supply*(b4*high+(1-b4)*low)})
 rcode4 code4_source code4 1k
-vspeed0 speed0_source 0 {supply*(s0*high+(1-s0)*low)}
+vspeed0 speed0_source 0 pwl(0 {supply*s0} 0.5u {supply*s0} 0.502u {supply*(s0*high+(1-s0)*low)})
 rspeed0 speed0_source speed0 1k
-vspeed1 speed1_source 0 {supply*(s1*high+(1-s1)*low)}
+vspeed1 speed1_source 0 pwl(0 {supply*s1} 0.5u {supply*s1} 0.502u {supply*(s1*high+(1-s1)*low)})
 rspeed1 speed1_source speed1 1k
 
 xdut VDD 0 IREF EN code0 code1 code2 code3 code4 speed0 speed1 OUT tausink
@@ -47,10 +51,10 @@ foreach supply 2.7 3.6
       alterparam high = $level
       alterparam low = $&lowlevel
       reset
-      tran 5n 3u
-      meas tran iout avg i(vout) from=2.5u to=3u
-      meas tran idd avg i(vdd) from=2.5u to=3u
-      meas tran iref avg i(vref) from=2.5u to=3u
+      tran 5n 4u
+      meas tran iout avg i(vout) from=3.5u to=4u
+      meas tran idd avg i(vdd) from=3.5u to=4u
+      meas tran iref avg i(vref) from=3.5u to=4u
       let sink = -iout
       let supplied = -idd
       echo "$supply $code 1 $level $&lowlevel $&sink $&supplied $&iref" >> levels.txt
