@@ -39,6 +39,15 @@ Narrow copy of the VCN diode
 Operating points through the transient fallback at ss_cold
    The operating points of the wake and powerup benches at ss_cold needed ngspice's transient fallback after the bias cell changed. The node behind it was not in the bias cell or the DAC but DOUT in the core, which now has a power-down switch of its own (Mirror and OTA, DOUT floating in power-down).
 
+I_OUT following a supply ramp
+   On a VDD ramp from 2.7 to 3.6 V in 1 us at code 31, with the inputs at VDD, I_OUT stood 16.2 % high while the supply rose and 16.0 % low while it fell (line bench, tt, extracted core with the other blocks as schematics). The reference loop's 0.5 pF behind 50 kOhm (CR1) and the 0.2 pF on VPCR (CV1) went to VSS, so IREF had to be charged at the ramp's rate from the reference stack. At 0.9 V/us that is 0.45 uA on top of its 3.2 uA, and VP lagged VDD by 46 mV, which every DAC unit sees as V_SG. Both capacitors now go to VDD, where they hold the same loop at a steady supply and ask for no current on a ramp. The deviation from the static line is 1.74 % at tt, 1.77 % at ss_cold, 1.80 % at ss_hot and 1.78 % at ff_hot (line bench, same runs). Over the ramps VDD - VP moves by 6 to 8 mV, VCN by 13 to 16 mV and CG by 13 to 17 mV, and VDD - VPC by 55 to 74 mV, because the cascode replica follows VDD only on its own 1.6 uA. VCN and CG are gates of NMOS devices whose sources sit near VSS, so they stay referred to VSS.
+
+Inputs at 0.7 VDD left the sink partly powered down
+   EN drove the gates of MG3, MB3, MR6 and MG1 directly, and the code and speed pins drove the DAC's switches and the conveyor's segment switches. With every input at 2.7 V and VDD at 3.6 V, MG3 saw 0.9 V of V_SG and pulled VPC up, and the sink settled 11.6 % low at ss, 125 C and code 31 (figure of the design review, not rerun here). Every input now has its own stage. The first inverter is weak (a 0.3u/10u PMOS over two 0.3u/10u NMOS in series) and switches at 0.42 to 0.47 VDD at every corner, so an input at 0.3 or 0.7 VDD still gives a full-swing output from the second inverter. The code and speed stages are NOR gates with ENB and hold their outputs in power-down, so they draw no crowbar current there, and only the EN stage counts in the sleep current. With EN at 0.3 VDD that is 0.26 uA at ff_hot and 3.6 V, less I(IREF) (levels bench, ff_hot).
+
+Operating point of the levels bench at tt and 2.7 V
+   With the inputs at 0.7 and 0.3 VDD from the start, the operating point failed at tt and 2.7 V (gmin and source stepping, then the transient fallback, stopped on the conveyor's well junction DWU). The bench now starts from full-swing inputs and moves them to their levels through 1 kOhm with 2 ns edges at 0.5 us.
+
 Assembly
 --------
 
