@@ -45,6 +45,9 @@ I_OUT following a supply ramp
 Inputs at 0.7 VDD left the sink partly powered down
    EN drove the gates of MG3, MB3, MR6 and MG1 directly, and the code and speed pins drove the DAC's switches and the conveyor's segment switches. With every input at 2.7 V and VDD at 3.6 V, MG3 saw 0.9 V of V_SG and pulled VPC up, and the sink settled 11.6 % low at ss, 125 C and code 31 (figure of the design review, not rerun here). Every input now has its own stage. The first inverter is weak (a 0.3u/10u PMOS over two 0.3u/10u NMOS in series) and switches at 0.42 to 0.47 VDD at every corner, so an input at 0.3 or 0.7 VDD still gives a full-swing output from the second inverter. The code and speed stages are NOR gates with ENB and hold their outputs in power-down, so they draw no crowbar current there, and only the EN stage counts in the sleep current. With EN at 0.3 VDD that is 0.26 uA at ff_hot and 3.6 V, less I(IREF) (levels bench, ff_hot).
 
+Code edges 8.6 ns late through a weak input stage
+   The first code stages had the EN stage's sizes (0.3u/10u devices), and with the inverter behind them they delayed every code edge by 8.6 ns. The boost of the conveyor, which compares the times to half the rising step at speed 00 and 11, fell from 3.56 to 2.62 at tt and to 2.35 at ff_hot (step bench, extracted core, against the same bench on the cells before the change at tt). The code stages now have a 0.5u/2u PMOS and two 0.3u/2u NMOS in series, which switch at 0.48 VDD and pass an edge through both stages in about 2 ns. Their crowbar current is 1.3 uA each at 0.3 VDD and ff_hot, and it flows only while EN is high. The boost is then 3.26 at tt, 4.17 at ss_cold and 2.81 at ff_hot (step bench). The EN and speed stages keep the weak sizes, because the speed bits are static and the EN stage is the only one that draws current in power-down.
+
 Operating point of the levels bench at tt and 2.7 V
    With the inputs at 0.7 and 0.3 VDD from the start, the operating point failed at tt and 2.7 V (gmin and source stepping, then the transient fallback, stopped on the conveyor's well junction DWU). The bench now starts from full-swing inputs and moves them to their levels through 1 kOhm with 2 ns edges at 0.5 us.
 
