@@ -35,9 +35,11 @@ vout OUT 0 1.0
 
 .control
 set num_threads=1
-echo "supply code enable high low iout idd iref" > levels.txt
+echo "supply code enable high low iout error idd iref" > levels.txt
 
-* The sink's current and the supply current are written as positive numbers
+* The sink's current and the supply current are written as positive numbers. echo
+* keeps six digits, so the change between two runs is read from each run's error
+* against code x 64 uA
 
 * enabled, full-swing inputs against 0.7 and 0.3 VDD
 foreach supply 2.7 3.6
@@ -56,8 +58,9 @@ foreach supply 2.7 3.6
       meas tran idd avg i(vdd) from=3.5u to=4u
       meas tran iref avg i(vref) from=3.5u to=4u
       let sink = -iout
+      let error = sink / ($code * 64u) - 1
       let supplied = -idd
-      echo "$supply $code 1 $level $&lowlevel $&sink $&supplied $&iref" >> levels.txt
+      echo "$supply $code 1 $level $&lowlevel $&sink $&error $&supplied $&iref" >> levels.txt
       destroy all
     end
   end
@@ -77,8 +80,9 @@ foreach supply 2.7 3.6
   meas tran idd avg i(vdd) from=10u to=20u
   meas tran iref avg i(vref) from=10u to=20u
   let sink = -iout
+  let error = sink / (21 * 64u) - 1
   let supplied = -idd
-  echo "$supply 21 0 0.7 0.3 $&sink $&supplied $&iref" >> levels.txt
+  echo "$supply 21 0 0.7 0.3 $&sink $&error $&supplied $&iref" >> levels.txt
   destroy all
 end
 .endc

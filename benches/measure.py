@@ -1012,14 +1012,16 @@ def bench_bias_loop(folder):
 
 def level_rows(table):
     """The rows of levels.txt keyed by (supply, code, enable, high level)."""
-    names = ("supply", "code", "enable", "high", "iout", "idd", "iref")
+    names = ("supply", "code", "enable", "high", "iout", "error", "idd", "iref")
     columns = [column(table, name) for name in names]
     rows = {}
-    for supply, code, enable, high, iout, idd, iref in zip(*columns):
+    for supply, code, enable, high, iout, error, idd, iref in zip(*columns):
         key = (round(supply, 2), int(round(code)), int(round(enable)), round(high, 2))
         if key in rows:
             raise MeasureError(f"levels.txt repeats the case {key}")
-        rows[key] = (iout, idd, iref)
+        if enable and abs(iout / (code * LSB_OUT) - 1 - error) > 1e-4:
+            raise MeasureError(f"levels.txt: the error column of {key} does not match its current")
+        rows[key] = (iout, idd, iref, error)
     return rows
 
 
@@ -1037,7 +1039,7 @@ def bench_levels(folder):
             ideal = code * LSB_OUT
             if abs(full[0] / ideal - 1) > 0.1:
                 raise MeasureError(f"full-swing inputs gave {full[0] * 1e6:.2f} uA at code {code} and {supply} V")
-            percent = (levels[0] / full[0] - 1) * 100
+            percent = ((1 + levels[3]) / (1 + full[3]) - 1) * 100
             tag = f"{supply:.1f}".replace(".", "v")
             figures[f"change_{tag}_code{code}_pct"] = percent
             change = abs(percent) if change is None else max(change, abs(percent))
@@ -1048,7 +1050,7 @@ def bench_levels(folder):
         case = rows.get((supply, 21, 0, 0.7))
         if case is None:
             raise MeasureError(f"levels.txt lacks the power-down case at {supply} V")
-        iout, idd, iref = case
+        iout, idd, iref, _ = case
         if abs(iout) > 1e-6:
             raise MeasureError(f"{iout * 1e6:.2f} uA at the output in power-down at {supply} V")
         if not 2e-6 < iref < 4e-6:

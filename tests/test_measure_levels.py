@@ -62,34 +62,50 @@ def test_bias_loop_needs_both_probe_runs(tmp_path):
 
 # Input levels
 
-LEVEL_NAMES = ["supply", "code", "enable", "high", "low", "iout", "idd", "iref"]
+LEVEL_NAMES = ["supply", "code", "enable", "high", "low", "iout", "error", "idd", "iref"]
 
 
 def level_table(levels_error=None, sleep=None):
-    """Full-swing rows at the ideal current, 0.7 VDD rows off by levels_error[(supply, code)] (a fraction)."""
+    """Rows 0.1 % above code x 64 uA with full-swing inputs; levels_error[(supply, code)] sets a 0.7 VDD row's error."""
     levels_error = levels_error or {}
     sleep = sleep or {2.7: 3.3e-6, 3.6: 3.4e-6}
     rows = []
     for supply in (2.7, 3.6):
         for code in (1, 31):
             ideal = code * 64e-6
-            rows.append([supply, code, 1, 1.0, 0.0, ideal, 170e-6, 3.2e-6])
-            rows.append([supply, code, 1, 0.7, 0.3, ideal * (1 + levels_error.get((supply, code), 0.0)),
-                         171e-6, 3.2e-6])
+            full = 1e-3
+            level = levels_error.get((supply, code), full)
+            rows.append([supply, code, 1, 1.0, 0.0, ideal * (1 + full), full, 170e-6, 3.2e-6])
+            rows.append([supply, code, 1, 0.7, 0.3, ideal * (1 + level), level, 171e-6, 3.2e-6])
     for supply in (2.7, 3.6):
-        rows.append([supply, 21, 0, 0.7, 0.3, 1e-12, sleep[supply], 3.2e-6])
+        rows.append([supply, 21, 0, 0.7, 0.3, 1e-12, -1.0, sleep[supply], 3.2e-6])
     return rows
 
 
 def test_levels_worst_change_either_supply_and_sign(tmp_path):
-    write_table(tmp_path / "levels.txt", LEVEL_NAMES, level_table({(2.7, 31): -0.002, (3.6, 1): 0.0005}))
+    # errors against code x 64 uA, 1e-3 with full-swing inputs
+    write_table(tmp_path / "levels.txt", LEVEL_NAMES, level_table({(2.7, 31): -1.002e-3, (3.6, 1): 1.5e-3}))
     figures = measure.bench_levels(str(tmp_path))
-    assert figures["change_pct"] == pytest.approx(0.2)
-    assert figures["change_2v7_code31_pct"] == pytest.approx(-0.2)
-    write_table(tmp_path / "levels.txt", LEVEL_NAMES, level_table({(2.7, 31): -0.0005, (3.6, 1): 0.002}))
+    assert figures["change_pct"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["change_2v7_code31_pct"] == pytest.approx(-0.2, rel=1e-3)
+    write_table(tmp_path / "levels.txt", LEVEL_NAMES, level_table({(2.7, 31): 0.5e-3, (3.6, 1): 3.002e-3}))
     figures = measure.bench_levels(str(tmp_path))
-    assert figures["change_pct"] == pytest.approx(0.2)
-    assert figures["change_3v6_code1_pct"] == pytest.approx(0.2)
+    assert figures["change_pct"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["change_3v6_code1_pct"] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_levels_change_below_the_current_column_digits(tmp_path):
+    # a change of 1e-7 that six digits of the current would print as no change
+    write_table(tmp_path / "levels.txt", LEVEL_NAMES, level_table({(3.6, 31): 1.1e-3}))
+    assert measure.bench_levels(str(tmp_path))["change_pct"] == pytest.approx(0.00999, rel=1e-2)
+
+
+def test_levels_error_column_that_disagrees_fails(tmp_path):
+    rows = level_table()
+    rows[1][6] = 0.01
+    write_table(tmp_path / "levels.txt", LEVEL_NAMES, rows)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_levels(str(tmp_path))
 
 
 def test_levels_sleep_current_less_the_reference_worst_supply(tmp_path):
@@ -110,6 +126,7 @@ def test_levels_missing_case_fails(tmp_path):
 def test_levels_sink_that_never_ran_fails(tmp_path):
     rows = level_table()
     rows[0][5] = 1e-9
+    rows[0][6] = 1e-9 / 64e-6 - 1
     write_table(tmp_path / "levels.txt", LEVEL_NAMES, rows)
     with pytest.raises(measure.MeasureError):
         measure.bench_levels(str(tmp_path))
@@ -124,7 +141,8 @@ def test_levels_output_left_on_in_power_down_fails(tmp_path):
 
 
 def test_levels_garbled_file_fails(tmp_path):
-    (tmp_path / "levels.txt").write_text("supply code enable high low iout idd iref\n2.7 1 1 1 0 x 1 1\n2.7 1 1 1 0 1 1 1\n")
+    (tmp_path / "levels.txt").write_text("supply code enable high low iout error idd iref\n"
+                                          "2.7 1 1 1 0 x 0 1 1\n2.7 1 1 1 0 1 0 1 1\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_levels(str(tmp_path))
 
