@@ -4,9 +4,8 @@ from grid import Drawing, N, P, R, C, CP
 # (name, kind, pins, params, note); mos pins d g s b, rppd p m, caps c0 c1
 rows = [
  ('# enable', 'EN input stage and inverters'),
- ('ME1', P, 'ENS EN VDD VDD', 'w=0.3u l=10u', 'weak, so 0.3 VDD on EN draws 0.2 uA at ff_hot'),
- ('ME2', N, 'ENS EN EM VSS', 'w=0.3u l=10u', 'two in series, threshold near 0.45 VDD'),
- ('ME3', N, 'EM EN VSS VSS', 'w=0.3u l=10u', None),
+ ('ME1', P, 'ENS EN VDD VDD', 'w=0.3u l=10u', 'weak, so 0.3 VDD on EN draws 0.5 uA at ff_hot'),
+ ('ME2', N, 'ENS EN VSS VSS', 'w=0.3u l=10u', 'one device, a stack node floats in power-down'),
  ('ME4', P, 'ENI ENS VDD VDD', 'w=2u l=0.5u', 'full-swing EN'),
  ('ME5', N, 'ENI ENS VSS VSS', 'w=1u l=0.6u', 'L 0.6u, sees 3.6 V'),
  ('MP1', P, 'ENB ENI VDD VDD', 'w=8u l=0.5u', 'ENB runs to every block'),
@@ -47,7 +46,7 @@ rows = [
  ('MQ1', N, 'VPCR N2 Q3 VSS', 'w=2u l=8u', 'MS4 at 2.05 times its length, sets 1.6 uA'),
  ('MQ8', N, 'Q3 N2 VSS VSS', 'w=2u l=8.4u', None),
  ('MQ5', N, 'VPCR ENB VSS VSS', 'w=1u l=0.6u', 'VPCR to VSS'),
- ('CV1', C, 'VPCR VDD', 'w=11.5e-6 l=11.5e-6', '0.2 pF'),
+ ('CV1', C, 'VPCR VSS', 'w=11.5e-6 l=11.5e-6', '0.2 pF, to VSS for the cold operating point at code 1'),
  ('# vpc', 'VPC, transmission gate from VPCR, VDD in power-down'),
  ('MG3', P, 'VPC ENI VDD VDD', 'w=2u l=0.5u', 'cuts the DAC cascodes'),
  ('MG1', N, 'VPC ENI VPCR VSS', 'w=2u l=0.6u', 'transmission gate'),
@@ -73,9 +72,8 @@ def draw():
     step = board.STEP
 
     heading('enable', -40, -160)
-    stack(0, 0, ['ME1', 'ME2', 'ME3'])
+    stack(0, 0, ['ME1', 'ME2'])
     board.wire('ME1.G', 'ME2.G')
-    board.wire('ME2.G', 'ME3.G')
     stack(0, 400, ['ME4', 'ME5'])
     board.wire('ME4.G', 'ME5.G')
     stack(0, 640, ['MP1', 'MN1'])

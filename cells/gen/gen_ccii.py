@@ -9,16 +9,16 @@ from grid import Drawing, N, P, R, C, CP, D
 rows = [
  ('# inputs', 'Speed inputs: a weak NOR with ENB, then a full-swing inverter'),
  ('MJ0E', P, 'speed0_top ENB VDD VDD', 'w=1u l=0.5u', 'no crowbar in power-down'),
+ ('MJ0K', N, 'speed0_top ENB VSS VSS', 'w=0.3u l=0.6u', 'speed0_top defined in power-down'),
  ('MJ0P', P, 'speed0_sense speed0 speed0_top VDD', 'w=0.3u l=10u', 'weak, 0.2 uA at 0.3 or 0.7 VDD'),
- ('MJ0N', N, 'speed0_sense speed0 speed0_mid VSS', 'w=0.3u l=10u', 'two in series'),
- ('MJ0S', N, 'speed0_mid speed0 VSS VSS', 'w=0.3u l=10u', None),
+ ('MJ0N', N, 'speed0_sense speed0 VSS VSS', 'w=0.3u l=10u', 'threshold near 0.4 VDD'),
  ('MJ0H', N, 'speed0_sense ENB VSS VSS', 'w=0.5u l=0.6u', 'speed 11 in power-down'),
  ('MJ0R', P, 'speed0_int speed0_sense VDD VDD', 'w=2u l=0.5u', 'full-swing speed bit'),
  ('MJ0Q', N, 'speed0_int speed0_sense VSS VSS', 'w=1u l=0.6u', 'L 0.6 for 3.6 V'),
  ('MJ1E', P, 'speed1_top ENB VDD VDD', 'w=1u l=0.5u', None),
+ ('MJ1K', N, 'speed1_top ENB VSS VSS', 'w=0.3u l=0.6u', None),
  ('MJ1P', P, 'speed1_sense speed1 speed1_top VDD', 'w=0.3u l=10u', None),
- ('MJ1N', N, 'speed1_sense speed1 speed1_mid VSS', 'w=0.3u l=10u', None),
- ('MJ1S', N, 'speed1_mid speed1 VSS VSS', 'w=0.3u l=10u', None),
+ ('MJ1N', N, 'speed1_sense speed1 VSS VSS', 'w=0.3u l=10u', None),
  ('MJ1H', N, 'speed1_sense ENB VSS VSS', 'w=0.5u l=0.6u', None),
  ('MJ1R', P, 'speed1_int speed1_sense VDD VDD', 'w=2u l=0.5u', None),
  ('MJ1Q', N, 'speed1_int speed1_sense VSS VSS', 'w=1u l=0.6u', None),
@@ -132,11 +132,11 @@ def draw():
     heading('inputs', -1240, -160)
     for k in (0, 1):
         x = -1200 + 440 * k
-        stack(x, 0, [f'MJ{k}E', f'MJ{k}P', f'MJ{k}N', f'MJ{k}S'])
+        stack(x, 0, [f'MJ{k}E', f'MJ{k}P', f'MJ{k}N'])
         board.wire(f'MJ{k}P.G', f'MJ{k}N.G')
-        board.wire(f'MJ{k}N.G', f'MJ{k}S.G')
         put(f'MJ{k}H', x + 140, 2 * STEP)
         join(f'MJ{k}H.D', f'MJ{k}N.D')
+        put(f'MJ{k}K', x + 140, 4 * STEP)
         stack(x + 280, 0, [f'MJ{k}R', f'MJ{k}Q'])
         board.wire(f'MJ{k}R.G', f'MJ{k}Q.G')
 

@@ -22,10 +22,10 @@ for bit, size in enumerate(groups):
 
     # input stage: a weak NOR with ENB, then a full-swing inverter
     s.pmos(f'MIE{bit}', f'KP{bit}', 'ENB', 'VDD', '1u', '0.5u', note='no crowbar in power-down')
+    s.nmos(f'MIK{bit}', f'KP{bit}', 'ENB', 'VSS', '0.3u', '0.6u', note='KP defined in power-down')
     s.pmos(f'MIP{bit}', f'KB{bit}', f'code{bit}', f'KP{bit}', '0.5u', '2u',
            note='1.3 uA at 0.3 VDD, ff_hot; 2 ns with the next stage')
-    s.nmos(f'MIN{bit}', f'KB{bit}', f'code{bit}', f'KN{bit}', '0.3u', '2u', note='two in series, threshold 0.48 VDD')
-    s.nmos(f'MIS{bit}', f'KN{bit}', f'code{bit}', 'VSS', '0.3u', '2u')
+    s.nmos(f'MIN{bit}', f'KB{bit}', f'code{bit}', 'VSS', '0.3u', '4u', note='threshold near 0.48 VDD')
     s.nmos(f'MIH{bit}', f'KB{bit}', 'ENB', 'VSS', '0.5u', '0.6u', note='holds KB low in power-down')
     s.pmos(f'MRP{bit}', f'CT{bit}', f'KB{bit}', 'VDD', '2u', '0.5u', note='full-swing code, high in power-down')
     s.nmos(f'MRN{bit}', f'CT{bit}', f'KB{bit}', 'VSS', '1u', '0.6u', note='L 0.6u, sees 3.6 V')
