@@ -11,9 +11,10 @@ vdd VDD 0 {supply}
 
 .include reference.spice
 
-* The inputs start at full swing and move to their levels at 0.5 us, because an
-* operating point taken at 0.7 and 0.3 VDD did not converge at tt and 2.7 V
-ven en_source 0 pwl(0 {supply*enable} 0.5u {supply*enable} 0.502u {supply*(enable*high+(1-enable)*low)})
+* The inputs start at full swing with EN high and move to their levels at 0.5 us,
+* because operating points taken at 0.7 and 0.3 VDD, or in power-down at code 21
+* and speed 01, did not converge at tt
+ven en_source 0 pwl(0 {supply} 0.5u {supply} 0.502u {supply*(enable*high+(1-enable)*low)})
 ren en_source EN 1k
 vcode0 code0_source 0 pwl(0 {supply*b0} 0.5u {supply*b0} 0.502u {supply*(b0*high+(1-b0)*low)})
 rcode0 code0_source code0 1k
