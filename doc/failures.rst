@@ -40,16 +40,19 @@ Operating points through the transient fallback at ss_cold
    The operating points of the wake and powerup benches at ss_cold needed ngspice's transient fallback after the bias cell changed. The node behind it was not in the bias cell or the DAC but DOUT in the core, which now has a power-down switch of its own (Mirror and OTA, DOUT floating in power-down).
 
 I_OUT following a supply ramp
-   On a VDD ramp from 2.7 to 3.6 V in 1 us at code 31, with the inputs at VDD, I_OUT stood 16.2 % high while the supply rose and 16.0 % low while it fell (line bench, tt, extracted core with the other blocks as schematics). The reference loop's 0.5 pF behind 50 kOhm (CR1) and the 0.2 pF on VPCR (CV1) went to VSS, so IREF had to be charged at the ramp's rate from the reference stack. At 0.9 V/us that is 0.45 uA on top of its 3.2 uA, and VP lagged VDD by 46 mV, which every DAC unit sees as V_SG. Both capacitors now go to VDD, where they hold the same loop at a steady supply and ask for no current on a ramp. The deviation from the static line is 1.74 % at tt, 1.77 % at ss_cold, 1.80 % at ss_hot and 1.78 % at ff_hot (line bench, same runs). Over the ramps VDD - VP moves by 6 to 8 mV, VCN by 13 to 16 mV and CG by 13 to 17 mV, and VDD - VPC by 55 to 74 mV, because the cascode replica follows VDD only on its own 1.6 uA. VCN and CG are gates of NMOS devices whose sources sit near VSS, so they stay referred to VSS.
+   On a VDD ramp from 2.7 to 3.6 V in 1 us at code 31, with the inputs at VDD, I_OUT stood 16.2 % high while the supply rose and 16.0 % low while it fell (line bench, tt, extracted core with the other blocks as schematics). The reference loop's 0.5 pF behind 50 kOhm (CR1) went to VSS, so IREF had to be charged at the ramp's rate from the reference stack. At 0.9 V/us that is 0.45 uA on top of its 3.2 uA, and VP lagged VDD by 46 mV, which every DAC unit sees as V_SG. CR1 now goes to VDD, where it sets the same loop at a steady supply and asks for no current on a ramp. The deviation from the static line is then 1.78 % at tt, 1.82 % at ss_cold, 1.84 % at ss_hot and 1.78 % at ff_hot (line bench). Over the ramps VDD - VP moves by 6 to 8 mV, VCN by 13 to 16 mV and CG by 13 to 17 mV, and VDD - VPC by 55 to 74 mV, because the cascode replica follows VDD only on its own 1.6 uA (line bench, first circuit with CR1 at VDD). VCN and CG are gates of NMOS devices whose sources sit near VSS, so they stay referred to VSS. The 0.2 pF on VPCR (CV1) went to VDD as well at first, which changed the line figure at tt only from 1.74 to 1.78 % when it went back, but it broke an operating point (Operating points through the transient fallback with the input stages).
 
 Inputs at 0.7 VDD left the sink partly powered down
-   EN drove the gates of MG3, MB3, MR6 and MG1 directly, and the code and speed pins drove the DAC's switches and the conveyor's segment switches. With every input at 2.7 V and VDD at 3.6 V, MG3 saw 0.9 V of V_SG and pulled VPC up, and the sink settled 11.6 % low at ss, 125 C and code 31 (figure of the design review, not rerun here). Every input now has its own stage. The first inverter is weak (a 0.3u/10u PMOS over two 0.3u/10u NMOS in series) and switches at 0.42 to 0.47 VDD at every corner, so an input at 0.3 or 0.7 VDD still gives a full-swing output from the second inverter. The code and speed stages are NOR gates with ENB and hold their outputs in power-down, so they draw no crowbar current there, and only the EN stage counts in the sleep current. With EN at 0.3 VDD that is 0.26 uA at ff_hot and 3.6 V, less I(IREF) (levels bench, ff_hot).
+   EN drove the gates of MG3, MB3, MR6 and MG1 directly, and the code and speed pins drove the DAC's switches and the conveyor's segment switches. With every input at 2.7 V and VDD at 3.6 V, MG3 saw 0.9 V of V_SG and pulled VPC up, and the sink settled 11.6 % low at ss, 125 C and code 31 (figure of the design review, not rerun here). Every input now has its own stage, whose first inverter switches near half of VDD, so that an input at 0.3 or 0.7 VDD still gives a full-swing output from the second inverter. The EN and speed stages are weak (a 0.3u/10u PMOS over a 0.3u/10u NMOS). The code and speed stages are NOR gates with ENB and hold their outputs in power-down, so they draw no crowbar current there, and only the EN stage counts in the sleep current. With EN at 0.3 VDD and the other inputs at their levels, the supply current less I(IREF) is 0.48 uA at ff_hot and 3.6 V (levels bench), against 0.04 uA with EN at 0 V (sleep bench). I_OUT with the inputs at 0.7 and 0.3 VDD equals I_OUT with full-swing inputs to within the bench's resolution at codes 1 and 31, 2.7 and 3.6 V and every corner (levels bench).
 
 Code edges 8.6 ns late through a weak input stage
-   The first code stages had the EN stage's sizes (0.3u/10u devices), and with the inverter behind them they delayed every code edge by 8.6 ns. The boost of the conveyor, which compares the times to half the rising step at speed 00 and 11, fell from 3.56 to 2.62 at tt and to 2.35 at ff_hot (step bench, extracted core, against the same bench on the cells before the change at tt). The code stages now have a 0.5u/2u PMOS and two 0.3u/2u NMOS in series, which switch at 0.48 VDD and pass an edge through both stages in about 2 ns. Their crowbar current is 1.3 uA each at 0.3 VDD and ff_hot, and it flows only while EN is high. The boost is then 3.26 at tt, 4.17 at ss_cold and 2.81 at ff_hot (step bench). The EN and speed stages keep the weak sizes, because the speed bits are static and the EN stage is the only one that draws current in power-down.
+   The first code stages had the EN stage's sizes (0.3u/10u devices), and with the inverter behind them they delayed every code edge by 8.6 ns. The boost of the conveyor, which compares the times to half the rising step at speed 00 and 11, fell from 3.56 to 2.62 at tt and to 2.35 at ff_hot (step bench, extracted core, against the same bench on the cells before the change at tt). The code stages now have a 0.5u/2u PMOS and a 0.3u/4u NMOS, which switch at about 0.48 VDD and pass an edge through both stages in about 2 ns. Their crowbar current is 1.3 uA each at 0.3 VDD and ff_hot, and it flows only while EN is high. The boost is then 3.25 at tt, 4.17 at ss_cold, 4.00 at ss_hot and 2.80 at ff_hot, and c_settle_final at ss_cold is 375.7 ns (step bench). The EN and speed stages keep the weak sizes, because the speed bits are static and the EN stage is the only one that draws current in power-down.
 
-Operating point of the levels bench at tt and 2.7 V
-   With the inputs at 0.7 and 0.3 VDD from the start, the operating point failed at tt and 2.7 V (gmin and source stepping, then the transient fallback, stopped on the conveyor's well junction DWU). The bench now starts from full-swing inputs and moves them to their levels through 1 kOhm with 2 ns edges at 0.5 us.
+Operating points through the transient fallback with the input stages
+   With two NMOS in series in each first stage and the gating PMOS of the NOR stages left open in power-down, a stack node floated with both of its devices off, and the power-down operating point of the wake bench at tt needed the transient fallback. With CV1 on VPCR referred to VDD, that fallback then failed at the codes bench's code 1 and the loop bench at ss_cold (timestep too small at VPCR's stack node Q3, and at the conveyor's well junction DWU). Each first stage now has one NMOS, a small NMOS keeper holds the gated PMOS node at VSS in power-down, and CV1 is back at VSS. The wake and sleep benches then take their operating points directly at every corner. The codes bench's code 1 at ss_cold still needs the transient fallback, as it did earlier in the design (Assembly, Code-1 operating points through the transient fallback at ss_cold), and swapping any one of the three cells back to its earlier schematic did not make that operating point converge directly. This stays open.
+
+Operating points of the levels bench
+   With the inputs at 0.7 and 0.3 VDD from the start, the operating point failed at tt and 2.7 V (gmin and source stepping, then the transient fallback, stopped on the conveyor's well junction DWU), and so did power-down at code 21 and speed 01 at tt and 3.6 V. The bench now starts every case with EN high and the inputs at full swing, and moves them to their levels through 1 kOhm with 2 ns edges at 0.5 us.
 
 Assembly
 --------
