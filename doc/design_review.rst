@@ -140,7 +140,7 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - Row g compares the slower edge of each side, the model's rise with the transistors' fall, so it reads 5.3 % while the model misses by +82 % on the rise, -32 % on the fall and -55 % on settling to the final value (tt).
      - serious
      - settle_error_pct is the worst of three errors taken edge by edge: rise with rise, fall with fall, final value with final value.
-     - model bench (row g), tests/test_model.py with unequal edges in both orders
+     - model bench (row g at tt, own row own_model_settle_corners at the other corners), tests/test_model_settling.py with unequal edges in both orders
    * - MR2
      - The model's DIN capacitance takes the input cascode's g_m from Re(Y_DD), which is almost all g_ds where the cascode is in triode, so C_DIN comes out 6.95 pF at ss_hot and 9.47 pF at ff_hot against 0.4 pF measured, and the falling edge takes 757 and 657 ns against 58 and 52 ns.
      - serious
@@ -160,7 +160,7 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
      - Nobody else can call the model. Its only entry needs the sign-off environment and nine decks before anything runs.
      - minor
      - Parameter files per corner from the model bench, and a short command line and Python call with units.
-     - tests/test_model.py on the parameter files and the call
+     - tests/test_model_calls.py on the parameter files, the command line and bad input (unknown corner, code 32, missing file)
    * - MR6
      - The step measurement passes a falling edge that never comes. A waveform held at code 31 after the falling code edge reads settle_fall_ns 0 and passes c_settle and c_settle_final, and settle_final, the copy, wake and VDD - VP figures had no known-answer test.
      - serious
@@ -194,10 +194,10 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
    * - MR12
      - The inputs have no defined levels. With every input at 2.7 V and VDD at 3.6 V the sink runs partly powered down (I_OUT 11.6 % low at ss and 125 C), although 0.75 VDD passes as a CMOS high.
      - serious
-     - Input stages that give full-swing internal levels from inputs at 0.7 VDD and 0.3 VDD at every corner, with V_IH and V_IL in the datasheet.
-     - levels bench with own rows own_input_levels and own_sleep_input_low
+     - Every input has a stage of its own: a first inverter that switches near half of VDD and a second that restores full swing. The code and speed stages are NOR gates with ENB, so they draw no crowbar current in power-down. V_IH and V_IL are in the datasheet's pin table (Design failures, Bias cell, Inputs at 0.7 VDD left the sink partly powered down).
+     - levels bench with own rows own_input_levels and own_sleep_input_low at the four corners, inputs bench for the thresholds (no row)
    * - MR13
      - VP does not follow VDD. A supply step of 0.9 V in 1 us at code 31 moves I_OUT by 16 % at tt, and in 100 ns takes it to 5.0 mA.
      - serious
-     - VP referred to VDD at high frequency, and the same look at VPC, VCN and CG.
+     - The reference loop's capacitor CR1 goes to VDD instead of VSS, so a ramp no longer has to charge IREF through the reference stack and VP follows VDD. VCN and CG are gates of NMOS devices with their sources near VSS and stay referred to VSS. The 0.2 pF on VPCR stays at VSS, because at VDD it broke the cold operating points (Design failures, Bias cell, I_OUT following a supply ramp).
      - line bench (VDD ramped 2.7 to 3.6 V in 1 us and back at code 31) with own row own_line_ramp
