@@ -1,6 +1,6 @@
 # Tausink
 
-Tausink is a 5-bit current sink for an indicator LED, built in IHP SG13G2 on its 3.3 V sg13_hv devices. It sinks 64 uA per code step, up to 1.984 mA at code 31, from a 2.7 to 3.6 V supply and with its output anywhere from 1.0 to 3.0 V. A binary-weighted PMOS DAC copies the bench's 3.2 uA reference into node A, and a 1:20 NMOS mirror multiplies that into the output. The bias cell drives the DAC's gate line VP through a unity-gain buffer from a four-unit replica of the DAC, so that the DAC comes back within a few hundred ns of EN. The mirror gate is about 10 pF (the model's fit at tt), so a plain diode connection would follow a full-range step slowly. We drive the gate with non-linear current-conveyor (NL-CCII) feedback instead. A reaches the gate G through a 50 kOhm rppd resistor, and a class-AB conveyor stage stays off while A - G lies inside a dead zone of 0.2 to 0.3 V. Outside it the conveyor slews G hard, and inside it the diode connection through the resistor settles the last percent linearly. An OTA holds the output mirror drain at the input mirror drain (an input-referred regulated cascode), which gives the output resistance and removes the drain-voltage error between the two sides.
+Tausink is a 5-bit current sink for an indicator LED, built in IHP SG13G2 on its 3.3 V sg13_hv devices. It sinks 64 uA per code step, up to 1.984 mA at code 31, from a 2.7 to 3.6 V supply and with its output anywhere from 1.0 to 3.0 V. A binary-weighted PMOS DAC copies the bench's 3.2 uA reference into node A, and a 1:20 NMOS mirror multiplies that into the output. The bias cell drives the DAC's gate line VP through a unity-gain buffer from a four-unit replica of the DAC, so that the DAC comes back within a few hundred ns of EN. The buffer's output is a pin of its own (VPO), which the assembly joins to VP, so that a bench can open the buffer's loop. The reference loop's capacitor is tied to VDD, so VP follows a supply ramp instead of lagging it. Every input (EN, the code bits and the speed bits) has a two-inverter stage whose first inverter switches near half of VDD, so inputs at 0.3 and 0.7 VDD give full-swing levels inside. The mirror gate is about 10 pF (the model's fit at tt), so a plain diode connection would follow a full-range step slowly. We drive the gate with non-linear current-conveyor (NL-CCII) feedback instead. A reaches the gate G through a 50 kOhm rppd resistor, and a class-AB conveyor stage stays off while A - G lies inside a dead zone of 0.2 to 0.3 V. Outside it the conveyor slews G hard, and inside it the diode connection through the resistor settles the last percent linearly. An OTA holds the output mirror drain at the input mirror drain (an input-referred regulated cascode), which gives the output resistance and removes the drain-voltage error between the two sides.
 
 ```
           IREF   EN                code[4:0]            speed[1:0]
@@ -57,13 +57,17 @@ Both configurations end in SIGNOFF PASS. The core's passes zero DRC errors in th
 |---|---|
 | `make sim` | runs the whole sink at typical through the codes bench and prints its figures (`make sim BENCH=step CORNER=ss_hot` for any other bench and corner) |
 | `make check` | builds the netlists from the xschem sources and the core's layout, runs the measurement tests, the device-range check and our layout rules, then `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
-| `make layout` | draws the core with Magic into `build/layout/sink_core.gds` and plots it into `doc/plots/sink_core_layout.png` |
+| `make layout` | draws the core with Magic into `build/layout/sink_core.gds` and plots it into `build/layout/sink_core_layout.png` |
+| `make layout-plot` | copies that plot into `doc/plots/`, the one target that rewrites the committed picture |
 | `make layout-rules` | measures the substrate-tie distance (LU.b) and the wide-line spacing on the built core |
 | `make device-range` | checks every netlisted hv MOS device against the model's range of L and finger width |
 | `make blocks` | runs the block benches (bias, DAC, conveyor, OTA, mirror, operating points, gate stress) at one corner (`CORNER=ss_hot`) |
 | `make crossings` | runs the block benches and the short row benches at nine crossings outside the sign-off corners, and types out `doc/crossings.rst` (not part of CI) |
 | `make step-loaded` | runs the step bench with and without estimated layout loads at tt and ss_hot |
 | `make schematics` | types the leaf schematics out again from their scripts in `cells/gen/` |
+| `make model-unseen` | runs the model bench at the four corners and, on the transistors and the model, two steps that the model's fit never saw (2 to 16 and 8 to 31), and writes the record under `build/` (not part of CI, about 20 minutes on 2 cores) |
+| `make model-files` | copies what `make model-unseen` wrote into the committed per-corner parameter files `model/parameters_*.json` and the record `doc/model_unseen.rst` |
+| `python3 -m model current --corner tt --code 31 --vout 1.0` | the model's output current from a committed parameter file (`python3 -m model step --corner ss_hot --from 2 --to 31` gives a step's settling, edge by edge) |
 | `python3 doc/plots/plot.py` | draws the datasheet's curves from the run folders of a `make check` and of the speed and output-characteristic runs that the datasheet names (needs matplotlib, not part of CI) |
 
 `.ci/run` installs what the checks use and calls `make check`.
@@ -76,11 +80,11 @@ The project needs the `signoff` command, which is installed on the design machin
 |---|---|
 | `cells/` | the four leaf cells as xschem schematics, and `cells/gen/`, the scripts that type them out: the bias cell and the conveyor drawn group by group from their device tables, the DAC and the core as regular arrays, all through one writer (`grid.py`) |
 | `layout/sink_core.tcl` | the Magic script that draws the core |
+| `signoff/` | the sign-off configurations: `tausink.toml` for the whole sink (kind models), `sink_core.toml` for the drawn core, and `sink_dac.toml`, `sink_ccii.toml` and `sink_bias.toml` for the three blocks still to be drawn (kind analog, each with one locked row on the block alone), with the locked limits files and the pending list |
 | `top/tausink.spice` | the hand-written assembly, with the wire loads between blocks |
 | `models/nwell_junction.lib` | the NWell-to-substrate junction as one diode card with the kit's figures, for the conveyor's sense-device well on A, because signoff does not take the kit's own junction device |
-| `benches/` | plain ngspice decks, the bench LED model, `measure.py`, which turns what the decks write into figures, the model bench `model.py`, and the crossings configuration and script |
-| `model/` | the Python model: static transfer with mismatch, and the gate loop with the conveyor's drive (`doc/model.rst`) |
+| `benches/` | plain ngspice decks, the bench LED model, `measure.py`, which turns what the decks write into figures, the model bench `model.py` with its block decks in `benches/model/`, and the crossings configuration and script |
+| `model/` | the Python model: static transfer with mismatch, and the gate loop with the conveyor's drive (`doc/model.rst`), with one generated parameter file per corner and a command line (`python3 -m model`) |
 | `checks/` | our own layout-rule measurement and the device-range check |
-| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurements, the model, the checks, the schematic writer and of the junction card against the kit, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet, the model's description, the design review table, the crossings record and the failure log |
+| `doc/` | the datasheet, the model's description, the design review table, the crossings record, the record of the model on unseen steps and the failure log |
