@@ -1,9 +1,9 @@
-* Tausink input pins: switching threshold of each input stage and the pin current, at VDD 2.7 and 3.6 V
+* Tausink input pins: switching threshold of each input stage and the pin current
 .include ../top/tausink.spice
 
 * Each pin in turn steps from VDD to 0.7 VDD, ramps to 0.3 VDD in 1 us and back,
 * and returns to VDD; EN comes last, so that the code and speed stages are enabled
-.param supply=3.6
+.param supply={vdd}
 .param k07={0.7*supply} k03={0.3*supply}
 .param t0=0.5u t1=3.5u t2=6.5u t3=9.5u t4=12.5u
 vdd VDD 0 {supply}
@@ -21,52 +21,43 @@ vout OUT 0 1.0
 
 .control
 set num_threads=1
-foreach supply 2.7 3.6
-  alterparam supply = $supply
-  reset
-  set tag = vdd_high
-  if $supply < 3
-    set tag = vdd_low
-  end
-  save v(code0) v(code4) v(speed0) v(speed1) v(EN) i(vcode0) i(vcode4) i(vspeed0) i(vspeed1) i(ven) v(xdut.xcore.xdac.kb0) v(xdut.xcore.xdac.kb4) v(xdut.xcore.xccii.speed0_sense) v(xdut.xcore.xccii.speed1_sense) v(xdut.xcore.xbias.ens)
-  tran 2n 16u
-  let half = $supply / 2
-  let start = 0.5u
+save v(VDD) v(code0) v(code4) v(speed0) v(speed1) v(EN) i(vcode0) i(vcode4) i(vspeed0) i(vspeed1) i(ven) v(xdut.xcore.xdac.kb0) v(xdut.xcore.xdac.kb4) v(xdut.xcore.xccii.speed0_sense) v(xdut.xcore.xccii.speed1_sense) v(xdut.xcore.xbias.ens)
+tran 2n 16u
+let half = v(VDD)[0] / 2
+let start = 0.5u
 
-  * first-stage outputs and pin currents by pin name
-  let internal_code0 = v(xdut.xcore.xdac.kb0)
-  let internal_code4 = v(xdut.xcore.xdac.kb4)
-  let internal_speed0 = v(xdut.xcore.xccii.speed0_sense)
-  let internal_speed1 = v(xdut.xcore.xccii.speed1_sense)
-  let internal_en = v(xdut.xcore.xbias.ens)
-  let current_code0 = i(vcode0)
-  let current_code4 = i(vcode4)
-  let current_speed0 = i(vspeed0)
-  let current_speed1 = i(vspeed1)
-  let current_en = i(ven)
-  foreach pin code0 code4 speed0 speed1 en
-    let internal = internal_$pin
-    let pin_current = current_$pin * 1e12
-    let pin_voltage = v($pin)
-    let from_high = start + 0.2u
-    let to_high = start + 0.3u
-    let from_low = start + 1.45u
-    let to_low = start + 1.55u
-    let fall_from = start + 0.3u
-    let rise_from = start + 1.55u
-    meas tran current_high_pa avg pin_current from=$&from_high to=$&to_high
-    meas tran current_low_pa avg pin_current from=$&from_low to=$&to_low
-    meas tran falling_at when internal=half rise=1 from=$&fall_from
-    meas tran rising_at when internal=half fall=1 from=$&rise_from
-    meas tran threshold_falling find pin_voltage at=falling_at
-    meas tran threshold_rising find pin_voltage at=rising_at
-    echo "{$pin}_threshold_falling_{$tag} = $&threshold_falling"
-    echo "{$pin}_threshold_rising_{$tag} = $&threshold_rising"
-    echo "{$pin}_current_at_07vdd_pa_{$tag} = $&current_high_pa"
-    echo "{$pin}_current_at_03vdd_pa_{$tag} = $&current_low_pa"
-    let start = start + 3u
-  end
-  destroy all
+* first-stage outputs and pin currents by pin name
+let internal_code0 = v(xdut.xcore.xdac.kb0)
+let internal_code4 = v(xdut.xcore.xdac.kb4)
+let internal_speed0 = v(xdut.xcore.xccii.speed0_sense)
+let internal_speed1 = v(xdut.xcore.xccii.speed1_sense)
+let internal_en = v(xdut.xcore.xbias.ens)
+let current_code0 = i(vcode0)
+let current_code4 = i(vcode4)
+let current_speed0 = i(vspeed0)
+let current_speed1 = i(vspeed1)
+let current_en = i(ven)
+foreach pin code0 code4 speed0 speed1 en
+  let internal = internal_$pin
+  let pin_current = current_$pin * 1e12
+  let pin_voltage = v($pin)
+  let from_high = start + 0.2u
+  let to_high = start + 0.3u
+  let from_low = start + 1.45u
+  let to_low = start + 1.55u
+  let fall_from = start + 0.3u
+  let rise_from = start + 1.55u
+  meas tran current_high_pa avg pin_current from=$&from_high to=$&to_high
+  meas tran current_low_pa avg pin_current from=$&from_low to=$&to_low
+  meas tran falling_at when internal=half rise=1 from=$&fall_from
+  meas tran rising_at when internal=half fall=1 from=$&rise_from
+  meas tran threshold_falling find pin_voltage at=falling_at
+  meas tran threshold_rising find pin_voltage at=rising_at
+  echo "{$pin}_threshold_falling = $&threshold_falling"
+  echo "{$pin}_threshold_rising = $&threshold_rising"
+  echo "{$pin}_current_at_07vdd_pa = $&current_high_pa"
+  echo "{$pin}_current_at_03vdd_pa = $&current_low_pa"
+  let start = start + 3u
 end
 .endc
 .end
