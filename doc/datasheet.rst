@@ -27,15 +27,15 @@ Pins
      - the bench sinks 3.2 uA from this pin, also in power-down
    * - EN
      - input
-     - CMOS
+     - 0 to VDD, low below 0.3 VDD, high above 0.7 VDD
      - high enables, low powers down to leakage
    * - code0 to code4
      - input
-     - CMOS
+     - 0 to VDD, low below 0.3 VDD, high above 0.7 VDD
      - sink current = code x 64 uA, code4 is the MSB
    * - speed0, speed1
      - input
-     - CMOS
+     - 0 to VDD, low below 0.3 VDD, high above 0.7 VDD
      - conveyor output segments of weight 1 and 2, 00 leaves the conveyor off
    * - OUT
      - output
@@ -46,6 +46,35 @@ Operating conditions
 --------------------
 
 The corners of the sign-off are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, worst-case passives), ss_hot (2.7 V, 125 C, worst-case passives) and ff_hot (3.6 V, 125 C, best-case passives). The output is held from 1.0 to 3.0 V. The bench sinks 3.2 uA from IREF in every mode, and drives the code, speed and EN pins through 1 kOhm with 2 ns edges.
+
+Input levels
+~~~~~~~~~~~~
+
+EN, the code bits and the speed bits each drive a stage of their own inside the sink. Its first inverter switches near half of VDD and its second restores full swing, so an input at 0.3 VDD or below reads as low and one at 0.7 VDD or above as high, and the rest of the sink sees rail levels either way. The code and speed stages are NOR gates with ENB, so they draw nothing in power-down. The EN stage is weak (0.3u/10u devices), because it is the only one that stays powered there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - V_IL
+     - V_IH
+     - Switching point, falling input
+     - Switching point, rising input
+     - Input current at 0.3 and 0.7 VDD
+   * - EN, speed0, speed1
+     - 0.3 VDD
+     - 0.7 VDD
+     - 0.36 to 0.39 VDD
+     - 0.41 to 0.49 VDD
+     - below 0.01 pA
+   * - code0 to code4
+     - 0.3 VDD
+     - 0.7 VDD
+     - 0.46 to 0.47 VDD
+     - 0.48 to 0.50 VDD
+     - below 0.01 pA
+
+The switching points come from the inputs bench (``signoff sim signoff/tausink.toml inputs --corner tt,ss_cold,ss_hot,ff_hot --at vdd=2.7,3.6`` at commit 7440f7b, schematics), which ramps each pin from 0.7 to 0.3 VDD and back in 1 us and reads the pin's voltage where the first stage crosses half of VDD. The code stage was measured on code0 and code4, which share one generated stage with the other bits. The closest point to a limit is EN falling at ff_hot and 2.7 V, 0.978 V against a V_IL of 0.81 V. The pins reach MOS gates only, and the kit's models carry no gate current, so the input current is the simulator's noise floor. With the inputs at these levels I_OUT does not move against full-swing inputs, and the supply current with EN at 0.3 VDD stays under 0.5 uA at ff_hot (own rows own_input_levels and own_sleep_input_low, Results).
 
 Gate stress
 ~~~~~~~~~~~
