@@ -64,8 +64,8 @@ EN, the code bits and the speed bits each drive a stage of their own inside the 
    * - EN, speed0, speed1
      - 0.3 VDD
      - 0.7 VDD
-     - 0.36 to 0.39 VDD
-     - 0.41 to 0.49 VDD
+     - 0.36 to 0.40 VDD
+     - 0.41 to 0.47 VDD
      - below 0.01 pA
    * - code0 to code4
      - 0.3 VDD
