@@ -882,9 +882,10 @@ def logic_nets(devices, pins=TOP_PINS, supply="vdd", ground="0"):
     """The pins, and every net driven rail to rail by a PMOS and an NMOS gated from logic.
 
     A pull-up or pull-down may pass through a series node that only logic-gated
-    devices of its own type touch (the middle of a NOR stack). A transmission gate
-    or a switch into a bias net does not make that net logic, because its other
-    side is not a rail.
+    devices of its own type touch (the middle of a NOR stack), or a logic-gated
+    keeper of the other type from that node to a rail. A transmission gate or a
+    switch into a bias net does not make that net logic, because its other side
+    is not a rail.
     """
     logic = set(pins)
     touching = {}
@@ -902,9 +903,13 @@ def logic_nets(devices, pins=TOP_PINS, supply="vdd", ground="0"):
         stack = [item for item, terminal in links if terminal in "ds" and item is not device]
         if any(terminal in "gb" for _, terminal in links):
             return False
-        if any(item["type"] != device["type"] or item["g"] not in logic for item in stack):
+        if any(item["g"] not in logic for item in stack):
             return False
-        return any(reaches_rail(item, other, rail, seen | {other}) for item in stack)
+        same = [item for item in stack if item["type"] == device["type"]]
+        keepers = [item for item in stack if item["type"] != device["type"]]
+        if any((item["s"] if item["d"] == other else item["d"]) not in (supply, ground) for item in keepers):
+            return False
+        return any(reaches_rail(item, other, rail, seen | {other}) for item in same)
 
     changed = True
     while changed:

@@ -903,6 +903,26 @@ def test_logic_nets_follow_inverters_and_stacks_but_not_switches():
     assert not {"bias", "xdut.ref", "xdut.mid", "xdut.pb", "outa"} & logic
 
 
+def gate_device(name, kind, drain, gate, source):
+    bulk = "vdd" if kind == "pmos" else "0"
+    return {"name": name, "type": kind, "d": drain, "g": gate, "s": source, "b": bulk, "l": 1e-6}
+
+
+def test_logic_nets_pass_a_keeper_on_the_middle_of_a_nor():
+    # EN inverter, then a NOR of code0 and ENB whose PMOS middle has an NMOS keeper, then a restoring inverter
+    devices = [gate_device("p1", "pmos", "enb", "en", "vdd"), gate_device("n1", "nmos", "enb", "en", "0"),
+               gate_device("pa", "pmos", "kb", "code0", "kp"), gate_device("pb", "pmos", "kp", "enb", "vdd"),
+               gate_device("keep", "nmos", "kp", "enb", "0"),
+               gate_device("na", "nmos", "kb", "code0", "0"), gate_device("nb", "nmos", "kb", "enb", "0"),
+               gate_device("pr", "pmos", "bit", "kb", "vdd"), gate_device("nr", "nmos", "bit", "kb", "0")]
+    assert {"enb", "kb", "bit"} <= measure.logic_nets(devices)
+
+    # the same keeper to a bias net instead of a rail leaves the NOR's output out
+    devices[4] = gate_device("keep", "nmos", "kp", "enb", "bias")
+    logic = measure.logic_nets(devices)
+    assert "enb" in logic and not {"kb", "bit"} & logic
+
+
 @pytest.mark.parametrize("binary", [True, False])
 def test_gate_stress_names_the_worst_device_of_each_group(tmp_path, binary):
     figures, lines = write_gate_case(str(tmp_path), binary=binary, pb=0.5, bias=1.0)
