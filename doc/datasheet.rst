@@ -79,7 +79,7 @@ The switching points come from the inputs bench (``signoff sim signoff/tausink.t
 Gate stress
 ~~~~~~~~~~~
 
-The kit rates the gate oxide of its 3.3 V devices at 3.3 V, so operation between 3.3 and 3.6 V is a listed stress and not a rated condition. Every device that sees more than 3.0 V there has L of at least 0.6 um (NMOS) or 0.5 um (PMOS). The gate_stress bench (``signoff sim signoff/tausink.toml gate_stress --schematic --corner ff_hot`` at commit ce9c3c6) writes every node at codes 0, 1 and 31, in power-down and through a full step, and prints the largest stress of each device. While the sink is enabled, the largest ``|VGS|`` of a signal-path device is 1.50 V (the OTA input device M2, during the step). Five conveyor devices see more than 3.3 V from gate to drain at 3.6 V:
+The kit rates the gate oxide of its 3.3 V devices at 3.3 V, so operation between 3.3 and 3.6 V is a listed stress and not a rated condition. Every device that sees more than 3.0 V there has L of at least 0.6 um (NMOS) or 0.5 um (PMOS). The gate_stress bench (``signoff sim signoff/tausink.toml gate_stress --schematic --corner ff_hot`` at commit ac8bd62, with the input stages) writes every node at codes 0, 1 and 31, in power-down and through a full step, and prints the largest stress of each device. While the sink is enabled, the largest ``|VGS|`` of a signal-path device is 1.50 V (the OTA input device M2, during the step). Five conveyor devices see more than 3.3 V from gate to drain at 3.6 V:
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ The kit rates the gate oxide of its 3.3 V devices at 3.3 V, so operation between
      - 3.34 V
      - at code 0, with their gates at VDD and G at 0.26 V
 
-In power-down the devices whose gate or drain is pulled to a rail (the bias cell's cascode replica, the conveyor's bias copies, output mirrors and output devices, listed in the bench's log) see the full supply, and the pin-driven inverters and switches see 3.6 V whenever their input is at a rail. All of them have the lengths above. At the 3.6 V crossings the five conveyor devices reach 3.35 to 3.50 V (ff with worst-case passives at 125 C, ``make crossings``).
+In power-down the devices whose gate or drain is pulled to a rail (the bias cell's cascode replica, the conveyor's bias copies, output mirrors and output devices, listed in the bench's log) see the full supply, and the pin-driven inverters and switches see 3.6 V whenever their input is at a rail. All of them have the lengths above. The input stages add one case: on a code edge at ff_hot the first stage's output (KB in the DAC) is kicked to 3.855 V, 0.255 V above the supply, through the gate-to-drain capacitance of its weak devices, and the restoring inverter behind it sees that much on its gate for a few ns. Its devices have L of 0.6 um (NMOS) and 0.5 um (PMOS). At the 3.6 V crossings the five conveyor devices reach 3.35 to 3.50 V (ff with worst-case passives at 125 C, ``make crossings`` on the circuits of commit ce9c3c6, before the input stages; not run again).
 
 Results
 -------
