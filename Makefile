@@ -120,11 +120,11 @@ layout-rules: layout
 # every configuration in signoff/ is run whole, and the pending list is printed whatever the verdict
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
-CORES := $(shell nproc)
-SINK_CORES := $(shell n=$$(nproc); [ $$n -gt 3 ] && echo $$((n - 2)) || echo $$n)
+SINK_CORES := $(shell nproc)
 
 # The block configurations are short, so they run one after another on two
-# cores beside the sink's run, whose log is printed once it ends.
+# cores beside the sink's run, which keeps every core, and whose log is
+# printed once it ends.
 check: netlists layout test device-range layout-rules
 	@mkdir -p build/check
 	status=0; \
