@@ -137,6 +137,7 @@ DECKS = os.path.join(BENCHES, "model")
 CONVEYOR_GATE_V, CONVEYOR_UP, CONVEYOR_DOWN = 1.0, 0.45, 0.35
 CONVEYOR_EDGES = (100e-9, 400e-9, 700e-9, 1000e-9)
 CONVEYOR_EDGE = 2e-9
+CONVEYOR_AC_HZ = 20e6
 UNSEEN_STEPS = ((2, 16), (8, 31))
 
 
@@ -258,7 +259,8 @@ def jobs(env):
         ("cascode_gate", folder, deck("cascode_gate"), ["cascode_vcn.txt"]),
         ("mirror", folder, deck("mirror"), ["mirror_plus.txt", "mirror_minus.txt", "mirror_op.txt"]),
         ("loop", folder, deck("loop"), [f"loop_{c}_{n}.txt" for c in LOOP_CODES for n in "agd"]),
-        ("conveyor_tran", folder, deck("conveyor_tran"), ["conveyor_a_steps.txt", "conveyor_g_steps.txt"]),
+        ("conveyor_tran", folder, deck("conveyor_tran"), ["conveyor_a_steps.txt"]),
+        ("conveyor_ac", folder, deck("conveyor_ac"), ["conveyor_refs.txt"]),
         ("codes", folder, plain_deck(os.path.join(BENCHES, "codes.sp"), env), ["codes.txt"]),
         ("conveyor_dc", folder, deck("conveyor_dc"), ["conveyor_dc.txt", "conveyor_rest.txt"]),
         ("dac", folder, deck("dac"), ["dac_leak.txt", "dac_op.txt"] + [f"dac_bit{k}.txt" for k in range(5)]),
@@ -479,26 +481,33 @@ def fit_conveyor(folder):
 
     edges = [edge + CONVEYOR_EDGE / 2 for edge in CONVEYOR_EDGES]
     report = {}
-    for kind, steps in (("a", (CONVEYOR_UP, -CONVEYOR_DOWN)), ("g", (-CONVEYOR_UP, CONVEYOR_DOWN))):
-        rows = table(folder, f"conveyor_{kind}_steps.txt")
-        t, drive = measure.column(rows, "time"), measure.column(rows, "drive")
-        for side, step, on, off in (("up", steps[0], edges[0], edges[1]), ("down", steps[1], edges[2], edges[3])):
-            beyond = abs(step)
-            difference = beyond if side == "up" else -beyond
-            jump, tau, plateau = fit.reference_shift(t, drive, grid, dc_row, difference, on, off)
-            if kind == "a":
-                conveyor[f"couple_a_{side}"] = jump / step
-                conveyor[f"recover_{side}_s"] = tau
-            else:
-                # G moving by step moves the reference by c_G step, so A - reference shifts by (c_G - 1) step
-                conveyor[f"couple_g_{side}"] = 1 + jump / step
-            report[f"{kind}_step_{side}_ua"] = plateau * 1e6
-        if kind == "a":
-            for side, on, off in (("up", CONVEYOR_EDGES[0], CONVEYOR_EDGES[1]),
-                                  ("down", CONVEYOR_EDGES[2], CONVEYOR_EDGES[3])):
-                _, fire, release = fit.conveyor_delays(t, drive, on, off, 50e-9, CONVEYOR_EDGE)
-                conveyor[f"fire_{side}_s"] = fire
-                conveyor[f"release_{side}_s"] = release
+    rows = table(folder, "conveyor_a_steps.txt")
+    t, drive = measure.column(rows, "time"), measure.column(rows, "drive")
+    for side, difference, on, off in (("up", CONVEYOR_UP, edges[0], edges[1]),
+                                      ("down", -CONVEYOR_DOWN, edges[2], edges[3])):
+        _, tau, plateau = fit.reference_shift(t, drive, grid, dc_row, difference, on, off)
+        conveyor[f"recover_{side}_s"] = tau
+        report[f"a_step_{side}_ua"] = plateau * 1e6
+
+    # the references' DC slope from the first two rows, their shares and the drive's lag from the rest
+    refs = table(folder, "conveyor_refs.txt")
+    gates, beyond = measure.column(refs, "gate_v"), measure.column(refs, "beyond_v")
+    for side, prefix in (("up", "up"), ("down", "dn")):
+        conveyor[f"reference_slope_{side}"] = fit.reference_slope(gates[:2], measure.column(refs, f"{prefix}_ref_v")[:2])
+    points = range(2, len(gates))
+    if any(gates[k] != CONVEYOR_GATE_V for k in points):
+        raise BenchError(f"conveyor_refs.txt: the shares are not all at G = {CONVEYOR_GATE_V} V")
+    conveyor["share_beyond_v"] = [beyond[k] for k in points]
+    for name in ("up_a", "up_g", "dn_a", "dn_g"):
+        values = measure.column(refs, name)
+        side = "up" if name.startswith("up") else "down"
+        conveyor[f"share_{name[-1]}_{side}"] = [values[k] for k in points]
+    response = [complex(re, im) for re, im in zip(measure.column(refs, "drive_re"), measure.column(refs, "drive_im"))]
+    dc_drive = [interpolate(grid, dc_row, beyond[k]) for k in points]
+    for side in ("up", "down"):
+        currents, lags = fit.drive_lags(conveyor["share_beyond_v"], response[2:], dc_drive, CONVEYOR_AC_HZ, side == "up")
+        conveyor[f"lag_current_{side}_a"] = currents
+        conveyor[f"lag_{side}_s"] = lags
     return conveyor, report
 
 
@@ -809,12 +818,14 @@ def evaluate(p, env, closed, loop_report, times):
         figures[f"vcn_couple_din_code{code}"] = report["couple_din"]
         figures[f"vcn_recover_code{code}_ns"] = report["recover_s"] * 1e9
     figures["cascode_gate_share"] = p["cascode"]["gate_share"]
-    for name in ("couple_a_up", "couple_a_down", "couple_g_up", "couple_g_down"):
-        figures[f"conveyor_{name}"] = p["conveyor"][name]
-    for name in ("recover_up_s", "recover_down_s"):
-        figures[f"conveyor_{name[:-2]}_ns"] = p["conveyor"][name] * 1e9
-    for name in ("fire_up_s", "release_up_s", "fire_down_s", "release_down_s"):
-        figures[f"conveyor_{name[:-2]}_ns"] = p["conveyor"][name] * 1e9
+    for side in ("up", "down"):
+        c = p["conveyor"]
+        figures[f"conveyor_recover_{side}_ns"] = c[f"recover_{side}_s"] * 1e9
+        figures[f"conveyor_reference_slope_{side}"] = c[f"reference_slope_{side}"]
+        figures[f"conveyor_share_a_{side}_max"] = max(c[f"share_a_{side}"])
+        figures[f"conveyor_share_a_{side}_min"] = min(c[f"share_a_{side}"])
+        figures[f"conveyor_lag_{side}_longest_ns"] = max(c[f"lag_{side}_s"]) * 1e9
+        figures[f"conveyor_lag_{side}_shortest_ns"] = min(c[f"lag_{side}_s"]) * 1e9
 
     figures["model_time_s"] = model_time
     figures["transistor_step_time_s"] = times["step"]

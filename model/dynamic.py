@@ -14,14 +14,18 @@ so I_MC is read with A and DIN shifted by that deviation v_n,
 
 I_CC is the conveyor's drive into G and I_SA the current its sense devices take
 from A, both from the DC sweep against V_G and V_A - V_G, read on each side at
-V_A - V_G - u. u is how far that side's window reference has left its DC place:
-the sense device's gate capacitance drags it with A and the coupling capacitor
-with G, and it recovers with its own time constant,
+V_A - V_G - u. u is how far that side's window reference has left its DC place.
+The reference is a capacitive divider between A (the sense device's gate
+capacitance) and G (the coupling capacitor), and its shares c_A and c_G follow
+the sense device's state, which is read at the same V_A - V_G - u. The reference's
+DC place moves with G by its slope s_ref, and it recovers with its own time constant,
 
-    du/dt = c_A dV_A/dt - (1 - c_G) dV_G/dt - u / tau_ref
+    du/dt = c_A(x) dV_A/dt - (s_ref - c_G(x)) dV_G/dt - u / tau_ref,   x = V_A - V_G - u
 
-The drive reaches its table value through a first-order lag whose time constant
-is the fire delay while it grows and the release delay while it falls. The output
+The sense device has its source on A, so I_SA is the table value at once. The
+drive follows its table value through the mirrors between the sense device and
+the output segments, a first-order lag whose time constant is read at the drive's
+present current (a few ns near the window's edge, 0.3 ns at 1 mA). The output
 follows K I_20 through one more first-order lag, the drain loop's.
 """
 
@@ -29,9 +33,6 @@ import math
 
 from model.static import BITS, bits_of, conveyor_rest, operating_point, output_from_gate
 from model.tables import interpolate, interpolate_rows
-
-LN2 = math.log(2)
-
 
 class GateLoop:
     def __init__(self, p, speed_on=True, vout=1.5):
@@ -43,15 +44,9 @@ class GateLoop:
         self.sense_rows = [(conveyor["a_minus_g_v"], row) for row in conveyor["sense_a"]]
         self.cascode_rows = [(p["cascode"]["a_v"], row) for row in p["cascode"]["current_a"]]
         self.m20_rows = [(p["m20"]["din_v"], row) for row in p["m20"]["current_a"]]
-        # the drive grows only once its target has held for the fire delay, and follows it
-        # through a first-order lag that reaches half its step after the release delay
-        self.fire = {"up": conveyor["fire_up_s"], "down": conveyor["fire_down_s"]}
-        self.tau = {"up": conveyor["release_up_s"] / LN2, "down": conveyor["release_down_s"] / LN2}
         # the cascode's drain capacitance, and so A's pull on VCN, follows its V_DS rather than the code
         pairs = sorted(zip(p["loop"]["a_minus_din_v"], p["loop"]["couple_a"]))
         self.couple_a = ([x for x, _ in pairs], [k for _, k in pairs])
-        self.history = []
-        self.step = None
 
     def loop_value(self, name, gate):
         loop = self.p["loop"]
@@ -97,32 +92,26 @@ class GateLoop:
                  + (interpolate_rows(levels, self.sense_rows, g, down) if down < 0 else 0.0))
         return drive, sense
 
-    def remember(self, state, dt):
-        """The conveyor's target at the accepted point, for the fire delay."""
-        a, g, _, _, _, _, shift_up, shift_down, _ = state
-        self.step = dt
-        self.history.append(self.conveyor_target(a, g, shift_up, shift_down))
+    def lag(self, drive):
+        """The mirrors' time constant at the drive's present current."""
+        c = self.p["conveyor"]
+        side = "up" if drive > 0 else "down"
+        return interpolate(c[f"lag_current_{side}_a"], c[f"lag_{side}_s"], abs(drive))
 
-    def delayed_target(self, time, a, g, shift_up, shift_down):
-        """The target now where it is smaller than its value a fire delay ago, else that value,
-        and nothing where the two have opposite signs."""
-        target, sense = self.conveyor_target(a, g, shift_up, shift_down)
-        if target == 0:
-            return 0.0, sense
-        earlier = time - self.fire["up" if target > 0 else "down"]
-        index = int(earlier / self.step) if self.step and earlier >= 0 else -1
-        old, old_sense = self.history[min(index, len(self.history) - 1)] if index >= 0 else (0.0, 0.0)
-        if target * old <= 0:
-            return 0.0, 0.0
-        if abs(target) < abs(old):
-            return target, sense
-        return old, old_sense
+    def shift_rate(self, side, beyond, da, dg):
+        """The reference's capacitive share of A and G at the sense device's present state, less
+        the reference's own DC slope against G."""
+        c = self.p["conveyor"]
+        share_a = interpolate(c["share_beyond_v"], c[f"share_a_{side}"], beyond)
+        share_g = interpolate(c["share_beyond_v"], c[f"share_g_{side}"], beyond)
+        return share_a * da - (c[f"reference_slope_{side}"] - share_g) * dg
 
     def output_target(self, g, din):
         return output_from_gate(self.p, g, self.m20(g, din), self.vout)
 
     def derivatives(self, state, dac, time):
-        a, g, din, gate_shift, conveyor, sense, shift_up, shift_down, out = state
+        a, g, din, gate_shift, conveyor, shift_up, shift_down, out = state
+        target, sense = self.conveyor_target(a, g, shift_up, shift_down)
         c_a, c_g, c_f = self.loop_value("c_a_f", g), self.loop_value("c_g_f", g), self.loop_value("c_f_f", g)
         c_din, r = self.loop_value("c_din_f", g), self.loop_value("r_ohm", g)
         # VCN moves the cascode's gate only, while the table moves its source and body as well
@@ -136,15 +125,12 @@ class GateLoop:
         ddin = (cascode - self.m20(g, din)) / c_din
         dgate_shift = (interpolate(*self.couple_a, a - din) * da + self.loop_value("couple_din", g) * ddin
                        - gate_shift / self.loop_value("recover_s", g))
-        target, sense_target = self.delayed_target(time, a, g, shift_up, shift_down)
-        tau = self.tau["up" if (target or conveyor) > 0 else "down"]
-        dconveyor = (target - conveyor) / tau
-        dsense = (sense_target - sense) / tau
+        dconveyor = (target - conveyor) / self.lag(conveyor if conveyor else target)
         c = self.p["conveyor"]
-        dshift_up = c["couple_a_up"] * da - (1 - c["couple_g_up"]) * dg - shift_up / c["recover_up_s"]
-        dshift_down = c["couple_a_down"] * da - (1 - c["couple_g_down"]) * dg - shift_down / c["recover_down_s"]
+        dshift_up = self.shift_rate("up", a - g - shift_up, da, dg) - shift_up / c["recover_up_s"]
+        dshift_down = self.shift_rate("down", a - g - shift_down, da, dg) - shift_down / c["recover_down_s"]
         dout = (self.output_target(g, din) - out) / self.loop_value("tau_out_s", g)
-        return (da, dg, ddin, dgate_shift, dconveyor, dsense, dshift_up, dshift_down, dout)
+        return (da, dg, ddin, dgate_shift, dconveyor, dshift_up, dshift_down, dout)
 
 
 def bit_weights(code_from, time, edges, edge_time):
@@ -188,7 +174,7 @@ def simulate_step(p, code_from=2, code_to=31, rise_at=0.5e-6, fall_at=2.0e-6, st
 
     current, gate = operating_point(p, code_from)
     din = loop.rest_din(gate, current)
-    state = (gate, gate, din, 0.0, 0.0, 0.0, 0.0, 0.0, loop.output_target(gate, din))
+    state = (gate, gate, din, 0.0, 0.0, 0.0, 0.0, loop.output_target(gate, din))
 
     vdd = p["vdd_v"]
     columns = {name: [] for name in ("time", "iout", "code4", "vdd", "din", "g", "a", "iccii_up", "iccii_down")}
@@ -197,7 +183,7 @@ def simulate_step(p, code_from=2, code_to=31, rise_at=0.5e-6, fall_at=2.0e-6, st
     for k in range(steps + 1):
         time = k * dt
         if k % every == 0:
-            a, g, din, _, conveyor, _, _, _, out = state
+            a, g, din, _, conveyor, _, _, out = state
             columns["time"].append(time)
             columns["iout"].append(out)
             columns["code4"].append(vdd * bit_weights(code_from, time, edges, edge_time)[4])
@@ -209,7 +195,6 @@ def simulate_step(p, code_from=2, code_to=31, rise_at=0.5e-6, fall_at=2.0e-6, st
             columns["iccii_down"].append(max(-conveyor, 0.0))
         if k == steps:
             break
-        loop.remember(state, dt)
         first = loop.derivatives(state, dac_at(time), time)
         guess = tuple(s + dt * d for s, d in zip(state, first))
         second = loop.derivatives(guess, dac_at(time + dt), time + dt)

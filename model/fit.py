@@ -114,22 +114,35 @@ def mean_between(t, y, start, stop):
     return sum(values) / len(values)
 
 
-def conveyor_delays(t, current, on_at, off_at, settle, edge, floor=0.1e-9):
-    """Fire and release delays: from the middle of the A edges to the current passing half its level.
+def reference_slope(gates, references):
+    """DC slope of a window reference against G, from operating points at two or more gate voltages."""
+    if len(gates) < 2 or gates[-1] == gates[0]:
+        raise FitError("the reference needs operating points at two gate voltages")
+    slope = (references[-1] - references[0]) / (gates[-1] - gates[0])
+    if not slope > 0:
+        raise FitError(f"the reference falls with G (slope {slope:g})")
+    return slope
 
-    A is stepped out of the window with an edge that starts at on_at and back with
-    one that starts at off_at. The fire delay is taken against the level 10 ns
-    after on_at and the release delay against the mean over the `settle` before
-    off_at. A pull-down reads as a negative current. The drive can pass half
-    before the middle of the edge, so a delay shorter than `floor` is held at it."""
-    early = mean_between(t, current, on_at + 9e-9, on_at + 11e-9)
-    plateau = mean_between(t, current, off_at - settle, off_at)
-    if abs(early) < 10e-6 or abs(plateau) < 10e-6:
-        raise FitError(f"the conveyor gives {early * 1e6:.2f} and {plateau * 1e6:.2f} uA beyond its window, not firing")
-    rising = plateau > 0
-    fire = crossing_after(t, current, 0.5 * early, on_at, rising) - on_at - edge / 2
-    release = crossing_after(t, current, 0.5 * plateau, off_at, not rising) - off_at - edge / 2
-    return plateau, max(fire, floor), max(release, floor)
+
+def drive_lags(beyond, response, dc_drive, frequency, up, floor=1e-6):
+    """The mirrors' time constant against the drive's own DC current, on one side of the window.
+
+    response is the drive's complex response to A at each point (A - G = beyond), a positive
+    conductance on both sides, and dc_drive the drive there. A single pole gives the time
+    constant as tan(-phase) / w. Points inside the window, where the drive is below `floor`,
+    carry no phase and are left out."""
+    omega = 2 * math.pi * frequency
+    points = []
+    for x, value, drive in zip(beyond, response, dc_drive):
+        if (x > 0 if up else x < 0) and abs(drive) > floor:
+            lag = -math.tan(cmath.phase(value)) / omega
+            if not lag > 0:
+                raise FitError(f"the drive leads A at A - G = {x:g} V")
+            points.append((abs(drive), lag))
+    points.sort()
+    if len(points) < 3 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise FitError(f"the {'pull-up' if up else 'pull-down'} drive gives no rising set of lags")
+    return [current for current, _ in points], [lag for _, lag in points]
 
 
 def branch(grid, drive, up):

@@ -3,7 +3,7 @@
 import json
 import math
 
-FORMAT = "tausink-model-2"
+FORMAT = "tausink-model-3"
 
 
 class ParameterError(Exception):
@@ -73,16 +73,19 @@ SCHEMA = {
         "a_minus_g_v": [float],
         "current_a": [[float]],
         "sense_a": [[float]],
-        "couple_a_up": float,
-        "couple_a_down": float,
-        "couple_g_up": float,
-        "couple_g_down": float,
+        "share_beyond_v": [float],
+        "share_a_up": [float],
+        "share_g_up": [float],
+        "share_a_down": [float],
+        "share_g_down": [float],
+        "reference_slope_up": float,
+        "reference_slope_down": float,
         "recover_up_s": float,
         "recover_down_s": float,
-        "fire_up_s": float,
-        "release_up_s": float,
-        "fire_down_s": float,
-        "release_down_s": float,
+        "lag_current_up_a": [float],
+        "lag_up_s": [float],
+        "lag_current_down_a": [float],
+        "lag_down_s": [float],
     },
     "mismatch": {
         "source": str,
@@ -96,10 +99,12 @@ SCHEMA = {
 POSITIVE = {
     "vdd_v", "reference_a", "gate_share", "c_din_f", "unit_area_um2", "reference_area_um2", "m20_area_um2", "m21_area_um2",
     "ota_pair_area_um2", "ota_load_area_um2", "c_a_f", "c_g_f", "r_ohm", "tau_out_s",
-    "fire_up_s", "release_up_s", "fire_down_s", "release_down_s", "recover_up_s", "recover_down_s", "recover_s",
+    "recover_up_s", "recover_down_s", "recover_s", "reference_slope_up", "reference_slope_down",
+    "lag_current_up_a", "lag_up_s", "lag_current_down_a", "lag_down_s",
     "nmos_avt_v_um", "nmos_abeta_um", "pmos_avt_v_um", "pmos_abeta_um",
 }
-RISING = {"a_v", "gate_v", "a_minus_g_v", "din_v", "rest_gate_v"}
+RISING = {"a_v", "gate_v", "a_minus_g_v", "din_v", "rest_gate_v", "share_beyond_v", "lag_current_up_a",
+          "lag_current_down_a"}
 
 
 def _number(value, where):
@@ -164,6 +169,9 @@ def _lengths(data):
     same("loop", "gate_v", ["c_a_f", "c_g_f", "c_f_f", "c_din_f", "r_ohm", "tau_out_s", "a_minus_din_v", "couple_a",
                             "couple_din", "recover_s"])
     same("conveyor", "rest_gate_v", ["rest_a"])
+    same("conveyor", "share_beyond_v", ["share_a_up", "share_g_up", "share_a_down", "share_g_down"])
+    same("conveyor", "lag_current_up_a", ["lag_up_s"])
+    same("conveyor", "lag_current_down_a", ["lag_down_s"])
     for section, name, rows_axis, axis in (("conveyor", "current_a", "gate_v", "a_minus_g_v"),
                                            ("conveyor", "sense_a", "gate_v", "a_minus_g_v"),
                                            ("cascode", "current_a", "din_v", "a_v"),

@@ -277,28 +277,63 @@ def test_reference_shift_recovers_jump_and_time_constant(difference, shift, tau)
     assert (plateau > 0) == (difference > 0)
 
 
-def test_conveyor_delays_of_known_lags():
-    on, off, edge = 100e-9, 400e-9, 2e-9
-    fire, release = 3e-9, 1.5e-9
-    t = [n * 0.05e-9 for n in range(10000)]
+@pytest.mark.parametrize("up", [True, False])
+def test_drive_lags_of_a_known_pole(up):
+    frequency = 20e6
+    omega = 2 * math.pi * frequency
+    beyond = [-0.6, -0.5, -0.4, -0.1, 0.0, 0.1, 0.4, 0.5, 0.6]
+    drive = [-900e-6, -500e-6, -300e-6, 0.0, 0.0, 0.0, 200e-6, 400e-6, 800e-6]
+    lags = [0.3e-9, 0.6e-9, 0.9e-9, 5e-9, 5e-9, 5e-9, 2e-9, 1e-9, 0.5e-9]
+    response = [1e-3 / complex(1, omega * lag) for lag in lags]
+    currents, fitted = fit.drive_lags(beyond, response, drive, frequency, up)
+    if up:
+        assert currents == pytest.approx([200e-6, 400e-6, 800e-6])
+        assert fitted == pytest.approx([2e-9, 1e-9, 0.5e-9], rel=1e-6)
+    else:
+        assert currents == pytest.approx([300e-6, 500e-6, 900e-6])
+        assert fitted == pytest.approx([0.9e-9, 0.6e-9, 0.3e-9], rel=1e-6)
 
-    def drive(sign):
-        values = []
-        for time in t:
-            if time < on + edge / 2 + fire:
-                values.append(0.0)
-            elif time < off + edge / 2 + release:
-                values.append(sign * 500e-6)
-            else:
-                values.append(0.0)
-        return values
-    for sign in (1, -1):
-        plateau, fired, released = fit.conveyor_delays(t, drive(sign), on, off, 50e-9, edge)
-        assert plateau == pytest.approx(sign * 500e-6)
-        assert fired == pytest.approx(fire, abs=0.1e-9)
-        assert released == pytest.approx(release, abs=0.1e-9)
+
+def test_drive_lags_refuse_a_lead_or_too_few_points():
+    frequency = 20e6
+    beyond, drive = [0.3, 0.4, 0.5], [100e-6, 200e-6, 400e-6]
+    leading = [complex(1e-3, 1e-4)] * 3
+    with pytest.raises(fit.FitError, match="leads"):
+        fit.drive_lags(beyond, leading, drive, frequency, up=True)
+    with pytest.raises(fit.FitError, match="pull-down"):
+        fit.drive_lags(beyond, [complex(1e-3, -1e-4)] * 3, drive, frequency, up=False)
+
+
+def test_reference_slope_of_two_points():
+    assert fit.reference_slope([0.95, 1.05], [0.68, 0.777]) == pytest.approx(0.97)
+    with pytest.raises(fit.FitError, match="falls"):
+        fit.reference_slope([0.95, 1.05], [0.777, 0.68])
     with pytest.raises(fit.FitError):
-        fit.conveyor_delays(t, [0.0] * len(t), on, off, 50e-9, edge)
+        fit.reference_slope([1.0], [0.7])
+
+
+def test_reference_follows_the_sense_device_share():
+    """With G held, u moves by the share of A read at the sense device's own state."""
+    p = parameters.load(SYNTHETIC)
+    c = p["conveyor"]
+    c.update(share_beyond_v=[0.0, 0.3, 0.6], share_a_up=[0.1, 0.1, 0.3], share_g_up=[0.8] * 3,
+             reference_slope_up=1.0)
+    loop = dynamic.GateLoop(p)
+    assert loop.shift_rate("up", 0.6, 1.0, 0.0) == pytest.approx(0.3)
+    assert loop.shift_rate("up", 0.1, 1.0, 0.0) == pytest.approx(0.1)
+    assert loop.shift_rate("up", 0.1, 0.0, 1.0) == pytest.approx(-0.2)
+
+
+def test_drive_lag_follows_its_own_current():
+    p = parameters.load(SYNTHETIC)
+    c = p["conveyor"]
+    c.update(lag_current_up_a=[10e-6, 100e-6], lag_up_s=[4e-9, 0.5e-9],
+             lag_current_down_a=[10e-6, 100e-6], lag_down_s=[2e-9, 0.3e-9])
+    loop = dynamic.GateLoop(p)
+    assert loop.lag(100e-6) == pytest.approx(0.5e-9)
+    assert loop.lag(1e-6) == pytest.approx(4e-9)
+    assert loop.lag(-100e-6) == pytest.approx(0.3e-9)
+    assert loop.lag(-10e-6) == pytest.approx(2e-9)
 
 
 # Parameter file
@@ -334,7 +369,7 @@ def test_truncated_file_is_refused():
     (lambda p: p["dac"]["bit_a"].pop(), "5"),
     (lambda p: p["conveyor"]["current_a"][0].append(0.0), "conveyor.current_a"),
     (lambda p: p.update(format="tausink-model-0"), "format"),
-    (lambda p: p["conveyor"].update(fire_up_s=True), "fire_up_s"),
+    (lambda p: p["conveyor"].update(lag_up_s=True), "lag_up_s"),
     (lambda p: p["loop"].update(recover_s=[1e-8, float("nan")]), "recover_s"),
     (lambda p: p["conveyor"].update(rest_a=[0.0]), "rest_a"),
 ])

@@ -1,21 +1,18 @@
-* Tausink model: conveyor drive after steps of A and of G
+* Tausink model: conveyor drive after steps of A
 .include ../reference.spice
 .include conveyor_cells.spice
 
 * A leaves the window upward and comes back, then downward, with G held
-* (shape_a = 1), or G makes the opposite moves with A held (shape_g = 1)
-.param gate=1.0 up=0.45 down=0.35 edge=2n shape_a=1 shape_g=0
-va a 0 pwl(0 {gate} 100n {gate} {100n+edge} {gate+shape_a*up} 400n {gate+shape_a*up} {400n+edge} {gate}
-+ 700n {gate} {700n+edge} {gate-shape_a*down} 1000n {gate-shape_a*down} {1000n+edge} {gate} 1300n {gate})
-vg g 0 pwl(0 {gate} 100n {gate} {100n+edge} {gate-shape_g*up} 400n {gate-shape_g*up} {400n+edge} {gate}
-+ 700n {gate} {700n+edge} {gate+shape_g*down} 1000n {gate+shape_g*down} {1000n+edge} {gate} 1300n {gate})
+.param gate=1.0 up=0.45 down=0.35 edge=2n
+va a 0 pwl(0 {gate} 100n {gate} {100n+edge} {gate+up} 400n {gate+up} {400n+edge} {gate}
++ 700n {gate} {700n+edge} {gate-down} 1000n {gate-down} {1000n+edge} {gate} 1300n {gate})
+vg g 0 {gate}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(a) v(g) i(vg1) i(vg2) i(va1) i(va2)
-* A steps, G held
 tran 0.1n 1300n
 linearize v(a) v(g) i(vg1) i(vg2) i(va1) i(va2)
 let a_v = v(a)
@@ -23,18 +20,5 @@ let g_v = v(g)
 let drive = i(vg1) - i(vg2)
 let sense = i(va1) - i(va2)
 wrdata conveyor_a_steps.txt a_v g_v drive sense
-destroy all
-
-* G steps, A held
-alterparam shape_a = 0
-alterparam shape_g = 1
-reset
-tran 0.1n 1300n
-linearize v(a) v(g) i(vg1) i(vg2) i(va1) i(va2)
-let a_v = v(a)
-let g_v = v(g)
-let drive = i(vg1) - i(vg2)
-let sense = i(va1) - i(va2)
-wrdata conveyor_g_steps.txt a_v g_v drive sense
 .endc
 .end
