@@ -230,3 +230,9 @@ Row g and the own row at the other corners
    7. The deviation of VCN scaled by s = g_m / (g_m + g_mb) before the cascode's table is read, kept. Replayed along the transistors' step at tt, the table read at the measured deviation gave 2 uA less than the cascode carried from 30 to 60 ns after the rising code edge, with VCN 10 mV low. Moving A and DIN down together in the table also moves the cascode's body against its source, and a small sweep of VCN alone (the cascode_gate deck) gives s of 0.83 to 0.84 at the four corners. The cascode's g_m in the C_A and C_DIN fit is s times the table's as well: 109 % at tt (109, 51, 47), 63.2 % at ss_cold (62, 19, 16), 138 % at ss_hot (97, 91, 138) and 377 % at ff_hot (14, 24, 377), on the decks of ``make model-unseen`` at 23e8688 with the cascode_gate deck run as well (``--only cascode_gate``). The figures of ``make model-unseen`` at 8124071 are the same.
 
    Each sub-model holds the transistors when it is replayed along the transistors' own waveforms (a step at tt with VCN and the currents into the cascode, the conveyor and the DAC saved, extracted core): the cascode current from its table, with VCN as measured, lies within 2 uA of the cascode's current, and the pull-up charge over the first 100 ns within 1 %. The effective C_G from the charge into G over the step is 10.8 pF on both the model and the transistors (ss_cold). The step's settling is steep in all of them, though. The 1 % band of the full-range step is 2 mV of G at code 31. In the model at tt the conveyor lets go 35 ns after the rising code edge with G 11 mV short of its final value, against 3 mV on the transistors, which is about 2 % less charge from the conveyor over the edge. In a sensitivity run on the block decks of a ``signoff sim`` of the model bench at tt (model of attempt 4), 0.8 times the sense current moved the model's rising edge from 75 to 34 ns (36 ns on the transistors) and its falling edge from 81 to 27 ns (63 ns), and 0.97 times C_G moved the falling edge from 81 to 59 ns. At ff_hot the falling edge to 1 % of the final value takes 995 ns against 209 ns (attempts 4 and 7). There, 80 to 100 ns after the falling code edge, when the conveyor has let go, G sits 10 mV above its final value in the model and 0.4 to 2.4 mV below it on the transistors. From above, M20 takes more than the DAC gives, A stays collapsed onto DIN, and G creeps down through R at 0.007 mV/ns. From below, A and DIN recover at once. The tail's length thus turns on the sign of a few mV at the release. Best figures: at tt 88.1 % (attempt 2), at ss_cold 43.7 % (attempt 1), at ss_hot 134 % (attempt 4) and at ff_hot 377 % (attempts 4 and 7). Row g stays missed at tt, and the own row is listed in ``signoff/pending``.
+
+   Attempts 8 to 10 were run on the block decks and transistor step of a ``signoff sim signoff/tausink.toml model --corner tt`` at e288dc4 (core extracted, other cells as schematics), fitted and run again with ``benches/model.py --refit``, and the kept model was then run as a whole bench. The figures are given per edge: rise, fall, rise to 1 % of the final value and fall to 1 % of the final value, against 36.4, 63.0, 35.9 and 330 ns on the transistors.
+
+   8. The sense current at its table value at once, with the drive keeping its fire delay and release lag (not kept). The earlier model passed I_SA through the drive's delay and lag, although the sense device is the input stage, with its source on A: 76.7, 121, 75.6 and 500 ns (111, 93, 111 and 51 %).
+   9. The reference's shares of A and G read at the sense device's state. A step deck at tt with the up reference and the sense device's current saved showed, by a least-squares fit of the reference's moves on A's and G's, a share of A of 0.22 while the pull-up drives 70 uA and 0.13 to 0.14 near its release, and the constant shares (0.136 and 0.80) had u 15 mV short of the shift that the sense current calls for 40 ns after the rising code edge. A new deck (conveyor_ac) gives c_A and c_G from the reference's AC response at 20 MHz with A - G from -0.6 to 0.6 V at G = 1.0 V, and the reference's DC slope against G from two operating points. With these, u follows the sense current's shift within 3 mV over the first 50 ns. The model, with the fire delay and the lagged sense current of before, gave 75.6, 116, 74.5 and 470 ns (108, 84, 108 and 42 %), run on the parameters of the refit with these tables added (not kept on its own).
+   10. The drive through a first-order lag whose time constant is read at the drive's own current, from the phase of the drive's AC response to A in the same deck (3.9 ns at 5 uA, 1.0 ns at 80 uA, 0.52 ns at 330 uA and 0.30 ns at 1 mA for the pull-up at tt), in place of the fire and release delays, with the shares of attempt 9 and the sense current of attempt 8 (kept). Along the transistors' rising edge the drive had stood 7 % above the DC drive at the same sense current 16 ns after the code edge and 55 % above it at 28 ns, which is a lag of 0.6 to 1.3 ns at those currents, and the release delay from the step deck was 0.1 ns, the fit's floor. The conveyor_tran deck now steps A only, for tau_ref. The model bench at tt (``signoff sim signoff/tausink.toml model --corner tt -j 2`` at f8019d8, extracted core) gives 37.1, 66.0, 36.7 and 438 ns (1.9, 4.7, 2.3 and 32.5 %, so ``settle_error_pct`` is 32.5 %), with overshoot 0.60 against 0.32 % and conveyor boost 3.48 against 3.56. The rising edge and the falling edge now hold the transistors. The falling edge's tail to 1 % of its final value does not. There the output decays from 12 uA above its final value 100 ns after the falling code edge with a nearly constant time constant of about 140 ns in the model, while on the transistors the decay quickens (from 0.73 to 0.42 of its value per 40 ns between 100 and 460 ns). A and DIN rise back more slowly on the transistors than in the model until about 200 ns and faster after. Row g stays missed at tt, on that edge only.

@@ -61,13 +61,13 @@ I_MC is the input cascode's current from A into DIN and I_20 M20's current, both
 
 k_A follows the cascode's V_DS rather than the code. Where the cascode is in triode (A - DIN of 38 mV at code 2 and tt) its drain capacitance is large and k_A is 0.15, and in saturation (0.52 V at code 31) it is 0.08. On the rising edge A leaves triode within a few ns, and reading k_A against V_G instead had VCN 15 mV too high for the first 15 ns, with 10 uA too much cascode current (the model's VCN equation replayed along a transistor step at tt with VCN saved, extracted core).
 
-The conveyor's drive I_CC into G and the current I_SA that its sense devices take from A come from its DC sweep against V_G and V_A - V_G. They are read on each side at V_A - V_G - u, where u is how far that side's window reference has left its DC place. The sense device's gate capacitance drags the reference with A, and the coupling capacitor drags it with G:
+The conveyor's drive I_CC into G and the current I_SA that its sense devices take from A come from its DC sweep against V_G and V_A - V_G. They are read on each side at V_A - V_G - u, where u is how far that side's window reference has left its DC place. The reference sits on a capacitive divider between A (the sense device's gate capacitance) and G (the coupling capacitor), and the sense device's share grows as it turns on: for the pull-up at tt it is 0.11 inside the window and 0.20 at 0.45 V beyond it (the model bench at tt below). The shares c_A and c_G are therefore read at the sense device's own state, x = V_A - V_G - u, and the reference's DC place moves with G by its slope s_ref (0.97 for the pull-up at tt):
 
 .. code-block:: text
 
-   du/dt = c_A dV_A/dt - (1 - c_G) dV_G/dt - u / tau_ref
+   du/dt = c_A(x) dV_A/dt - (s_ref - c_G(x)) dV_G/dt - u / tau_ref
 
-The drive grows only once its table value has held for the fire delay, and it follows a falling table value at once (through a lag of the release delay). The output follows K I_20 plus the static terms through one more first-order lag, the drain loop's. Each capacitance, conductance and coupling is tabled against V_G at the rest points of codes 2, 8 and 31.
+The sense device has its source on A, so I_SA follows its table value at once. The drive reaches the output segments through two mirrors, whose time constant C / g_m grows as their current falls. The drive follows its table value through a first-order lag, and the lag's time constant is read at the drive's present current: at tt it is 3.9 ns at 5 uA, 1.0 ns at 80 uA and 0.3 ns at 1 mA for the pull-up. Replayed along the transistors' own full-range step at tt (a step deck with the up reference and the sense current saved, extracted core), u from these shares stays within 3 mV of the shift that the sense device's own current calls for over the first 50 ns of the rising edge. With constant shares it fell 15 mV short by 40 ns. The output follows K I_20 plus the static terms through one more first-order lag, the drain loop's. Each capacitance, conductance and coupling of the loop is tabled against V_G at the rest points of codes 2, 8 and 31.
 
 Step measurement
 ~~~~~~~~~~~~~~~~
@@ -104,8 +104,11 @@ The block decks are plain ngspice decks in ``benches/model/``. The bench puts th
      - bias cell and two conveyors on the same A and G, at speed 11 and 00, and a third with A and G joined
      - I_CC and I_SA against V_G and V_A - V_G, I_CC,rest
    * - conveyor_tran
-     - the same two with A stepped 0.45 V above and 0.35 V below G, then G stepped
-     - c_A, c_G, tau_ref, the fire and release delays
+     - the same two with A stepped 0.45 V above and 0.35 V below G
+     - tau_ref
+   * - conveyor_ac
+     - the same two at G = 1.0 V and A from 0.6 V below to 0.6 V above it, with a unit AC voltage at 20 MHz on A and then on G, and the references at G = 0.95 and 1.05 V
+     - c_A(x) and c_G(x) on each side, s_ref, the drive's lag against its current
    * - static
      - the whole sink at codes 4 and 31, OUT at 1.0 V, and code 31 at 3.0 V
      - the transistors' copy errors and output change
@@ -135,7 +138,7 @@ The four corners' parameter files are committed as ``model/parameters_tt.json`` 
 What the model leaves out
 -------------------------
 
-The DAC switches are taken as ramps over the code pins' 2 ns edges, without their charge injection (the DAC gives 152 uA for about 2 ns on the rising code edge at tt, against 99 uA at rest). The conveyor's drive depends on the overdrive's history only through u and the fire delay, which are fitted on one step size on each side, and the speeds 01 and 10 are not covered. k_A, k_DIN and tau_n come from a single pole, which VCN follows only roughly above 20 MHz. The output lag is first order, and the current into the pad's capacitance is left out. The mismatch leaves out the cascodes, the switches and the conveyor. The model is fitted and checked at one corner at a time and does not extrapolate in supply or temperature.
+The DAC switches are taken as ramps over the code pins' 2 ns edges, without their charge injection (the DAC gives 152 uA for about 2 ns on the rising code edge at tt, against 99 uA at rest). The conveyor's reference shares and the drive's lag are read at G = 1.0 V only, and the lag is a single pole taken from the drive's phase at 20 MHz, at DC operating points. The speeds 01 and 10 are not covered. k_A, k_DIN and tau_n come from a single pole, which VCN follows only roughly above 20 MHz. The output lag is first order, and the current into the pad's capacitance is left out. The mismatch leaves out the cascodes, the switches and the conveyor. The model is fitted and checked at one corner at a time and does not extrapolate in supply or temperature.
 
 Results
 -------
