@@ -235,4 +235,4 @@ Row g and the own row at the other corners
 
    8. The sense current at its table value at once, with the drive keeping its fire delay and release lag (not kept). The earlier model passed I_SA through the drive's delay and lag, although the sense device is the input stage, with its source on A: 76.7, 121, 75.6 and 500 ns (111, 93, 111 and 51 %).
    9. The reference's shares of A and G read at the sense device's state. A step deck at tt with the up reference and the sense device's current saved showed, by a least-squares fit of the reference's moves on A's and G's, a share of A of 0.22 while the pull-up drives 70 uA and 0.13 to 0.14 near its release, and the constant shares (0.136 and 0.80) had u 15 mV short of the shift that the sense current calls for 40 ns after the rising code edge. A new deck (conveyor_ac) gives c_A and c_G from the reference's AC response at 20 MHz with A - G from -0.6 to 0.6 V at G = 1.0 V, and the reference's DC slope against G from two operating points. With these, u follows the sense current's shift within 3 mV over the first 50 ns. The model, with the fire delay and the lagged sense current of before, gave 75.6, 116, 74.5 and 470 ns (108, 84, 108 and 42 %), run on the parameters of the refit with these tables added (not kept on its own).
-   10. The drive through a first-order lag whose time constant is read at the drive's own current, from the phase of the drive's AC response to A in the same deck (3.9 ns at 5 uA, 1.0 ns at 80 uA, 0.52 ns at 330 uA and 0.30 ns at 1 mA for the pull-up at tt), in place of the fire and release delays, with the shares of attempt 9 and the sense current of attempt 8 (kept). Along the transistors' rising edge the drive had stood 7 % above the DC drive at the same sense current 16 ns after the code edge and 55 % above it at 28 ns, which is a lag of 0.6 to 1.3 ns at those currents, and the release delay from the step deck was 0.1 ns, the fit's floor. The conveyor_tran deck now steps A only, for tau_ref. The model bench at tt (``signoff sim signoff/tausink.toml model --corner tt -j 2`` at f8019d8, extracted core) gives 37.1, 66.0, 36.7 and 438 ns (1.9, 4.7, 2.3 and 32.5 %, so ``settle_error_pct`` is 32.5 %), with overshoot 0.60 against 0.32 % and conveyor boost 3.48 against 3.56. The rising edge and the falling edge now hold the transistors. The falling edge's tail to 1 % of its final value does not. There the output decays from 12 uA above its final value 100 ns after the falling code edge with a nearly constant time constant of about 140 ns in the model, while on the transistors the decay quickens (from 0.73 to 0.42 of its value per 40 ns between 100 and 460 ns). A and DIN rise back more slowly on the transistors than in the model until about 200 ns and faster after. Row g stays missed at tt, on that edge only.
+   10. The drive through a first-order lag whose time constant is read at the drive's own current, from the phase of the drive's AC response to A in the same deck (3.9 ns at 5 uA, 1.0 ns at 80 uA, 0.52 ns at 330 uA and 0.30 ns at 1 mA for the pull-up at tt), in place of the fire and release delays, with the shares of attempt 9 and the sense current of attempt 8 (kept). Along the transistors' rising edge the drive had stood 7 % above the DC drive at the same sense current 16 ns after the code edge and 55 % above it at 28 ns, which is a lag of 0.6 to 1.3 ns at those currents, and the release delay from the step deck was 0.1 ns, the fit's floor. The conveyor_tran deck now steps A only, for tau_ref. The model bench at tt (``signoff sim signoff/tausink.toml model --corner tt -j 2`` at f8019d8, extracted core) gives 37.1, 66.0, 36.7 and 438 ns (1.9, 4.7, 2.3 and 32.5 %, so ``settle_error_pct`` is 32.5 %), with overshoot 0.60 against 0.32 % and conveyor boost 3.48 against 3.56. The rising edge and the falling edge now hold the transistors. The falling edge's tail to 1 % of its final value does not. There the output decays from 12 uA above its final value 100 ns after the falling code edge with a nearly constant time constant of about 140 ns in the model, while on the transistors the decay quickens (from 0.73 to 0.42 of its value per 40 ns between 100 and 460 ns). A and DIN rise back more slowly on the transistors than in the model until about 200 ns and faster after. Fitted from 150 to 450 ns after the falling code edge, G decays with 125 ns on the transistors and 137 ns in the model, but on the transistors toward a point 0.38 mV below its final value, which it passes at about 500 ns. G then stays up to 0.14 mV below its final value until about 1.2 us, which is 0.5 % of the final output at code 2. That slow return matches the references' recovery (tau_ref of 625 and 684 ns at tt), and at code 2 the conveyor's rest current of a few tens of nA sets G's place. The model takes that rest current from the DC sweep at G alone, without the reference shift. Row g stays missed at tt, on that edge only.
