@@ -236,3 +236,5 @@ Row g and the own row at the other corners
    8. The sense current at its table value at once, with the drive keeping its fire delay and release lag (not kept). The earlier model passed I_SA through the drive's delay and lag, although the sense device is the input stage, with its source on A: 76.7, 121, 75.6 and 500 ns (111, 93, 111 and 51 %).
    9. The reference's shares of A and G read at the sense device's state. A step deck at tt with the up reference and the sense device's current saved showed, by a least-squares fit of the reference's moves on A's and G's, a share of A of 0.22 while the pull-up drives 70 uA and 0.13 to 0.14 near its release, and the constant shares (0.136 and 0.80) had u 15 mV short of the shift that the sense current calls for 40 ns after the rising code edge. A new deck (conveyor_ac) gives c_A and c_G from the reference's AC response at 20 MHz with A - G from -0.6 to 0.6 V at G = 1.0 V, and the reference's DC slope against G from two operating points. With these, u follows the sense current's shift within 3 mV over the first 50 ns. The model, with the fire delay and the lagged sense current of before, gave 75.6, 116, 74.5 and 470 ns (108, 84, 108 and 42 %), run on the parameters of the refit with these tables added (not kept on its own).
    10. The drive through a first-order lag whose time constant is read at the drive's own current, from the phase of the drive's AC response to A in the same deck (3.9 ns at 5 uA, 1.0 ns at 80 uA, 0.52 ns at 330 uA and 0.30 ns at 1 mA for the pull-up at tt), in place of the fire and release delays, with the shares of attempt 9 and the sense current of attempt 8 (kept). Along the transistors' rising edge the drive had stood 7 % above the DC drive at the same sense current 16 ns after the code edge and 55 % above it at 28 ns, which is a lag of 0.6 to 1.3 ns at those currents, and the release delay from the step deck was 0.1 ns, the fit's floor. The conveyor_tran deck now steps A only, for tau_ref. The model bench at tt (``signoff sim signoff/tausink.toml model --corner tt -j 2`` at f8019d8, extracted core) gives 37.1, 66.0, 36.7 and 438 ns (1.9, 4.7, 2.3 and 32.5 %, so ``settle_error_pct`` is 32.5 %), with overshoot 0.60 against 0.32 % and conveyor boost 3.48 against 3.56. The rising edge and the falling edge now hold the transistors. The falling edge's tail to 1 % of its final value does not. There the output decays from 12 uA above its final value 100 ns after the falling code edge with a nearly constant time constant of about 140 ns in the model, while on the transistors the decay quickens (from 0.73 to 0.42 of its value per 40 ns between 100 and 460 ns). A and DIN rise back more slowly on the transistors than in the model until about 200 ns and faster after. Fitted from 150 to 450 ns after the falling code edge, G decays with 125 ns on the transistors and 137 ns in the model, but on the transistors toward a point 0.38 mV below its final value, which it passes at about 500 ns. G then stays up to 0.14 mV below its final value until about 1.2 us, which is 0.5 % of the final output at code 2. That slow return matches the references' recovery (tau_ref of 625 and 684 ns at tt), and at code 2 the conveyor's rest current of a few tens of nA sets G's place. The model takes that rest current from the DC sweep at G alone, without the reference shift. Row g stays missed at tt, on that edge only.
+
+   ``make model-unseen`` at f8019d8 (core extracted, other cells as schematics) ran the model of attempt 10 at all four corners. Per edge (rise, fall, rise to the final value, fall to the final value): tt 1.9, 4.7, 2.3 and 32.5 %, ss_cold 17, 3.1, 18 and 6.3 % (17.8 %, own row met there), ss_hot 14, 114, 14 and 148 % (148 %, against 138 % with the model of attempt 7) and ff_hot 60, 14, 60 and 365 % (365 %, against 377 %). The rising edge at ff_hot now takes 43 ns against 109 ns on the transistors, which overshoot by 2.8 % (0.43 % in the model). On the unseen steps the worst per-edge error of code 8 to 31 went from 139 to 12.4 % at tt, from 81 to 53 % at ss_cold, from 34 to 22 % at ss_hot and from 118 to 9.8 % at ff_hot, and that of code 2 to 16 from 12.0 to 15.6 % at tt, 7.4 to 7.9 % at ss_cold, 86 to 88 % at ss_hot and 242 to 210 % at ff_hot. Best figures now: at tt 32.5 % (attempt 10), at ss_cold 17.8 % (attempt 10), at ss_hot 134 % (attempt 4) and at ff_hot 365 % (attempt 10). The model of attempt 10 is kept. Row g stays missed at tt and is listed in ``signoff/pending``, as is the own row.

@@ -61,13 +61,13 @@ I_MC is the input cascode's current from A into DIN and I_20 M20's current, both
 
 k_A follows the cascode's V_DS rather than the code. Where the cascode is in triode (A - DIN of 38 mV at code 2 and tt) its drain capacitance is large and k_A is 0.15, and in saturation (0.52 V at code 31) it is 0.08. On the rising edge A leaves triode within a few ns, and reading k_A against V_G instead had VCN 15 mV too high for the first 15 ns, with 10 uA too much cascode current (the model's VCN equation replayed along a transistor step at tt with VCN saved, extracted core).
 
-The conveyor's drive I_CC into G and the current I_SA that its sense devices take from A come from its DC sweep against V_G and V_A - V_G. They are read on each side at V_A - V_G - u, where u is how far that side's window reference has left its DC place. The reference sits on a capacitive divider between A (the sense device's gate capacitance) and G (the coupling capacitor), and the sense device's share grows as it turns on: for the pull-up at tt it is 0.11 inside the window and 0.20 at 0.45 V beyond it (the model bench at tt below). The shares c_A and c_G are therefore read at the sense device's own state, x = V_A - V_G - u, and the reference's DC place moves with G by its slope s_ref (0.97 for the pull-up at tt):
+The conveyor's drive I_CC into G and the current I_SA that its sense devices take from A come from its DC sweep against V_G and V_A - V_G. They are read on each side at V_A - V_G - u, where u is how far that side's window reference has left its DC place. The reference sits on a capacitive divider between A (the sense device's gate capacitance) and G (the coupling capacitor), and the sense device's share grows as it turns on: for the pull-up at tt it is 0.11 inside the window and 0.20 at 0.45 V beyond it (model bench at tt at f8019d8, extracted core). The shares c_A and c_G are therefore read at the sense device's own state, x = V_A - V_G - u, and the reference's DC place moves with G by its slope s_ref (0.97 for the pull-up at tt):
 
 .. code-block:: text
 
    du/dt = c_A(x) dV_A/dt - (s_ref - c_G(x)) dV_G/dt - u / tau_ref
 
-The sense device has its source on A, so I_SA follows its table value at once. The drive reaches the output segments through two mirrors, whose time constant C / g_m grows as their current falls. The drive follows its table value through a first-order lag, and the lag's time constant is read at the drive's present current: at tt it is 3.9 ns at 5 uA, 1.0 ns at 80 uA and 0.3 ns at 1 mA for the pull-up. Replayed along the transistors' own full-range step at tt (a step deck with the up reference and the sense current saved, extracted core), u from these shares stays within 3 mV of the shift that the sense device's own current calls for over the first 50 ns of the rising edge. With constant shares it fell 15 mV short by 40 ns. The output follows K I_20 plus the static terms through one more first-order lag, the drain loop's. Each capacitance, conductance and coupling of the loop is tabled against V_G at the rest points of codes 2, 8 and 31.
+The sense device has its source on A, so I_SA follows its table value at once. The drive reaches the output segments through two mirrors, whose time constant C / g_m grows as their current falls. The drive follows its table value through a first-order lag, and the lag's time constant is read at the drive's present current: in the same run it is 3.9 ns at 5 uA, 1.0 ns at 80 uA and 0.3 ns at 1 mA for the pull-up. Replayed along the transistors' own full-range step at tt (a step deck with the up reference and the sense current saved, extracted core), u from these shares stays within 3 mV of the shift that the sense device's own current calls for over the first 50 ns of the rising edge. With constant shares it fell 15 mV short by 40 ns. The output follows K I_20 plus the static terms through one more first-order lag, the drain loop's. Each capacitance, conductance and coupling of the loop is tabled against V_G at the rest points of codes 2, 8 and 31.
 
 Step measurement
 ~~~~~~~~~~~~~~~~
@@ -143,7 +143,7 @@ The DAC switches are taken as ramps over the code pins' 2 ns edges, without thei
 Results
 -------
 
-The figures below come from ``make model-unseen`` at commit 8124071, which ran the model bench (``signoff sim signoff/tausink.toml model``) at each of the four corners. In every run sink_core is the extraction of its layout (capacitance only) and the other three cells are schematics. The model figures are the model's, fitted in the same run, and the transistor figures come from the same run on the same netlists. The committed parameter files are the ones that these runs wrote.
+The figures below come from ``make model-unseen`` at commit f8019d8 (the working tree differed in the documents only), which ran the model bench (``signoff sim signoff/tausink.toml model``) at each of the four corners. In every run sink_core is the extraction of its layout (capacitance only) and the other three cells are schematics. The model figures are the model's, fitted in the same run, and the transistor figures come from the same run on the same netlists. The parameter files that these runs wrote are the ones for ``make model-files``. The model reads its own format only and refuses a parameter file of the earlier model, which had constant reference shares and fixed fire and release delays.
 
 .. list-table:: Code 2 to 31 and back, model against transistors (ns), and the error of each edge
    :header-rows: 1
@@ -154,34 +154,36 @@ The figures below come from ``make model-unseen`` at commit 8124071, which ran t
      - ss_hot
      - ff_hot
    * - rise, 1 % of the step
-     - 76.1 / 36.4 (109 %)
-     - 76.3 / 47.2 (62 %)
-     - 112.9 / 57.5 (97 %)
-     - 93.3 / 108.9 (14 %)
+     - 37.1 / 36.4 (1.9 %)
+     - 55.3 / 47.2 (17 %)
+     - 65.7 / 57.5 (14 %)
+     - 43.4 / 108.9 (60 %)
    * - fall, 1 % of the step
-     - 95.2 / 63.0 (51 %)
-     - 172.0 / 144.0 (19 %)
-     - 111.6 / 58.3 (91 %)
-     - 64.9 / 52.2 (24 %)
+     - 66.0 / 63.0 (4.7 %)
+     - 139.5 / 144.0 (3.1 %)
+     - 124.5 / 58.3 (114 %)
+     - 59.6 / 52.2 (14 %)
    * - rise, 1 % of the final value
-     - 75.0 / 35.9 (109 %)
-     - 75.4 / 46.2 (63 %)
-     - 111.5 / 56.9 (96 %)
-     - 91.7 / 106.7 (14 %)
+     - 36.7 / 35.9 (2.3 %)
+     - 54.4 / 46.2 (18 %)
+     - 64.9 / 56.9 (14 %)
+     - 43.0 / 106.7 (60 %)
    * - fall, 1 % of the final value
-     - 487 / 330 (47 %)
-     - 433 / 374 (16 %)
-     - 288 / 121 (138 %)
-     - 996 / 209 (377 %)
+     - 438 / 330 (32.5 %)
+     - 398 / 374 (6.3 %)
+     - 300 / 121 (148 %)
+     - 970 / 209 (365 %)
    * - ``settle_error_pct``, at most 20 %
-     - 109 % (row g, missed)
-     - 63.2 % (own row, missed)
-     - 138 % (own row, missed)
-     - 377 % (own row, missed)
+     - 32.5 % (row g, missed)
+     - 17.8 % (own row, met)
+     - 148 % (own row, missed)
+     - 365 % (own row, missed)
 
-The model misses the per-edge comparison at every corner. Its sub-models hold the transistors when they are replayed along the transistors' own waveforms, but the full-range step's 1 % band is 2 mV of G at code 31, and the settling turns on about 2 % of the conveyor's charge. At ff_hot the falling edge's tail to the final value turns on whether G is above or below its final value when the conveyor lets go (Design failures, Model, Row g and the own row at the other corners). The overshoot is 0.24 against 0.32 % at tt and 0.03 against 2.77 % at ff_hot, and the conveyor boost 3.65 against 3.57 at tt.
+The rising and falling edges hold the transistors at tt and ss_cold. At tt the falling edge's tail to 1 % of its final value is the miss: on the transistors G heads for a point 0.38 mV below its final value and comes back over about 1 us, at the pace of the references' recovery, while the model's G decays straight onto it (Design failures, Model, Row g and the own row at the other corners). At ss_hot the model's falling edge is twice as slow as the transistors', and at ff_hot its rising edge is faster, without the transistors' 2.8 % overshoot (0.43 % in the model), and its falling tail far longer. The overshoot is 0.60 against 0.32 % at tt, and the conveyor boost 3.48 against 3.56.
 
-On the steps that the fit never saw (``doc/model_unseen.rst``), the worst per-edge error of code 2 to 16 is 12.0 % at tt, 7.4 % at ss_cold, 86 % at ss_hot and 242 % at ff_hot, and of code 8 to 31 it is 139 %, 81 %, 34 % and 118 %.
+On the steps that the fit never saw (``doc/model_unseen.rst``), the worst per-edge error of code 2 to 16 is 15.6 % at tt, 7.9 % at ss_cold, 88 % at ss_hot and 210 % at ff_hot, and of code 8 to 31 it is 12.4 %, 53 %, 22 % and 9.8 %. The earlier model, with constant shares and fixed delays, gave 12.0, 7.4, 86 and 242 % for code 2 to 16 and 139, 81, 34 and 118 % for code 8 to 31 (``make model-unseen`` at 8124071).
+
+The static figures below and the fitted loop come from ``make model-unseen`` at 8124071. The static model and the loop fit have not changed since, and at tt the run at f8019d8 gives the same code-0 output (0.495 against 0.493 uA) and the same INL (0.047 LSB).
 
 .. list-table:: Static figures, model against transistors
    :header-rows: 1
@@ -232,7 +234,7 @@ On the steps that the fit never saw (``doc/model_unseen.rst``), the worst per-ed
      - 0.080 / 0.080 %
      - 0.097 / 0.097 %
 
-The INL row of the specification (stretch, at most 0.5 LSB) holds mean + 3 sigma with mismatch. The model's step and its 32 codes took 4.4 to 6.4 s, against 56 to 82 s for the transistors' step in the same runs (a ratio of 0.06 to 0.11), with other simulations sharing the machine.
+The INL row of the specification (stretch, at most 0.5 LSB) holds mean + 3 sigma with mismatch. At f8019d8 the model's step and its 32 codes took 4.7 to 6.8 s, against 51 to 83 s for the transistors' step in the same runs (a ratio of 0.06 to 0.13), with other simulations sharing the machine.
 
 The fitted loop at the three rest points at tt, from the same run:
 
