@@ -25,7 +25,7 @@ DC place moves with G by its slope s_ref, and it recovers with its own time cons
 The sense device has its source on A, so I_SA is the table value at once. The
 drive follows its table value through the mirrors between the sense device and
 the output segments, a first-order lag whose time constant is read at the drive's
-present current (a few ns near the window's edge, 0.3 ns at 1 mA). The output
+present current, since the mirrors slow down as their current falls. The output
 follows K I_20 through one more first-order lag, the drain loop's.
 """
 
