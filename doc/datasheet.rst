@@ -1,7 +1,7 @@
 Tausink datasheet
 =================
 
-Tausink sinks code x 64 uA into its OUT pin, from 64 uA at code 1 to 1.984 mA at code 31, for an indicator LED whose anode sits on a board rail. It runs from one 2.7 to 3.6 V supply at -40 to 125 C, takes a 3.2 uA reference current, powers down to leakage with EN low, and settles a full-range code step in a few hundred ns. The core (the 1:20 mirror, both cascodes and the drain-regulation OTA) is laid out, and the row figures on this page simulate it as extracted from that layout, while the bias cell, the DAC and the conveyor stay schematics with estimated wire loads. Row g and the INL record come from the Python model in ``model/`` (described in ``doc/model.rst``), which fits its parameters from block simulations at the same corner. Each figure names the run that made it and says whether it comes from the model, a schematic or the extraction.
+Tausink sinks code x 64 uA into its OUT pin, from 64 uA at code 1 to 1.984 mA at code 31, for an indicator LED whose anode sits on a board rail. It runs from one 2.7 to 3.6 V supply at -40 to 125 C, takes a 3.2 uA reference current, powers down to leakage with EN low, and settles a full-range code step in a few hundred ns. The core (the 1:20 mirror, both cascodes and the drain-regulation OTA) is laid out, and the row figures on this page simulate it as extracted from that layout, while the bias cell, the DAC and the conveyor stay schematics with estimated wire loads. Those three blocks each have a configuration of their own with one row on the block alone, met on their schematics and open until they are drawn. Row g and the INL record come from the Python model in ``model/`` (described in ``doc/model.rst``), which fits its parameters from block simulations at the same corner. Each figure names the run that made it and says whether it comes from the model, a schematic or the extraction.
 
 Pins
 ----
@@ -367,7 +367,7 @@ The DAC fault also moves the model. On a copy of commit f0dab03 with the patch a
 Block figures
 -------------
 
-These come from the block benches at the four corners (``signoff sim signoff/tausink.toml operating bias_op dac_op ccii_dc ccii_tran ota_ac mirror_op --schematic`` at commit ce9c3c6, schematics, no mismatch). Each bench holds its own cell with stand-ins for its neighbours, except operating, which runs the whole sink.
+These come from the block benches at the four corners (``signoff sim signoff/tausink.toml operating bias_op dac_op ccii_dc ccii_tran ota_ac mirror_op --schematic`` at commit ce9c3c6, schematics, no mismatch). That was before the input stages, the VPO pin and the reference capacitor on VDD, and the table was not run again on the present circuits. The block benches that the block configurations judge (dac_block, ccii_block, bias_loop) are under Block configurations, on the present circuits. Each bench holds its own cell with stand-ins for its neighbours, except operating, which runs the whole sink.
 
 .. list-table::
    :header-rows: 1

@@ -650,10 +650,12 @@ def conveyor_drive(offset, edge, slope):
     return max(0.0, abs(offset) - edge) * slope
 
 
-def write_ccii_dc(folder, edges=None, slopes=None, leak=0.0, resistor=50e3):
-    """Sweeps of ccii_dc with known window edges (V) and drive slopes (A/V), keyed by G and side."""
+def write_sweeps(folder, bench, edges=None, slopes=None, leak=None, resistor=50e3):
+    """Conveyor sweeps with known window edges (V) and drive slopes (A/V), keyed by G and side. ccii_dc
+    writes a third column of the same cell at rest (with leak), ccii_block does not."""
     edges = edges or {}
     slopes = slopes or {}
+    names = ["v-sweep", "av", "ig1", "ig2"] + (["ig3"] if leak is not None else [])
     for gate_text in GATES:
         gate = float(gate_text)
         for side, sign in (("up", 1), ("down", -1)):
@@ -663,10 +665,13 @@ def write_ccii_dc(folder, edges=None, slopes=None, leak=0.0, resistor=50e3):
             for k in range(400):
                 a = gate + sign * k * 0.002
                 through_r = (a - gate) / resistor
-                drive = sign * conveyor_drive(a - gate, edge, slope)
-                rows.append((a, a, through_r + drive, through_r + leak, through_r))
-            write_table(os.path.join(folder, f"ccii_dc_{gate_text}_{side}.txt"),
-                        ["v-sweep", "av", "ig1", "ig2", "ig3"], rows)
+                row = (a, a, through_r + sign * conveyor_drive(a - gate, edge, slope))
+                rows.append(row + ((through_r + leak, through_r) if leak is not None else (through_r,)))
+            write_table(os.path.join(folder, f"{bench}_{gate_text}_{side}.txt"), names, rows)
+
+
+def write_ccii_dc(folder, edges=None, slopes=None, leak=0.0, resistor=50e3):
+    write_sweeps(folder, "ccii_dc", edges, slopes, leak, resistor)
     t = [k * 10e-9 for k in range(201)]
     for gate_text in GATES:
         write_table(os.path.join(folder, f"ccii_rest_{gate_text}.txt"), ["time", "ig1", "ia1", "idd1"],
@@ -1143,20 +1148,7 @@ def test_dac_block_needs_the_whole_range_and_its_columns(tmp_path):
 # Conveyor block: the drive figure of ccii_dc, alone
 
 def write_ccii_block(folder, edges=None, slopes=None, resistor=50e3):
-    """Sweeps of ccii_block with known window edges (V) and drive slopes (A/V), keyed by G and side."""
-    edges = edges or {}
-    slopes = slopes or {}
-    for gate_text in GATES:
-        gate = float(gate_text)
-        for side, sign in (("up", 1), ("down", -1)):
-            edge = edges.get((gate_text, side), 0.25)
-            slope = slopes.get((gate_text, side), 2e-3)
-            rows = []
-            for k in range(400):
-                a = gate + sign * k * 0.002
-                through_r = (a - gate) / resistor
-                rows.append((a, a, through_r + sign * conveyor_drive(a - gate, edge, slope), through_r))
-            write_table(os.path.join(folder, f"ccii_block_{gate_text}_{side}.txt"), ["v-sweep", "av", "ig1", "ig2"], rows)
+    write_sweeps(folder, "ccii_block", edges, slopes, None, resistor)
     return measure.bench_ccii_block(folder)
 
 
