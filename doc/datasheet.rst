@@ -362,7 +362,7 @@ Each fault is a patch that signoff applies to a copy of the project and that mus
      - the last unit of the DAC's most significant bit left out of the schematic
      - function_tt
 
-The DAC fault also moves the model. On a copy of commit f0dab03 with the patch applied, ``signoff sim signoff/tausink.toml model codes --corner tt`` gave an INL of 0.500 LSB from the model against 0.0006 LSB without the fault (make check at c04c4b7), and a model copy error at code 31 of -3.20 % against +0.019 %. The codes bench in the same run found 6.22 % at code 16, against the 3 % of the function row.
+The DAC fault also moves the model. On a copy of commit f7da275 with the patch applied, ``signoff sim signoff/tausink.toml model codes --corner tt`` found 6.22 % at code 16 on the codes bench, against the 3 % of the function row. The model, fitted in the same run from the patched DAC's block simulations, gives a systematic INL of 0.503 LSB and a copy error of -3.21 % at code 31 and -6.23 % at code 16 (read from the parameter file that run wrote), against 0.0069 LSB and +0.016 % on the present circuits. The model bench itself then stops with no figure, because the transistors' full-range step ends at 1920.9 uA, outside 1 % of the step from code 31, and the step measurement refuses a step that does not reach its code. The circuit faults patch the schematics, and the DAC fault's patch was taken again against the schematic with the code input stages.
 
 Block figures
 -------------
