@@ -83,12 +83,17 @@ step-loaded: netlists
 MODEL_CORNERS := tt ss_cold ss_hot ff_hot
 MODEL_RUNS := build/model_unseen
 
+# The corners run side by side, two cores each.
 model-unseen: netlists layout
-	@rm -rf $(MODEL_RUNS)
+	@rm -rf $(MODEL_RUNS) && mkdir -p $(MODEL_RUNS)
+	for corner in $(MODEL_CORNERS); do \
+	  ( TAUSINK_MODEL_COMMAND='make model-unseen' signoff sim $(CONFIG) model --corner $$corner -j 2 \
+	      --out $(MODEL_RUNS)/$$corner > $(MODEL_RUNS)/$$corner.log 2>&1; \
+	    python3 benches/model.py --unseen $(MODEL_RUNS)/$$corner/spec/model/$$corner \
+	      > $(MODEL_RUNS)/$$corner-unseen.log 2>&1 || touch $(MODEL_RUNS)/$$corner.failed ) & \
+	done; wait; \
 	status=0; for corner in $(MODEL_CORNERS); do \
-	  TAUSINK_MODEL_COMMAND='make model-unseen' signoff sim $(CONFIG) model --corner $$corner -j 2 \
-	    --out $(MODEL_RUNS)/$$corner > $(MODEL_RUNS)-$$corner.log 2>&1; \
-	  python3 benches/model.py --unseen $(MODEL_RUNS)/$$corner/spec/model/$$corner || status=1; \
+	  cat $(MODEL_RUNS)/$$corner-unseen.log; [ ! -e $(MODEL_RUNS)/$$corner.failed ] || status=1; \
 	done; \
 	python3 benches/model.py --record $(MODEL_RUNS) || exit 1; exit $$status
 
