@@ -502,6 +502,9 @@ def fit_conveyor(folder):
         values = measure.column(refs, name)
         side = "up" if name.startswith("up") else "down"
         conveyor[f"share_{name[-1]}_{side}"] = [values[k] for k in points]
+    for side, prefix in (("up", "up"), ("down", "dn")):
+        conveyor[f"capacitance_{side}_f"] = fit.reference_capacitance(
+            [measure.column(refs, f"{prefix}_c")[k] for k in points], side)
     response = [complex(re, im) for re, im in zip(measure.column(refs, "drive_re"), measure.column(refs, "drive_im"))]
     dc_drive = [interpolate(grid, dc_row, beyond[k]) for k in points]
     for side in ("up", "down"):

@@ -106,6 +106,17 @@ class GateLoop:
         share_g = interpolate(c["share_beyond_v"], c[f"share_g_{side}"], beyond)
         return share_a * da - (c[f"reference_slope_{side}"] - share_g) * dg
 
+    def recovery_currents(self, side, beyond, shift):
+        """Currents into A and G through the reference's capacitances to them while it recovers.
+        The lumped C_A and C_G hold the reference on its capacitive divider, so only the part of
+        its move that the recovery makes is added here."""
+        c = self.p["conveyor"]
+        axis = c["share_beyond_v"]
+        rate = -shift / c[f"recover_{side}_s"]
+        total = interpolate(axis, c[f"capacitance_{side}_f"], beyond)
+        return (interpolate(axis, c[f"share_a_{side}"], beyond) * total * rate,
+                interpolate(axis, c[f"share_g_{side}"], beyond) * total * rate)
+
     def output_target(self, g, din):
         return output_from_gate(self.p, g, self.m20(g, din), self.vout)
 
@@ -117,8 +128,10 @@ class GateLoop:
         # VCN moves the cascode's gate only, while the table moves its source and body as well
         shift = self.p["cascode"]["gate_share"] * gate_shift
         cascode = self.cascode(a - shift, din - shift)
-        node_a = dac(a) - cascode - (a - g) / r - sense
-        node_g = (a - g) / r + conveyor + conveyor_rest(self.p, g)
+        up_a, up_g = self.recovery_currents("up", a - g - shift_up, shift_up)
+        down_a, down_g = self.recovery_currents("down", a - g - shift_down, shift_down)
+        node_a = dac(a) - cascode - (a - g) / r - sense + up_a + down_a
+        node_g = (a - g) / r + conveyor + conveyor_rest(self.p, g) + up_g + down_g
         det = (c_a + c_f) * (c_g + c_f) - c_f * c_f
         da = ((c_g + c_f) * node_a + c_f * node_g) / det
         dg = (c_f * node_a + (c_a + c_f) * node_g) / det

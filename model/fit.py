@@ -124,6 +124,13 @@ def reference_slope(gates, references):
     return slope
 
 
+def reference_capacitance(values, side):
+    """A window reference's own capacitance at each point, with A and G held."""
+    if not values or not all(value > 0 for value in values):
+        raise FitError(f"the {side} reference shows no positive capacitance")
+    return list(values)
+
+
 def drive_lags(beyond, response, dc_drive, frequency, up, floor=1e-6):
     """The mirrors' time constant against the drive's own DC current, on one side of the window.
 

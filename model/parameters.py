@@ -3,7 +3,7 @@
 import json
 import math
 
-FORMAT = "tausink-model-3"
+FORMAT = "tausink-model-4"
 
 
 class ParameterError(Exception):
@@ -78,6 +78,8 @@ SCHEMA = {
         "share_g_up": [float],
         "share_a_down": [float],
         "share_g_down": [float],
+        "capacitance_up_f": [float],
+        "capacitance_down_f": [float],
         "reference_slope_up": float,
         "reference_slope_down": float,
         "recover_up_s": float,
@@ -169,7 +171,8 @@ def _lengths(data):
     same("loop", "gate_v", ["c_a_f", "c_g_f", "c_f_f", "c_din_f", "r_ohm", "tau_out_s", "a_minus_din_v", "couple_a",
                             "couple_din", "recover_s"])
     same("conveyor", "rest_gate_v", ["rest_a"])
-    same("conveyor", "share_beyond_v", ["share_a_up", "share_g_up", "share_a_down", "share_g_down"])
+    same("conveyor", "share_beyond_v", ["share_a_up", "share_g_up", "share_a_down", "share_g_down",
+                                        "capacitance_up_f", "capacitance_down_f"])
     same("conveyor", "lag_current_up_a", ["lag_up_s"])
     same("conveyor", "lag_current_down_a", ["lag_down_s"])
     for section, name, rows_axis, axis in (("conveyor", "current_a", "gate_v", "a_minus_g_v"),

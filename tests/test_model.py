@@ -324,6 +324,53 @@ def test_reference_follows_the_sense_device_share():
     assert loop.shift_rate("up", 0.1, 0.0, 1.0) == pytest.approx(-0.2)
 
 
+def test_reference_recovery_drives_a_and_g_through_its_shares():
+    """A reference 10 mV above its DC place, recovering in 1 us through 1.4 pF with shares 0.1 and 0.8,
+    pulls 1.4 nA out of A and 11.2 nA out of G."""
+    p = parameters.load(SYNTHETIC)
+    c = p["conveyor"]
+    c.update(share_beyond_v=[-0.5, 0.0, 0.5], share_a_up=[0.1] * 3, share_g_up=[0.8] * 3,
+             share_a_down=[0.3, 0.2, 0.2], share_g_down=[0.6] * 3,
+             capacitance_up_f=[1.4e-12] * 3, capacitance_down_f=[0.3e-12, 0.4e-12, 0.4e-12],
+             recover_up_s=1e-6, recover_down_s=0.5e-6)
+    loop = dynamic.GateLoop(p)
+    into_a, into_g = loop.recovery_currents("up", 0.0, 0.01)
+    assert into_a == pytest.approx(-1.4e-9)
+    assert into_g == pytest.approx(-11.2e-9)
+    into_a, into_g = loop.recovery_currents("up", 0.0, -0.01)
+    assert (into_a, into_g) == (pytest.approx(1.4e-9), pytest.approx(11.2e-9))
+    # the pull-down's own capacitance, shares and recovery, read at its own state
+    into_a, into_g = loop.recovery_currents("down", -0.5, 0.01)
+    assert into_a == pytest.approx(-0.3 * 0.3e-12 * 0.01 / 0.5e-6)
+    assert into_g == pytest.approx(-0.6 * 0.3e-12 * 0.01 / 0.5e-6)
+    assert loop.recovery_currents("down", 0.0, 0.0) == (0.0, 0.0)
+
+
+def test_recovering_reference_pulls_the_rest_point():
+    """With the pull-up's reference held 10 mV above its DC place, G sits below the operating
+    point, because the recovery takes charge out of it; with no shift it stays there."""
+    def settled(shift):
+        p = parameters.load(SYNTHETIC)
+        p["conveyor"].update(recover_up_s=1.0, capacitance_up_f=[1e-6] * 2, share_g_up=[1.0] * 2)
+        loop = dynamic.GateLoop(p, speed_on=False)
+        _, gate = static.operating_point(p, 2)
+        state = (gate, gate, 0.0, 0.0, 0.0, shift, 0.0, 0.0)
+        dac = dynamic.dac_source(p, static.bits_of(2))
+        return loop.derivatives(state, dac, 0.0)[1]
+    # 10 nA out of the synthetic 10 pF on G
+    assert settled(0.0) == pytest.approx(0.0, abs=1e-3)
+    assert settled(0.01) == pytest.approx(-1e3, rel=1e-6)
+    assert settled(-0.01) == pytest.approx(1e3, rel=1e-6)
+
+
+def test_reference_capacitance_must_be_positive():
+    assert fit.reference_capacitance([1.4e-12, 1.5e-12], "up") == [1.4e-12, 1.5e-12]
+    with pytest.raises(fit.FitError, match="down"):
+        fit.reference_capacitance([0.3e-12, 0.0], "down")
+    with pytest.raises(fit.FitError):
+        fit.reference_capacitance([], "up")
+
+
 def test_drive_lag_follows_its_own_current():
     p = parameters.load(SYNTHETIC)
     c = p["conveyor"]

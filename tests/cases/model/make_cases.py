@@ -23,7 +23,7 @@ def synthetic():
     gate = [round(0.3 + 0.01 * k, 4) for k in range(121)]
     return {
         "generated_by": "tests/cases/model/make_cases.py",
-        "format": "tausink-model-3", "corner": "synthetic", "vdd_v": 3.3, "reference_a": 3.2e-6,
+        "format": "tausink-model-4", "corner": "synthetic", "vdd_v": 3.3, "reference_a": 3.2e-6,
         "dac": {"a_v": [0.2, 3.1], "bit_a": [[3.2e-6 * (1 << k)] * 2 for k in range(5)], "leak_a": [0.0, 0.0],
                 "unit_area_um2": 40.0, "unit_gm_over_id": 10.0,
                 "reference_area_um2": 160.0, "reference_gm_over_id": 10.0},
@@ -43,6 +43,7 @@ def synthetic():
         "conveyor": {"rest_gate_v": [0.0, 2.0], "rest_a": [0.0, 0.0], "gate_v": [0.5, 1.5], "a_minus_g_v": [-1.0, 1.0], "current_a": [[0.0, 0.0]] * 2,
                      "sense_a": [[0.0, 0.0]] * 2, "share_beyond_v": [-0.5, 0.5], "share_a_up": [0.0] * 2,
                      "share_g_up": [1.0] * 2, "share_a_down": [0.0] * 2, "share_g_down": [1.0] * 2,
+                     "capacitance_up_f": [1e-12] * 2, "capacitance_down_f": [1e-12] * 2,
                      "reference_slope_up": 1.0, "reference_slope_down": 1.0,
                      "recover_up_s": 1e-6, "recover_down_s": 1e-6,
                      "lag_current_up_a": [1e-6, 1e-3], "lag_up_s": [1e-9] * 2,
