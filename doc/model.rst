@@ -49,8 +49,8 @@ The step is integrated on three nodes, A, G and DIN:
 
 .. code-block:: text
 
-   (C_A + C_F) dV_A/dt - C_F dV_G/dt = I_DAC(t, V_A) - I_MC(V_A - s v_n, V_DIN - s v_n) - (V_A - V_G)/R - I_SA
-   (C_G + C_F) dV_G/dt - C_F dV_A/dt = (V_A - V_G)/R + I_CC + I_CC,rest
+   (C_A + C_F) dV_A/dt - C_F dV_G/dt = I_DAC(t, V_A) - I_MC(V_A - s v_n, V_DIN - s v_n) - (V_A - V_G)/R - I_SA - I_RA
+   (C_G + C_F) dV_G/dt - C_F dV_A/dt = (V_A - V_G)/R + I_CC + I_CC,rest - I_RG
    C_DIN dV_DIN/dt                   = I_MC(V_A - s v_n, V_DIN - s v_n) - I_20(V_G, V_DIN)
 
 I_MC is the input cascode's current from A into DIN and I_20 M20's current, both tabled on the core against both of their node voltages. DIN is a node of its own because on the falling edge A collapses onto it with the cascode in triode, and A then rises only as fast as DIN recovers. That is a large-signal event: the cascode's current against A and DIN comes from its table at every step, and C_DIN is only the node's own capacitance. The cascode's gate VCN is a weak bias line, which A and DIN drag through the cascode's capacitances, so the cascode current is read at the gate's deviation v_n. Moving A and DIN down together in the table moves the cascode's body against its source as well, which a move of its gate does not, so v_n is scaled by s = g_m / (g_m + g_mb), 0.83 to 0.84 at the four corners:
@@ -66,6 +66,14 @@ The conveyor's drive I_CC into G and the current I_SA that its sense devices tak
 .. code-block:: text
 
    du/dt = c_A(x) dV_A/dt - (s_ref - c_G(x)) dV_G/dt - u / tau_ref
+
+C_A and C_G are read at 40 MHz, where each reference simply rides on its divider. As a reference recovers toward its DC place, it also moves the charge on its capacitances to A and G, and that current is not in C_A and C_G. With C_ref the reference's own capacitance with A and G held, each side adds
+
+.. code-block:: text
+
+   I_RA = c_A(x) C_ref(x) u / tau_ref,   I_RG = c_G(x) C_ref(x) u / tau_ref
+
+This matters in the falling edge's tail at code 2, where the DAC gives only 6.4 uA. After the falling edge the pull-up's reference sits a few mV above its DC place and recovers over several hundred ns, and its 1.2 pF coupling capacitor to G takes about 10 nA out of G while it does. On the transistors G therefore undershoots its final value by about 0.14 mV and comes back at the references' pace (a step deck at tt with both references saved, extracted core, 0.8 us after the falling code edge). Without these currents the model's G decayed straight onto its final value, and its tail to 1 % of the final value was 32 % longer than the transistors'.
 
 The sense device has its source on A, so I_SA follows its table value at once. The drive reaches the output segments through two mirrors, whose time constant C / g_m grows as their current falls. The drive follows its table value through a first-order lag, and the lag's time constant is read at the drive's present current: in the same run it is 3.9 ns at 5 uA, 1.0 ns at 80 uA and 0.3 ns at 1 mA for the pull-up. Replayed along the transistors' own full-range step at tt (a step deck with the up reference and the sense current saved, extracted core), u from these shares stays within 3 mV of the shift that the sense device's own current calls for over the first 50 ns of the rising edge. With constant shares it fell 15 mV short by 40 ns. The output follows K I_20 plus the static terms through one more first-order lag, the drain loop's. Each capacitance, conductance and coupling of the loop is tabled against V_G at the rest points of codes 2, 8 and 31.
 
@@ -108,7 +116,7 @@ The block decks are plain ngspice decks in ``benches/model/``. The bench puts th
      - tau_ref
    * - conveyor_ac
      - the same two at G = 1.0 V and A from 0.6 V below to 0.6 V above it, with a unit AC voltage at 20 MHz on A and then on G, and the references at G = 0.95 and 1.05 V
-     - c_A(x) and c_G(x) on each side, s_ref, the drive's lag against its current
+     - c_A(x) and c_G(x) on each side, s_ref, the drive's lag against its current, and C_ref(x) from a unit AC current into each reference with A and G held
    * - static
      - the whole sink at codes 4 and 31, OUT at 1.0 V, and code 31 at 3.0 V
      - the transistors' copy errors and output change
@@ -138,12 +146,12 @@ The four corners' parameter files are committed as ``model/parameters_tt.json`` 
 What the model leaves out
 -------------------------
 
-The DAC switches are taken as ramps over the code pins' 2 ns edges, without their charge injection (the DAC gives 152 uA for about 2 ns on the rising code edge at tt, against 99 uA at rest). The conveyor's reference shares and the drive's lag are read at G = 1.0 V only, and the lag is a single pole taken from the drive's phase at 20 MHz, at DC operating points. The speeds 01 and 10 are not covered. k_A, k_DIN and tau_n come from a single pole, which VCN follows only roughly above 20 MHz. The output lag is first order, and the current into the pad's capacitance is left out. The mismatch leaves out the cascodes, the switches and the conveyor. The model is fitted and checked at one corner at a time and does not extrapolate in supply or temperature.
+The DAC switches are taken as ramps over the code pins' 2 ns edges, without their charge injection (the DAC gives 152 uA for about 2 ns on the rising code edge at tt, against 99 uA at rest). The conveyor's reference shares, their capacitance and the drive's lag are read at G = 1.0 V only, and the lag is a single pole taken from the drive's phase at 20 MHz, at DC operating points. The speeds 01 and 10 are not covered. k_A, k_DIN and tau_n come from a single pole, which VCN follows only roughly above 20 MHz. The output lag is first order, and the current into the pad's capacitance is left out. Each reference recovers with the single time constant of the conveyor_tran deck, where A steps and G is held. After the full-range falling edge the transistors' pull-down reference comes back much sooner than that (3 mV above its DC place 0.8 us after the falling code edge, against 32 mV in the model, both at tt in the runs of ``signoff sim`` at 5db5f7a and of the step deck named above), so the model's pull-down sense device still puts about 12 nA into A there. The mismatch leaves out the cascodes, the switches and the conveyor. The model is fitted and checked at one corner at a time and does not extrapolate in supply or temperature.
 
 Results
 -------
 
-The figures below come from ``make model-unseen`` at commit f8019d8 (the working tree differed in the documents only), which ran the model bench (``signoff sim signoff/tausink.toml model``) at each of the four corners. In every run sink_core is the extraction of its layout (capacitance only) and the other three cells are schematics. The model figures are the model's, fitted in the same run, and the transistor figures come from the same run on the same netlists. The parameter files that these runs wrote are the ones for ``make model-files``. The model reads its own format only and refuses a parameter file of the earlier model, which had constant reference shares and fixed fire and release delays.
+The step figures below come from the model bench (``signoff sim signoff/tausink.toml model --corner CORNER -j 2``) at commit 5db5f7a, run once at each of the four corners. In every run sink_core is the extraction of its layout (capacitance only) and the other three cells are schematics. The model figures are the model's, fitted in the same run, and the transistor figures come from the same run on the same netlists. ``make model-unseen`` has not been run on this model, so the committed parameter files and the record of the unseen steps still belong to the model before it. The model reads its own format only and refuses a parameter file of an earlier model.
 
 .. list-table:: Code 2 to 31 and back, model against transistors (ns), and the error of each edge
    :header-rows: 1
@@ -154,34 +162,34 @@ The figures below come from ``make model-unseen`` at commit f8019d8 (the working
      - ss_hot
      - ff_hot
    * - rise, 1 % of the step
-     - 37.1 / 36.4 (1.9 %)
-     - 55.3 / 47.2 (17 %)
-     - 65.7 / 57.5 (14 %)
-     - 43.4 / 108.9 (60 %)
+     - 37.3 / 38.6 (3.5 %)
+     - 55.4 / 49.5 (11.9 %)
+     - 66.4 / 60.3 (10.1 %)
+     - 43.7 / 110.7 (60.6 %)
    * - fall, 1 % of the step
-     - 66.0 / 63.0 (4.7 %)
-     - 139.5 / 144.0 (3.1 %)
-     - 124.5 / 58.3 (114 %)
-     - 59.6 / 52.2 (14 %)
+     - 66.0 / 64.7 (2.0 %)
+     - 138.2 / 145.8 (5.2 %)
+     - 126.5 / 61.1 (107 %)
+     - 59.8 / 54.3 (10.2 %)
    * - rise, 1 % of the final value
-     - 36.7 / 35.9 (2.3 %)
-     - 54.4 / 46.2 (18 %)
-     - 64.9 / 56.9 (14 %)
-     - 43.0 / 106.7 (60 %)
+     - 36.9 / 38.1 (3.1 %)
+     - 54.6 / 48.6 (12.5 %)
+     - 65.6 / 59.8 (9.8 %)
+     - 43.3 / 108.6 (60.2 %)
    * - fall, 1 % of the final value
-     - 438 / 330 (32.5 %)
-     - 398 / 374 (6.3 %)
-     - 300 / 121 (148 %)
-     - 970 / 209 (365 %)
+     - 386 / 332 (16.3 %)
+     - 369 / 376 (1.8 %)
+     - 306 / 123 (148 %)
+     - 933 / 211 (342 %)
    * - ``settle_error_pct``, at most 20 %
-     - 32.5 % (row g, missed)
-     - 17.8 % (own row, met)
+     - 16.3 % (row g, met)
+     - 12.5 % (own row, met)
      - 148 % (own row, missed)
-     - 365 % (own row, missed)
+     - 342 % (own row, missed)
 
-The rising and falling edges hold the transistors at tt and ss_cold. At tt the falling edge's tail to 1 % of its final value is the miss: on the transistors G heads for a point 0.38 mV below its final value and comes back over about 1 us, at the pace of the references' recovery, while the model's G decays straight onto it (Design failures, Model, Row g and the own row at the other corners). At ss_hot the model's falling edge is twice as slow as the transistors', and at ff_hot its rising edge is faster, without the transistors' 2.8 % overshoot (0.43 % in the model), and its falling tail far longer. The overshoot is 0.60 against 0.32 % at tt, and the conveyor boost 3.48 against 3.56.
+The model holds the transistors on every edge at tt and ss_cold. At tt the falling edge's tail to 1 % of its final value took 438 ns in the model before the references' recovery currents were added (31.9 %, the same bench at f7da275). On the transistors G undershoots its final value by 0.14 mV in that tail and comes back at the references' pace, and the model now undershoots too, though by only 0.02 mV (Design failures, Model, Row g and the own row at the other corners). At ss_hot the model's falling edge is twice as slow as the transistors', and at ff_hot its rising edge is faster, without the transistors' 2.75 % overshoot (0.43 % in the model), and its falling tail far longer. The overshoot is 0.62 against 0.32 % at tt, and the conveyor boost 3.53 against 3.25.
 
-On the steps that the fit never saw (``doc/model_unseen.rst``), the worst per-edge error of code 2 to 16 is 15.6 % at tt, 7.9 % at ss_cold, 88 % at ss_hot and 210 % at ff_hot, and of code 8 to 31 it is 12.4 %, 53 %, 22 % and 9.8 %. The earlier model, with constant shares and fixed delays, gave 12.0, 7.4, 86 and 242 % for code 2 to 16 and 139, 81, 34 and 118 % for code 8 to 31 (``make model-unseen`` at 8124071).
+On the steps that the fit never saw (``doc/model_unseen.rst``, ``make model-unseen`` at f8019d8, the model before the recovery currents), the worst per-edge error of code 2 to 16 is 15.6 % at tt, 7.9 % at ss_cold, 88 % at ss_hot and 210 % at ff_hot, and of code 8 to 31 it is 12.4 %, 53 %, 22 % and 9.8 %. The earlier model, with constant shares and fixed delays, gave 12.0, 7.4, 86 and 242 % for code 2 to 16 and 139, 81, 34 and 118 % for code 8 to 31 (``make model-unseen`` at 8124071).
 
 The static figures below and the fitted loop come from ``make model-unseen`` at 8124071. The static model and the loop fit have not changed since, and at tt the run at f8019d8 gives the same code-0 output (0.495 against 0.493 uA) and the same INL (0.047 LSB).
 
