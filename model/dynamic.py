@@ -1,7 +1,7 @@
 """The gate loop in time: nodes A, G and DIN, with A and G joined by R and C_F.
 
-    (C_A + C_F) dV_A/dt - C_F dV_G/dt = I_DAC(t, V_A) - I_MC(V_A, V_DIN) - (V_A - V_G) / R - I_SA
-    (C_G + C_F) dV_G/dt - C_F dV_A/dt = (V_A - V_G) / R + I_CC
+    (C_A + C_F) dV_A/dt - C_F dV_G/dt = I_DAC(t, V_A) - I_MC(V_A, V_DIN) - (V_A - V_G) / R - I_SA - I_RA
+    (C_G + C_F) dV_G/dt - C_F dV_A/dt = (V_A - V_G) / R + I_CC - I_RG
     C_DIN dV_DIN/dt                   = I_MC(V_A, V_DIN) - I_20(V_G, V_DIN)
 
 I_MC is the input cascode's current from A into DIN, and I_20 M20's from DIN, both
@@ -21,6 +21,12 @@ the sense device's state, which is read at the same V_A - V_G - u. The reference
 DC place moves with G by its slope s_ref, and it recovers with its own time constant,
 
     du/dt = c_A(x) dV_A/dt - (s_ref - c_G(x)) dV_G/dt - u / tau_ref,   x = V_A - V_G - u
+
+C_A and C_G hold each reference on its divider, so the charge that the recovery moves
+through the reference's capacitances to A and G is added apart, with C_ref the
+reference's own capacitance,
+
+    I_RA = c_A(x) C_ref(x) u / tau_ref,   I_RG = c_G(x) C_ref(x) u / tau_ref
 
 The sense device has its source on A, so I_SA is the table value at once. The
 drive follows its table value through the mirrors between the sense device and
