@@ -73,7 +73,7 @@ C_A and C_G are read at 40 MHz, where each reference simply rides on its divider
 
    I_RA = c_A(x) C_ref(x) u / tau_ref,   I_RG = c_G(x) C_ref(x) u / tau_ref
 
-This matters in the falling edge's tail at code 2, where the DAC gives only 6.4 uA. After the falling edge the pull-up's reference sits a few mV above its DC place and recovers over several hundred ns, and its 1.2 pF coupling capacitor to G takes about 10 nA out of G while it does. On the transistors G therefore undershoots its final value by about 0.14 mV and comes back at the references' pace (a step deck at tt with both references saved, extracted core, 0.8 us after the falling code edge). Without these currents the model's G decayed straight onto its final value, and its tail to 1 % of the final value was 32 % longer than the transistors'.
+This matters in the falling edge's tail at code 2, where the DAC gives only 6.4 uA. After the falling edge the pull-up's reference sits a few mV above its DC place and recovers over several hundred ns, and its 1.2 pF coupling capacitor to G takes about 9 nA out of G while it does, the pull-down's about 1 nA more. On the transistors G therefore undershoots its final value by about 0.14 mV and comes back at the references' pace (a step deck at tt with both references saved, extracted core, 0.8 us after the falling code edge). Without these currents the model's G decayed straight onto its final value, and its tail to 1 % of the final value took 438 ns against 332 ns (model bench at tt at f7da275, extracted core).
 
 The sense device has its source on A, so I_SA follows its table value at once. The drive reaches the output segments through two mirrors, whose time constant C / g_m grows as their current falls. The drive follows its table value through a first-order lag, and the lag's time constant is read at the drive's present current: in the same run it is 3.9 ns at 5 uA, 1.0 ns at 80 uA and 0.3 ns at 1 mA for the pull-up. Replayed along the transistors' own full-range step at tt (a step deck with the up reference and the sense current saved, extracted core), u from these shares stays within 3 mV of the shift that the sense device's own current calls for over the first 50 ns of the rising edge. With constant shares it fell 15 mV short by 40 ns. The output follows K I_20 plus the static terms through one more first-order lag, the drain loop's. Each capacitance, conductance and coupling of the loop is tabled against V_G at the rest points of codes 2, 8 and 31.
 
@@ -146,7 +146,7 @@ The four corners' parameter files are committed as ``model/parameters_tt.json`` 
 What the model leaves out
 -------------------------
 
-The DAC switches are taken as ramps over the code pins' 2 ns edges, without their charge injection (the DAC gives 152 uA for about 2 ns on the rising code edge at tt, against 99 uA at rest). The conveyor's reference shares, their capacitance and the drive's lag are read at G = 1.0 V only, and the lag is a single pole taken from the drive's phase at 20 MHz, at DC operating points. The speeds 01 and 10 are not covered. k_A, k_DIN and tau_n come from a single pole, which VCN follows only roughly above 20 MHz. The output lag is first order, and the current into the pad's capacitance is left out. Each reference recovers with the single time constant of the conveyor_tran deck, where A steps and G is held. After the full-range falling edge the transistors' pull-down reference comes back much sooner than that (3 mV above its DC place 0.8 us after the falling code edge, against 32 mV in the model, both at tt in the runs of ``signoff sim`` at 5db5f7a and of the step deck named above), so the model's pull-down sense device still puts about 12 nA into A there. The mismatch leaves out the cascodes, the switches and the conveyor. The model is fitted and checked at one corner at a time and does not extrapolate in supply or temperature.
+The DAC switches are taken as ramps over the code pins' 2 ns edges, without their charge injection (the DAC gives 152 uA for about 2 ns on the rising code edge at tt, against 99 uA at rest). The conveyor's reference shares, their capacitance and the drive's lag are read at G = 1.0 V only, and the lag is a single pole taken from the drive's phase at 20 MHz, at DC operating points. The speeds 01 and 10 are not covered. k_A, k_DIN and tau_n come from a single pole, which VCN follows only roughly above 20 MHz. The output lag is first order, and the current into the pad's capacitance is left out. Each reference recovers with the single time constant of the conveyor_tran deck, where A steps and G is held. After the full-range falling edge the transistors' pull-down reference comes back much sooner than that (3 mV above its DC place 0.8 us after the falling code edge in the step deck named above, against 32 mV in the model fitted at tt at 5db5f7a), so the model's pull-down sense device still puts about 12 nA into A there. The mismatch leaves out the cascodes, the switches and the conveyor. The model is fitted and checked at one corner at a time and does not extrapolate in supply or temperature.
 
 Results
 -------
