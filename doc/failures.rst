@@ -254,5 +254,5 @@ Row g and the own row at the other corners
 
    ``make model-unseen`` at f8019d8 (core extracted, other cells as schematics) ran the model of attempt 10 at all four corners. Per edge (rise, fall, rise to the final value, fall to the final value): tt 1.9, 4.7, 2.3 and 32.5 %, ss_cold 17, 3.1, 18 and 6.3 % (17.8 %, own row met there), ss_hot 14, 114, 14 and 148 % (148 %, against 138 % with the model of attempt 7) and ff_hot 60, 14, 60 and 365 % (365 %, against 377 %). The rising edge at ff_hot now takes 43 ns against 109 ns on the transistors, which overshoot by 2.8 % (0.43 % in the model). On the unseen steps the worst per-edge error of code 8 to 31 went from 139 to 12.4 % at tt, from 81 to 53 % at ss_cold, from 34 to 22 % at ss_hot and from 118 to 9.8 % at ff_hot, and that of code 2 to 16 from 12.0 to 15.6 % at tt, 7.4 to 7.9 % at ss_cold, 86 to 88 % at ss_hot and 242 to 210 % at ff_hot. Best figures now: at tt 32.5 % (attempt 10), at ss_cold 17.8 % (attempt 10), at ss_hot 134 % (attempt 4) and at ff_hot 365 % (attempt 10). The model of attempt 10 is kept. Row g stays missed at tt and is listed in ``signoff/pending``, as is the own row.
 
-   11. The currents through the window references' capacitances to A and G while the references recover, kept. A step deck at tt with both references, gbuf, VCN and the sense devices' currents saved (extracted core, circuits of f7da275) showed that over the falling edge's tail at code 2 the pull-up's reference sits 9 mV above its DC place 0.4 us after the falling code edge and 4.6 mV at 0.8 us, recovering at the references' pace. At 0.8 us its coupling capacitor to G (1.2 pF) takes about 9 nA out of G, and the pull-down's about 1 nA more, which is what holds G 0.14 mV below its final value there. The sense devices' own currents were then within 0.3 nA of their final values, so the rest current read at G alone was not the cause. The lumped C_A and C_G, read at 40 MHz, keep each reference on its capacitive divider and carry none of this charge. The model now adds c_A C_ref u / tau_ref out of A and c_G C_ref u / tau_ref out of G for each side, with C_ref the reference's own capacitance from a unit AC current into it at 20 MHz with A and G held (a new step in the conveyor_ac deck, 1.37 pF for the pull-up and 0.345 pF for the pull-down at tt with A at G). The model bench at tt (``signoff sim signoff/tausink.toml model --corner tt -j 2`` at 5db5f7a, core extracted, other cells as schematics) gives 37.3, 66.0, 36.9 and 386 ns against 38.6, 64.7, 38.1 and 332 ns on the transistors (3.5, 2.0, 3.1 and 16.3 %), so ``settle_error_pct`` is 16.3 % and row g is met. The same bench at the commit before (f7da275, the model of attempt 10 on the same circuits) gave 37.1, 66.0, 36.7 and 438 ns (4.0, 1.9, 3.6 and 31.9 %). The model's G now undershoots its final value in the tail as well, by 0.02 mV against 0.14 mV, because its pull-down reference still recovers with the 684 ns of the conveyor_tran deck and its sense device keeps about 12 nA flowing into A 0.8 us after the falling code edge, where the transistors' reference is back within 3 mV of its DC place. The same bench at the other corners at 5db5f7a gives, per edge, ss_cold 11.9, 5.2, 12.5 and 1.8 % (12.5 %, own row met), ss_hot 10.1, 107, 9.8 and 148 % (148 %) and ff_hot 60.6, 10.2, 60.2 and 342 % (342 %). The model of attempt 10, fitted and run again on the same block decks and transistor steps (``benches/model.py --refit`` with the code of f7da275), gives 11.6, 4.3, 12.1 and 5.8 % at ss_cold (12.1 %), 9.0, 104, 8.7 and 143 % at ss_hot (143 %) and 60.8, 9.7, 60.4 and 360 % at ff_hot (360 %). The recovery currents thus shorten the falling tail at ss_cold and ff_hot as at tt, but at ss_hot the model's falling edge, already twice as slow as the transistors', gets slower still, and the worst figure there goes from 143 to 148 %, and at ss_cold from 12.1 to 12.5 % (on the rising edge to the final value, which the recovery currents barely touch). Best figures now: at tt 16.3 % (attempt 11, row g met), at ss_cold 12.5 % (attempt 11; 12.1 % with the model of attempt 10 on the same runs), at ss_hot 134 % (attempt 4) and at ff_hot 342 % (attempt 11). The model of attempt 11 is kept. The own row stays listed in ``signoff/pending``.
+   11. The currents through the window references' capacitances to A and G while the references recover, kept. A step deck at tt with both references, gbuf, VCN and the sense devices' currents saved (extracted core, circuits of f7da275) showed that over the falling edge's tail at code 2 the pull-up's reference sits 9 mV above its DC place 0.4 us after the falling code edge and 4.6 mV at 0.8 us, recovering at the references' pace. At 0.8 us its coupling capacitor to G (1.2 pF) takes about 9 nA out of G, and the pull-down's about 1 nA more, which is what holds G 0.14 mV below its final value there. The sense devices' own currents were then within 0.3 nA of their final values, so the rest current read at G alone was not the cause. The lumped C_A and C_G, read at 40 MHz, keep each reference on its capacitive divider and carry none of this charge. The model now adds c_A C_ref u / tau_ref out of A and c_G C_ref u / tau_ref out of G for each side, with C_ref the reference's own capacitance from a unit AC current into it at 20 MHz with A and G held (a new step in the conveyor_ac deck, 1.37 pF for the pull-up and 0.345 pF for the pull-down at tt with A at G). The model bench at tt (``signoff sim signoff/tausink.toml model --corner tt -j 2`` at 5db5f7a, core extracted, other cells as schematics) gives 37.3, 66.0, 36.9 and 386 ns against 38.6, 64.7, 38.1 and 332 ns on the transistors (3.5, 2.0, 3.1 and 16.3 %), so ``settle_error_pct`` is 16.3 % and row g is met. The same bench at the commit before (f7da275, the model of attempt 10 on the same circuits) gave 37.1, 66.0, 36.7 and 438 ns (4.0, 1.9, 3.6 and 31.9 %). The model's G now undershoots its final value in the tail as well, by 0.02 mV against 0.14 mV, because its pull-down reference still recovers with the 684 ns of the conveyor_tran deck and its sense device keeps about 12 nA flowing into A 0.8 us after the falling code edge, where the transistors' reference is back within 3 mV of its DC place. The same bench at the other corners at 5db5f7a gives, per edge, ss_cold 11.9, 5.2, 12.5 and 1.8 % (12.5 %, own row met), ss_hot 10.1, 107, 9.8 and 148 % (148 %) and ff_hot 60.6, 10.2, 60.2 and 342 % (342 %). The model of attempt 10, fitted and run again on the same block decks and transistor steps (``benches/model.py --refit`` with the code of f7da275), gives 11.6, 4.3, 12.1 and 5.8 % at ss_cold (12.1 %), 9.0, 104, 8.7 and 143 % at ss_hot (143 %) and 60.8, 9.7, 60.4 and 360 % at ff_hot (360 %). The recovery currents thus shorten the falling tail at ss_cold and ff_hot as at tt, but at ss_hot the model's falling edge, already twice as slow as the transistors', gets slower still, and the worst figure there goes from 143 to 148 %, and at ss_cold from 12.1 to 12.5 % (on the rising edge to the final value, which the recovery currents barely touch). Best figures now: at tt 16.3 % (attempt 11, row g met), at ss_cold 12.5 % (attempt 11; 12.1 % with the model of attempt 10 on the same runs), at ss_hot 134 % (attempt 4) and at ff_hot 342 % (attempt 11). On the steps that the fit never saw at tt (``benches/model.py --unseen`` on the run at 5db5f7a), the worst per-edge error of code 2 to 16 is 16.7 % (rise, fall, rise to the final value and fall to the final value 16.5, 1.1, 16.7 and 11.2 %) and of code 8 to 31 5.4 % (5.4, 0.4, 5.2 and 3.2 %). The model of attempt 10, run on the parameters of the bench at f7da275 against the same transistor steps, gave 17.1 % (16.8, 0.7, 17.1 and 7.0 %) and 6.0 % (4.7, 1.0, 4.6 and 6.0 %), so the falling tail of code 2 to 16 is the one edge there that moved away from the transistors. The model of attempt 11 is kept. The own row stays listed in ``signoff/pending``.
 

@@ -189,7 +189,7 @@ The step figures below come from the model bench (``signoff sim signoff/tausink.
 
 The model holds the transistors on every edge at tt and ss_cold. At tt the falling edge's tail to 1 % of its final value took 438 ns in the model before the references' recovery currents were added (31.9 %, the same bench at f7da275). On the transistors G undershoots its final value by 0.14 mV in that tail and comes back at the references' pace, and the model now undershoots too, though by only 0.02 mV (Design failures, Model, Row g and the own row at the other corners). At ss_hot the model's falling edge is twice as slow as the transistors', and at ff_hot its rising edge is faster, without the transistors' 2.75 % overshoot (0.43 % in the model), and its falling tail far longer. The overshoot is 0.62 against 0.32 % at tt, and the conveyor boost 3.53 against 3.25.
 
-On the steps that the fit never saw (``doc/model_unseen.rst``, ``make model-unseen`` at f8019d8, the model before the recovery currents), the worst per-edge error of code 2 to 16 is 15.6 % at tt, 7.9 % at ss_cold, 88 % at ss_hot and 210 % at ff_hot, and of code 8 to 31 it is 12.4 %, 53 %, 22 % and 9.8 %. The earlier model, with constant shares and fixed delays, gave 12.0, 7.4, 86 and 242 % for code 2 to 16 and 139, 81, 34 and 118 % for code 8 to 31 (``make model-unseen`` at 8124071).
+On the steps that the fit never saw (``doc/model_unseen.rst``, ``make model-unseen`` at f8019d8, the model before the recovery currents), the worst per-edge error of code 2 to 16 is 15.6 % at tt, 7.9 % at ss_cold, 88 % at ss_hot and 210 % at ff_hot, and of code 8 to 31 it is 12.4 %, 53 %, 22 % and 9.8 %. At tt the present model gives 16.7 % for code 2 to 16 and 5.4 % for code 8 to 31 (``benches/model.py --unseen`` on the run at 5db5f7a), against 17.1 and 6.0 % for the model before it on the same transistor steps. The earlier model, with constant shares and fixed delays, gave 12.0, 7.4, 86 and 242 % for code 2 to 16 and 139, 81, 34 and 118 % for code 8 to 31 (``make model-unseen`` at 8124071).
 
 The static figures below and the fitted loop come from ``make model-unseen`` at 8124071. The static model and the loop fit have not changed since, and at tt the run at f8019d8 gives the same code-0 output (0.495 against 0.493 uA) and the same INL (0.047 LSB).
 
