@@ -488,3 +488,13 @@ def test_gate_share_of_a_cascode_with_body_effect(tmp_path):
                 handle.write(f"{dv} {y} {vcn + dv} {current(vcn + dv, y)}\n")
     bench = load_bench()
     assert bench.fit_gate_share(str(tmp_path), cascode) == pytest.approx(1 / 1.2, rel=0.01)
+
+
+def test_conveyor_ac_deck_writes_every_column_on_every_line():
+    with open(os.path.join(ROOT, "benches", "model", "conveyor_ac.sp")) as handle:
+        lines = [line.strip() for line in handle if line.strip().startswith("echo ")]
+    rows = [line.split('"')[1].split() for line in lines]
+    header = rows[0]
+    assert {"up_c", "dn_c", "up_g", "dn_g"} <= set(header)
+    assert len(rows) == 3
+    assert all(len(row) == len(header) for row in rows[1:])
