@@ -1,7 +1,7 @@
 """The gate loop in time: nodes A, G and DIN, with A and G joined by R and C_F.
 
-    (C_A + C_F) dV_A/dt - C_F dV_G/dt = I_DAC(t, V_A) - I_MC(V_A, V_DIN) - (V_A - V_G) / R - I_SA
-    (C_G + C_F) dV_G/dt - C_F dV_A/dt = (V_A - V_G) / R + I_CC
+    (C_A + C_F) dV_A/dt - C_F dV_G/dt = I_DAC(t, V_A) - I_MC(V_A, V_DIN) - (V_A - V_G) / R - I_SA - I_RA
+    (C_G + C_F) dV_G/dt - C_F dV_A/dt = (V_A - V_G) / R + I_CC - I_RG
     C_DIN dV_DIN/dt                   = I_MC(V_A, V_DIN) - I_20(V_G, V_DIN)
 
 I_MC is the input cascode's current from A into DIN, and I_20 M20's from DIN, both
@@ -21,6 +21,12 @@ the sense device's state, which is read at the same V_A - V_G - u. The reference
 DC place moves with G by its slope s_ref, and it recovers with its own time constant,
 
     du/dt = c_A(x) dV_A/dt - (s_ref - c_G(x)) dV_G/dt - u / tau_ref,   x = V_A - V_G - u
+
+C_A and C_G hold each reference on its divider, so the charge that the recovery moves
+through the reference's capacitances to A and G is added apart, with C_ref the
+reference's own capacitance,
+
+    I_RA = c_A(x) C_ref(x) u / tau_ref,   I_RG = c_G(x) C_ref(x) u / tau_ref
 
 The sense device has its source on A, so I_SA is the table value at once. The
 drive follows its table value through the mirrors between the sense device and
@@ -106,6 +112,17 @@ class GateLoop:
         share_g = interpolate(c["share_beyond_v"], c[f"share_g_{side}"], beyond)
         return share_a * da - (c[f"reference_slope_{side}"] - share_g) * dg
 
+    def recovery_currents(self, side, beyond, shift):
+        """Currents into A and G through the reference's capacitances to them while it recovers.
+        The lumped C_A and C_G hold the reference on its capacitive divider, so only the part of
+        its move that the recovery makes is added here."""
+        c = self.p["conveyor"]
+        axis = c["share_beyond_v"]
+        rate = -shift / c[f"recover_{side}_s"]
+        total = interpolate(axis, c[f"capacitance_{side}_f"], beyond)
+        return (interpolate(axis, c[f"share_a_{side}"], beyond) * total * rate,
+                interpolate(axis, c[f"share_g_{side}"], beyond) * total * rate)
+
     def output_target(self, g, din):
         return output_from_gate(self.p, g, self.m20(g, din), self.vout)
 
@@ -117,8 +134,10 @@ class GateLoop:
         # VCN moves the cascode's gate only, while the table moves its source and body as well
         shift = self.p["cascode"]["gate_share"] * gate_shift
         cascode = self.cascode(a - shift, din - shift)
-        node_a = dac(a) - cascode - (a - g) / r - sense
-        node_g = (a - g) / r + conveyor + conveyor_rest(self.p, g)
+        up_a, up_g = self.recovery_currents("up", a - g - shift_up, shift_up)
+        down_a, down_g = self.recovery_currents("down", a - g - shift_down, shift_down)
+        node_a = dac(a) - cascode - (a - g) / r - sense + up_a + down_a
+        node_g = (a - g) / r + conveyor + conveyor_rest(self.p, g) + up_g + down_g
         det = (c_a + c_f) * (c_g + c_f) - c_f * c_f
         da = ((c_g + c_f) * node_a + c_f * node_g) / det
         dg = (c_f * node_a + (c_a + c_f) * node_g) / det
