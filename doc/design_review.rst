@@ -134,7 +134,7 @@ The conveyor's series resistor is now 50 kOhm instead of the 150 kOhm of the rev
    * - OP
      - Operating points that ngspice reaches only through its transient fallback: the wake and powerup benches in power-down at ss_cold, and code 1 at ss_cold in the codes bench and eight loop analyses.
      - minor
-     - Fixed for every run of the make check. MPD holds DOUT at VSS in power-down (it had no path to either rail). At code 1 no node lacked a level; the loop from G through the pull-down drivers' gate decided whether Newton converged, and the outcome followed the solver's factoring order. The keeper MKD is two 0.3u/10u devices instead of 7.5u ones (22 nA at ss_cold), with which it converges; 15 um fell back again, so this is not a margin, and a wider MTD, which also converged, slowed the falling edge to 210 to 219 ns (Design failures, Code-1 operating points through the transient fallback at ss_cold)
+     - Open again. With the input stages in, code 1 at ss_cold in the codes bench and six loop analyses take the fallback again (signoff/pending, op_fallback). Earlier it was fixed for every run of the make check: MPD holds DOUT at VSS in power-down (it had no path to either rail). At code 1 no node lacked a level; the loop from G through the pull-down drivers' gate decided whether Newton converged, and the outcome followed the solver's factoring order. The keeper MKD is two 0.3u/10u devices instead of 7.5u ones (22 nA at ss_cold), with which it converges; 15 um fell back again, so this is not a margin, and a wider MTD, which also converged, slowed the falling edge to 210 to 219 ns (Design failures, Code-1 operating points through the transient fallback at ss_cold)
      - make check at ce9c3c6: no analysis of the sink's runs took the fallback (the one that did is the step bench at ss_cold on the copy with the planted resistor fault); codes, loop and step benches at the four corners on the same circuits (none)
    * - MR1
      - Row g compares the slower edge of each side, the model's rise with the transistors' fall, so it reads 5.3 % while the model misses by +82 % on the rise, -32 % on the fall and -55 % on settling to the final value (tt).
