@@ -364,6 +364,42 @@ Each fault is a patch that signoff applies to a copy of the project and that mus
 
 The DAC fault also moves the model. On a copy of commit f7da275 with the patch applied, ``signoff sim signoff/tausink.toml model codes --corner tt`` found 6.22 % at code 16 on the codes bench, against the 3 % of the function row. The model, fitted in the same run from the patched DAC's block simulations, gives a systematic INL of 0.503 LSB and a copy error of -3.21 % at code 31 and -6.23 % at code 16 (read from the parameter file that run wrote), against 0.0069 LSB and +0.016 % on the present circuits. The model bench itself then stops with no figure, because the transistors' full-range step ends at 1920.9 uA, outside 1 % of the step from code 31, and the step measurement refuses a step that does not reach its code. The circuit faults patch the schematics, and the DAC fault's patch was taken again against the schematic with the code input stages.
 
+Block configurations
+--------------------
+
+The DAC, the conveyor and the bias cell each have a configuration of their own (``signoff/sink_dac.toml``, ``signoff/sink_ccii.toml`` and ``signoff/sink_bias.toml``) with one locked row on the block alone. Each bench takes what the block needs from its neighbour's schematic by a plain include: the DAC is biased by the bias cell on the bench's 3.2 uA, the conveyor takes VBO from the bias cell, and the VP buffer is loaded by the DAC's gates at code 31. None of the three is drawn yet, so signoff fails each row as not drawn although it is met on the schematic, the rows stand in ``signoff/pending``, and the configurations end in SIGNOFF OPEN. The figures below come from the make check at commit RUNCOMMIT (schematics, four corners, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - Limit
+     - tt
+     - Worst corner
+   * - dac_full_scale: I_A at code 31 against 31 x 3.2 uA, A from 0.45 to 1.55 V
+     - dac_block
+     - within 3 %
+     - DACTT
+     - DACWORST
+   * - own_dac_full_scale: the same against the copy budget's mean
+     - dac_block
+     - within 0.3 %
+     - DACTT
+     - DACWORST
+   * - ccii_drive: the smaller drive into G 0.3 V beyond the window edge, G from 0.65 to 1.55 V, speed 11
+     - ccii_block
+     - at least 300 uA
+     - CCIITT
+     - CCIIWORST
+   * - bias_loop_phase_margin: the VP buffer's loop opened between VPO and VP (Tian probe)
+     - bias_loop
+     - at least 45 deg
+     - BIASTT
+     - BIASWORST
+
+A swept from 0.45 to 1.55 V covers the 0.47 to 1.52 V that A spans on the full step at the four corners. The DAC's worst point is A at 1.55 V at ss_hot, where the unit cascodes come nearest to triode.
+
 Block figures
 -------------
 
@@ -492,6 +528,8 @@ The pull-up lets go a few ns before A - G comes back through its window edge (ne
 Abnormal cases
 --------------
 
+The runs in this section were made on the circuits of commit ce9c3c6, before the input stages and the reference capacitor on VDD, and were not made again on the present circuits.
+
 Code 1
 ~~~~~~
 
@@ -562,11 +600,12 @@ The kick takes CG to the supply at 2.7 V (the ss corners). Limits on CG in the c
 Unmet and open items
 --------------------
 
-Every row of the specification is met. The items below stay in ``signoff/pending``:
+Every locked row of the sink is met, row g included. The items below stay in ``signoff/pending``:
 
-- On the falling edge A still collapses onto DIN, because the input cascode is in triode at low codes. Settling to 1 % of the final value meets 500 ns (at most 374 ns), but the cause stays after three recorded attempts (Design failures, Code-following VCN for the triode input cascode). The VCN that keeps M20 out of triode when hot puts the cascode deeper into triode at low codes when hot.
-- The pull-up lets go with A 292 to 365 mV above G, after three recorded attempts. The overshoot it leaves is 0.32 to 0.65 % at tt, ss_cold and ss_hot and 2.77 % at ff_hot.
-- signoff does not take the kit's NWell junction device, so the junction of the pull-up sense device's well on A is a diode card of our own with the kit's figures (45 to 50 fF at 0.6 V, 0.49 nA at 125 C), held to the kit's device by a test.
+- The three blocks that are not drawn yet (the DAC, the conveyor and the bias cell) fail their rows as not drawn, although each is met on its schematic (Block configurations). Their configurations end in SIGNOFF OPEN until the blocks are drawn.
+- The model's own row at the other corners (own_model_settle_corners) is met at ss_cold and missed at ss_hot and ff_hot after eleven recorded attempts (Model, and Design failures, Model). Row g holds at tt only, as the specification asks.
+- On the falling edge A still collapses onto DIN, because the input cascode is in triode at low codes. Settling to 1 % of the final value meets 500 ns, but the cause stays after three recorded attempts, one of them a catch from G to A (Design failures, Conveyor).
+- The pull-up lets go with A well above G, after three recorded attempts. The overshoot it leaves is reported in row c.
+- signoff's schematic reader refuses a cell that calls the kit's NWell junction ddnwpsub, although every run loads the kit's diode library, so the junction of the pull-up sense device's well on A is a diode card of our own with the kit's figures (45 to 50 fF at 0.6 V, 0.49 nA at 125 C), held to the kit's device by a test. The card is also kept because the kit's junction stopped cold operating points.
 - CG reaches the supply when an open LED reconnects (see Abnormal cases), after three kinds of limit were tried.
-
-Operating points: at ss_cold the code-1 operating point (the codes bench, and eight analyses of the loop bench) used to converge only through ngspice's transient fallback. The cause was found in the conveyor's pull-down path, where the loop from G through the drivers' gate dn_gate decides whether Newton converges, and the outcome turned on the order in which ngspice factors the matrix rather than on a node's level. With the keeper MKD lengthened from 7.5 to 10 um (22 nA at ss_cold instead of 33 nA) no operating point of the sink's runs in the make check at ce9c3c6 needs the fallback, and the rows move little: c_settle by at most 0.9 ns, c_settle_final by at most 6.6 ns, the wake by at most 1.2 ns and the phase margins by at most 0.2 deg, against the make check at c04c4b7. Because 15 um fell back again, this is not a margin of the circuit, and a later change of layout or model may bring the fallback back; signoff notes every analysis that takes it (Design failures, Assembly, Code-1 operating points through the transient fallback at ss_cold). The one analysis of that make check that took the fallback is the step bench at ss_cold on the copy with the planted resistor fault.
+- Operating points: with the input stages in, code 1 at ss_cold in the codes bench and some analyses of the loop bench reach their operating point only through ngspice's transient fallback again, and then converge with their rows met. Earlier the same fallback was traced to the order in which ngspice factors the matrix in the conveyor's pull-down loop rather than to a node without a level, and a keeper size removed it. Swapping any one of the three changed cells back did not remove it this time, so it stays open (Design failures, Bias cell, Operating points through the transient fallback with the input stages). signoff notes every bench that takes the fallback.
