@@ -54,10 +54,10 @@ foreach supply 2.7 3.6
       alterparam high = $level
       alterparam low = $&lowlevel
       reset
-      tran 5n 4u
-      meas tran iout avg i(vout) from=3.5u to=4u
-      meas tran idd avg i(vdd) from=3.5u to=4u
-      meas tran iref avg i(vref) from=3.5u to=4u
+      tran 5n 2.5u
+      meas tran iout avg i(vout) from=2u to=2.5u
+      meas tran idd avg i(vdd) from=2u to=2.5u
+      meas tran iref avg i(vref) from=2u to=2.5u
       let sink = -iout
       let error = sink / ($code * 64u) - 1
       let supplied = -idd

@@ -291,7 +291,15 @@ Settling is measured on the current into OUT (through the bench LED with 20 pF a
 Model
 -----
 
-The model bench runs in every ``make check`` at tt. It fits the model from block simulations of the same netlists (DAC bit currents, mirror ratio and output conductance, OTA offset, the capacitances of A, G and DIN, g_m20 at codes 2, 8 and 31, the conveyor's DC drive and delays), runs the model, and simulates the transistors' full-range step beside it. The figures below come from the model bench of the make check at ce9c3c6 (tt, the core extracted).
+The model bench runs in every ``make check`` at the four corners. It fits the model from block simulations of the same netlists (DAC bit currents, the mirror and the input cascode as tables, OTA offset, the capacitances of A, G and DIN, the conveyor's DC drive, its references' coupling, capacitance and recovery, and the lag of its mirrors), runs the model, and simulates the transistors' full-range step beside it. The step is measured on both with the step bench's own functions, edge by edge. Row g takes the worst of the four edges at tt, and the own row own_model_settle_corners the same at the other three corners. The figures below come from the model bench of the make check at commit RUNCOMMIT (the core extracted, the other blocks schematics).
+
+.. list-table::
+   :header-rows: 1
+
+
+Row g is met at tt with 16.3 %, set by the falling edge's tail to the final value, which the model takes 386 ns to cover against 332 ns on the transistors. At ss_cold every edge lies within 12.5 %. At ss_hot the model's falling edge is twice as slow as the transistors', and at ff_hot its rising edge misses the transistors' 2.75 % overshoot and its falling tail runs far longer, so the own row is missed there after eleven recorded attempts (Design failures, Model).
+
+The static figures at tt from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -299,47 +307,39 @@ The model bench runs in every ``make check`` at tt. It fits the model from block
    * - Figure
      - Model
      - Transistors
-   * - settling of the slower edge, 1 % of the step (row g compares these)
-     - 66.3 ns (rising edge)
-     - 63.0 ns (falling edge)
-   * - rising edge, 1 % of the step
-     - 66.3 ns
-     - 36.4 ns
-   * - falling edge, 1 % of the step
-     - 42.7 ns
-     - 63.0 ns
-   * - settling to 1 % of the final value, both edges
-     - 149.9 ns
-     - 330.4 ns
-   * - overshoot
-     - 0.41 %
-     - 0.32 %
-   * - time to half the rising step, speed 11
-     - 15.4 ns
-     - 14.9 ns
-   * - conveyor boost
-     - 3.57
-     - 3.56
-   * - INL over the 32 codes, endpoint fit, systematic only (the INL row)
-     - 0.0006 LSB
-     - 0.0069 LSB (codes bench at tt, without mismatch)
-   * - INL with the mismatch spread, mean and 3 sigma of the largest INL of 1000 model dies (fixed seed)
-     - 0.019 and 0.046 LSB
+   * - INL over the 32 codes, endpoint fit, without mismatch
+     - 0.0069 LSB
+     - 0.0069 LSB (codes bench, same run)
+   * - INL with mismatch, mean and 3 sigma of the largest INL of 1000 model dies (fixed seed), the stretch row
+     - 0.020 and 0.047 LSB
      -
+   * - current at code 0
+     - 0.495 uA
+     - 0.493 uA
    * - copy error at code 4, nominal and sigma
-     - +0.024 %, sigma 0.58 %
+     - +0.025 %, sigma 0.58 %
      - +0.026 % (nominal)
    * - copy error at code 31, nominal and sigma
-     - +0.019 %, sigma 0.27 %
+     - +0.016 %, sigma 0.27 %
      - +0.022 % (nominal)
    * - output change from 1.0 to 3.0 V at code 31
      - 0.115 %
      - 0.115 %
+   * - overshoot, larger of the two edges
+     - 0.62 %
+     - 0.32 %
+   * - conveyor boost
+     - 3.53
+     - 3.25
    * - time for the step and the INL record, over the transistors' time for one step
-     - 3.5 s against 97 s, 0.036 (both timed in the same run, while the make check ran other simulations beside it)
+     - 6.6 s against 105 s, 0.063
      -
 
-The model holds the slower edge's 1 % settling that row g compares, but it does not hold the falling edge's tail to the final value: the transistors' tail is set by A collapsing onto DIN at code 2 (Design failures, Slow falling-edge tail to the final value), and the model recovers faster from it. At the other corners the model's settling lies further from the transistors': 23.2 % at ss_cold, and at ss_hot and ff_hot its falling edge takes 757 and 657 ns against 58 and 52 ns (``signoff sim signoff/tausink.toml model --corner ss_cold,ss_hot,ff_hot`` at commit ce9c3c6, extracted core; Design failures, Model, Falling edge at the hot corners). Row g is held at tt only, as the specification asks, and the model's static figures match the transistors at every corner.
+The code-by-code INL of the model lies within 0.002 LSB of the transistors' at every corner, and the mismatch INL (mean + 3 sigma) is 0.044 to 0.052 LSB over the four corners (``make model-unseen`` at commit 93e6431).
+
+Steps that the fit never saw, code 2 to 16 and 8 to 31 and back, were run on the transistors and the model at the four corners by ``make model-unseen`` at commit 93e6431 (outside CI, record in ``doc/model_unseen.rst``). The worst per-edge error is 16.7 and 5.4 % at tt, 9.2 and 53.0 % at ss_cold, 85.8 and 23.6 % at ss_hot and 201.5 and 9.5 % at ff_hot. The misses follow the full-range step's: the falling edge at the hot corners, and at ss_cold the 8 to 31 step's falling tail to its final value.
+
+The model can be called without the sign-off environment, from the committed parameter files that ``make model-unseen`` and ``make model-files`` write (``python3 -m model current --corner tt --code 31 --vout 1.0``, ``python3 -m model step --corner ss_hot --from 2 --to 31``).
 
 Planted faults
 --------------
