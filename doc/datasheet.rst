@@ -106,7 +106,7 @@ In power-down the devices whose gate or drain is pulled to a rail (the bias cell
 Results
 -------
 
-The rows below come from one whole ``make check`` (the test command that ``.ci/run`` calls) at commit ce9c3c6, which ran ``signoff run`` on both configurations at tt, ss_cold, ss_hot and ff_hot. In every row of the sink the core is its extracted layout (capacitance only) and the bias cell, the DAC and the conveyor are schematics. Row g compares the model with that circuit, and the INL row is the model's own. A blank tt entry means the specification does not hold the row at tt. Margin is the distance from the worst corner to the limit.
+The rows below come from one whole ``make check`` (the test command that ``.ci/run`` calls) at commit b107908, which ran ``signoff run`` on the five configurations at tt, ss_cold, ss_hot and ff_hot. In every row of the sink the core is its extracted layout (capacitance only) and the bias cell, the DAC and the conveyor are schematics. Row g and its own row compare the model with that circuit, and the INL row is the model's own. A blank tt entry means the specification does not hold the row at tt. Margin is the distance from the worst corner to the limit.
 
 .. list-table::
    :header-rows: 1
@@ -120,93 +120,93 @@ The rows below come from one whole ``make check`` (the test command that ``.ci/r
    * - function_tt: worst code error, codes 1 to 31, through the LED
      - at most 3 % at tt
      - extracted core, other blocks schematic
-     - 0.0744 %
+     - 0.074 %
      -
      - 2.93 %
    * - function: the same
      - at most 3 %
      - extracted core, other blocks schematic
-     - 0.0744 %
+     - 0.074 %
      - 0.374 % (ff_hot)
      - 2.63 %
    * - a: copy error at code 4, mean and 3 sigma, OUT at 1.0 V
      - within 3 %
      - extracted core, other blocks schematic, 30 seeds
-     - -1.39 to +1.64 %
-     - -1.47 to +1.77 % (ss_cold)
-     - 1.23 %
+     - -1.70 to +2.00 %
+     - -1.84 to +2.18 % (ss_cold)
+     - 0.82 %
    * - a: copy error at code 31, same
      - within 3 %
      - extracted core, other blocks schematic, 30 seeds
-     - -0.71 to +0.83 %
-     - -0.76 to +0.93 % (ss_cold)
-     - 2.07 %
+     - -0.90 to +1.02 %
+     - -0.97 to +1.15 % (ss_cold)
+     - 1.85 %
    * - b: output change from 1.0 to 3.0 V at code 31
      - at most 0.2 % at ss_cold and ss_hot
      - extracted core, other blocks schematic
      -
      - 0.121 % (ss_cold)
-     - 0.0786 %
+     - 0.079 %
    * - c: settling of code 2 to 31 and back, 1 % of the step
      - at most 500 ns
      - extracted core, other blocks schematic
-     - 63.0 ns
-     - 144.0 ns (ss_cold)
-     - 356 ns
+     - 64.7 ns
+     - 145.8 ns (ss_cold)
+     - 354.2 ns
    * - c: settling to 1 % of the final value, both edges
      - at most 500 ns
      - extracted core, other blocks schematic
-     - 330.4 ns
-     - 373.8 ns (ss_cold)
-     - 126 ns
+     - 332.1 ns
+     - 375.7 ns (ss_cold)
+     - 124.3 ns
    * - c: conveyor boost (time to half the rising step, speed 00 over speed 11)
      - at least 2
      - extracted core, other blocks schematic
-     - 3.56
-     - 3.00 (ff_hot)
-     - 1.00
+     - 3.25
+     - 2.80 (ff_hot)
+     - 0.80
    * - c: overshoot, larger of the two edges
      - reported
      - extracted core, other blocks schematic
      - 0.32 %
-     - 2.77 % (ff_hot)
+     - 2.75 % (ff_hot)
      -
    * - c stretch: the same settling
      - at most 200 ns
      - extracted core, other blocks schematic
-     - 63.0 ns
-     - 144.0 ns (ss_cold)
-     - 56.0 ns
+     - 64.7 ns
+     - 145.8 ns (ss_cold)
+     - 54.2 ns
    * - d: supply current with EN low, less I(IREF)
      - at most 2 uA at ff_hot
      - extracted core, other blocks schematic
      -
-     - 0.035 uA (ff_hot)
-     - 1.97 uA
+     - 0.039 uA (ff_hot)
+     - 1.961 uA
    * - e: EN rising to 1 % of code 31
      - at most 2000 ns
      - extracted core, other blocks schematic
-     - 526 ns
-     - 577 ns (ss_hot)
-     - 1,423 ns
+     - 531 ns
+     - 585 ns (ss_hot)
+     - 1,415 ns
    * - f: supply current at code 31, less I(IREF)
      - at most 260 uA at tt
      - extracted core, other blocks schematic
      - 168.1 uA
      -
      - 91.9 uA
-   * - g: model settling against the transistors
+   * - g: model settling against the transistors, worst same-edge error
      - within 20 % at tt
      - model against the extracted core
-     - 5.3 %
+     - 16.3 %
      -
-     - 14.7 %
-   * - INL over the 32 codes, endpoint fit (stretch)
+     - 3.7 %
+   * - INL over the 32 codes, endpoint fit, mean and 3 sigma of the model's mismatch samples (stretch)
      - at most 0.5 LSB at tt
-     - model, systematic only
-     - 0.00064 LSB
+     - model
+     - 0.047 LSB
      -
-     - 0.499 LSB
+     - 0.453 LSB
    * - drain-loop phase margin, codes 1 and 31, OUT at 1.0 and 3.0 V
      - at least 45 deg
      - extracted core, other blocks schematic
@@ -222,27 +222,51 @@ The rows below come from one whole ``make check`` (the test command that ``.ci/r
    * - start-up: VDD ramped in 10 us, EN high, end of ramp to 1 % of code 31
      - at most 2000 ns
      - extracted core, other blocks schematic
-     - 124 ns
-     - 160 ns (ss_hot)
-     - 1,840 ns
+     - 0 ns
+     - 0 ns at every corner, I_OUT settles within the ramp
+     - 2,000 ns
    * - own: VDD - VP in power-down, reference still biased
      - 1.0 to 1.6 V
      - extracted core, other blocks schematic
      - 1.28 V
-     - 1.21 to 1.34 V
+     - 1.21 V to 1.34 V
      - 0.21 V
    * - own: opposite-side conveyor firings on the full step
      - none
      - extracted core, other blocks schematic
      - 0
-     - 0
+     - 0 at every corner
      -
    * - own: wake with 30 mismatch seeds at ss_hot, every seed
      - at most 2000 ns
+     - extracted core, other blocks schematic, 30 seeds
+     -
+     - 576 to 590 ns (ss_hot, 30 seeds)
+     - 1,410 ns
+   * - own: model against the transistors at ss_cold, ss_hot and ff_hot, worst same-edge error
+     - within 20 %
+     - model against the extracted core
+     -
+     - 342.2 % (ff_hot)
+     - missed by 322.2 %
+   * - own: change of I_OUT with inputs at 0.7 and 0.3 VDD, codes 1 and 31, VDD 2.7 and 3.6 V
+     - at most 0.1 %
+     - extracted core, other blocks schematic
+     - 0 %
+     - 0 % at every corner, below the bench's resolution of 1e-6 %
+     - 0.1 %
+   * - own: supply current less I(IREF), EN at 0.3 VDD
+     - at most 2 uA at ff_hot
      - extracted core, other blocks schematic
      -
-     - 569 to 585 ns (ss_hot)
-     - 1,415 ns
+     - 0.48 uA (ff_hot)
+     - 1.52 uA
+   * - own: I_OUT against its static line, VDD ramped 2.7 to 3.6 V in 1 us and back, code 31
+     - at most 5 %
+     - extracted core, other blocks schematic
+     - 1.78 %
+     - 1.84 % (ss_hot)
+     - 3.16 %
    * - core alone: drain-loop phase margin (core_loop)
      - at least 45 deg
      - extraction of the core alone
@@ -256,7 +280,7 @@ The rows below come from one whole ``make check`` (the test command that ``.ci/r
      -
      -
 
-Both configurations ended in SIGNOFF PASS in that run. The core's own configuration passed zero errors in the kit's DRC deck, an LVS match in netgen, its row on the extraction and its planted fault. The sink's passed every row and its two planted circuit faults.
+The sink's configuration ended in SIGNOFF OPEN in that run: every locked row is met, its two planted circuit faults were caught, and the one row it misses, the model's own row at ss_hot and ff_hot, stands in ``signoff/pending``. The core's configuration ended in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match in netgen, its row on the extraction (core_loop, 63.0 to 70.7 deg) and its planted fault. The three block configurations ended in SIGNOFF OPEN with only their not-drawn rows open (Block configurations). The codes bench at code 1, the loop bench and the levels bench took ngspice's transient fallback at ss_cold (Unmet and open items). The copy rows' spread is wider than in the make check at ce9c3c6 (code 4 at ss_cold -1.47 to +1.77 % there), with the same devices in the copy path and 30 fixed seeds. We put it down to the input stages' added devices changing each seed's draws, as new devices in the bias cell did before (Design failures, Conveyor, Copy figures moved with the device count), but that was not checked with more seeds. Start-up reads 0 ns because I_OUT is within 1 % of its final value when the 10 us ramp ends; before the reference capacitor went to VDD it took 124 to 160 ns after the ramp.
 
 .. figure:: plots/step.png
 
@@ -291,7 +315,7 @@ Settling is measured on the current into OUT (through the bench LED with 20 pF a
 Model
 -----
 
-The model bench runs in every ``make check`` at the four corners. It fits the model from block simulations of the same netlists (DAC bit currents, the mirror and the input cascode as tables, OTA offset, the capacitances of A, G and DIN, the conveyor's DC drive, its references' coupling, capacitance and recovery, and the lag of its mirrors), runs the model, and simulates the transistors' full-range step beside it. The step is measured on both with the step bench's own functions, edge by edge. Row g takes the worst of the four edges at tt, and the own row own_model_settle_corners the same at the other three corners. The figures below come from the model bench of the make check at commit RUNCOMMIT (the core extracted, the other blocks schematics).
+The model bench runs in every ``make check`` at the four corners. It fits the model from block simulations of the same netlists (DAC bit currents, the mirror and the input cascode as tables, OTA offset, the capacitances of A, G and DIN, the conveyor's DC drive, its references' coupling, capacitance and recovery, and the lag of its mirrors), runs the model, and simulates the transistors' full-range step beside it. The step is measured on both with the step bench's own functions, edge by edge. Row g takes the worst of the four edges at tt, and the own row own_model_settle_corners the same at the other three corners. The figures below come from the model bench of the make check at commit b107908 (the core extracted, the other blocks schematics).
 
 .. list-table::
    :header-rows: 1
@@ -367,7 +391,7 @@ The DAC fault also moves the model. On a copy of commit f7da275 with the patch a
 Block configurations
 --------------------
 
-The DAC, the conveyor and the bias cell each have a configuration of their own (``signoff/sink_dac.toml``, ``signoff/sink_ccii.toml`` and ``signoff/sink_bias.toml``) with one locked row on the block alone. Each bench takes what the block needs from its neighbour's schematic by a plain include: the DAC is biased by the bias cell on the bench's 3.2 uA, the conveyor takes VBO from the bias cell, and the VP buffer is loaded by the DAC's gates at code 31. None of the three is drawn yet, so signoff fails each row as not drawn although it is met on the schematic, the rows stand in ``signoff/pending``, and the configurations end in SIGNOFF OPEN. The figures below come from the make check at commit RUNCOMMIT (schematics, four corners, no mismatch).
+The DAC, the conveyor and the bias cell each have a configuration of their own (``signoff/sink_dac.toml``, ``signoff/sink_ccii.toml`` and ``signoff/sink_bias.toml``) with one locked row on the block alone. Each bench takes what the block needs from its neighbour's schematic by a plain include: the DAC is biased by the bias cell on the bench's 3.2 uA, the conveyor takes VBO from the bias cell, and the VP buffer is loaded by the DAC's gates at code 31. None of the three is drawn yet, so signoff fails each row as not drawn although it is met on the schematic, the rows stand in ``signoff/pending``, and the configurations end in SIGNOFF OPEN. The figures below come from the make check at commit b107908 (schematics, four corners, no mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -380,23 +404,23 @@ The DAC, the conveyor and the bias cell each have a configuration of their own (
    * - dac_full_scale: I_A at code 31 against 31 x 3.2 uA, A from 0.45 to 1.55 V
      - dac_block
      - within 3 %
-     - DACTT
-     - DACWORST
+     - +0.025 %
+     - -0.086 % (ss_hot), +0.046 % the other extreme
    * - own_dac_full_scale: the same against the copy budget's mean
      - dac_block
      - within 0.3 %
-     - DACTT
-     - DACWORST
+     - +0.025 %
+     - -0.086 % (ss_hot), +0.046 % the other extreme
    * - ccii_drive: the smaller drive into G 0.3 V beyond the window edge, G from 0.65 to 1.55 V, speed 11
      - ccii_block
      - at least 300 uA
-     - CCIITT
-     - CCIIWORST
+     - 582 uA
+     - 357 uA (ss_hot, pull-up)
    * - bias_loop_phase_margin: the VP buffer's loop opened between VPO and VP (Tian probe)
      - bias_loop
      - at least 45 deg
-     - BIASTT
-     - BIASWORST
+     - 53.6 deg
+     - 52.3 deg (ff_hot)
 
 A swept from 0.45 to 1.55 V covers the 0.47 to 1.52 V that A spans on the full step at the four corners. The DAC's worst point is A at 1.55 V at ss_hot, where the unit cascodes come nearest to triode.
 
@@ -608,4 +632,4 @@ Every locked row of the sink is met, row g included. The items below stay in ``s
 - The pull-up lets go with A well above G, after three recorded attempts. The overshoot it leaves is reported in row c.
 - signoff's schematic reader refuses a cell that calls the kit's NWell junction ddnwpsub, although every run loads the kit's diode library, so the junction of the pull-up sense device's well on A is a diode card of our own with the kit's figures (45 to 50 fF at 0.6 V, 0.49 nA at 125 C), held to the kit's device by a test. The card is also kept because the kit's junction stopped cold operating points.
 - CG reaches the supply when an open LED reconnects (see Abnormal cases), after three kinds of limit were tried.
-- Operating points: with the input stages in, code 1 at ss_cold in the codes bench and some analyses of the loop bench reach their operating point only through ngspice's transient fallback again, and then converge with their rows met. Earlier the same fallback was traced to the order in which ngspice factors the matrix in the conveyor's pull-down loop rather than to a node without a level, and a keeper size removed it. Swapping any one of the three changed cells back did not remove it this time, so it stays open (Design failures, Bias cell, Operating points through the transient fallback with the input stages). signoff notes every bench that takes the fallback.
+- Operating points: with the input stages in, code 1 at ss_cold in the codes bench, some analyses of the loop bench and one of the levels bench at ss_cold reach their operating point only through ngspice's transient fallback again, and then converge with their rows met. Earlier the same fallback was traced to the order in which ngspice factors the matrix in the conveyor's pull-down loop rather than to a node without a level, and a keeper size removed it. Swapping any one of the three changed cells back did not remove it this time, so it stays open (Design failures, Bias cell, Operating points through the transient fallback with the input stages). signoff notes every bench that takes the fallback.

@@ -21,35 +21,43 @@ The core (mirror, both cascodes and the OTA) is laid out in Magic. Its layout pa
 
 ## Results
 
-The figures below come from one whole `make check` (the test command that `.ci/run` calls) at commit ce9c3c6, which ran `signoff run` on `signoff/tausink.toml` and `signoff/sink_core.toml` at tt, ss_cold, ss_hot and ff_hot. In that run the core is the extraction of its layout (capacitance only) and the other three cells are schematics. Row g compares the Python model with those circuits at tt, and the INL row is the model's own. Margin is the distance from the worst corner to the limit.
+The figures below come from one whole `make check` (the test command that `.ci/run` calls) at commit b107908, which ran `signoff run` on the five configurations in `signoff/` at tt, ss_cold, ss_hot and ff_hot. In that run the core is the extraction of its layout (capacitance only) and the other three cells are schematics. Row g and the model's own row compare the Python model with those circuits edge by edge, and the INL row is the model's own. Margin is the distance from the worst corner to the limit.
 
 | Row | Specification | Source | Typical (tt) | Worst corner | Margin |
 |---|---|---|---|---|---|
-| function_tt: worst code error, codes 1 to 31, through the LED | at most 3 % at tt | extracted core, other blocks schematic | 0.0744 % |  | 2.93 % |
-| function: the same | at most 3 % | extracted core, other blocks schematic | 0.0744 % | 0.374 % (ff_hot) | 2.63 % |
-| a: copy error at code 4, mean and 3 sigma, OUT at 1.0 V | within 3 % | extracted core, other blocks schematic, 30 seeds | -1.39 to +1.64 % | -1.47 to +1.77 % (ss_cold) | 1.23 % |
-| a: copy error at code 31, same | within 3 % | extracted core, other blocks schematic, 30 seeds | -0.71 to +0.83 % | -0.76 to +0.93 % (ss_cold) | 2.07 % |
-| b: output change from 1.0 to 3.0 V at code 31 | at most 0.2 % at ss_cold and ss_hot | extracted core, other blocks schematic |  | 0.121 % (ss_cold) | 0.0786 % |
-| c: settling of code 2 to 31 and back, 1 % of the step | at most 500 ns | extracted core, other blocks schematic | 63.0 ns | 144.0 ns (ss_cold) | 356 ns |
-| c: settling to 1 % of the final value, both edges | at most 500 ns | extracted core, other blocks schematic | 330.4 ns | 373.8 ns (ss_cold) | 126 ns |
-| c: conveyor boost (time to half the rising step, speed 00 over speed 11) | at least 2 | extracted core, other blocks schematic | 3.56 | 3.00 (ff_hot) | 1.00 |
-| c: overshoot, larger of the two edges | reported | extracted core, other blocks schematic | 0.32 % | 2.77 % (ff_hot) |  |
-| c stretch: the same settling | at most 200 ns | extracted core, other blocks schematic | 63.0 ns | 144.0 ns (ss_cold) | 56.0 ns |
-| d: supply current with EN low, less I(IREF) | at most 2 uA at ff_hot | extracted core, other blocks schematic |  | 0.035 uA (ff_hot) | 1.97 uA |
-| e: EN rising to 1 % of code 31 | at most 2000 ns | extracted core, other blocks schematic | 526 ns | 577 ns (ss_hot) | 1,423 ns |
+| function_tt: worst code error, codes 1 to 31, through the LED | at most 3 % at tt | extracted core, other blocks schematic | 0.074 % |  | 2.93 % |
+| function: the same | at most 3 % | extracted core, other blocks schematic | 0.074 % | 0.374 % (ff_hot) | 2.63 % |
+| a: copy error at code 4, mean and 3 sigma, OUT at 1.0 V | within 3 % | extracted core, other blocks schematic, 30 seeds | -1.70 to +2.00 % | -1.84 to +2.18 % (ss_cold) | 0.82 % |
+| a: copy error at code 31, same | within 3 % | extracted core, other blocks schematic, 30 seeds | -0.90 to +1.02 % | -0.97 to +1.15 % (ss_cold) | 1.85 % |
+| b: output change from 1.0 to 3.0 V at code 31 | at most 0.2 % at ss_cold and ss_hot | extracted core, other blocks schematic |  | 0.121 % (ss_cold) | 0.079 % |
+| c: settling of code 2 to 31 and back, 1 % of the step | at most 500 ns | extracted core, other blocks schematic | 64.7 ns | 145.8 ns (ss_cold) | 354.2 ns |
+| c: settling to 1 % of the final value, both edges | at most 500 ns | extracted core, other blocks schematic | 332.1 ns | 375.7 ns (ss_cold) | 124.3 ns |
+| c: conveyor boost (time to half the rising step, speed 00 over speed 11) | at least 2 | extracted core, other blocks schematic | 3.25 | 2.80 (ff_hot) | 0.80 |
+| c: overshoot, larger of the two edges | reported | extracted core, other blocks schematic | 0.32 % | 2.75 % (ff_hot) |  |
+| c stretch: the same settling | at most 200 ns | extracted core, other blocks schematic | 64.7 ns | 145.8 ns (ss_cold) | 54.2 ns |
+| d: supply current with EN low, less I(IREF) | at most 2 uA at ff_hot | extracted core, other blocks schematic |  | 0.039 uA (ff_hot) | 1.961 uA |
+| e: EN rising to 1 % of code 31 | at most 2000 ns | extracted core, other blocks schematic | 531 ns | 585 ns (ss_hot) | 1,415 ns |
 | f: supply current at code 31, less I(IREF) | at most 260 uA at tt | extracted core, other blocks schematic | 168.1 uA |  | 91.9 uA |
-| g: model settling against the transistors | within 20 % at tt | model against the extracted core | 5.3 % |  | 14.7 % |
-| INL over the 32 codes, endpoint fit (stretch) | at most 0.5 LSB at tt | model, systematic only | 0.00064 LSB |  | 0.499 LSB |
+| g: model settling against the transistors, worst same-edge error | within 20 % at tt | model against the extracted core | 16.3 % |  | 3.7 % |
+| INL over the 32 codes, endpoint fit, mean and 3 sigma of the model's mismatch samples (stretch) | at most 0.5 LSB at tt | model | 0.047 LSB |  | 0.453 LSB |
 | drain-loop phase margin, codes 1 and 31, OUT at 1.0 and 3.0 V | at least 45 deg | extracted core, other blocks schematic | 62.7 deg | 61.0 deg (ss_cold) | 16.0 deg |
 | gate-loop phase margin, codes 1, 4 and 31, OUT at 1.0 and 3.0 V | at least 45 deg | extracted core, other blocks schematic | 76.5 deg | 75.8 deg (ss_cold) | 30.8 deg |
-| start-up: VDD ramped in 10 us, EN high, end of ramp to 1 % of code 31 | at most 2000 ns | extracted core, other blocks schematic | 124 ns | 160 ns (ss_hot) | 1,840 ns |
-| own: VDD - VP in power-down, reference still biased | 1.0 to 1.6 V | extracted core, other blocks schematic | 1.28 V | 1.21 to 1.34 V | 0.21 V |
-| own: opposite-side conveyor firings on the full step | none | extracted core, other blocks schematic | 0 | 0 |  |
-| own: wake with 30 mismatch seeds at ss_hot, every seed | at most 2000 ns | extracted core, other blocks schematic |  | 569 to 585 ns (ss_hot) | 1,415 ns |
+| start-up: VDD ramped in 10 us, EN high, end of ramp to 1 % of code 31 | at most 2000 ns | extracted core, other blocks schematic | 0 ns | 0 ns at every corner, I_OUT settles within the ramp | 2,000 ns |
+| own: VDD - VP in power-down, reference still biased | 1.0 to 1.6 V | extracted core, other blocks schematic | 1.28 V | 1.21 V to 1.34 V | 0.21 V |
+| own: opposite-side conveyor firings on the full step | none | extracted core, other blocks schematic | 0 | 0 at every corner |  |
+| own: wake with 30 mismatch seeds at ss_hot, every seed | at most 2000 ns | extracted core, other blocks schematic, 30 seeds |  | 576 to 590 ns (ss_hot, 30 seeds) | 1,410 ns |
+| own: model against the transistors at ss_cold, ss_hot and ff_hot, worst same-edge error | within 20 % | model against the extracted core |  | 342.2 % (ff_hot) | missed by 322.2 % |
+| own: change of I_OUT with inputs at 0.7 and 0.3 VDD, codes 1 and 31, VDD 2.7 and 3.6 V | at most 0.1 % | extracted core, other blocks schematic | 0 % | 0 % at every corner, below the bench's resolution of 1e-6 % | 0.1 % |
+| own: supply current less I(IREF), EN at 0.3 VDD | at most 2 uA at ff_hot | extracted core, other blocks schematic |  | 0.48 uA (ff_hot) | 1.52 uA |
+| own: I_OUT against its static line, VDD ramped 2.7 to 3.6 V in 1 us and back, code 31 | at most 5 % | extracted core, other blocks schematic | 1.78 % | 1.84 % (ss_hot) | 3.16 % |
+
 | core alone: drain-loop phase margin (core_loop) | at least 45 deg | extraction of the core alone | 66.7 deg | 63.0 deg (ss_cold) | 18.0 deg |
+| DAC alone: I_A at code 31 against 31 x 3.2 uA, A from 0.45 to 1.55 V (own row within 0.3 %) | within 3 % | schematic, not drawn | +0.025 % | -0.086 % (ss_hot) | 2.91 % |
+| conveyor alone: drive 0.3 V beyond the window, G from 0.65 to 1.55 V | at least 300 uA | schematic, not drawn | 582 uA | 357 uA (ss_hot) | 57 uA |
+| bias cell alone: VP buffer's loop phase margin | at least 45 deg | schematic, not drawn | 53.6 deg | 52.3 deg (ff_hot) | 7.3 deg |
 | core area | reported | layout | 23,194 um2 |  |  |
 
-Both configurations end in SIGNOFF PASS. The core's passes zero DRC errors in the kit's deck, an LVS match in netgen, its row on the extraction and its planted layout fault. The sink's passes every row above and its two planted circuit faults, one of which (a DAC unit left out) also moves the model's INL from 0.0006 to 0.50 LSB. That `make check` took 10 minutes 42 seconds on 8 cores, and `.ci/run` on a clean clone of commit 0ef3775 (the same circuits, with an empty HOME) gave the same verdicts in 8 minutes 20 seconds. In both runs no operating point of the sink's own analyses needed ngspice's transient fallback; the one analysis that did is the step bench at ss_cold on the copy with the planted resistor fault. `signoff/pending` still lists what stays open: the two conveyor items that three recorded attempts show out of reach (A collapsing onto DIN on the falling edge, and the pull-up letting go with A well above G), CG reaching the supply when an open LED reconnects, and one item where signoff cannot take a kit device (the NWell junction, which stands in as a diode card of our own, `models/nwell_junction.lib`). The datasheet (`doc/datasheet.rst`) gives every row with its source, the model against the transistors, the block figures and the open items, `doc/design_review.rst` lists each review case with the run that covers it, and `doc/crossings.rst` holds the record of `make crossings`.
+The core's configuration ends in SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match in netgen, its row on the extraction and its planted layout fault. The sink's ends in SIGNOFF OPEN: every locked row is met, row g included, and both planted circuit faults are caught, while the model's own row at the other corners is met at ss_cold and missed at ss_hot and ff_hot. The DAC's, the conveyor's and the bias cell's configurations end in SIGNOFF OPEN, because their blocks are not drawn yet; each row is met on the schematic. Only SIGNOFF PASS is signed off, and `signoff/pending` lists everything open with its reason: the three not-drawn rows, the model's own row, the two conveyor items that three recorded attempts show out of reach (A collapsing onto DIN on the falling edge, and the pull-up letting go with A well above G), CG reaching the supply when an open LED reconnects, the operating points at ss_cold that take ngspice's transient fallback again since the input stages went in, and one item where signoff cannot take a kit device (the NWell junction, which stands in as a diode card of our own, `models/nwell_junction.lib`). That `make check` took 20 minutes 6 seconds on 8 cores and 140 CPU minutes (user and system, `/usr/bin/time`); the model bench at four corners, the wake with 30 seeds and the levels bench take most of it. The datasheet (`doc/datasheet.rst`) gives every row with its source, the model against the transistors per edge at every corner, the block configurations and the open items, `doc/design_review.rst` lists each review case with the run that covers it, `doc/model_unseen.rst` holds the model on steps its fit never saw, and `doc/crossings.rst` holds the record of `make crossings` (on earlier circuits).
 
 ## Using it
 
