@@ -284,27 +284,27 @@ The sink's configuration ended in SIGNOFF OPEN in that run: every locked row is 
 
 .. figure:: plots/step.png
 
-   Step from code 2 to 31 and back at speed 11, at the four corners (step bench of the same make check, extracted core).
+   Step from code 2 to 31 and back at speed 11, at the four corners (step bench of the make check at b107908, extracted core).
 
 .. figure:: plots/speeds.png
 
-   The rising step at the four speed settings, tt (``signoff sim signoff/tausink.toml step --corner tt --at speed=0,1,2,3`` at commit ce9c3c6, extracted core). Speed 00 leaves the conveyor off, so the plain diode connection through R moves the gate.
+   The rising step at the four speed settings, tt (``signoff sim signoff/tausink.toml step --corner tt --at speed=0,1,2,3`` at commit 29f243f, extracted core; the step measurement refuses speed 00, which has no conveyor release, and the curve is drawn from its waveform). Speed 00 leaves the conveyor off, so the plain diode connection through R moves the gate.
 
 .. figure:: plots/copy.png
 
-   Copy error of the 30 mismatch seeds at codes 4 and 31, OUT at 1.0 V, at the four corners (copy bench of the same make check, extracted core). The lines mark the specification's 3 %.
+   Copy error of the 30 mismatch seeds at codes 4 and 31, OUT at 1.0 V, at the four corners (copy bench of the make check at b107908, extracted core). The lines mark the specification's 3 %.
 
 .. figure:: plots/iv.png
 
-   I(OUT) against V(OUT) from 0 to 3.3 V at code 31, tt (``signoff sim signoff/tausink.toml iv --corner tt`` at commit ce9c3c6, extracted core). The output is held from 1.0 to 3.0 V by the specification.
+   I(OUT) against V(OUT) from 0 to 3.3 V at code 31, tt (``signoff sim signoff/tausink.toml iv --corner tt`` at commit 29f243f, extracted core). The output is held from 1.0 to 3.0 V by the specification.
 
 .. figure:: plots/wake.png
 
-   EN rising at code 31 after 5 us of power-down, at the four corners (wake bench of the same make check, extracted core).
+   EN rising at code 31 after 5 us of power-down, at the four corners (wake bench of the make check at b107908, extracted core).
 
 .. figure:: plots/codes.png
 
-   Code error through the bench LED without mismatch, at the four corners (codes bench of the same make check, extracted core).
+   Code error through the bench LED without mismatch, at the four corners (codes bench of the make check at b107908, extracted core).
 
 .. figure:: plots/sink_core_layout.png
 
