@@ -57,7 +57,7 @@ The figures below come from one whole `make check` (the test command that `.ci/r
 | bias cell alone: VP buffer's loop phase margin | at least 45 deg | schematic, not drawn | 53.6 deg | 52.3 deg (ff_hot) | 7.3 deg |
 | core area | reported | layout | 23,194 um2 |  |  |
 
-The core's configuration ends in SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match in netgen, its row on the extraction and its planted layout fault. The sink's ends in SIGNOFF OPEN: every locked row is met, row g included, and both planted circuit faults are caught, while the model's own row at the other corners is met at ss_cold and missed at ss_hot and ff_hot. The DAC's, the conveyor's and the bias cell's configurations end in SIGNOFF OPEN, because their blocks are not drawn yet; each row is met on the schematic. Only SIGNOFF PASS is signed off, and `signoff/pending` lists everything open with its reason: the three not-drawn rows, the model's own row, the two conveyor items that three recorded attempts show out of reach (A collapsing onto DIN on the falling edge, and the pull-up letting go with A well above G), CG reaching the supply when an open LED reconnects, the operating points at ss_cold that take ngspice's transient fallback again since the input stages went in, and one item where signoff cannot take a kit device (the NWell junction, which stands in as a diode card of our own, `models/nwell_junction.lib`). That `make check` took 20 minutes 6 seconds on 8 cores and 140 CPU minutes (user and system, `/usr/bin/time`); the model bench at four corners, the wake with 30 seeds and the levels bench take most of it. The datasheet (`doc/datasheet.rst`) gives every row with its source, the model against the transistors per edge at every corner, the block configurations and the open items, `doc/design_review.rst` lists each review case with the run that covers it, `doc/model_unseen.rst` holds the model on steps its fit never saw, and `doc/crossings.rst` holds the record of `make crossings` (on earlier circuits).
+The core's configuration ends in SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match in netgen, its row on the extraction and its planted layout fault. The sink's ends in SIGNOFF OPEN: every locked row is met, row g included, and both planted circuit faults are caught, while the model's own row at the other corners is met at ss_cold and missed at ss_hot and ff_hot. The DAC's, the conveyor's and the bias cell's configurations end in SIGNOFF OPEN, because their blocks are not drawn yet; each row is met on the schematic. Only SIGNOFF PASS is signed off, and `signoff/pending` lists everything open with its reason: the three not-drawn rows, the model's own row, the two conveyor items that three recorded attempts show out of reach (A collapsing onto DIN on the falling edge, and the pull-up letting go with A well above G), CG reaching the supply when an open LED reconnects, the operating points at ss_cold that take ngspice's transient fallback again since the input stages went in, and one item where signoff cannot take a kit device (the NWell junction, which stands in as a diode card of our own, `models/nwell_junction.lib`). That `make check` took 20 minutes 6 seconds on 8 cores and 140 CPU minutes (user and system, `/usr/bin/time`); the model bench at four corners, the wake with 30 seeds and the levels bench take most of it. `.ci/run` on a clean clone of commit 301452f, with an empty HOME, gave the same verdicts in 20 minutes 22 seconds and 141 CPU minutes, of which the sink's configuration took 1,196 s, the core's 103 s and the three block configurations 48 s (from their report.json), the block ones beside the sink's. The datasheet (`doc/datasheet.rst`) gives every row with its source, the model against the transistors per edge at every corner, the block configurations and the open items, `doc/design_review.rst` lists each review case with the run that covers it, `doc/model_unseen.rst` holds the model on steps its fit never saw, and `doc/crossings.rst` holds the record of `make crossings` (on earlier circuits).
 
 ## Using it
 
