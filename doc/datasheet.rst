@@ -24,7 +24,7 @@ Pins
    * - IREF
      - input
      - about VDD - 1.2 V
-     - the bench sinks 3.2 uA from this pin, also in power-down
+     - 3.2 uA reference, sunk from this pin. It must be present before EN rises and stay in power-down, and the figures hold for a reference with no capacitance of its own at IREF (Operating conditions).
    * - EN
      - input
      - 0 to VDD, low below 0.3 VDD, high above 0.7 VDD
@@ -36,7 +36,7 @@ Pins
    * - speed0, speed1
      - input
      - 0 to VDD, low below 0.3 VDD, high above 0.7 VDD
-     - conveyor output segments of weight 1 and 2, 00 leaves the conveyor off
+     - conveyor output segments of weight 1 and 2, 00 leaves the conveyor off. Row c is met at speed 11. At speed 01 the falling edge's settling to 1 % of the final value misses the 500 ns limit at ff_hot.
    * - OUT
      - output
      - 1.0 to 3.0 V
@@ -46,6 +46,10 @@ Operating conditions
 --------------------
 
 The corners of the sign-off are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, worst-case passives), ss_hot (2.7 V, 125 C, worst-case passives) and ff_hot (3.6 V, 125 C, best-case passives). The output is held from 1.0 to 3.0 V. The bench sinks 3.2 uA from IREF in every mode, and drives the code, speed and EN pins through 1 kOhm with 2 ns edges.
+
+The figures hold for a reference with no capacitance of its own at IREF, which is what the bench's source is. IREF sits about 1.2 V below VDD and follows it, so capacitance from IREF to VSS draws C dVDD/dt from the 3.2 uA while VDD moves, and the DAC and the mirror copy that. I_OUT then follows a supply ramp far less closely than the own row own_line_ramp says, and start-up ends later.
+
+IREF must carry its 3.2 uA before EN rises, and keep it in power-down. A reference that arrives after EN makes I_OUT overshoot several times the code-31 current for over a microsecond.
 
 Input levels
 ~~~~~~~~~~~~
@@ -101,7 +105,7 @@ The kit rates the gate oxide of its 3.3 V devices at 3.3 V, so operation between
      - 3.34 V
      - at code 0, with their gates at VDD and G at 0.26 V
 
-In power-down the devices whose gate or drain is pulled to a rail (the bias cell's cascode replica, the conveyor's bias copies, output mirrors and output devices, listed in the bench's log) see the full supply, and the pin-driven inverters and switches see 3.6 V whenever their input is at a rail. All of them have the lengths above. The input stages add one case: on a code edge at ff_hot the first stage's output (KB in the DAC) is kicked to 3.855 V, 0.255 V above the supply, through the gate-to-drain capacitance of its weak devices, and the restoring inverter behind it sees that much on its gate for a few ns. Its devices have L of 0.6 um (NMOS) and 0.5 um (PMOS). At the 3.6 V crossings the five conveyor devices reach 3.35 to 3.50 V (ff with worst-case passives at 125 C, ``make crossings`` on the circuits of commit ce9c3c6, before the input stages; not run again).
+In power-down the devices whose gate or drain is pulled to a rail (the bias cell's cascode replica, the conveyor's bias copies, output mirrors and output devices, listed in the bench's log) see the full supply, and the pin-driven inverters and switches see 3.6 V whenever their input is at a rail. All of them have the lengths above. The input stages' first inverters are weak, so an input edge kicks their outputs past a rail through the gate-to-drain capacitance. On a code edge at ff_hot the first stage's output (KB in the DAC) is kicked to 3.855 V, 0.255 V above the supply, and the restoring inverter behind it sees that much on its gate for a few ns. Its devices have L of 0.6 um (NMOS) and 0.5 um (PMOS). An EN edge kicks ENS, the output of the EN stage's weak first inverter in the bias cell, well beyond both rails for a few ns through the same coupling, so ME1, ME2, ME4 and ME5 then see well over the supply. The gate_stress bench does not drive EN edges, because it holds EN at a static level. At the 3.6 V crossings the five conveyor devices reach 3.35 to 3.50 V (ff with worst-case passives at 125 C, ``make crossings`` on the circuits of commit ce9c3c6, before the input stages; not run again).
 
 Results
 -------
@@ -147,13 +151,13 @@ The rows below come from one whole ``make check`` (the test command that ``.ci/r
      -
      - 0.121 % (ss_cold)
      - 0.079 %
-   * - c: settling of code 2 to 31 and back, 1 % of the step
+   * - c: settling of code 2 to 31 and back at speed 11, 1 % of the step
      - at most 500 ns
      - extracted core, other blocks schematic
      - 64.7 ns
      - 145.8 ns (ss_cold)
      - 354.2 ns
-   * - c: settling to 1 % of the final value, both edges
+   * - c: settling to 1 % of the final value, both edges, speed 11
      - at most 500 ns
      - extracted core, other blocks schematic
      - 332.1 ns
@@ -165,13 +169,13 @@ The rows below come from one whole ``make check`` (the test command that ``.ci/r
      - 3.25
      - 2.80 (ff_hot)
      - 0.80
-   * - c: overshoot, larger of the two edges
+   * - c: overshoot, larger of the two edges, speed 11
      - reported
      - extracted core, other blocks schematic
      - 0.32 %
      - 2.75 % (ff_hot)
      -
-   * - c stretch: the same settling
+   * - c stretch: the same settling, speed 11
      - at most 200 ns
      - extracted core, other blocks schematic
      - 64.7 ns
@@ -223,7 +227,7 @@ The rows below come from one whole ``make check`` (the test command that ``.ci/r
      - at most 2000 ns
      - extracted core, other blocks schematic
      - 0 ns
-     - 0 ns at every corner, I_OUT settles within the ramp
+     - 0 ns at every corner, I_OUT settles within the ramp (no capacitance at IREF)
      - 2,000 ns
    * - own: VDD - VP in power-down, reference still biased
      - 1.0 to 1.6 V
@@ -261,7 +265,7 @@ The rows below come from one whole ``make check`` (the test command that ``.ci/r
      -
      - 0.48 uA (ff_hot)
      - 1.52 uA
-   * - own: I_OUT against its static line, VDD ramped 2.7 to 3.6 V in 1 us and back, code 31
+   * - own: I_OUT against its static line, VDD ramped 2.7 to 3.6 V in 1 us and back, code 31, no capacitance at IREF
      - at most 5 %
      - extracted core, other blocks schematic
      - 1.78 %
@@ -280,7 +284,7 @@ The rows below come from one whole ``make check`` (the test command that ``.ci/r
      -
      -
 
-The sink's configuration ended in SIGNOFF OPEN in that run: every locked row is met, its two planted circuit faults were caught, and the one row it misses, the model's own row at ss_hot and ff_hot, stands in ``signoff/pending``. The core's configuration ended in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match in netgen, its row on the extraction (core_loop, 63.0 to 70.7 deg) and its planted fault. The three block configurations ended in SIGNOFF OPEN with only their not-drawn rows open (Block configurations). The codes bench at code 1, the loop bench and the levels bench took ngspice's transient fallback at ss_cold (Unmet and open items). The copy rows' spread is wider than in the make check at ce9c3c6 (code 4 at ss_cold -1.47 to +1.77 % there), with the same devices in the copy path and 30 fixed seeds. We put it down to the input stages' added devices changing each seed's draws, as new devices in the bias cell did before (Design failures, Conveyor, Copy figures moved with the device count), but that was not checked with more seeds. Start-up reads 0 ns because I_OUT is within 1 % of its final value when the 10 us ramp ends; before the reference capacitor went to VDD it took 124 to 160 ns after the ramp.
+The sink's configuration ended in SIGNOFF OPEN in that run: every locked row is met, its two planted circuit faults were caught, and the one row it misses, the model's own row at ss_hot and ff_hot, stands in ``signoff/pending``. The core's configuration ended in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match in netgen, its row on the extraction (core_loop, 63.0 to 70.7 deg) and its planted fault. The three block configurations ended in SIGNOFF OPEN with only their not-drawn rows open (Block configurations). The codes bench at code 1, the loop bench and the levels bench took ngspice's transient fallback at ss_cold (Unmet and open items). The copy rows' spread is wider than in the make check at ce9c3c6 (code 4 at ss_cold -1.47 to +1.77 % there), with the same devices in the copy path and 30 fixed seeds. We put it down to the input stages' added devices changing each seed's draws, as new devices in the bias cell did before (Design failures, Conveyor, Copy figures moved with the device count), but that was not checked with more seeds. Start-up reads 0 ns because I_OUT is within 1 % of its final value when the 10 us ramp ends. That holds for a reference with no capacitance at IREF, and capacitance there makes start-up end later (Operating conditions). Before the reference capacitor went to VDD it took 124 to 160 ns after the ramp.
 
 .. figure:: plots/step.png
 

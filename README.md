@@ -1,6 +1,6 @@
 # Tausink
 
-Tausink is a 5-bit current sink for an indicator LED, built in IHP SG13G2 on its 3.3 V sg13_hv devices. It sinks 64 uA per code step, up to 1.984 mA at code 31, from a 2.7 to 3.6 V supply and with its output anywhere from 1.0 to 3.0 V. A binary-weighted PMOS DAC copies the bench's 3.2 uA reference into node A, and a 1:20 NMOS mirror multiplies that into the output. The bias cell drives the DAC's gate line VP through a unity-gain buffer from a four-unit replica of the DAC, so that the DAC comes back within a few hundred ns of EN. The buffer's output is a pin of its own (VPO), which the assembly joins to VP, so that a bench can open the buffer's loop. The reference loop's capacitor is tied to VDD, so VP follows a supply ramp instead of lagging it. Every input (EN, the code bits and the speed bits) has a two-inverter stage whose first inverter switches near half of VDD, so inputs at 0.3 and 0.7 VDD give full-swing levels inside. The mirror gate is about 10 pF (the model's fit at tt), so a plain diode connection would follow a full-range step slowly. We drive the gate with non-linear current-conveyor (NL-CCII) feedback instead. A reaches the gate G through a 50 kOhm rppd resistor, and a class-AB conveyor stage stays off while A - G lies inside a dead zone of 0.2 to 0.3 V. Outside it the conveyor slews G hard, and inside it the diode connection through the resistor settles the last percent linearly. An OTA holds the output mirror drain at the input mirror drain (an input-referred regulated cascode), which gives the output resistance and removes the drain-voltage error between the two sides.
+Tausink is a 5-bit current sink for an indicator LED, built in IHP SG13G2 on its 3.3 V sg13_hv devices. It sinks 64 uA per code step, up to 1.984 mA at code 31, from a 2.7 to 3.6 V supply and with its output anywhere from 1.0 to 3.0 V. A binary-weighted PMOS DAC copies the bench's 3.2 uA reference into node A, and a 1:20 NMOS mirror multiplies that into the output. The bias cell drives the DAC's gate line VP through a unity-gain buffer from a four-unit replica of the DAC, so that the DAC comes back within a few hundred ns of EN. The buffer's output is a pin of its own (VPO), which the assembly joins to VP, so that a bench can open the buffer's loop. The reference loop's capacitor is tied to VDD, so VP follows a supply ramp instead of lagging it, as long as the reference brings no capacitance of its own to IREF. Capacitance from IREF to VSS draws C dVDD/dt from the 3.2 uA while VDD moves, and the DAC and the mirror copy that. Every input (EN, the code bits and the speed bits) has a two-inverter stage whose first inverter switches near half of VDD, so inputs at 0.3 and 0.7 VDD give full-swing levels inside. The mirror gate is about 10 pF (the model's fit at tt), so a plain diode connection would follow a full-range step slowly. We drive the gate with non-linear current-conveyor (NL-CCII) feedback instead. A reaches the gate G through a 50 kOhm rppd resistor, and a class-AB conveyor stage stays off while A - G lies inside a dead zone of 0.2 to 0.3 V. Outside it the conveyor slews G hard, and inside it the diode connection through the resistor settles the last percent linearly. An OTA holds the output mirror drain at the input mirror drain (an input-referred regulated cascode), which gives the output resistance and removes the drain-voltage error between the two sides.
 
 ```
           IREF   EN                code[4:0]            speed[1:0]
@@ -30,11 +30,11 @@ The figures below come from one whole `make check` (the test command that `.ci/r
 | a: copy error at code 4, mean and 3 sigma, OUT at 1.0 V | within 3 % | extracted core, other blocks schematic, 30 seeds | -1.70 to +2.00 % | -1.84 to +2.18 % (ss_cold) | 0.82 % |
 | a: copy error at code 31, same | within 3 % | extracted core, other blocks schematic, 30 seeds | -0.90 to +1.02 % | -0.97 to +1.15 % (ss_cold) | 1.85 % |
 | b: output change from 1.0 to 3.0 V at code 31 | at most 0.2 % at ss_cold and ss_hot | extracted core, other blocks schematic |  | 0.121 % (ss_cold) | 0.079 % |
-| c: settling of code 2 to 31 and back, 1 % of the step | at most 500 ns | extracted core, other blocks schematic | 64.7 ns | 145.8 ns (ss_cold) | 354.2 ns |
-| c: settling to 1 % of the final value, both edges | at most 500 ns | extracted core, other blocks schematic | 332.1 ns | 375.7 ns (ss_cold) | 124.3 ns |
+| c: settling of code 2 to 31 and back at speed 11, 1 % of the step | at most 500 ns | extracted core, other blocks schematic | 64.7 ns | 145.8 ns (ss_cold) | 354.2 ns |
+| c: settling to 1 % of the final value, both edges, speed 11 | at most 500 ns | extracted core, other blocks schematic | 332.1 ns | 375.7 ns (ss_cold) | 124.3 ns |
 | c: conveyor boost (time to half the rising step, speed 00 over speed 11) | at least 2 | extracted core, other blocks schematic | 3.25 | 2.80 (ff_hot) | 0.80 |
-| c: overshoot, larger of the two edges | reported | extracted core, other blocks schematic | 0.32 % | 2.75 % (ff_hot) |  |
-| c stretch: the same settling | at most 200 ns | extracted core, other blocks schematic | 64.7 ns | 145.8 ns (ss_cold) | 54.2 ns |
+| c: overshoot, larger of the two edges, speed 11 | reported | extracted core, other blocks schematic | 0.32 % | 2.75 % (ff_hot) |  |
+| c stretch: the same settling, speed 11 | at most 200 ns | extracted core, other blocks schematic | 64.7 ns | 145.8 ns (ss_cold) | 54.2 ns |
 | d: supply current with EN low, less I(IREF) | at most 2 uA at ff_hot | extracted core, other blocks schematic |  | 0.039 uA (ff_hot) | 1.961 uA |
 | e: EN rising to 1 % of code 31 | at most 2000 ns | extracted core, other blocks schematic | 531 ns | 585 ns (ss_hot) | 1,415 ns |
 | f: supply current at code 31, less I(IREF) | at most 260 uA at tt | extracted core, other blocks schematic | 168.1 uA |  | 91.9 uA |
@@ -42,14 +42,14 @@ The figures below come from one whole `make check` (the test command that `.ci/r
 | INL over the 32 codes, endpoint fit, mean and 3 sigma of the model's mismatch samples (stretch) | at most 0.5 LSB at tt | model | 0.047 LSB |  | 0.453 LSB |
 | drain-loop phase margin, codes 1 and 31, OUT at 1.0 and 3.0 V | at least 45 deg | extracted core, other blocks schematic | 62.7 deg | 61.0 deg (ss_cold) | 16.0 deg |
 | gate-loop phase margin, codes 1, 4 and 31, OUT at 1.0 and 3.0 V | at least 45 deg | extracted core, other blocks schematic | 76.5 deg | 75.8 deg (ss_cold) | 30.8 deg |
-| start-up: VDD ramped in 10 us, EN high, end of ramp to 1 % of code 31 | at most 2000 ns | extracted core, other blocks schematic | 0 ns | 0 ns at every corner, I_OUT settles within the ramp | 2,000 ns |
+| start-up: VDD ramped in 10 us, EN high, end of ramp to 1 % of code 31 | at most 2000 ns | extracted core, other blocks schematic | 0 ns | 0 ns at every corner, I_OUT settles within the ramp (no capacitance at IREF) | 2,000 ns |
 | own: VDD - VP in power-down, reference still biased | 1.0 to 1.6 V | extracted core, other blocks schematic | 1.28 V | 1.21 V to 1.34 V | 0.21 V |
 | own: opposite-side conveyor firings on the full step | none | extracted core, other blocks schematic | 0 | 0 at every corner |  |
 | own: wake with 30 mismatch seeds at ss_hot, every seed | at most 2000 ns | extracted core, other blocks schematic, 30 seeds |  | 576 to 590 ns (ss_hot, 30 seeds) | 1,410 ns |
 | own: model against the transistors at ss_cold, ss_hot and ff_hot, worst same-edge error | within 20 % | model against the extracted core |  | 342.2 % (ff_hot) | missed by 322.2 % |
 | own: change of I_OUT with inputs at 0.7 and 0.3 VDD, codes 1 and 31, VDD 2.7 and 3.6 V | at most 0.1 % | extracted core, other blocks schematic | 0 % | 0 % at every corner, below the bench's resolution of 1e-6 % | 0.1 % |
 | own: supply current less I(IREF), EN at 0.3 VDD | at most 2 uA at ff_hot | extracted core, other blocks schematic |  | 0.48 uA (ff_hot) | 1.52 uA |
-| own: I_OUT against its static line, VDD ramped 2.7 to 3.6 V in 1 us and back, code 31 | at most 5 % | extracted core, other blocks schematic | 1.78 % | 1.84 % (ss_hot) | 3.16 % |
+| own: I_OUT against its static line, VDD ramped 2.7 to 3.6 V in 1 us and back, code 31, no capacitance at IREF | at most 5 % | extracted core, other blocks schematic | 1.78 % | 1.84 % (ss_hot) | 3.16 % |
 
 | core alone: drain-loop phase margin (core_loop) | at least 45 deg | extraction of the core alone | 66.7 deg | 63.0 deg (ss_cold) | 18.0 deg |
 | DAC alone: I_A at code 31 against 31 x 3.2 uA, A from 0.45 to 1.55 V (own row within 0.3 %) | within 3 % | schematic, not drawn | +0.025 % | -0.086 % (ss_hot) | 2.91 % |
