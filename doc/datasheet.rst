@@ -47,7 +47,7 @@ Operating conditions
 
 The corners of the sign-off are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, worst-case passives), ss_hot (2.7 V, 125 C, worst-case passives) and ff_hot (3.6 V, 125 C, best-case passives). The output is held from 1.0 to 3.0 V. The bench sinks 3.2 uA from IREF in every mode, and drives the code, speed and EN pins through 1 kOhm with 2 ns edges.
 
-The figures hold for a reference with no capacitance of its own at IREF, which is what the bench's source is. IREF sits about 1.2 V below VDD and follows it, so capacitance from IREF to VSS draws C dVDD/dt from the 3.2 uA while VDD moves, and the DAC and the mirror copy that. I_OUT then follows a supply ramp far less closely than the own row own_line_ramp says, and start-up ends later.
+The figures hold for a reference with no capacitance of its own at IREF, as the bench's source has none. IREF sits about 1.2 V below VDD and follows it, so capacitance from IREF to VSS draws C dVDD/dt from the 3.2 uA while VDD moves, and the DAC and the mirror copy that. I_OUT then follows a supply ramp far less closely than the own row own_line_ramp says, and start-up ends later.
 
 IREF must carry its 3.2 uA before EN rises, and keep it in power-down. A reference that arrives after EN makes I_OUT overshoot several times the code-31 current for over a microsecond.
 
@@ -227,7 +227,7 @@ The rows below come from one whole ``make check`` (the test command that ``.ci/r
      - at most 2000 ns
      - extracted core, other blocks schematic
      - 0 ns
-     - 0 ns at every corner, I_OUT settles within the ramp (no capacitance at IREF)
+     - 0 ns at every corner, I_OUT settles within the ramp
      - 2,000 ns
    * - own: VDD - VP in power-down, reference still biased
      - 1.0 to 1.6 V

@@ -1,6 +1,6 @@
 # Tausink
 
-Tausink is a 5-bit current sink for an indicator LED, built in IHP SG13G2 on its 3.3 V sg13_hv devices. It sinks 64 uA per code step, up to 1.984 mA at code 31, from a 2.7 to 3.6 V supply and with its output anywhere from 1.0 to 3.0 V. A binary-weighted PMOS DAC copies the bench's 3.2 uA reference into node A, and a 1:20 NMOS mirror multiplies that into the output. The bias cell drives the DAC's gate line VP through a unity-gain buffer from a four-unit replica of the DAC, so that the DAC comes back within a few hundred ns of EN. The buffer's output is a pin of its own (VPO), which the assembly joins to VP, so that a bench can open the buffer's loop. The reference loop's capacitor is tied to VDD, so VP follows a supply ramp instead of lagging it, as long as the reference brings no capacitance of its own to IREF. Capacitance from IREF to VSS draws C dVDD/dt from the 3.2 uA while VDD moves, and the DAC and the mirror copy that. Every input (EN, the code bits and the speed bits) has a two-inverter stage whose first inverter switches near half of VDD, so inputs at 0.3 and 0.7 VDD give full-swing levels inside. The mirror gate is about 10 pF (the model's fit at tt), so a plain diode connection would follow a full-range step slowly. We drive the gate with non-linear current-conveyor (NL-CCII) feedback instead. A reaches the gate G through a 50 kOhm rppd resistor, and a class-AB conveyor stage stays off while A - G lies inside a dead zone of 0.2 to 0.3 V. Outside it the conveyor slews G hard, and inside it the diode connection through the resistor settles the last percent linearly. An OTA holds the output mirror drain at the input mirror drain (an input-referred regulated cascode), which gives the output resistance and removes the drain-voltage error between the two sides.
+Tausink is a 5-bit current sink for an indicator LED, built in IHP SG13G2 on its 3.3 V sg13_hv devices. It sinks 64 uA per code step, up to 1.984 mA at code 31, from a 2.7 to 3.6 V supply and with its output anywhere from 1.0 to 3.0 V. A binary-weighted PMOS DAC copies the bench's 3.2 uA reference into node A, and a 1:20 NMOS mirror multiplies that into the output. The bias cell drives the DAC's gate line VP through a unity-gain buffer from a four-unit replica of the DAC, so that the DAC comes back within a few hundred ns of EN. The buffer's output is a pin of its own (VPO), which the assembly joins to VP, so that a bench can open the buffer's loop. The reference loop's capacitor is tied to VDD, so VP follows a supply ramp instead of lagging it, as long as the reference brings no capacitance of its own to IREF (datasheet, Operating conditions). Every input (EN, the code bits and the speed bits) has a two-inverter stage whose first inverter switches near half of VDD, so inputs at 0.3 and 0.7 VDD give full-swing levels inside. The mirror gate is about 10 pF (the model's fit at tt), so a plain diode connection would follow a full-range step slowly. We drive the gate with non-linear current-conveyor (NL-CCII) feedback instead. A reaches the gate G through a 50 kOhm rppd resistor, and a class-AB conveyor stage stays off while A - G lies inside a dead zone of 0.2 to 0.3 V. Outside it the conveyor slews G hard, and inside it the diode connection through the resistor settles the last percent linearly. An OTA holds the output mirror drain at the input mirror drain (an input-referred regulated cascode), which gives the output resistance and removes the drain-voltage error between the two sides.
 
 ```
           IREF   EN                code[4:0]            speed[1:0]
